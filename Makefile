@@ -1,0 +1,76 @@
+# Sawquell build, tests and benches
+CXX ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
+CORNER ?= typical
+CONFIG := signoff/sawquell.toml
+
+MEASURE_SOURCES := tools/measure/measure.cpp tools/measure/measure.hpp
+
+COSIM := build/cosim/sawquell_mash111_cosim.vvp build/cosim/sawquell_mmd_model.so
+COSIM_SOURCES := rtl/sawquell_mash111.sv rtl/sawquell_mash111_cosim.sv benches/loop/sawquell_mmd_model.v \
+                 benches/loop/build_cosim.sh
+
+.PHONY: all tools cosim test loop vco loop-whole record-vco record-loop plots signoff clean
+
+all: tools cosim
+
+tools: build/bin/sqmeasure
+
+cosim: build/cosim/.built
+
+build/cosim/.built: $(COSIM_SOURCES)
+	benches/loop/build_cosim.sh build/cosim > /dev/null
+	touch $@
+
+build/bin/sqmeasure: $(MEASURE_SOURCES) tools/measure/main.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Itools/measure tools/measure/measure.cpp tools/measure/main.cpp -o $@
+
+build/bin/test_measure: $(MEASURE_SOURCES) tests/measure/test_measure.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Itools/measure tools/measure/measure.cpp tests/measure/test_measure.cpp -o $@
+
+test: build/bin/test_measure
+	build/bin/test_measure
+	tests/rtl/run_mash111.sh
+
+# Benches at one corner
+vco: all
+	signoff sim $(CONFIG) vco --corner $(CORNER)
+
+loop: all
+	signoff sim $(CONFIG) loop --corner typical
+
+# Whole transistor loop at typical, hours on one thread; its figures are recorded
+loop-whole: all
+	SAWQUELL_LOOP=whole signoff sim $(CONFIG) loop --corner typical | tee build/loop-whole.log
+	tools/record loop-whole typical build/signoff/sawquell.sim.loop/spec/loop/typical build/loop-whole.log
+
+# Bench runs kept under runs/ with their figures and run times
+record-vco: all
+	signoff sim $(CONFIG) vco --corner $(CORNER) | tee build/vco-$(CORNER).log
+	tools/record vco $(CORNER) build/signoff/sawquell.sim.vco/spec/vco/$(CORNER) build/vco-$(CORNER).log
+
+record-loop: all
+	signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/loop-$(CORNER).log
+	tools/record loop $(CORNER) build/signoff/sawquell.sim.loop/spec/loop/$(CORNER) build/loop-$(CORNER).log
+
+# Plots for the datasheet, from the recorded tuning tables and the last typical loop run
+build/venv/.ready:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib numpy
+	touch $@
+
+plots: build/venv/.ready
+	build/venv/bin/python tools/plot_tuning.py runs/vco/typical/proposed_table.txt \
+	    runs/vco/typical/conventional_table.txt doc/plots/tuning_typical.png \
+	    --title "vco bench, typical, schematic (runs/vco/typical)"
+	build/venv/bin/python tools/plot_lock.py build/signoff/sawquell.sim.loop/spec/loop/typical/settle.txt \
+	    doc/plots/lock_settling_typical.png --core "v(xosc.core)" --ref "v(ref_i)" --vtune "v(vtune)" \
+	    --title "loop bench settling run, typical, schematic blocks around the fitted oscillator and dividers"
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

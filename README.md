@@ -1,0 +1,68 @@
+# Sawquell
+
+Sawquell is a fractional-N LC PLL IP on IHP SG13G2 that clocks the cores of a many-core accelerator at 3.80 to 3.99 GHz from a 150 MHz reference. An LC VCO runs at twice the core clock, 7.60 to 7.98 GHz, and a CML divide-by-2 gives the core clock. Its distinguishing part is a set of self-controlled varactor blocks, switched by the top two bits of the 64-code capacitor bank, which hold K_VCO nearly flat across the bank. A MASH 1-1-1 modulator in SystemVerilog sets the multi-modulus divider every reference cycle.
+
+This is the first loop: every analog block is a first-cut transistor circuit, the modulator acts in the run, and the whole loop locks at typical. Layout, the start-up logic, the model and the remaining benches come later and are listed in `signoff/pending`.
+
+```
+ ref 150 MHz -> [kit buffer] -> [PFD] -> [charge pump] -> [loop filter] -> vtune ---------+
+                                  ^                                                     |
+                                  |                                                     v
+ fdiv <- [kit buffer] <- [MMD 16..31] <- [CML /2] <- [LC VCO 7.60..7.98 GHz, bank + 4 varactor blocks]
+   |                      ^     |           |                    ^
+   v                      |     +-> ftap    +-> [CML buffer] -> core clock 3.80..3.99 GHz
+ [MASH 1-1-1] --- p[3:0] -+                                      band[5:0], band[5:4] -> [band decoder]
+ [bias generator: bandgap, V/R currents, vhalf, vfix, vpre] -> every analog block
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs `signoff`, the sign-off command installed on this machine, and judges itself only by it: the last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, g++ and GNU make, all of which are on the machine; `.ci/run` installs the rest from Debian.
+
+| Command | What it does |
+|---|---|
+| `make loop` | builds everything and runs the main job, the `loop` bench at typical |
+| `make test` | builds and runs the project's own tests |
+| `make vco CORNER=slow` | the `vco` bench at one corner |
+| `make loop-whole` | the whole transistor loop at typical (hours on one thread), recorded under `runs/loop-whole/` |
+| `make signoff` | `signoff run signoff/sawquell.toml`, every bench at every corner |
+| `.ci/run` | what CI runs on a clean clone |
+
+Benches run with `set num_threads=1` and fixed seeds; `signoff run` starts the benches and corners in parallel.
+
+## The loop bench and the lock rule
+
+The `loop` bench (`tools/bench_loop`) runs at N = 25.9, a 3.885 GHz core clock, in fractional mode with the modulator acting through `d_cosim`. A whole transistor run of the loop takes hours on one thread (about 18 ms a time step at 2.5 ps, so 1.5 µs is 600,000 steps), so CI takes the two runs that the specification allows in its place, and the whole run is the make target `make loop-whole`, whose recorded result is cited in the results table.
+
+1. **Fit.** On the transistor VCO with its divide-by-2 load, a binary search at vtune 0.6 V picks the band nearest the target, and that band's frequency is measured from 0.3 to 0.9 V. A short run of the whole transistor loop with the reference held off gives the first divider edge and the delay from the core clock to the divider output.
+2. **Settling run.** The transistor detector, pump, filter and bias generator close the loop around a behavioural oscillator and dividers (an XSPICE `d_osc` on the fitted tuning curve and a Verilated MMD with the fitted delay). It starts with vtune 5 mV above the fitted lock point and the reference 300 ps earlier than the lock phase, runs for 3 µs, and is judged by the lock rule.
+3. **Ten reference cycles on transistors.** The whole transistor loop starts from the settled filter voltages with the reference 300 ps off the settled phase. It must divide by exactly the modulus that the modulator sets in every cycle, and the filter's integrating node must move with the sign that the measured phase errors call for. The supply power is taken over these cycles.
+
+`locked` is 1 when the settling run meets the lock rule and the transistor run shows the right count and a correction of the right sign. The whole run (`SAWQUELL_LOOP=whole`) is judged by the lock rule alone.
+
+The lock rule is judged over the last 40 reference cycles of a run (`sqmeasure lock`, `tools/measure`):
+
+- the mean core-clock frequency, the slope of a least-squares line through every rising core-clock edge in the window, is within 10 ppm of N times 150 MHz;
+- the mean phase error has stopped moving: the core clock's phase at each reference edge, less N cycles a reference cycle, averaged over the second half of the window, differs from its average over the first half by 5 ps or less;
+- vtune stays inside 0.3 to 0.9 V throughout the window.
+
+The phase error is read on the core clock rather than on the divider output, because the modulator moves every divider edge by up to ±0.44 ns and the mean of 20 such edges wanders by tens of ps in a loop that is locked.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a leaf block, with the reason for each size beside the device |
+| `levels/` | `vco`, `mmd` and `sawquell_analog`, the levels above the leaves |
+| `rtl/` | the MASH 1-1-1 and its co-simulation wrapper |
+| `benches/blocks/` | short block benches (`tb_*` in `signoff/sawquell.toml`) |
+| `benches/loop/` | behavioural models of the oscillator, dividers, detector, pump and filter, and the co-simulation parts |
+| `tools/` | the `vco` and `loop` bench scripts, the measurement code (`tools/measure`, C++) and the plot scripts |
+| `tests/` | tests of the measurement code and of the modulator |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `runs/` | recorded results of long runs, with the command that made them |
+| `doc/` | the block ports, the design review table, failure notes and plots |

@@ -1,0 +1,13 @@
+# VCO bench start and vtune steps settle slowly
+
+## What was seen
+
+At code 31, typical, a transient started with `.ic v(outp)=0.8 v(outn)=0.4` ran 4.6 MHz above the same transient started from its operating point by a short NMOS pulse on `outp`, and the offset was still there after 15 ns. After a 50 mV step of vtune (0.55 V to 0.6 V) the frequency covered 50% of its 4.6 MHz change in 0.5 ns, 85% in 1.5 ns and 95% in 3 ns.
+
+## Cause
+
+The operating point of an `.ic` run is solved with the tank nodes held apart, so the bias capacitors of the varactors and the bank capacitors charge to the wrong voltages. They return through the 30 kohm varactor bias resistors, the 90 kohm bank pull-ups and the 50 kohm tail filter, whose time constants run from 1.5 ns to about 200 ns. A vtune step shares charge between a varactor and its bias capacitor, and the varactor gate then returns with the 1.5 ns time constant of the bias resistor and capacitor.
+
+## Fix
+
+Our benches start the tank with a 50 ps pulse on a 16 um NMOS from its operating point, which comes within 3 MHz of the settled frequency in 0.5 ns and within 0.5 MHz in 1 ns, and run one transient for each code and vtune. A staircase bench needs at least 3 ns of settling after each step. The highest frequency at the slow corner is 8.67 GHz, so 50 steps a cycle needs a step of 2.3 ps or less there.
