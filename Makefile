@@ -41,19 +41,25 @@ vco: all
 loop: all
 	signoff sim $(CONFIG) loop --corner typical
 
-# Whole transistor loop at typical, hours on one thread; its figures are recorded
+# Whole transistor loop at typical, hours on one thread; its figures are recorded.
+# The run is longer than the loop bench's time-out, so it goes through a
+# configuration written here that includes ours and multiplies the time-outs.
+WHOLE_US ?= 1.5
 loop-whole: all
-	SAWQUELL_LOOP=whole signoff sim $(CONFIG) loop --corner typical | tee build/loop-whole.log
-	tools/record loop-whole typical build/signoff/sawquell.sim.loop/spec/loop/typical build/loop-whole.log
+	printf 'include = "$(CONFIG)"\nname = "sawquell-whole"\npatience = 12\n' > build/whole.toml
+	SAWQUELL_LOOP=whole SAWQUELL_LOOP_US=$(WHOLE_US) signoff sim build/whole.toml loop --corner typical \
+	    --out build/signoff/loop-whole | tee build/loop-whole.log
+	tools/record loop-whole typical build/signoff/loop-whole/spec/loop/typical build/loop-whole.log
 
-# Bench runs kept under runs/ with their figures and run times
+# Bench runs kept under runs/ with their figures and run times; each corner has
+# its own folder, so corners can run side by side
 record-vco: all
-	signoff sim $(CONFIG) vco --corner $(CORNER) | tee build/vco-$(CORNER).log
-	tools/record vco $(CORNER) build/signoff/sawquell.sim.vco/spec/vco/$(CORNER) build/vco-$(CORNER).log
+	signoff sim $(CONFIG) vco --corner $(CORNER) --out build/signoff/vco-$(CORNER) | tee build/vco-$(CORNER).log
+	tools/record vco $(CORNER) build/signoff/vco-$(CORNER)/spec/vco/$(CORNER) build/vco-$(CORNER).log
 
 record-loop: all
-	signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/loop-$(CORNER).log
-	tools/record loop $(CORNER) build/signoff/sawquell.sim.loop/spec/loop/$(CORNER) build/loop-$(CORNER).log
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER) | tee build/loop-$(CORNER).log
+	tools/record loop $(CORNER) build/signoff/loop-$(CORNER)/spec/loop/$(CORNER) build/loop-$(CORNER).log
 
 # Plots for the datasheet, from the recorded tuning tables and the last typical loop run
 build/venv/.ready:
@@ -65,7 +71,7 @@ plots: build/venv/.ready
 	build/venv/bin/python tools/plot_tuning.py runs/vco/typical/proposed_table.txt \
 	    runs/vco/typical/conventional_table.txt doc/plots/tuning_typical.png \
 	    --title "vco bench, typical, schematic (runs/vco/typical)"
-	build/venv/bin/python tools/plot_lock.py build/signoff/sawquell.sim.loop/spec/loop/typical/settle.txt \
+	build/venv/bin/python tools/plot_lock.py build/signoff/loop-typical/spec/loop/typical/settle.txt \
 	    doc/plots/lock_settling_typical.png --core "v(xosc.core)" --ref "v(ref_i)" --vtune "v(vtune)" \
 	    --title "loop bench settling run, typical, schematic blocks around the fitted oscillator and dividers"
 

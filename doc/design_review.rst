@@ -106,8 +106,10 @@ pending list (``signoff/pending``) under the key given.
      - The counter input is the first TSPC cell's input (``ftap``, the
        ``cml_to_cmos`` output), half the core clock with the MMD at 16, so the
        expected count over 256 reference cycles is 128 N.
-     - ``tb_mmd`` measures ``ftap`` with the MMD at 16 on transistors. The counter
-       and the search are pending (``fast_counter``).
+     - ``tb_mmd`` measures ``ftap`` with the MMD at 16 on transistors: its period is
+       2.00 input periods (``ftap_period_16``, 1.9985 at typical), so 256 reference
+       cycles hold 128 N ``ftap`` edges. The counter and the search are pending
+       (``fast_counter``, ``logic_band_search``).
    * - C2
      - No bench starts the bias generator or the VCO from zero, yet the sequencer
        assumes 2 us.
