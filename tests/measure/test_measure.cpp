@@ -1,6 +1,7 @@
 // Known-answer tests of the bench measurements
 #include <cmath>
 #include <cstdio>
+#include <algorithm>
 #include <functional>
 #include <sstream>
 #include <string>
@@ -240,6 +241,22 @@ void test_lock() {
     check(c.locked == 0, "moving phase is not locked");
     check(c.phase_drift_ps > 15 && c.phase_drift_ps < 25, "phase drift has the size and sign of the move");
     check(judge(synthetic_loop(0, -20, 0.6)).phase_drift_ps < -15, "phase falling behind is negative");
+
+    // The oscillator starts 300 ps behind its settled phase, then catches up
+    auto late_start = [](double shift_ps) {
+        auto loop = synthetic_loop(0, 0, 0.6);
+        for (double& t : loop.core)
+            if (t < 1e-9 + 2.5 / 150e6) t += shift_ps * 1e-12;
+        return judge(loop);
+    };
+    near(a.phase_start_ps, 0, 0.01, "no start error in an exact loop");
+    near(late_start(300).phase_start_ps, -300, 0.5, "oscillator late at the start, reference early");
+    near(late_start(-120).phase_start_ps, 120, 0.5, "oscillator early at the start");
+    auto late_clock = synthetic_loop(0, 0, 0.6);
+    late_clock.core.erase(late_clock.core.begin(), std::upper_bound(late_clock.core.begin(), late_clock.core.end(), 5e-9));
+    for (double& t : late_clock.core)
+        if (t < 1e-9 + 2.5 / 150e6) t += 200e-12;
+    near(judge(late_clock).phase_start_ps, -200, 0.5, "start taken at the first reference edge that the clock spans");
 
     check(judge(synthetic_loop(0, 0, 0.95)).locked == 0, "vtune above 0.9 V is not locked");
     check(judge(synthetic_loop(0, 0, 0.25)).locked == 0, "vtune below 0.3 V is not locked");

@@ -176,6 +176,7 @@ int run_lock(int argc, char** argv) {
     print("freq_error_ppm", figures.frequency_error_ppm);
     print("phase_offset_ps", figures.phase_offset_ps);
     print("phase_drift_ps", figures.phase_drift_ps);
+    print("phase_start_ps", figures.phase_start_ps);
     print("vtune_min_v", figures.vtune_min);
     print("vtune_max_v", figures.vtune_max);
 

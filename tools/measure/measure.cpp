@@ -304,21 +304,27 @@ LockFigures judge_lock(const std::vector<double>& core_edges, const std::vector<
     figures.frequency_error_ppm = (fitted_frequency(core) / target - 1.0) * 1e6;
 
     // Oscillator phase at each reference edge against N cycles a reference cycle
-    std::vector<double> phase;
-    for (std::size_t k = first_reference; k < reference_edges.size(); ++k) {
+    auto phase_at = [&](std::size_t k) {
         double r = reference_edges[k];
         auto after = std::upper_bound(core_edges.begin(), core_edges.end(), r);
         if (after == core_edges.begin() || after == core_edges.end())
             throw MeasureError("a reference edge lies outside the core clock");
         double before = *(after - 1);
         double cycles = static_cast<double>(after - 1 - core_edges.begin()) + (r - before) / (*after - before);
-        phase.push_back((cycles - rule.ratio * static_cast<double>(k - first_reference)) / target);
-    }
+        return (cycles - rule.ratio * (static_cast<double>(k) - static_cast<double>(first_reference))) / target;
+    };
+    std::vector<double> phase;
+    for (std::size_t k = first_reference; k < reference_edges.size(); ++k) phase.push_back(phase_at(k));
     std::size_t half = phase.size() / 2;
     double first = 0, last = 0;
     for (std::size_t i = 0; i < half; ++i) first += phase[i];
     for (std::size_t i = half; i < phase.size(); ++i) last += phase[i];
     figures.phase_drift_ps = (last / (phase.size() - half) - first / half) * 1e12;
+
+    // Phase error at the first reference edge that the core clock spans
+    std::size_t start = 0;
+    while (start < first_reference && reference_edges[start] <= core_edges.front()) ++start;
+    figures.phase_start_ps = (phase_at(start) - (first + last) / phase.size()) * 1e12;
 
     // Detector phase offset, divider minus nearest reference edge
     double offset = 0;

@@ -98,6 +98,7 @@ struct LockFigures {
     double frequency_error_ppm;
     double phase_drift_ps;
     double phase_offset_ps;
+    double phase_start_ps;
     double vtune_min;
     double vtune_max;
 };
@@ -124,7 +125,9 @@ std::vector<double> paired_reference_edges(const std::vector<double>& reference_
 // the core clock phase at each reference edge less N cycles a reference cycle,
 // in seconds, so the modulator's divider pattern does not enter it; the drift
 // is the mean of the window's second half less that of its first half. The
-// detector offset (divider edge less reference edge) is reported, not judged.
+// detector offset (divider edge less reference edge) is reported, not judged,
+// and so is the phase error at the first reference edge of the run against the
+// window's mean (negative when the reference comes early).
 LockFigures judge_lock(const std::vector<double>& core_edges, const std::vector<double>& reference_edges,
                        const std::vector<double>& divider_edges, const std::vector<double>& time,
                        const std::vector<double>& vtune, const LockRule& rule);
