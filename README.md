@@ -17,7 +17,29 @@ This is the first loop: every analog block is a first-cut transistor circuit, th
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (no block is drawn yet) and names the recorded run that made it. Rows that the specification states for the model, the pump bench and the logic are not built yet and are on the pending list.
+
+| Row | Limit | Typical | Slow | Fast | Run |
+|---|---|---|---|---|---|
+| VCO lowest frequency, 64 codes, 0.3 to 0.9 V | ≤ 7.60 GHz | 7.355 | 7.388 | 7.270 | `runs/vco/CORNER` |
+| VCO highest frequency | ≥ 7.98 GHz | 8.480 | 8.677 | 8.203 | `runs/vco/CORNER` |
+| Lowest frequency at vtune 0.5 V (own row) | ≤ 7.60 GHz | 7.368 | 7.402 | 7.281 | `runs/vco/CORNER` |
+| Highest frequency at vtune 0.7 V (own row) | ≥ 7.98 GHz | 8.466 | 8.664 | 8.190 | `runs/vco/CORNER` |
+| Smallest band overlap | ≥ 10 % | 29.7 | 25.8 | 33.8 | `runs/vco/CORNER` |
+| K_VCO max / min, mean slope 0.3 to 0.9 V | ≤ 1.5 | 1.135 | 1.240 | 1.110 | `runs/vco/CORNER` |
+| Largest K_VCO | ≤ 100 MHz/V | 75.5 | 83.7 | 66.6 | `runs/vco/CORNER` |
+| Smallest K_VCO | | 66.6 | 67.5 | 60.0 | `runs/vco/CORNER` |
+| Local K_VCO at 0.35 V, min to max | | 60.4 to 67.8 | 67.0 to 80.9 | 52.4 to 62.1 | `runs/vco/CORNER` |
+| Local K_VCO at 0.6 V | | 79.6 to 93.7 | 80.5 to 96.0 | 64.7 to 79.7 | `runs/vco/CORNER` |
+| Local K_VCO at 0.85 V | | 49.2 to 64.5 | 56.1 to 63.1 | 55.1 to 68.2 | `runs/vco/CORNER` |
+| K_VCO max / min with one plain varactor | stretch, printed | 1.517 | | | `runs/vco/typical` |
+LOOP_ROWS
+
+The `vco` bench takes about 23 minutes a corner on one thread and the `loop` bench LOOP_MINUTES. `runs/README.md` lists the command behind each folder.
+
+![Tuning curves at typical](doc/plots/tuning_typical.png)
+
+![Settling run at typical](doc/plots/lock_settling_typical.png)
 
 ## Running it
 
@@ -39,8 +61,8 @@ Benches run with `set num_threads=1` and fixed seeds; `signoff run` starts the b
 The `loop` bench (`tools/bench_loop`) runs at N = 25.9, a 3.885 GHz core clock, in fractional mode with the modulator acting through `d_cosim`. A whole transistor run of the loop takes hours on one thread (about 18 ms a time step at 2.5 ps, so 1.5 µs is 600,000 steps), so CI takes the two runs that the specification allows in its place, and the whole run is the make target `make loop-whole`, whose recorded result is cited in the results table.
 
 1. **Fit.** On the transistor VCO with its divide-by-2 load, a binary search at vtune 0.6 V picks the band nearest the target, and that band's frequency is measured from 0.3 to 0.9 V. A short run of the whole transistor loop with the reference held off gives the first divider edge and the delay from the core clock to the divider output.
-2. **Settling run.** The transistor detector, pump, filter and bias generator close the loop around a behavioural oscillator and dividers (an XSPICE `d_osc` on the fitted tuning curve and a Verilated MMD with the fitted delay). It starts with vtune 5 mV above the fitted lock point and the reference 300 ps earlier than the lock phase, runs for 3 µs, and is judged by the lock rule.
-3. **Ten reference cycles on transistors.** The whole transistor loop starts from the settled filter voltages with the reference 300 ps off the settled phase. It must divide by exactly the modulus that the modulator sets in every cycle, and the filter's integrating node must move with the sign that the measured phase errors call for. The supply power is taken over these cycles.
+2. **Settling run.** The transistor detector, pump, filter and bias generator close the loop around a behavioural oscillator and dividers (an XSPICE `d_osc` on the fitted tuning curve and a Verilated MMD with the fitted delay). It starts with vtune 5 mV above the fitted lock point and the reference about 300 ps earlier than its position in lock, runs for 3 µs, and is judged by the lock rule. The reference is placed 950 ps plus 300 ps before the first divider edge, because in lock the reference sits about 950 ps before the first divider edge of a warm-started modulator (the detector's offset with the pump's offset current, plus the modulator's divider phase at that edge). The run prints the phase error that it really started with (`settle_phase_start_ps`, negative when the reference is early), and the lock offset of the corner that it found (`lock_offset_ps`).
+3. **Ten reference cycles on transistors.** The whole transistor loop starts from the settled filter voltages, with the reference 300 ps earlier than the corner's lock offset. The tank is started by a short kick from its operating point, as on the `vco` bench. It must divide by exactly the modulus that the modulator sets in every cycle, and the filter's integrating node must move with the sign that the measured phase errors call for. The supply power is taken over these cycles. `cycles_freq_error_ppm` is the mean core-clock frequency over the last eight of these cycles while the loop is still correcting the 300 ps, not a lock figure.
 
 `locked` is 1 when the settling run meets the lock rule and the transistor run shows the right count and a correction of the right sign. The whole run (`SAWQUELL_LOOP=whole`) is judged by the lock rule alone.
 
