@@ -91,8 +91,11 @@ pending list (``signoff/pending``) under the key given.
      - The measured run decides. Above 30 minutes CI runs the settling run with the
        oscillator and dividers fitted at the corner plus ten reference cycles on
        transistors, and the whole run is a make target with a recorded result.
-     - ``loop`` bench (``tools/bench_loop``) and ``make loop-whole``, recorded under
-       ``runs/loop/``.
+     - ``loop`` bench (``tools/bench_loop``), 30 to 34 minutes a corner on one
+       thread (``runs/loop/CORNER``), of which 15 are the fitted settling run and 11
+       to 15 the ten transistor cycles. The whole transistor run takes about 18 ms a
+       2.5 ps step, hours for 1.5 us, and is ``make loop-whole``
+       (``runs/loop-whole/typical``).
    * - R10
      - The MIM spread between bcs and wcs is 20 %, not 10 %.
      - low

@@ -33,9 +33,19 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Local K_VCO at 0.6 V | | 79.6 to 93.7 | 80.5 to 96.0 | 64.7 to 79.7 | `runs/vco/CORNER` |
 | Local K_VCO at 0.85 V | | 49.2 to 64.5 | 56.1 to 63.1 | 55.1 to 68.2 | `runs/vco/CORNER` |
 | K_VCO max / min with one plain varactor | stretch, printed | 1.517 | | | `runs/vco/typical` |
-LOOP_ROWS
+| Loop locks (`locked`: settling run, count and correction on transistors) | = 1 | 1 | 1 | no figure, see below | `runs/loop/CORNER` |
+| Settling run, frequency error over the last 40 cycles | within ±10 ppm | +0.48 | -0.87 | -0.31 | `runs/loop/CORNER` |
+| Settling run, move of the mean phase error | ≤ 5 ps | 0.19 | 0.08 | 0.20 | `runs/loop/CORNER` |
+| Settling run, vtune over the last 40 cycles | 0.3 to 0.9 V | 0.571 to 0.650 | 0.471 to 0.527 | 0.611 to 0.717 | `runs/loop/CORNER` |
+| Settling run, phase error at the start | | -316 ps | -282 ps | -335 ps | `runs/loop/CORNER` |
+| Ten transistor cycles, moduli counted right | every cycle | 9 of 9 | 9 of 9 | not run | `runs/loop/CORNER` |
+| Ten transistor cycles, integrating node, predicted and measured | same sign | +20.3 and +12.1 mV | +21.7 and +9.1 mV | not run | `runs/loop/CORNER` |
+| Supply power of the IP in the ten transistor cycles | ≤ 90 mW at typical | 16.8 mW | 13.3 mW | | `runs/loop/CORNER` |
+| Whole transistor loop, 1.5 µs from the preset (`make loop-whole`) | lock rule | not recorded yet; the run takes about three hours on one thread | | | `runs/loop-whole/typical` |
 
-The `vco` bench takes about 23 minutes a corner on one thread and the `loop` bench LOOP_MINUTES. `runs/README.md` lists the command behind each folder.
+At fast the settling run locks, but the ten transistor cycles do not start, because the operating point of the whole transistor deck does not converge at the settled filter voltages (failure note "Transistor loop operating point at the fast corner"). `lock_corners` is on the pending list for that reason. From the 300 ps start, the 40-cycle frequency error of the typical settling run stays within 10 ppm from about 2.2 µs on.
+
+The `vco` bench takes about 23 minutes a corner on one thread and the `loop` bench 30 to 34 minutes (15 of them the settling run, 11 to 15 the ten transistor cycles). `runs/README.md` lists the command behind each folder.
 
 ![Tuning curves at typical](doc/plots/tuning_typical.png)
 

@@ -44,6 +44,20 @@ The technique comes from a fractional-N synthesizer for mobile DTV in 0.18 µm C
 
 The block currents come from the block benches at typical (`tb_vco`, `tb_div2`, `tb_out_buffer`, `tb_mmd`, `tb_pfd`, `tb_pump`, `tb_bias` in `signoff/sawquell.toml`). The ports are in `doc/blocks.md`.
 
+## Tuning and gain
+
+The `vco` bench (recorded in `runs/vco/typical`, `slow` and `fast`, schematic) gives the figures below. Every edge is reached inside the vtune monitor's window less the drift allowance, and the gain spread is 1.11 to 1.24 against 1.52 for one plain varactor at typical.
+
+| Corner | Range at 0.3 to 0.9 V | Mean K_VCO, min to max | Ratio | Local K_VCO at 0.35 / 0.6 / 0.85 V, lowest |
+|---|---|---|---|---|
+| typical | 7.355 to 8.480 GHz | 66.6 to 75.5 MHz/V | 1.135 | 60.4 / 79.6 / 49.2 MHz/V |
+| slow | 7.388 to 8.677 GHz | 67.5 to 83.7 MHz/V | 1.240 | 67.0 / 80.5 / 56.1 MHz/V |
+| fast | 7.270 to 8.203 GHz | 60.0 to 66.6 MHz/V | 1.110 | 52.4 / 64.7 / 55.1 MHz/V |
+
+The local gain falls below the 60 MHz/V that the loop filter was sized for near both ends of the window (49 MHz/V at 0.85 V at typical, 52 MHz/V at 0.35 V at fast). Inside the 0.4 to 0.8 V lock window it stays higher, but the loop model must use the local values when it checks the 1.0 MHz bandwidth floor.
+
+![Tuning curves at typical](plots/tuning_typical.png)
+
 ## Results
 
 The results table is in the README, with the run that made each figure.
