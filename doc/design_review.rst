@@ -119,8 +119,14 @@ pending list (``signoff/pending``) under the key given.
      - high
      - ``tb_bias`` ramps the supply from zero and raises ``en`` at each corner. The
        sequencer's wait must exceed the worst measured start-up with margin.
-     - ``tb_bias``. The sequencer and its wait are not built yet (pending
-       ``logic_sequencer``).
+     - ``tb_bias`` settles 0.44 to 0.55 us after ``en`` and 1.18 to 1.45 us after
+       the supply starts, with no zero-current state at any corner.
+       ``benches/blocks/vco_start.sp`` starts the bias generator and the VCO (code 0,
+       divide-by-2 load) from zero supply. At slow its amplitude is within 5 % of
+       final 1.67 us after the supply starts, and its current within 1 % after
+       2.18 us, beyond the 2 us that the plan assumed. That deck has run at slow
+       only and is not yet a bench of the sign-off (pending ``bench_vco_start``).
+       The sequencer and its wait are not built yet (pending ``logic_sequencer``).
    * - C3
      - The offset current's pulse and the modulator together take the pump node
        about 0.25 V from vtune, beyond the range that the pump bench checks.
