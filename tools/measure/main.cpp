@@ -49,6 +49,12 @@ Probe parse_probe(const std::string& text) {
     return probe;
 }
 
+// Rising edges of a probed column; hysteresis in volts
+std::vector<double> rising_edges(const Waveform& wave, const std::string& option, double hysteresis) {
+    Probe probe = parse_probe(option);
+    return crossings(wave.time, wave.column(probe.column), probe.level, Edge::rising, hysteresis);
+}
+
 std::map<std::string, std::string> parse_options(int argc, char** argv, int first) {
     std::map<std::string, std::string> options;
     for (int i = first; i < argc; i += 2) {
@@ -162,14 +168,11 @@ int run_lock(int argc, char** argv) {
     rule.reference_hz = number(require(options, "reference"));
     if (options.count("cycles")) rule.cycles = static_cast<int>(number(options["cycles"]));
 
-    Probe core = parse_probe(require(options, "core"));
-    Probe ref = parse_probe(require(options, "ref"));
-    Probe div = parse_probe(require(options, "div"));
     std::string vtune = require(options, "vtune");
 
-    auto core_edges = crossings(wave.time, wave.column(core.column), core.level, Edge::rising, 0.02);
-    auto ref_edges = crossings(wave.time, wave.column(ref.column), ref.level, Edge::rising, 0.1);
-    auto div_edges = crossings(wave.time, wave.column(div.column), div.level, Edge::rising, 0.1);
+    auto core_edges = rising_edges(wave, require(options, "core"), 0.02);
+    auto ref_edges = rising_edges(wave, require(options, "ref"), 0.1);
+    auto div_edges = rising_edges(wave, require(options, "div"), 0.1);
     LockFigures figures = judge_lock(core_edges, ref_edges, div_edges, wave.time, wave.column(vtune), rule);
 
     print("locked", figures.locked);
@@ -195,11 +198,9 @@ int run_divider(int argc, char** argv) {
     if (argc < 3) throw MeasureError("divider needs a waveform");
     Waveform wave = read_waveform_file(argv[2]);
     auto options = parse_options(argc, argv, 3);
-    Probe core = parse_probe(require(options, "core"));
-    Probe div = parse_probe(require(options, "div"));
 
-    auto core_edges = crossings(wave.time, wave.column(core.column), core.level, Edge::rising, 0.02);
-    auto div_edges = crossings(wave.time, wave.column(div.column), div.level, Edge::rising, 0.1);
+    auto core_edges = rising_edges(wave, require(options, "core"), 0.02);
+    auto div_edges = rising_edges(wave, require(options, "div"), 0.1);
     if (div_edges.empty()) throw MeasureError("no divider edge");
     auto delays = divider_delays(core_edges, div_edges);
     print("divider_first_edge_s", div_edges.front());
@@ -212,8 +213,6 @@ int run_count(int argc, char** argv) {
     if (argc < 3) throw MeasureError("count needs a waveform");
     Waveform wave = read_waveform_file(argv[2]);
     auto options = parse_options(argc, argv, 3);
-    Probe core = parse_probe(require(options, "core"));
-    Probe div = parse_probe(require(options, "div"));
     double vdd = number(require(options, "vdd"));
     int skip = options.count("skip") ? static_cast<int>(number(options["skip"])) : 1;
 
@@ -222,8 +221,8 @@ int run_count(int argc, char** argv) {
     for (std::string bit; std::getline(list, bit, ',');) bits.push_back(bit);
     if (bits.size() != 4) throw MeasureError("--p needs four columns, p3 first");
 
-    auto core_edges = crossings(wave.time, wave.column(core.column), core.level, Edge::rising, 0.02);
-    auto div_edges = crossings(wave.time, wave.column(div.column), div.level, Edge::rising, 0.1);
+    auto core_edges = rising_edges(wave, require(options, "core"), 0.02);
+    auto div_edges = rising_edges(wave, require(options, "div"), 0.1);
     if (static_cast<int>(div_edges.size()) < skip + 3) throw MeasureError("too few divider edges");
     div_edges.erase(div_edges.begin(), div_edges.begin() + skip);
 
@@ -263,10 +262,8 @@ int run_correction(int argc, char** argv) {
     if (argc < 3) throw MeasureError("correction needs a waveform");
     Waveform wave = read_waveform_file(argv[2]);
     auto options = parse_options(argc, argv, 3);
-    Probe ref = parse_probe(require(options, "ref"));
-    Probe div = parse_probe(require(options, "div"));
-    auto ref_edges = crossings(wave.time, wave.column(ref.column), ref.level, Edge::rising, 0.1);
-    auto div_edges = crossings(wave.time, wave.column(div.column), div.level, Edge::rising, 0.1);
+    auto ref_edges = rising_edges(wave, require(options, "ref"), 0.1);
+    auto div_edges = rising_edges(wave, require(options, "div"), 0.1);
     auto result = judge_correction(ref_edges, div_edges, wave.time, wave.column(require(options, "node")),
                                    number(require(options, "offset")), number(require(options, "icp")),
                                    number(require(options, "capacitance")));
