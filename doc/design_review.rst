@@ -94,8 +94,8 @@ pending list (``signoff/pending``) under the key given.
      - ``loop`` bench (``tools/bench_loop``), 30 to 34 minutes a corner on one
        thread (``runs/loop/CORNER``), of which 15 are the fitted settling run and 11
        to 15 the ten transistor cycles. The whole transistor run takes about 18 ms a
-       2.5 ps step, hours for 1.5 us, and is ``make loop-whole``
-       (``runs/loop-whole/typical``).
+       2.5 ps step, and is ``make loop-whole``. Its first run of 1.5 us had not
+       finished after 4 hours, so ``runs/loop-whole/typical`` holds no record yet.
    * - R10
      - The MIM spread between bcs and wcs is 20 %, not 10 %.
      - low
@@ -122,10 +122,12 @@ pending list (``signoff/pending``) under the key given.
      - ``tb_bias`` settles 0.44 to 0.55 us after ``en`` and 1.18 to 1.45 us after
        the supply starts, with no zero-current state at any corner.
        ``benches/blocks/vco_start.sp`` starts the bias generator and the VCO (code 0,
-       divide-by-2 load) from zero supply. At slow its amplitude is within 5 % of
-       final 1.67 us after the supply starts, and its current within 1 % after
-       2.18 us, beyond the 2 us that the plan assumed. That deck has run at slow
-       only and is not yet a bench of the sign-off (pending ``bench_vco_start``).
+       divide-by-2 load) from zero supply, run by hand under ``signoff sim``. With
+       ``en`` rising with the supply, the amplitude is within 5 % of final after
+       1.54, 1.67 and 1.17 us at typical, slow and fast, and the VCO current within
+       1 % after 2.14, 2.18 and 1.70 us. At slow and -40 C they are 2.45 and
+       2.86 us, so the case holds: the plan's 2 us is too short. The deck is not a
+       sign-off bench yet (pending ``bench_vco_start``).
        The sequencer and its wait are not built yet (pending ``logic_sequencer``).
    * - C3
      - The offset current's pulse and the modulator together take the pump node

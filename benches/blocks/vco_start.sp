@@ -14,6 +14,11 @@
 .param code=0
 .csparam late={1-early}
 
+* Run length from the supply start, for en with the supply. At slow, -40 C and 1.14 V
+* the VCO current still rises at 3 us, and a run there needs run_us=4.5.
+.param run_us=3
+.csparam run_end={run_us*1e-6}
+
 * supply ramp from zero in 1 us, generator and VCO on their own sources
 vddb vddb 0 pwl(0 0 1u {vdd})
 vddv vddv 0 pwl(0 0 1u {vdd})
@@ -55,7 +60,8 @@ cw_divn divn 0 20f
 
 * Transient analysis has no noise, and the symmetric tank would stay at rest. A 1 uA
 * tone near the tank frequency stands in for it, switched on at 0.6 us or at the late
-* en edge, before the core can oscillate.
+* en edge, before the core can oscillate. The start times moved by under 3 ns with a
+* 10 nA tone from time zero.
 iseed outp outn sin(0 1u 7.5g {0.6u + (1 - early)*0.905u})
 
 * probes, each through 2 ns: mean of |v(outp)-v(outn)| and the VCO supply current
@@ -66,18 +72,20 @@ bsup sup 0 v=-i(vddv)
 rsup sup isup 1k
 csup isup 0 2p
 
-* Plain trapezoidal steps: xmu=0.4 lowered the tank amplitude by 5% even at 2.5 ps.
+* Plain trapezoidal steps, because xmu=0.4 lowered the tank amplitude by 5% even at 2.5 ps
 .options method=trap klu
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(env) v(isup) i(vm_vco) i(vm_div)
 
-* The step limit of 0.2 ns holds only before the tone. From then on the error
-* control keeps steps near 6 ps, and the envelope agrees with 2.5 ps steps.
+* The 0.2 ns step limit applies only before the tone. From then on the error control
+* keeps steps near 6 ps, and a run at 2.5 ps gave start times within 12 ns and an
+* amplitude within 0.3% of these. Without the tone, 1 ns steps held the tank at rest
+* until 1.65 us at typical.
 let tseed = 0.6e-6 + late*0.905e-6
 let ten = late*1.505e-6
-let tstop = 3e-6 + late*0.8e-6
+let tstop = run_end + late*0.8e-6
 tran 200p $&tstop 0 200p
 
 let broken = 0
@@ -115,6 +123,23 @@ end
 let stuck = 0
 if ibv lt 50e-6 or ibd lt 50e-6
   let stuck = 1
+end
+
+* still settling at the end of the run
+let tback = tend - 300e-9
+let tback_end = tstop - 300e-9
+let envb = -1
+let isupb = -1
+meas tran envb avg v(env) from=$&tback to=$&tback_end
+meas tran isupb avg v(isup) from=$&tback to=$&tback_end
+if envb lt 0 or isupb lt 0
+  echo "error: drift not measured"
+  let broken = 1
+else
+  if abs(isupf/isupb - 1) gt 0.003 or abs(envf/envb - 1) gt 0.01
+    echo "error: the VCO still settles at the end of the run, so give a larger run_us"
+    let broken = 1
+  end
 end
 
 * last exit from the 5% and 1% bands

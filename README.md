@@ -41,7 +41,7 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Ten transistor cycles, moduli counted right | every cycle | 9 of 9 | 9 of 9 | not run | `runs/loop/CORNER` |
 | Ten transistor cycles, integrating node, predicted and measured | same sign | +20.3 and +12.1 mV | +21.7 and +9.1 mV | not run | `runs/loop/CORNER` |
 | Supply power of the IP in the ten transistor cycles | ≤ 90 mW at typical | 16.8 mW | 13.3 mW | | `runs/loop/CORNER` |
-| Whole transistor loop, 1.5 µs from the preset (`make loop-whole`) | lock rule | not recorded yet; the run takes about three hours on one thread | | | `runs/loop-whole/typical` |
+| Whole transistor loop, 1.5 µs from the preset (`make loop-whole`) | lock rule | not recorded: the first run, started with a 32 ps phase error, had not finished after 4 hours on one thread | | | `runs/loop-whole/typical` |
 
 At fast the settling run locks, but the ten transistor cycles do not start, because the operating point of the whole transistor deck does not converge at the settled filter voltages (failure note "Transistor loop operating point at the fast corner"). `lock_corners` is on the pending list for that reason. From the 300 ps start, the 40-cycle frequency error of the typical settling run stays within 10 ppm from about 2.2 µs on.
 
@@ -68,7 +68,7 @@ Benches run with `set num_threads=1` and fixed seeds; `signoff run` starts the b
 
 ## The loop bench and the lock rule
 
-The `loop` bench (`tools/bench_loop`) runs at N = 25.9, a 3.885 GHz core clock, in fractional mode with the modulator acting through `d_cosim`. A whole transistor run of the loop takes hours on one thread (about 18 ms a time step at 2.5 ps, so 1.5 µs is 600,000 steps), so CI takes the two runs that the specification allows in its place, and the whole run is the make target `make loop-whole`, whose recorded result is cited in the results table.
+The `loop` bench (`tools/bench_loop`) runs at N = 25.9, a 3.885 GHz core clock, in fractional mode with the modulator acting through `d_cosim`. A whole transistor run of the loop takes hours on one thread (about 18 ms a time step at 2.5 ps, so 1.5 µs is 600,000 steps; the first 1.5 µs run had not finished after 4 hours beside other runs), so CI takes the two runs that the specification allows in its place, and the whole run is the make target `make loop-whole`, whose recorded result is cited in the results table.
 
 1. **Fit.** On the transistor VCO with its divide-by-2 load, a binary search at vtune 0.6 V picks the band nearest the target, and that band's frequency is measured from 0.3 to 0.9 V. A short run of the whole transistor loop with the reference held off gives the first divider edge and the delay from the core clock to the divider output.
 2. **Settling run.** The transistor detector, pump, filter and bias generator close the loop around a behavioural oscillator and dividers (an XSPICE `d_osc` on the fitted tuning curve and a Verilated MMD with the fitted delay). It starts with vtune 5 mV above the fitted lock point and the reference about 300 ps earlier than its position in lock, runs for 3 µs, and is judged by the lock rule. The reference is placed 950 ps plus 300 ps before the first divider edge, because in lock the reference sits about 950 ps before the first divider edge of a warm-started modulator (the detector's offset with the pump's offset current, plus the modulator's divider phase at that edge). The run prints the phase error that it really started with (`settle_phase_start_ps`, negative when the reference is early), and the lock offset of the corner that it found (`lock_offset_ps`).
