@@ -4,7 +4,11 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 CORNER ?= typical
 CONFIG := signoff/sawquell.toml
 
-MEASURE_SOURCES := tools/measure/measure.cpp tools/measure/measure.hpp
+# Measurement library: every source in tools/measure except the command's main
+MEASURE_LIBRARY := $(filter-out tools/measure/main.cpp,$(wildcard tools/measure/*.cpp))
+MEASURE_SOURCES := $(MEASURE_LIBRARY) $(wildcard tools/measure/*.hpp)
+# One known-answer test program for each tests/measure/test_*.cpp
+MEASURE_TESTS := $(patsubst tests/measure/%.cpp,build/bin/%,$(wildcard tests/measure/test_*.cpp))
 
 COSIM := build/cosim/sawquell_mash111_cosim.vvp build/cosim/sawquell_mmd_model.so
 COSIM_SOURCES := rtl/sawquell_mash111.sv rtl/sawquell_mash111_cosim.sv benches/loop/sawquell_mmd_model.v \
@@ -24,14 +28,14 @@ build/cosim/.built: $(COSIM_SOURCES)
 
 build/bin/sqmeasure: $(MEASURE_SOURCES) tools/measure/main.cpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Itools/measure tools/measure/measure.cpp tools/measure/main.cpp -o $@
+	$(CXX) $(CXXFLAGS) -Itools/measure $(MEASURE_LIBRARY) tools/measure/main.cpp -o $@
 
-build/bin/test_measure: $(MEASURE_SOURCES) tests/measure/test_measure.cpp
+build/bin/test_%: $(MEASURE_SOURCES) tests/measure/test_%.cpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Itools/measure tools/measure/measure.cpp tests/measure/test_measure.cpp -o $@
+	$(CXX) $(CXXFLAGS) -Itools/measure $(MEASURE_LIBRARY) tests/measure/test_$*.cpp -o $@
 
-test: build/bin/test_measure
-	build/bin/test_measure
+test: $(MEASURE_TESTS)
+	@for program in $(MEASURE_TESTS); do echo "$$program"; $$program || exit 1; done
 	tests/rtl/run_mash111.sh
 
 # Benches at one corner
