@@ -14,7 +14,7 @@ COSIM := build/cosim/sawquell_mash111_cosim.vvp build/cosim/sawquell_mmd_model.s
 COSIM_SOURCES := rtl/sawquell_mash111.sv rtl/sawquell_mash111_cosim.sv benches/loop/sawquell_mmd_model.v \
                  benches/loop/build_cosim.sh
 
-.PHONY: all tools cosim test loop vco loop-whole record-vco record-loop plots signoff clean
+.PHONY: all tools cosim test logic-test loop vco loop-whole record-vco record-loop plots signoff clean
 
 all: tools cosim
 
@@ -37,6 +37,12 @@ build/bin/test_%: $(MEASURE_SOURCES) tests/measure/test_%.cpp
 test: $(MEASURE_TESTS)
 	@for program in $(MEASURE_TESTS); do echo "$$program"; $$program || exit 1; done
 	tests/rtl/run_mash111.sh
+	$(MAKE) --no-print-directory logic-test
+
+# Logic: synthesis check and the reset test, which must see no unknown output bit
+logic-test:
+	tests/rtl/synth_check.sh
+	@result=$$(tests/rtl/run_reset.sh) && echo "$$result" && echo "$$result" | grep -qx 'reset_unknowns = 0'
 
 # Benches at one corner
 vco: all
