@@ -39,9 +39,11 @@ test: $(MEASURE_TESTS)
 	tests/rtl/run_mash111.sh
 	$(MAKE) --no-print-directory logic-test
 
-# Logic: synthesis check and the reset test, which must see no unknown output bit
+# Logic: synthesis check, behavioural loop testbench, and the reset test, which must
+# see no unknown output bit
 logic-test:
 	tests/rtl/synth_check.sh
+	tests/rtl/run_logic.sh > /dev/null && grep -E '^[0-9]+ passed' build/tests/rtl/tb_sawquell_logic.log
 	@result=$$(tests/rtl/run_reset.sh) && echo "$$result" && echo "$$result" | grep -qx 'reset_unknowns = 0'
 
 # Benches at one corner

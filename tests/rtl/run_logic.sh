@@ -1,0 +1,18 @@
+#!/usr/bin/env bash
+# Compile and run the sawquell_logic testbench in Icarus; exits non-zero on any failure
+set -euo pipefail
+root=$(cd "$(dirname "$0")/../.." && pwd)
+build=${SAWQUELL_BUILD:-$root/build}/tests/rtl
+mkdir -p "$build"
+
+sources=()
+for file in "$root"/rtl/sawquell_*.sv; do
+    case "$file" in *_cosim.sv) ;; *) sources+=("$file") ;; esac
+done
+
+iverilog -g2012 -Wall -Wno-timescale -o "$build/tb_sawquell_logic.vvp" -s tb_sawquell_logic \
+    "${sources[@]}" "$root/tests/rtl/tb_sawquell_logic.sv"
+vvp -n "$build/tb_sawquell_logic.vvp" | tee "$build/tb_sawquell_logic.log"
+
+# vvp can exit 0 after $fatal in some versions, so the summary line decides as well
+grep -Eq '^[0-9]+ passed, 0 failed$' "$build/tb_sawquell_logic.log"
