@@ -14,7 +14,7 @@ COSIM := build/cosim/sawquell_mash111_cosim.vvp build/cosim/sawquell_mmd_model.s
 COSIM_SOURCES := rtl/sawquell_mash111.sv rtl/sawquell_mash111_cosim.sv benches/loop/sawquell_mmd_model.v \
                  benches/loop/build_cosim.sh
 
-.PHONY: all tools cosim test logic-test loop vco loop-whole record-vco record-loop plots signoff clean
+.PHONY: all tools cosim test logic-test mash-test loop vco loop-whole record-vco record-loop plots signoff clean
 
 all: tools cosim
 
@@ -38,12 +38,29 @@ test: $(MEASURE_TESTS)
 	@for program in $(MEASURE_TESTS); do echo "$$program"; $$program || exit 1; done
 	tests/rtl/run_mash111.sh
 	$(MAKE) --no-print-directory logic-test
+	$(MAKE) --no-print-directory mash-test
+
+# Modulator spectrum against (1 - z^-1)^3, on the Verilated modulator
+VERILATOR_ROOT_DIR = $(shell verilator --getenv VERILATOR_ROOT)
+
+build/mash/obj/libVsawquell_mash111.a: rtl/sawquell_mash111.sv
+	@mkdir -p build/mash
+	verilator --cc --build -j 1 -CFLAGS -std=c++17 -Mdir build/mash/obj rtl/sawquell_mash111.sv > build/mash/verilator.log
+
+build/mash/test_mash_spectrum: tests/mash/mash_spectrum.cpp tests/mash/mash_spectrum.hpp \
+                               tests/mash/test_mash_spectrum.cpp build/mash/obj/libVsawquell_mash111.a
+	$(CXX) $(CXXFLAGS) -Itests/mash -Ibuild/mash/obj -isystem $(VERILATOR_ROOT_DIR)/include \
+	    -isystem $(VERILATOR_ROOT_DIR)/include/vltstd tests/mash/mash_spectrum.cpp tests/mash/test_mash_spectrum.cpp \
+	    build/mash/obj/libVsawquell_mash111.a build/mash/obj/libverilated.a -pthread -o $@
+
+mash-test: build/mash/test_mash_spectrum
+	build/mash/test_mash_spectrum
 
 # Logic: synthesis check, behavioural loop testbench, and the reset test, which must
 # see no unknown output bit
 logic-test:
 	tests/rtl/synth_check.sh
-	tests/rtl/run_logic.sh > /dev/null && grep -E '^[0-9]+ passed' build/tests/rtl/tb_sawquell_logic.log
+	tests/rtl/run_logic.sh
 	@result=$$(tests/rtl/run_reset.sh) && echo "$$result" && echo "$$result" | grep -qx 'reset_unknowns = 0'
 
 # Benches at one corner

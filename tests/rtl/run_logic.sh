@@ -12,7 +12,10 @@ done
 
 iverilog -g2012 -Wall -Wno-timescale -o "$build/tb_sawquell_logic.vvp" -s tb_sawquell_logic \
     "${sources[@]}" "$root/tests/rtl/tb_sawquell_logic.sv"
-vvp -n "$build/tb_sawquell_logic.vvp" | tee "$build/tb_sawquell_logic.log"
+log=$build/tb_sawquell_logic.log
+rm -f "$log"
+vvp -n "$build/tb_sawquell_logic.vvp" > "$log" || true
+grep -E '^FAIL|^FATAL|^[0-9]+ passed' "$log" || true
 
 # vvp can exit 0 after $fatal in some versions, so the summary line decides as well
-grep -Eq '^[0-9]+ passed, 0 failed$' "$build/tb_sawquell_logic.log"
+grep -Eq '^[0-9]+ passed, 0 failed$' "$log"
