@@ -17,6 +17,7 @@ module sawquell_band_search #(
     input  logic        rst_n,
 
     input  logic        start,
+    input  logic        abort,
     input  logic [28:0] ratio,
     output logic        done,
     output logic [5:0]  band,
@@ -69,7 +70,7 @@ module sawquell_band_search #(
     assign carry_rise = carry_seen && !carry_last;
 
     // Count and comparisons
-    // count_q is multi-bit and asynchronous, and is read only q_end the gate has been
+    // count_q is multi-bit and asynchronous, and is read only after the gate has been
     // closed for at least DrainCycles, so it is a quasi-static input (false path).
     assign measured = {carries, 6'b0} + 16'(q_end) - 16'(q_start);
     assign target = 42'(ratio) * 42'(GateCycles);
@@ -89,7 +90,7 @@ module sawquell_band_search #(
             have_slow  <= 1'b0;
             count_slow <= '0;
             count_fast <= '0;
-            q_start     <= '0;
+            q_start    <= '0;
             q_end      <= '0;
             carries    <= '0;
             done       <= 1'b0;
@@ -101,7 +102,11 @@ module sawquell_band_search #(
 
             if (carry_rise && (step == Gate || step == Drain)) carries <= carries + 1'b1;
 
-            case (step)
+            if (abort) begin
+                step     <= Idle;
+                timer    <= '0;
+                count_en <= 1'b0;
+            end else case (step)
                 Idle: begin
                     if (start) begin
                         result     <= '0;
@@ -116,7 +121,7 @@ module sawquell_band_search #(
 
                 Settle: begin
                     if (timer == TimerWidth'(SettleCycles - 1)) begin
-                        q_start   <= count_q;
+                        q_start  <= count_q;
                         carries  <= '0;
                         count_en <= 1'b1;
                         timer    <= '0;

@@ -51,6 +51,7 @@ module sawquell_logic (
     logic [28:0] ratio;
     logic        hold;
     logic        search_start;
+    logic        search_abort;
     logic        search_done;
     logic [5:0]  search_band;
     logic [15:0] search_count;
@@ -93,7 +94,8 @@ module sawquell_logic (
         .ref_clk(ref_clk), .rst_n(ref_rst_n),
         .enable(enable), .override(setting_override), .override_band(setting_band),
         .ratio_setting(setting_ratio), .ratio(ratio),
-        .search_start(search_start), .search_done(search_done), .search_band(search_band),
+        .search_start(search_start), .search_abort(search_abort), .search_done(search_done),
+        .search_band(search_band),
         .lock_clear(lock_clear), .lock_detected(lock_detected),
         .mon_hi(mon_hi), .mon_lo(mon_lo),
         .en(en), .pre(pre), .hold(hold), .band(band), .locked(locked),
@@ -103,7 +105,7 @@ module sawquell_logic (
     // Band search
     sawquell_band_search band_search (
         .ref_clk(ref_clk), .rst_n(ref_rst_n),
-        .start(search_start), .ratio(ratio), .done(search_done),
+        .start(search_start), .abort(search_abort), .ratio(ratio), .done(search_done),
         .band(search_band), .count(search_count),
         .count_en(count_en), .count_q(count_q), .count_carry(count_carry)
     );

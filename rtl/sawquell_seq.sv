@@ -1,13 +1,15 @@
 // Start-up sequencer on the reference clock. A rising enable takes the register values,
 // turns on the bias and VCO, precharges vtune, runs the band search with the MMD held at
-// 16, then closes the loop and waits for lock. In lock, a vtune monitor trip that lasts
-// MonitorCycles steps the band one code toward the trip and relocks; a trip at the end
-// code or a lock time-out ends in the failure state, which holds until enable falls.
+// 16, then closes the loop and waits for lock. Once the loop is closed, a vtune monitor
+// trip that lasts MonitorCycles steps the band one code toward the trip and relocks; a
+// trip at the end code or a lock time-out ends in the failure state, held until enable falls.
 module sawquell_seq #(
     parameter int BiasCycles = 525,          // 3.5 us
     parameter int PrechargeCycles = 150,     // 1 us
     parameter int LockTimeoutCycles = 1500,  // 10 us
-    parameter int MonitorCycles = 32
+    // Longer than the loop's overshoot after closing or after a band step, so only a
+    // vtune that stays outside the monitor's window moves the band
+    parameter int MonitorCycles = 256
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -20,6 +22,7 @@ module sawquell_seq #(
     output logic [28:0] ratio,
 
     output logic        search_start,
+    output logic        search_abort,
     input  logic        search_done,
     input  logic [5:0]  search_band,
 
@@ -60,6 +63,7 @@ module sawquell_seq #(
     logic                    high_seen, low_seen;
     logic [MonitorWidth-1:0] high_run, low_run;
     logic                    high_trip, low_trip;
+    logic                    watching;
     logic                    tripped;
     logic                    at_end;
 
@@ -74,7 +78,7 @@ module sawquell_seq #(
         if (!rst_n) begin
             high_run <= '0;
             low_run  <= '0;
-        end else if (current != Locked || high_trip || low_trip) begin
+        end else if (!watching || high_trip || low_trip) begin
             high_run <= '0;
             low_run  <= '0;
         end else begin
@@ -85,8 +89,11 @@ module sawquell_seq #(
 
     assign high_trip = high_run == MonitorWidth'(MonitorCycles);
     assign low_trip = low_run == MonitorWidth'(MonitorCycles);
-    assign tripped = current == Locked && lock_detected && !override_taken && (high_trip || low_trip);
+    assign watching = (current == LockWait || current == Locked) && !override_taken;
+    assign tripped = watching && (high_trip || low_trip) && (lock_detected == (current == Locked));
     assign at_end = (high_trip && band == 6'd63) || (low_trip && band == 6'd0);
+
+    assign search_abort = current != Search;
 
     // The detector is cleared on the same edge that a band step enters LockWait, so the
     // wait never sees the lock of the old band.
@@ -114,14 +121,14 @@ module sawquell_seq #(
             search_start <= 1'b0;
 
             if (!enable) begin
-                current    <= Idle;
-                timer      <= '0;
-                en         <= 1'b0;
-                pre        <= 1'b0;
-                hold       <= 1'b1;
-                locked     <= 1'b0;
-                cal_done   <= 1'b0;
-                cal_fail   <= 1'b0;
+                current  <= Idle;
+                timer    <= '0;
+                en       <= 1'b0;
+                pre      <= 1'b0;
+                hold     <= 1'b1;
+                locked   <= 1'b0;
+                cal_done <= 1'b0;
+                cal_fail <= 1'b0;
             end else begin
                 case (current)
                     Idle: begin
@@ -148,12 +155,12 @@ module sawquell_seq #(
                         if (timer != TimerWidth'(PrechargeCycles - 1)) begin
                             timer <= timer + 1'b1;
                         end else if (override_taken) begin
-                            timer      <= '0;
-                            band       <= override_band;
-                            pre        <= 1'b0;
-                            hold       <= 1'b0;
-                            cal_done   <= 1'b1;
-                            current    <= LockWait;
+                            timer    <= '0;
+                            band     <= override_band;
+                            pre      <= 1'b0;
+                            hold     <= 1'b0;
+                            cal_done <= 1'b1;
+                            current  <= LockWait;
                         end else begin
                             timer        <= '0;
                             search_start <= 1'b1;
@@ -164,10 +171,10 @@ module sawquell_seq #(
                     Search: begin
                         band <= search_band;
                         if (search_done) begin
-                            pre        <= 1'b0;
-                            hold       <= 1'b0;
-                            cal_done   <= 1'b1;
-                            current    <= LockWait;
+                            pre      <= 1'b0;
+                            hold     <= 1'b0;
+                            cal_done <= 1'b1;
+                            current  <= LockWait;
                         end
                     end
 
@@ -175,6 +182,13 @@ module sawquell_seq #(
                         if (lock_detected) begin
                             locked  <= 1'b1;
                             current <= Locked;
+                        end else if (tripped && at_end) begin
+                            cal_fail <= 1'b1;
+                            current  <= Fail;
+                        end else if (tripped) begin
+                            // The time-out keeps running, so steps without lock end in failure
+                            band  <= high_trip ? band + 1'b1 : band - 1'b1;
+                            steps <= steps + 1'b1;
                         end else if (timer == TimerWidth'(LockTimeoutCycles - 1)) begin
                             cal_fail <= 1'b1;
                             current  <= Fail;
@@ -195,11 +209,11 @@ module sawquell_seq #(
                                 cal_fail <= 1'b1;
                                 current  <= Fail;
                             end else begin
-                                band       <= high_trip ? band + 1'b1 : band - 1'b1;
-                                steps      <= steps + 1'b1;
-                                timer      <= '0;
-                                locked     <= 1'b0;
-                                                current    <= LockWait;
+                                band    <= high_trip ? band + 1'b1 : band - 1'b1;
+                                steps   <= steps + 1'b1;
+                                timer   <= '0;
+                                locked  <= 1'b0;
+                                current <= LockWait;
                             end
                         end
                     end

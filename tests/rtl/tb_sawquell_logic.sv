@@ -394,19 +394,27 @@ module tb_sawquell_logic;
         check(status[2] && status[19:16] == 4'd6, $sformatf("STATUS cal_fail and state Fail (%h)", status));
         drift_hz = 0.0;
 
-        // Target out of reach: lock time-out
+        // Target out of reach: vtune stays above the monitor at code 63
         vco_base_hz = 7.98e9 - 63 * vco_step_hz - 0.5 * vco_gain_hz;
         start(26.6, 1'b0, 6'd0);
         check(band == 6'd63, "unreachable target ends the search at 63");
         wait_for(WatchFail, 1'b1, 1600, cycles);
-        check(cycles >= 1400, $sformatf("lock time-out near 1500 cycles (%0d)", cycles));
+        check(cycles > 256 && cycles < 1000, $sformatf("failure at the end code after the monitor (%0d cycles)", cycles));
         check(locked === 1'b0, "no lock out of reach");
         repeat (40) @(posedge ref_clk);
         read_status();
-        check(status[2] && status[19:16] == 4'd6, $sformatf("STATUS cal_fail after the time-out (%h)", status));
+        check(status[2] && status[19:16] == 4'd6, $sformatf("STATUS cal_fail after the trip (%h)", status));
         apb_write(8'h10, 32'h4);
         read_status();
         check(!status[2], "CLEAR bit 2 clears cal_fail");
+
+        // No lock in range: lock time-out
+        vco_base_hz = 7.37e9;
+        kick = 1'b1;
+        start(25.9, 1'b0, 6'd0);
+        wait_for(WatchFail, 1'b1, 1600, cycles);
+        check(cycles >= 1495 && cycles <= 1505, $sformatf("lock time-out after 1500 cycles (%0d)", cycles));
+        kick = 1'b0;
 
         // Bottom code above the target at 0.6 V: code 0 is counted
         vco_base_hz = 2.0 * 25.335 * ReferenceHz + 0.2 * vco_step_hz;
@@ -452,6 +460,30 @@ module tb_sawquell_logic;
         kick = 1'b0;
         wait_for(WatchLocked, 1'b1, 200, cycles);
         check(cycles >= 64 && cycles <= 72, $sformatf("lock back %0d cycles after entering the window", cycles));
+
+        // A band that the loop cannot hold right after the close is stepped before lock
+        start(25.9, 1'b0, 6'd0);
+        drift_hz = -(1.05 - lock_voltage) * vco_gain_hz;
+        wait_for(WatchLocked, 1'b1, 1500, cycles);
+        check(cycles >= 0 && band == 6'(expected + 1),
+              $sformatf("monitor trip before lock steps the band (band %0d, %0d cycles)", band, cycles));
+        drift_hz = 0.0;
+
+        // Enable dropped during the search, then raised again: a whole new search
+        apb_write(8'h00, 32'h0);
+        repeat (8) @(posedge ref_clk);
+        gate_openings = 0;
+        apb_write(8'h00, 32'h1);
+        while (gate_openings < 2) @(posedge ref_clk);
+        apb_write(8'h00, 32'h0);
+        repeat (20) @(posedge ref_clk);
+        gate_openings = 0;
+        apb_write(8'h00, 32'h1);
+        wait_for(WatchPre, 1'b1, 1000, cycles);
+        wait_for(WatchPre, 1'b0, 3000, cycles);
+        check(cycles >= 0 && gate_openings == 6, $sformatf("search restarted after a drop of enable (%0d counts)",
+                                                           gate_openings));
+        expect_lock("restart", expected);
 
         // A RATIO write while running waits for the next start
         apb_write(8'h04, ratio_word(26.2));
