@@ -452,14 +452,16 @@ module tb_sawquell_logic;
         check(cycles >= 0 && vtune > 0.4, $sformatf("relocked after the step down, vtune %.3f", vtune));
         drift_hz = 0.0;
 
-        // Loss of lock after four cycles outside the window, then relock
+        // Loss of lock after four cycles outside the window, then relock. The detector's
+        // pulses follow the window from the next reference edge, and locked follows the
+        // fourth or 64th cycle by three more.
         repeat (100) @(posedge ref_clk);
         kick = 1'b1;
         wait_for(WatchLocked, 1'b0, 20, cycles);
-        check(cycles >= 4 && cycles <= 8, $sformatf("lock lost %0d cycles after leaving the window", cycles));
+        check(cycles == 1 + 4 + 3, $sformatf("lock lost %0d cycles after leaving the window", cycles));
         kick = 1'b0;
         wait_for(WatchLocked, 1'b1, 200, cycles);
-        check(cycles >= 64 && cycles <= 72, $sformatf("lock back %0d cycles after entering the window", cycles));
+        check(cycles == 1 + 64 + 3, $sformatf("lock back %0d cycles after entering the window", cycles));
 
         // A band that the loop cannot hold right after the close is stepped before lock
         start(25.9, 1'b0, 6'd0);
