@@ -9,8 +9,8 @@ module sawquell_band_search #(
     // capacitance, so 32 cycles (213 ns) leave ten time constants before the count.
     parameter int SettleCycles = 32,
     parameter int GateCycles = 256,
-    // Covers the carry synchroniser and edge flop, so a carry that rises as the gate
-    // closes is still counted, and the ripple of the fast counter settling.
+    // Lets a carry that rises as the gate closes pass its synchroniser and edge flop,
+    // and lets the fast counter's ripple settle before count_q is read.
     parameter int DrainCycles = 4
 ) (
     input  logic        ref_clk,
