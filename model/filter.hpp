@@ -1,0 +1,41 @@
+// Third-order passive loop filter: R1 C1 parallel C2 at the pump node, then R3 C3 to vtune
+#pragma once
+
+#include "params.hpp"
+
+namespace sawquell {
+
+struct FilterValues {
+    double r1, c1, c2, r3, c3;
+
+    static FilterValues from(const ModelParams& params) {
+        return {params.r1_ohm, params.c1_f, params.c2_f, params.r3_ohm, params.c3_f};
+    }
+    double total_capacitance() const { return c1 + c2 + c3; }
+};
+
+// Node voltages, and the integral of vtune over time for the VCO phase
+struct FilterState {
+    double integrating = 0;  // C1 plate behind R1
+    double pump = 0;         // pump node, C2
+    double vtune = 0;        // C3, the VCO's tuning input
+    double vtune_integral = 0;  // V s
+};
+
+// What drives the filter over an interval. The pump is a Norton source,
+// current + conductance (pump - pump_at), so a pump current that sags with the
+// node voltage is exact along a straight piece of its curve. The precharge
+// switch connects precharge_v through 1/precharge_siemens to the pump node and
+// to the integrating node.
+struct FilterDrive {
+    double current = 0;
+    double conductance = 0;
+    double pump_at = 0;
+    double precharge_siemens = 0;
+    double precharge_v = 0;
+};
+
+// Exact state after dt seconds of a constant drive
+FilterState propagate(const FilterValues& filter, const FilterDrive& drive, const FilterState& state, double dt);
+
+}  // namespace sawquell

@@ -1,0 +1,325 @@
+// Event-driven loop model
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace sawquell {
+
+namespace {
+
+struct CurvePoint {
+    double current;
+    double slope;
+    int piece;
+};
+
+// A pump curve below zero current is cut off, and that region is a piece of its own
+CurvePoint curve_point(const Curve& curve, double v) {
+    double current = curve.value(v);
+    if (current <= 0) return {0, 0, -1};
+    return {current, curve.slope(v), static_cast<int>(curve.segment(v))};
+}
+
+}  // namespace
+
+Loop::Loop(const ModelParams& params, Logic& logic)
+    : params_(params), logic_(logic), values_(FilterValues::from(params)) {
+    set_tuning(params.tuning);
+    // The curves give the shape and the up/down mismatch; together they are
+    // scaled so that their mean at vpre delivers charge_gain x icp.
+    double mean = 0.5 * (params.pump_up.value(params.vpre_v) + params.pump_down.value(params.vpre_v));
+    if (mean <= 0) throw ModelError("the pump curves carry no current at vpre");
+    pump_scale_ = params.charge_gain * params.icp_a / mean;
+    apply_outputs();
+}
+
+double Loop::next_reference_edge() const {
+    double period = 1 / params_.fref_hz;
+    return reference_origin_ + static_cast<double>(reference_index_) * period +
+           (reference_high_ ? 0.5 * period : 0.0);
+}
+
+void Loop::shift_reference(double seconds) {
+    reference_origin_ += seconds;
+    if (next_reference_edge() < time_) throw ModelError("the reference was moved before the present");
+}
+
+FilterDrive Loop::drive_at(const FilterState& state) const {
+    FilterDrive drive;
+    if (held_.en) {
+        double current = -params_.offset_a, conductance = 0;
+        if (up_) {
+            CurvePoint up = curve_point(params_.pump_up, state.pump);
+            current += pump_scale_ * up.current;
+            conductance += pump_scale_ * up.slope;
+        }
+        if (dn_) {
+            CurvePoint down = curve_point(params_.pump_down, state.pump);
+            current -= pump_scale_ * down.current;
+            conductance -= pump_scale_ * down.slope;
+        }
+        drive.current = current;
+        drive.conductance = conductance;
+        drive.pump_at = state.pump;
+        drive.precharge_v = params_.vpre_v;
+    }
+    // Without bias vpre is at ground
+    if (held_.pre) drive.precharge_siemens = 1 / params_.precharge_ohm;
+    return drive;
+}
+
+double Loop::vco_frequency(double vtune) const { return bands_[static_cast<std::size_t>(held_.band)].value(vtune); }
+
+void Loop::set_tuning(const TuningTable& table) {
+    params_.tuning = table;
+    bands_.clear();
+    for (int code = 0; code < table.codes(); ++code) bands_.push_back(table.band(code));
+}
+
+Loop::Analog Loop::advance_piece(const Analog& from, double dt) const {
+    FilterState start = from.filter;
+    start.vtune_integral = 0;
+    Analog to;
+    to.filter = propagate(values_, drive_at(from.filter), start, dt);
+    to.phase = from.phase;
+    if (running_) {
+        // Frequency is straight in vtune along one piece of the tuning table
+        double v0 = from.filter.vtune;
+        double gain = bands_[static_cast<std::size_t>(held_.band)].slope(v0);
+        to.phase += vco_frequency(v0) * dt + gain * (to.filter.vtune_integral - v0 * dt);
+    }
+    to.filter.vtune_integral += from.filter.vtune_integral;
+    return to;
+}
+
+double Loop::first_crossing(const Analog& from, const Analog& to, double dt) const {
+    // Each straight piece in force: the tuning table in vtune, the pump curves in the pump node
+    struct Track {
+        const Curve* curve;
+        double FilterState::*node;
+    };
+    std::vector<Track> tracks;
+    if (running_) tracks.push_back({&bands_[static_cast<std::size_t>(held_.band)], &FilterState::vtune});
+    if (held_.en && up_) tracks.push_back({&params_.pump_up, &FilterState::pump});
+    if (held_.en && dn_) tracks.push_back({&params_.pump_down, &FilterState::pump});
+
+    double first = never;
+    for (const auto& track : tracks) {
+        const Curve& curve = *track.curve;
+        double v0 = from.filter.*track.node, v1 = to.filter.*track.node;
+        std::size_t piece = curve.segment(v0);
+        if (curve.segment(v1) == piece) continue;
+        double boundary = v1 > v0 ? curve.x[piece + 1] : curve.x[piece];
+
+        // Illinois method on v(t) - boundary; returns a time just past the crossing
+        double low = 0, high = dt;
+        double g_low = v0 - boundary, g_high = v1 - boundary;
+        int side = 0;
+        for (int i = 0; i < 100 && high - low > 1e-13; ++i) {
+            double t = (low * g_high - high * g_low) / (g_high - g_low);
+            if (!(t > low && t < high)) t = 0.5 * (low + high);
+            double g = advance_piece(from, t).filter.*track.node - boundary;
+            if ((g > 0) == (g_high > 0)) {
+                high = t;
+                g_high = g;
+                if (side == -1) g_low *= 0.5;
+                side = -1;
+            } else {
+                low = t;
+                g_low = g;
+                if (side == 1) g_high *= 0.5;
+                side = 1;
+            }
+        }
+        first = std::min(first, high);
+    }
+    return first;
+}
+
+double Loop::time_of_phase(double target, double dt_limit) const {
+    Analog start{filter_, phase_};
+    double low = 0, high = dt_limit;
+    double dt = std::clamp((target - phase_) / vco_frequency(filter_.vtune), low, high);
+    for (int i = 0; i < 100; ++i) {
+        Analog at = advance_piece(start, dt);
+        double error = at.phase - target;
+        if (std::fabs(error) < 1e-9) return dt;
+        if (error < 0) low = dt;
+        else high = dt;
+        double next = dt - error / vco_frequency(at.filter.vtune);
+        dt = next > low && next < high ? next : 0.5 * (low + high);
+        if (high - low < 1e-16) return high;
+    }
+    throw ModelError("the divider edge could not be placed");
+}
+
+void Loop::commit(const Analog& state, double t) {
+    filter_ = state.filter;
+    phase_ = state.phase;
+    time_ = t;
+}
+
+LogicInputs Loop::inputs() const {
+    LogicInputs in;
+    int count = counter_value();
+    in.count_q = ((count % 64) + 64) % 64;
+    in.count_carry = !(in.count_q & 32);
+    if (held_.en) {
+        in.mon_hi = filter_.vtune > params_.monitor_high_v;
+        in.mon_lo = filter_.vtune < params_.monitor_low_v;
+    }
+    in.pfd_up = up_;
+    in.pfd_dn = dn_;
+    return in;
+}
+
+int Loop::counter_value() const {
+    long edges = counted_;
+    if (held_.count_en) edges += static_cast<long>(std::floor(phase_ / 4)) + ftap_base_ - gate_anchor_;
+    return static_cast<int>(edges % 64);
+}
+
+void Loop::apply_outputs() {
+    LogicOutputs out = logic_.outputs();
+    if (out.band < 0 || out.band >= params_.tuning.codes()) throw ModelError("the logic set a band outside the table");
+    if (out.p < 0 || out.p > 15) throw ModelError("the logic set p outside 0 to 15");
+
+    if (out.en != held_.en) {
+        if (out.en) {
+            vco_start_ = time_ + params_.vco_start_s;
+        } else {
+            // The bias goes, and with it the VCO and the dividers
+            ftap_base_ += static_cast<long>(std::floor(phase_ / 4));
+            running_ = false;
+            phase_ = 0;
+            vco_start_ = never;
+            next_count_ = never;
+            divider_rise_ = never;
+        }
+    }
+    if (out.count_en != held_.count_en) {
+        long ftap = static_cast<long>(std::floor(phase_ / 4)) + ftap_base_;
+        if (out.count_en) gate_anchor_ = ftap;
+        else counted_ += ftap - gate_anchor_;
+    }
+    held_ = out;
+}
+
+void Loop::start_vco() {
+    running_ = true;
+    phase_ = 0;
+    vco_start_ = never;
+    last_count_ = 0;
+    next_count_ = 16 + held_.p;
+}
+
+void Loop::terminal_count() {
+    if (divider_rise_ < never) throw ModelError("a terminal count came before the last divider edge");
+    last_count_ = next_count_;
+    next_count_ = never;
+    divider_rise_ = time_ + params_.divider_delay_s;
+}
+
+void Loop::reference_edge(bool rising) {
+    if (rising) {
+        if (observer_) {
+            ReferenceSample sample;
+            sample.index = reference_index_;
+            sample.time = time_;
+            sample.running = running_;
+            sample.core_cycles = phase_ / 2;
+            sample.filter = filter_;
+            sample.pfd_up = up_;
+            sample.pfd_dn = dn_;
+            sample.logic = held_;
+            observer_(sample);
+        }
+        logic_.set_inputs(inputs());
+        logic_.reference_clock(true);
+        if (reset_end_ == never) {
+            up_ = true;
+            if (dn_) reset_end_ = time_ + params_.reset_delay_s;
+        }
+        reference_high_ = true;
+    } else {
+        logic_.set_inputs(inputs());
+        logic_.reference_clock(false);
+        reference_high_ = false;
+        ++reference_index_;
+    }
+    apply_outputs();
+}
+
+void Loop::divider_edge(bool rising) {
+    logic_.set_inputs(inputs());
+    logic_.divider_clock(rising);
+    if (rising) {
+        divider_rise_ = never;
+        ++divider_edges_;
+        if (reset_end_ == never) {
+            dn_ = true;
+            if (up_) reset_end_ = time_ + params_.reset_delay_s;
+        }
+        // The MMD takes the modulus that the modulator sets at this edge for
+        // the cycle that began at the terminal count just before it.
+        int p = logic_.outputs().p;
+        if (p < 0 || p > 15) throw ModelError("the logic set p outside 0 to 15");
+        next_count_ = last_count_ + 16 + p;
+        if (2 * next_count_ <= phase_) throw ModelError("the divider delay exceeds the shortest division cycle");
+        // fdiv stays high for eight core cycles
+        divider_fall_ = time_ + 16 / vco_frequency(filter_.vtune);
+    } else {
+        divider_fall_ = never;
+    }
+    apply_outputs();
+}
+
+void Loop::run_until(double t_end) {
+    for (;;) {
+        const double t_reference = next_reference_edge();
+        const double t_fixed = std::min({t_reference, reset_end_, divider_rise_, divider_fall_, vco_start_, t_end});
+        const double t_own = logic_.next_own_event();
+        double t_event = std::min(t_fixed, t_own);
+        if (t_event < time_) throw ModelError("an event was left behind");
+
+        // A straight piece of the tuning table or a pump curve ends first
+        const Analog current{filter_, phase_};
+        Analog at_event = advance_piece(current, t_event - time_);
+        double t_piece = first_crossing(current, at_event, t_event - time_);
+        bool piece_ends = t_piece < never;
+        if (piece_ends) {
+            t_event = time_ + t_piece;
+            at_event = advance_piece(current, t_piece);
+        }
+
+        // Terminal count of the MMD before the next event
+        bool counts = false;
+        if (running_ && next_count_ < never && at_event.phase >= 2 * next_count_) {
+            double dt = time_of_phase(2 * next_count_, t_event - time_);
+            t_event = time_ + dt;
+            at_event = advance_piece(current, dt);
+            counts = true;
+        }
+        commit(at_event, t_event);
+
+        if (counts) terminal_count();
+        else if (piece_ends) continue;
+        else if (t_own <= time_ && t_own < t_fixed) {
+            // Register bus edges touch only the logic, unless they move an output
+            logic_.own_event(t_own);
+            LogicOutputs out = logic_.outputs();
+            if (out.en != held_.en || out.pre != held_.pre || out.band != held_.band || out.count_en != held_.count_en)
+                apply_outputs();
+        } else if (reset_end_ <= time_) {
+            up_ = dn_ = false;
+            reset_end_ = never;
+        } else if (divider_fall_ <= time_) divider_edge(false);
+        else if (divider_rise_ <= time_) divider_edge(true);
+        else if (vco_start_ <= time_) start_vco();
+        else if (t_reference <= time_) reference_edge(!reference_high_);
+        else if (time_ >= t_end) return;
+    }
+}
+
+}  // namespace sawquell

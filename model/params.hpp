@@ -1,0 +1,69 @@
+// Corner parameters of the loop model, as written by the model bench
+#pragma once
+
+#include <istream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace sawquell {
+
+struct ModelError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// Piecewise-linear table, x ascending
+struct Curve {
+    std::vector<double> x;
+    std::vector<double> y;
+
+    // Index of the segment that holds x, clamped to the end segments
+    std::size_t segment(double at) const;
+    double value(double at) const;
+    double slope(double at) const;
+};
+
+struct TuningTable {
+    std::vector<double> voltages;
+    std::vector<std::vector<double>> frequency_hz;  // [code][voltage]
+
+    int codes() const { return static_cast<int>(frequency_hz.size()); }
+    Curve band(int code) const;
+    double frequency(int code, double vtune) const;
+    // Mean slope over vtune +- half_width, Hz/V
+    double local_gain(int code, double vtune, double half_width = 0.05) const;
+};
+
+struct ModelParams {
+    std::string corner;
+    std::string source;
+    double fref_hz = 0;
+    double vdd_v = 0;
+    double temp_c = 0;
+    double icp_a = 0;
+    double offset_a = 0;
+    double charge_gain = 0;
+    double r1_ohm = 0;
+    double c1_f = 0;
+    double c2_f = 0;
+    double r3_ohm = 0;
+    double c3_f = 0;
+    double reset_delay_s = 0;
+    double divider_delay_s = 0;
+    double vco_start_s = 0;
+    double vpre_v = 0;
+    double precharge_ohm = 0;
+    double monitor_low_v = 0;
+    double monitor_high_v = 0;
+    Curve pump_up;    // current in A against the pump node voltage
+    Curve pump_down;
+    TuningTable tuning;
+};
+
+// The voltages that every tuning table must hold
+const std::vector<double>& required_tuning_voltages();
+
+ModelParams read_params(std::istream& in);
+ModelParams read_params_file(const std::string& path);
+
+}  // namespace sawquell
