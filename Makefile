@@ -10,13 +10,23 @@ MEASURE_SOURCES := $(MEASURE_LIBRARY) $(wildcard tools/measure/*.hpp)
 # One known-answer test program for each tests/measure/test_*.cpp
 MEASURE_TESTS := $(patsubst tests/measure/%.cpp,build/bin/%,$(wildcard tests/measure/test_*.cpp))
 
+# Loop model around the Verilated logic
+VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
+LOGIC_SOURCES := $(filter-out %_cosim.sv,$(wildcard rtl/sawquell_*.sv))
+VERILATED := build/verilated/Vsawquell_logic__ALL.a build/verilated/libverilated.a
+MODEL_LIBRARY := $(filter-out model/main.cpp,$(wildcard model/*.cpp))
+MODEL_SOURCES := $(MODEL_LIBRARY) $(wildcard model/*.hpp)
+MODEL_FLAGS := -Imodel -isystem /usr/include/eigen3 -isystem build/verilated \
+               -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
+MODEL_TESTS := $(patsubst tests/model/%.cpp,build/bin/%,$(wildcard tests/model/test_*.cpp))
+
 COSIM := build/cosim/sawquell_mash111_cosim.vvp build/cosim/sawquell_mmd_model.so
 COSIM_SOURCES := rtl/sawquell_mash111.sv rtl/sawquell_mash111_cosim.sv benches/loop/sawquell_mmd_model.v \
                  benches/loop/build_cosim.sh
 
-.PHONY: all tools cosim test logic-test loop vco loop-whole record-vco record-loop plots signoff clean
+.PHONY: all tools cosim model test logic-test loop vco loop-whole record-vco record-loop plots signoff clean
 
-all: tools cosim
+all: tools cosim model
 
 tools: build/bin/sqmeasure
 
@@ -30,12 +40,28 @@ build/bin/sqmeasure: $(MEASURE_SOURCES) tools/measure/main.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Itools/measure $(MEASURE_LIBRARY) tools/measure/main.cpp -o $@
 
+model: build/bin/sawquell_model
+
+$(VERILATED) &: $(LOGIC_SOURCES)
+	@mkdir -p build
+	rm -rf build/verilated
+	verilator --cc --build -j 1 --top-module sawquell_logic -Mdir build/verilated -CFLAGS "-std=c++17 -O2" \
+	    $(LOGIC_SOURCES) > build/verilated.log
+
+build/bin/sawquell_model: $(MODEL_SOURCES) model/main.cpp $(VERILATED)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) $(MODEL_LIBRARY) model/main.cpp $(VERILATED) -pthread -o $@
+
+$(MODEL_TESTS): build/bin/%: tests/model/%.cpp $(MODEL_SOURCES) $(VERILATED)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(MODEL_FLAGS) $(MODEL_LIBRARY) $< $(VERILATED) -pthread -o $@
+
 build/bin/test_%: $(MEASURE_SOURCES) tests/measure/test_%.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Itools/measure $(MEASURE_LIBRARY) tests/measure/test_$*.cpp -o $@
 
-test: $(MEASURE_TESTS)
-	@for program in $(MEASURE_TESTS); do echo "$$program"; $$program || exit 1; done
+test: $(MEASURE_TESTS) $(MODEL_TESTS)
+	@for program in $(MEASURE_TESTS) $(MODEL_TESTS); do echo "$$program"; $$program || exit 1; done
 	tests/rtl/run_mash111.sh
 	$(MAKE) --no-print-directory logic-test
 

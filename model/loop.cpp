@@ -40,6 +40,10 @@ double Loop::next_reference_edge() const {
            (reference_high_ ? 0.5 * period : 0.0);
 }
 
+double Loop::next_reference_rise() const {
+    return reference_origin_ + static_cast<double>(reference_index_ + (reference_high_ ? 1 : 0)) / params_.fref_hz;
+}
+
 void Loop::shift_reference(double seconds) {
     reference_origin_ += seconds;
     if (next_reference_edge() < time_) throw ModelError("the reference was moved before the present");

@@ -79,6 +79,7 @@ public:
     bool detector_idle() const { return !up_ && !dn_; }
     long divider_edges() const { return divider_edges_; }
     double next_reference_edge() const;
+    double next_reference_rise() const;
     const ModelParams& params() const { return params_; }
 
 private:

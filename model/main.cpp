@@ -1,0 +1,202 @@
+// sawquell_model: the loop model's figures, its phase step and the logic bench
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <string>
+
+#include "analysis.hpp"
+#include "logic_bench.hpp"
+#include "runs.hpp"
+#include "spectrum.hpp"
+
+using namespace sawquell;
+
+namespace {
+
+const char* usage =
+    "usage:\n"
+    "  sawquell_model figures --params FILE\n"
+    "  sawquell_model loop --params FILE\n"
+    "  sawquell_model cold --params FILE --ratio N [--run-us 60]\n"
+    "  sawquell_model step --params FILE --ratio N --band CODE --vtune V [--integrating V]\n"
+    "                      --phase-ps PS --cycles C --out FILE\n"
+    "  sawquell_model bench --typical FILE --slow FILE --fast FILE --hot FILE\n";
+
+std::map<std::string, std::string> options(int argc, char** argv) {
+    std::map<std::string, std::string> result;
+    for (int i = 2; i < argc; i += 2) {
+        std::string key = argv[i];
+        if (key.rfind("--", 0) != 0 || i + 1 >= argc) throw ModelError("bad option '" + key + "'");
+        result[key.substr(2)] = argv[i + 1];
+    }
+    return result;
+}
+
+std::string require(const std::map<std::string, std::string>& options, const std::string& key) {
+    auto it = options.find(key);
+    if (it == options.end()) throw ModelError("missing --" + key);
+    return it->second;
+}
+
+double number(const std::string& text) {
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size() || !std::isfinite(value)) throw ModelError("not a number: '" + text + "'");
+    return value;
+}
+
+// The range's decimal ends written as the inward-rounded words that the register accepts
+std::uint32_t inward_word(double ratio) {
+    if (std::fabs(ratio - 25.334) < 1e-9) return ratio_word_lowest;
+    if (std::fabs(ratio - 26.6) < 1e-9) return ratio_word_highest;
+    return ratio_word(ratio);
+}
+
+void print(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
+
+// Cold start at both ends of the accepted range and at the design point
+const std::uint32_t cold_words[] = {ratio_word_lowest, ratio_word(25.9), ratio_word_highest};
+const double cold_run_us = 60;
+
+int run_loop(const ModelParams& params) {
+    LoopSweep sweep = sweep_loop(params, monitor_window_points());
+    std::printf("# model: linear loop over 64 bands at the local gain at 0.35, 0.45, 0.60, 0.75 and 0.85 V,\n"
+                "# icp x charge gain %.4g A, loop delay %.3g ns\n",
+                effective_pump_gain(params), loop_delay(params) * 1e9);
+    print("bw_min_mhz", sweep.bandwidth_min.loop.bandwidth_hz / 1e6);
+    print("bw_min_band", sweep.bandwidth_min.band);
+    print("bw_min_vtune_v", sweep.bandwidth_min.vtune);
+    print("bw_max_mhz", sweep.bandwidth_max.loop.bandwidth_hz / 1e6);
+    print("bw_max_band", sweep.bandwidth_max.band);
+    print("bw_max_vtune_v", sweep.bandwidth_max.vtune);
+    print("pm_min_deg", sweep.margin_min.loop.margin_deg);
+    print("pm_min_band", sweep.margin_min.band);
+    print("pm_min_vtune_v", sweep.margin_min.vtune);
+    std::printf("# model, estimate: modulator quantisation through the linear loop, 10 kHz to 100 MHz,\n"
+                "# worst band and point; no device noise\n");
+    print("jitter_mash_ps", sweep.jitter_max.mash_jitter_s * 1e12);
+    print("jitter_mash_band", sweep.jitter_max.band);
+    print("jitter_mash_vtune_v", sweep.jitter_max.vtune);
+    return 0;
+}
+
+int run_figures(const ModelParams& params) {
+    run_loop(params);
+
+    std::printf("# model: cold start from reset release through the sequencer and band search, worst of\n"
+                "# N = 25.334, 25.9 and 26.6, to a 40-cycle mean frequency held within 10 ppm\n");
+    double worst = 0;
+    for (std::uint32_t word : cold_words) {
+        Session session(params);
+        ColdStart start = cold_start(session, word, cold_run_us * 1e-6);
+        char name[64];
+        std::snprintf(name, sizeof name, "cold_start_%05.0f_us", start.ratio * 1000);
+        double value = start.settling.time_s * 1e6;
+        if (!start.settling.settled) {
+            std::printf("# N = %.6f: not held within 10 ppm in the %g us run (band %d, cal_fail %d), "
+                        "so the run length is printed\n",
+                        start.ratio, cold_run_us, start.band, start.cal_fail);
+            value = cold_run_us;
+        }
+        print(name, value);
+        worst = std::max(worst, value);
+    }
+    print("cold_start_us", worst);
+
+    // Fractional spur and the modulator's jitter from long locked runs
+    const int samples = 65536;
+    const double fraction = std::ldexp(1.0, -10);
+    LockedRun near_integer = locked_run(params, 26 + fraction, samples);
+    std::printf("# model: VCO phase at the core clock over %d reference cycles in lock at N = 26 + 2^-10,\n"
+                "# sideband at the fractional offset %.4g kHz\n",
+                samples, fraction * params.fref_hz / 1e3);
+    if (!near_integer.locked) std::fprintf(stderr, "sawquell_model: the run at N = 26 + 2^-10 lost lock\n");
+    print("frac_spur_dbc", sideband_dbc(near_integer.phase_rad, params.fref_hz, fraction * params.fref_hz));
+    print("frac_spur_band", near_integer.band);
+
+    LockedRun design = locked_run(params, 25.9, samples);
+    std::printf("# model, estimate: modulator noise in a locked run at N = 25.9, 10 kHz to 75 MHz, no device noise\n");
+    double core_hz = 25.9 * params.fref_hz;
+    print("jitter_mash_run_ps",
+          integrated_phase_rad(design.phase_rad, params.fref_hz, 10e3, params.fref_hz / 2) / (2 * M_PI * core_hz) * 1e12);
+    return near_integer.locked && design.locked ? 0 : 1;
+}
+
+int run_cold(const ModelParams& params, const std::map<std::string, std::string>& opts) {
+    double ratio = number(require(opts, "ratio"));
+    double run_us = opts.count("run-us") ? number(opts.at("run-us")) : 60;
+    Session session(params);
+    ColdStart start = cold_start(session, inward_word(ratio), run_us * 1e-6);
+    std::printf("# model: cold start at N = %g\n", ratio);
+    print("settled", start.settling.settled);
+    print("cold_start_us", start.settling.time_s * 1e6);
+    print("final_error_ppm", start.settling.final_error_ppm);
+    print("band", start.band);
+    print("locked", start.locked);
+    print("cal_fail", start.cal_fail);
+    print("search_vtune_v", start.search_vtune);
+    print("vtune_end_v", start.vtune_end);
+    std::printf("status = 0x%08x\n", start.status);
+    return 0;
+}
+
+int run_step(const ModelParams& params, const std::map<std::string, std::string>& opts) {
+    StepOptions step;
+    step.ratio = number(require(opts, "ratio"));
+    step.band = static_cast<int>(number(require(opts, "band")));
+    step.vtune = number(require(opts, "vtune"));
+    if (opts.count("integrating")) step.integrating = number(opts.at("integrating"));
+    step.phase_s = number(require(opts, "phase-ps")) * 1e-12;
+    step.cycles = static_cast<int>(number(require(opts, "cycles")));
+    std::string path = require(opts, "out");
+
+    StepResult result = phase_step(params, step);
+    std::ofstream out(path);
+    if (!out) throw ModelError("cannot write " + path);
+    out << "# model phase step, " << params.corner << ": N " << step.ratio << ", band " << step.band << ", vtune "
+        << step.vtune << " V, reference moved " << step.phase_s * 1e12 << " ps\n";
+    out << "cycle time_s phase_error_ps vtune_v integrating_v\n";
+    char line[160];
+    for (std::size_t k = 0; k < result.time_s.size(); ++k) {
+        std::snprintf(line, sizeof line, "%zu %.12e %.4f %.6f %.6f\n", k, result.time_s[k],
+                      result.phase_error_s[k] * 1e12, result.vtune[k], result.integrating[k]);
+        out << line;
+    }
+    if (!out) throw ModelError("cannot write " + path);
+    std::printf("# model phase step\n");
+    print("model_locked_before_step", result.locked_before);
+    print("model_phase_start_ps", result.phase_start_s * 1e12);
+    return result.locked_before ? 0 : 1;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        std::fputs(usage, stderr);
+        return 2;
+    }
+    std::string command = argv[1];
+    try {
+        auto opts = options(argc, argv);
+        if (command == "bench") return run_logic_bench(opts);
+        if (command != "figures" && command != "loop" && command != "cold" && command != "step") {
+            std::fputs(usage, stderr);
+            return 2;
+        }
+        ModelParams params = read_params_file(require(opts, "params"));
+        if (command == "figures") return run_figures(params);
+        if (command == "loop") return run_loop(params);
+        if (command == "cold") return run_cold(params, opts);
+        return run_step(params, opts);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "sawquell_model: %s\n", error.what());
+        return 1;
+    }
+}
