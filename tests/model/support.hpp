@@ -1,0 +1,91 @@
+// Checks and a parameter file for the model's tests
+#pragma once
+
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <sstream>
+#include <string>
+
+#include "params.hpp"
+
+namespace test {
+
+inline int failures = 0;
+inline int checks = 0;
+
+inline void check(bool condition, const std::string& what) {
+    ++checks;
+    if (!condition) {
+        ++failures;
+        std::printf("FAIL %s\n", what.c_str());
+    }
+}
+
+inline void near(double value, double expected, double tolerance, const std::string& what) {
+    bool ok = std::fabs(value - expected) <= tolerance;
+    if (!ok) std::printf("     %s: got %.9g, expected %.9g\n", what.c_str(), value, expected);
+    check(ok, what);
+}
+
+inline void throws(const std::function<void()>& action, const std::string& what) {
+    bool thrown = false;
+    try {
+        action();
+    } catch (const sawquell::ModelError&) {
+        thrown = true;
+    }
+    check(thrown, what);
+}
+
+inline int summary() {
+    std::printf("%d passed, %d failed\n", checks - failures, failures);
+    return failures ? 1 : 0;
+}
+
+// A corner file with flat pump curves and straight tuning lines: band b runs
+// at f_centre (1 + step b) at 0.6 V with slope kvco.
+struct Corner {
+    double f_centre = 7.8e9;
+    double step = 0.002;
+    double kvco = 75e6;
+    double icp = 8e-4;
+    double offset = 8e-5;
+    double charge_gain = 1.0;
+    double vco_start = 2.9e-6;
+};
+
+inline std::string params_text(const Corner& corner = {}) {
+    std::ostringstream text;
+    text.precision(12);
+    text << "corner typical\n"
+            "source written by the model tests\n"
+            "fref_hz 150e6\nvdd_v 1.2\ntemp_c 25\n"
+         << "icp_a " << corner.icp << "\noffset_a " << corner.offset << "  # sinking\n"
+         << "charge_gain " << corner.charge_gain << "\n"
+         << "r1_ohm 8200\nc1_f 94e-12\nc2_f 2.1e-12\nr3_ohm 34800\nc3_f 2.62e-13\n"
+            "reset_delay_s 5.0e-10\ndivider_delay_s 1.5e-10\n"
+         << "vco_start_s " << corner.vco_start << "\n"
+         << "vpre_v 0.6\nprecharge_ohm 200\nmonitor_low_v 0.35\nmonitor_high_v 0.85\n";
+    for (const char* name : {"pump_up", "pump_down"}) {
+        text << "curve " << name << " 7\n";
+        for (double v : {0.25, 0.35, 0.5, 0.6, 0.75, 0.85, 0.95}) text << v << " " << corner.icp << "\n";
+    }
+    const double voltages[] = {0.30, 0.35, 0.40, 0.50, 0.55, 0.60, 0.65, 0.70, 0.80, 0.85, 0.90};
+    text << "tuning 64 11";
+    for (double v : voltages) text << " " << v;
+    text << "\n";
+    for (int code = 0; code < 64; ++code) {
+        text << code;
+        for (double v : voltages) text << " " << corner.f_centre * (1 + corner.step * code) + corner.kvco * (v - 0.6);
+        text << "\n";
+    }
+    return text.str();
+}
+
+inline sawquell::ModelParams params(const Corner& corner = {}) {
+    std::istringstream in(params_text(corner));
+    return sawquell::read_params(in);
+}
+
+}  // namespace test

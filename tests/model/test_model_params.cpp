@@ -1,0 +1,82 @@
+// The parameter file reader: known values, and garbled or incomplete files that must fail
+
+#include "support.hpp"
+
+using namespace sawquell;
+using namespace test;
+
+namespace {
+
+ModelParams parse(const std::string& text) {
+    std::istringstream in(text);
+    return read_params(in);
+}
+
+// The text with the first line that starts with key replaced
+std::string replace_line(const std::string& text, const std::string& key, const std::string& line) {
+    std::istringstream in(text);
+    std::string out, current;
+    bool done = false;
+    while (std::getline(in, current)) {
+        if (!done && current.rfind(key, 0) == 0) {
+            done = true;
+            if (!line.empty()) out += line + "\n";
+            continue;
+        }
+        out += current + "\n";
+    }
+    if (!done) throw std::runtime_error("no line " + key);
+    return out;
+}
+
+}  // namespace
+
+int main() {
+    const std::string good = params_text();
+
+    // Values as written
+    ModelParams p = parse(good);
+    check(p.corner == "typical", "corner name");
+    check(p.source == "written by the model tests", "source text to the end of the line");
+    near(p.icp_a, 8e-4, 1e-15, "icp");
+    near(p.offset_a, 8e-5, 1e-15, "offset, comment after the value");
+    near(p.c3_f, 2.62e-13, 1e-25, "c3");
+    near(p.pump_up.x.back(), 0.95, 1e-12, "last pump point");
+    check(p.tuning.codes() == 64 && p.tuning.voltages.size() == 11, "tuning size");
+    near(p.tuning.frequency(10, 0.6), 7.8e9 * 1.02, 1, "tuning value at a listed voltage");
+    near(p.tuning.frequency(10, 0.45), 7.8e9 * 1.02 - 75e6 * 0.15, 1, "tuning value between voltages");
+    near(p.tuning.local_gain(63, 0.85), 75e6, 1e-3, "local gain");
+
+    // Every required item missing in turn
+    for (const char* key : {"corner", "source", "fref_hz", "vdd_v", "temp_c", "icp_a", "offset_a", "charge_gain",
+                            "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "reset_delay_s", "divider_delay_s",
+                            "vco_start_s", "vpre_v", "precharge_ohm", "monitor_low_v", "monitor_high_v"})
+        throws([&] { parse(replace_line(good, std::string(key) + " ", "")); }, std::string("missing ") + key);
+
+    // Garbled items
+    throws([&] { parse(replace_line(good, "icp_a", "icp_a 8.0e-4x")); }, "number with trailing text");
+    throws([&] { parse(replace_line(good, "icp_a", "icp_a")); }, "key without a value");
+    throws([&] { parse(replace_line(good, "icp_a", "icp_a 8e-4 9e-4")); }, "two values");
+    throws([&] { parse(replace_line(good, "icp_a", "icp_a nan")); }, "not a finite number");
+    throws([&] { parse(replace_line(good, "c1_f", "c1_f -94e-12")); }, "negative capacitance");
+    throws([&] { parse(good + "pump_gain 1\n"); }, "unknown key");
+    throws([&] { parse(good + "icp_a 8e-4\n"); }, "key given twice");
+    throws([&] { parse(replace_line(good, "monitor_high_v", "monitor_high_v 0.3")); }, "thresholds swapped");
+    throws([&] { parse(replace_line(good, "curve pump_up", "curve pump_up 8")); }, "curve announces more lines");
+    throws([&] { parse(replace_line(good, "curve pump_down", "curve pump_middle 7")); }, "unknown curve");
+    throws([&] { parse(replace_line(good, "0.35 0.0008", "0.35 -0.0008")); }, "negative pump current");
+    throws([&] { parse(replace_line(good, "0.5 0.0008", "0.2 0.0008")); }, "pump voltages out of order");
+    throws([&] {
+        parse(replace_line(good, "tuning", "tuning 64 11 0.30 0.35 0.40 0.50 0.52 0.60 0.65 0.70 0.80 0.85 0.90"));
+    }, "tuning voltages lack 0.55 V");
+    throws([&] { parse(replace_line(good, "tuning", "tuning 63 11 0.30 0.35 0.40 0.50 0.55 0.60 0.65 0.70 0.80 0.85 0.90")); },
+           "63 codes");
+    throws([&] { parse(replace_line(good, "tuning", "tuning 64 12 0.30 0.35 0.40 0.50 0.55 0.60 0.65 0.70 0.80 0.85 0.90")); },
+           "voltage count differs from the list");
+    throws([&] { parse(replace_line(good, "17 ", "")); }, "a tuning line missing");
+    throws([&] { parse(replace_line(good, "17 ", "18 1 2 3 4 5 6 7 8 9 10 11")); }, "codes out of order");
+    throws([&] { parse(good.substr(0, good.size() - 40)); }, "file cut short");
+    throws([&] { parse(""); }, "empty file");
+    throws([] { read_params_file("tests/cases/no_such_file.params"); }, "missing file");
+    return summary();
+}
