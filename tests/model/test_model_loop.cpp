@@ -1,0 +1,234 @@
+// The event-driven loop around a stand-in logic: phase step against the linear loop,
+// lock offset, counter, monitor, VCO start and the 10 ppm rule
+#include <complex>
+#include <vector>
+
+#include "analysis.hpp"
+#include "loop.hpp"
+#include "runs.hpp"
+#include "spectrum.hpp"
+#include "support.hpp"
+
+using namespace sawquell;
+using namespace test;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+// Fixed outputs, and a record of what the loop showed it
+struct StandIn : Logic {
+    LogicOutputs out;
+    LogicInputs last;
+    const Loop* loop = nullptr;
+    std::vector<double> reference_rises, divider_rises;
+    std::vector<LogicInputs> at_rise;
+    std::size_t gate_open = 0, gate_close = 0;  // counter gate, by reference edge
+
+    void set_inputs(const LogicInputs& inputs) override { last = inputs; }
+    void reference_clock(bool level) override {
+        if (!level) return;
+        at_rise.push_back(last);
+        if (at_rise.size() == gate_open) out.count_en = true;
+        if (at_rise.size() == gate_close) out.count_en = false;
+        if (loop) reference_rises.push_back(loop->now());
+    }
+    void divider_clock(bool level) override {
+        if (level && loop) divider_rises.push_back(loop->now());
+    }
+    LogicOutputs outputs() const override { return out; }
+};
+
+struct Step {
+    std::vector<double> error_s;  // at each reference edge from the step on
+    double lead_s = 0;             // reference ahead of the divider in lock
+};
+
+// Lock at N = 26 on band 0 (7.8 GHz at 0.6 V), then move the reference by phase_s
+Step step_response(const ModelParams& params, double phase_s, int cycles) {
+    StandIn logic;
+    logic.out.en = true;
+    logic.out.p = 10;
+    Loop loop(params, logic);
+    logic.loop = &loop;
+    FilterState preset{0.6, 0.6, 0.6, 0};
+    loop.set_filter(preset);
+    std::vector<ReferenceSample> samples;
+    loop.on_reference([&](const ReferenceSample& sample) { samples.push_back(sample); });
+    loop.run_until(30e-6);
+
+    Step step;
+    std::size_t divider = logic.divider_rises.size() - 20;
+    for (std::size_t i = divider; i < logic.divider_rises.size(); ++i) {
+        double t = logic.divider_rises[i];
+        double nearest = 1e9;
+        for (double r : logic.reference_rises)
+            if (std::fabs(t - r) < std::fabs(nearest)) nearest = t - r;
+        step.lead_s += nearest / 20;
+    }
+
+    // The step comes 2.5 ns after a reference edge, with the detector idle
+    loop.run_until(loop.next_reference_rise() + 2.5e-9);
+    const ReferenceSample before = samples.back();
+    loop.shift_reference(phase_s);
+    const std::size_t first = samples.size();
+    loop.run_until(loop.now() + (cycles + 1) / params.fref_hz);
+
+    const double ratio = 26, core_hz = ratio * params.fref_hz;
+    for (int k = 0; k < cycles; ++k) {
+        const ReferenceSample& s = samples[first + static_cast<std::size_t>(k)];
+        double ideal = before.core_cycles + ratio * static_cast<double>(s.index - before.index);
+        step.error_s.push_back((s.core_cycles - ideal) / core_hz);
+    }
+    return step;
+}
+
+// Phase error of the linear loop after the reference moves by phase_s:
+// e(t) = phase_s (1 - integral of the closed-loop impulse response), from an inverse FFT of L / (1 + L)
+std::vector<double> linear_step(const ModelParams& params, double kvco, double n_vco, double phase_s, int cycles) {
+    const int oversample = 8, n = 1 << 16;
+    const double dt = 1 / params.fref_hz / oversample;
+    const FilterValues filter = FilterValues::from(params);
+    const LoopSettings loop{effective_pump_gain(params), kvco, n_vco, loop_delay(params)};
+    std::vector<std::complex<double>> closed(n);
+    for (int m = 0; m < n; ++m) {
+        int index = m <= n / 2 ? m : m - n;
+        double f = index / (n * dt);
+        if (index == 0) {
+            closed[static_cast<std::size_t>(m)] = 1;
+            continue;
+        }
+        std::complex<double> gain = open_loop_gain(filter, loop, std::fabs(f));
+        std::complex<double> value = gain / (1.0 + gain);
+        closed[static_cast<std::size_t>(m)] = index > 0 ? value : std::conj(value);
+    }
+    // Inverse by the forward transform of the conjugate
+    for (auto& value : closed) value = std::conj(value);
+    fft(closed);
+    std::vector<double> impulse(n);
+    for (int i = 0; i < n; ++i) impulse[static_cast<std::size_t>(i)] = std::conj(closed[static_cast<std::size_t>(i)]).real() / (n * dt);
+
+    std::vector<double> error;
+    double integral = 0;
+    for (int i = 0; i <= cycles * oversample; ++i) {
+        if (i > 0) integral += 0.5 * (impulse[static_cast<std::size_t>(i - 1)] + impulse[static_cast<std::size_t>(i)]) * dt;
+        if (i % oversample == 0) error.push_back(phase_s * (1 - integral));
+    }
+    error.resize(static_cast<std::size_t>(cycles));
+    return error;
+}
+
+double rms_difference_over_peak(const std::vector<double>& a, const std::vector<double>& b) {
+    double sum = 0, peak = 0;
+    for (std::size_t i = 0; i < a.size(); ++i) {
+        sum += (a[i] - b[i]) * (a[i] - b[i]);
+        peak = std::max(peak, std::fabs(b[i]));
+    }
+    return std::sqrt(sum / static_cast<double>(a.size())) / peak;
+}
+
+std::vector<Cycle> frequency_profile(const std::vector<double>& ppm_per_cycle, double ratio) {
+    std::vector<Cycle> cycles;
+    double phase = 0;
+    for (std::size_t k = 0; k < ppm_per_cycle.size(); ++k) {
+        Cycle cycle{};
+        cycle.time = reset_release_s + static_cast<double>(k) / 150e6;
+        cycle.running = true;
+        cycle.core_cycles = phase;
+        cycles.push_back(cycle);
+        phase += ratio * (1 + ppm_per_cycle[k] * 1e-6);
+    }
+    return cycles;
+}
+
+}  // namespace
+
+int main() {
+    Corner corner;
+    corner.vco_start = 0;
+    const ModelParams params = test::params(corner);
+
+    // Lock offset: the up pulse must carry the offset current's charge, offset / icp of a period
+    const int cycles = 450;
+    Step small = step_response(params, -20e-12, cycles);
+    near(small.lead_s, 0.1 / 150e6, 2e-12, "reference ahead of the divider by offset / icp of a period");
+
+    // Phase step against the linear loop, and the same comparison with twice the pump gain
+    std::vector<double> linear = linear_step(params, 75e6, 52, -20e-12, cycles);
+    near(small.error_s.front(), -20e-12, 0.2e-12, "phase error at the step");
+    double agreement = rms_difference_over_peak(small.error_s, linear);
+    std::printf("     step against the linear loop: %.2f %% of the peak\n", agreement * 100);
+    check(agreement < 0.03, "small phase step follows the linear loop");
+    Corner strong = corner;
+    strong.charge_gain = 2;
+    Step doubled = step_response(test::params(strong), -20e-12, cycles);
+    double apart = rms_difference_over_peak(doubled.error_s, linear);
+    std::printf("     twice the pump gain against the linear loop: %.2f %% of the peak\n", apart * 100);
+    check(apart > 0.05, "twice the pump gain is told apart");
+    double settled = 0;
+    for (std::size_t k = small.error_s.size() - 40; k < small.error_s.size(); ++k) settled += small.error_s[k] / 40;
+    check(std::fabs(settled) < 1e-12, "phase error returns to lock");
+
+    // Fast counter with the pump all but off: 256 reference cycles hold 128 N ftap edges
+    Corner quiet = corner;
+    quiet.icp = 1e-12;
+    quiet.offset = 0;
+    for (int band : {0, 10}) {
+        StandIn logic;
+        logic.out.en = true;
+        logic.out.band = band;
+        logic.gate_open = 20;
+        logic.gate_close = 20 + 256;
+        Loop loop(test::params(quiet), logic);
+        logic.loop = &loop;
+        loop.set_filter({0.6, 0.6, 0.6, 0});
+        loop.run_until(300 / 150e6);
+        // Gate opened after edge 20 and closed after edge 276; read four edges later
+        std::size_t open = logic.gate_open - 1, close = logic.gate_close - 1;
+        int carries = 0;
+        for (std::size_t i = open + 1; i <= close + 4; ++i)
+            if (logic.at_rise[i].count_carry && !logic.at_rise[i - 1].count_carry) ++carries;
+        int count = 64 * carries + logic.at_rise[close + 4].count_q - logic.at_rise[open].count_q;
+        double expected = 128 * 7.8e9 * (1 + 0.002 * band) / 2 / 150e6;
+        near(count, expected, 1.01, "count over 256 reference cycles, band " + std::to_string(band));
+        check(logic.at_rise[close + 4].count_q == logic.at_rise[close + 1].count_q, "counter holds with the gate shut");
+    }
+
+    // Monitor thresholds and the VCO's start-up time
+    for (double vtune : {0.30, 0.60, 0.90}) {
+        StandIn logic;
+        logic.out.en = true;
+        Corner slow_start = quiet;
+        slow_start.vco_start = 2.9e-6;
+        Loop loop(test::params(slow_start), logic);
+        logic.loop = &loop;
+        loop.set_filter({vtune, vtune, vtune, 0});
+        loop.run_until(2.85e-6);
+        check(logic.divider_rises.empty(), "no divider edge before the VCO has started");
+        loop.run_until(3.2e-6);
+        check(!logic.divider_rises.empty() && logic.divider_rises.front() > 2.9e-6, "divider runs after the start");
+        std::string at = " at " + std::to_string(vtune) + " V";
+        check(logic.last.mon_hi == (vtune > 0.85), "upper monitor" + at);
+        check(logic.last.mon_lo == (vtune < 0.35), "lower monitor" + at);
+    }
+
+    // The 10 ppm rule
+    const double ratio = 26;
+    std::vector<double> profile(3500, 0.0);
+    // A least-squares window barely sees one bad cycle at its end, so the bad
+    // cycles are 1% off: even one of them puts the window 35 ppm out
+    for (std::size_t k = 0; k < 100; ++k) profile[k] = 10000;
+    Settling clean = settling(frequency_profile(profile, ratio), ratio, 150e6);
+    check(clean.settled, "settles after a frequency step");
+    near(clean.time_s, 140 / 150e6, 1e-12, "settled at the end of the first window past the step");
+    for (std::size_t k = 200; k < 260; ++k) profile[k] = 10000;
+    Settling touched = settling(frequency_profile(profile, ratio), ratio, 150e6);
+    near(touched.time_s, 300 / 150e6, 1e-12, "a window touched once does not count");
+    std::vector<double> late(3500, 0.0);
+    for (std::size_t k = 0; k < 600; ++k) late[k] = 500;
+    check(!settling(frequency_profile(late, ratio), ratio, 150e6).settled, "held for less than 20 us");
+    check(settling(frequency_profile(std::vector<double>(3500, 9.0), ratio), ratio, 150e6).settled, "9 ppm is within");
+    check(!settling(frequency_profile(std::vector<double>(3500, 11.0), ratio), ratio, 150e6).settled, "11 ppm is not");
+    check(!settling(frequency_profile(std::vector<double>(3500, -11.0), ratio), ratio, 150e6).settled, "-11 ppm is not");
+    return summary();
+}
