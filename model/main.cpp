@@ -19,7 +19,7 @@ const char* usage =
     "  sawquell_model figures --params FILE\n"
     "  sawquell_model loop --params FILE\n"
     "  sawquell_model cold --params FILE --ratio N [--run-us 60]\n"
-    "  sawquell_model step --params FILE --ratio N --band CODE --vtune V [--integrating V]\n"
+    "  sawquell_model step --params FILE --ratio N --band CODE [--vtune V [--integrating V]]\n"
     "                      --phase-ps PS --cycles C --out FILE\n"
     "  sawquell_model bench --typical FILE --slow FILE --fast FILE --hot FILE\n";
 
@@ -150,7 +150,8 @@ int run_step(const ModelParams& params, const std::map<std::string, std::string>
     StepOptions step;
     step.ratio = number(require(opts, "ratio"));
     step.band = static_cast<int>(number(require(opts, "band")));
-    step.vtune = number(require(opts, "vtune"));
+    step.preset = opts.count("vtune") > 0;
+    if (step.preset) step.vtune = number(opts.at("vtune"));
     if (opts.count("integrating")) step.integrating = number(opts.at("integrating"));
     step.phase_s = number(require(opts, "phase-ps")) * 1e-12;
     step.cycles = static_cast<int>(number(require(opts, "cycles")));
@@ -159,8 +160,9 @@ int run_step(const ModelParams& params, const std::map<std::string, std::string>
     StepResult result = phase_step(params, step);
     std::ofstream out(path);
     if (!out) throw ModelError("cannot write " + path);
-    out << "# model phase step, " << params.corner << ": N " << step.ratio << ", band " << step.band << ", vtune "
-        << step.vtune << " V, reference moved " << step.phase_s * 1e12 << " ps\n";
+    out << "# model phase step, " << params.corner << ": N " << step.ratio << ", band " << step.band << ", "
+        << (step.preset ? "vtune preset to " + std::to_string(step.vtune) + " V" : std::string("filter as locked"))
+        << ", reference moved " << step.phase_s * 1e12 << " ps\n";
     out << "cycle time_s phase_error_ps vtune_v integrating_v\n";
     char line[160];
     for (std::size_t k = 0; k < result.time_s.size(); ++k) {

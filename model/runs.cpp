@@ -142,11 +142,13 @@ StepResult phase_step(const ModelParams& params, const StepOptions& options) {
         loop.next_reference_rise() + options.phase_s > loop.now() + 2 * period)
         throw ModelError("the phase step is larger than the run can place");
 
-    FilterState preset = loop.filter();
-    preset.vtune = options.vtune;
-    preset.pump = options.vtune;
-    preset.integrating = options.integrating < 0 ? options.vtune : options.integrating;
-    loop.set_filter(preset);
+    if (options.preset) {
+        FilterState preset = loop.filter();
+        preset.vtune = options.vtune;
+        preset.pump = options.vtune;
+        preset.integrating = options.integrating < 0 ? options.vtune : options.integrating;
+        loop.set_filter(preset);
+    }
     loop.shift_reference(options.phase_s);
 
     const std::size_t first = session.cycles().size();

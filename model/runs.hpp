@@ -91,7 +91,8 @@ ColdStart cold_start(Session& session, std::uint32_t ratio_word, double run_s);
 struct StepOptions {
     double ratio = 25.9;
     int band = 0;
-    double vtune = 0.6;
+    bool preset = true;       // otherwise the filter keeps its locked state
+    double vtune = 0.6;       // pump node and vtune
     double integrating = -1;  // the vtune preset when negative
     double phase_s = -300e-12;  // reference moved by this much; negative is earlier
     int cycles = 450;

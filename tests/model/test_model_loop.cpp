@@ -169,6 +169,42 @@ int main() {
     for (std::size_t k = small.error_s.size() - 40; k < small.error_s.size(); ++k) settled += small.error_s[k] / 40;
     check(std::fabs(settled) < 1e-12, "phase error returns to lock");
 
+    // The phase-step run through the logic, band forced, at an integer and a
+    // fractional ratio. The filter keeps its locked state, so the step alone acts.
+    for (int fractional = 0; fractional < 2; ++fractional) {
+        Corner run_corner;
+        StepOptions options;
+        options.cycles = cycles;
+        options.preset = false;
+        double n_vco = 52;
+        if (fractional) {
+            run_corner.f_centre = 7.6e9;
+            options.ratio = 25.9;
+            options.band = 11;
+            n_vco = 51.8;
+            options.vtune = 0.6 + (2 * 25.9 * 150e6 - 7.6e9 * 1.022) / 75e6;
+            options.phase_s = -100e-12;
+        } else {
+            options.ratio = 26;
+            options.band = 0;
+            options.vtune = 0.6;
+            options.phase_s = -20e-12;
+        }
+        const ModelParams run_params = test::params(run_corner);
+        StepResult result = phase_step(run_params, options);
+        std::vector<double> expected = linear_step(run_params, 75e6, n_vco, options.phase_s, cycles);
+        double tail = 0;
+        for (std::size_t k = expected.size() - 40; k < expected.size(); ++k) tail += expected[k] / 40;
+        for (auto& value : expected) value -= tail;
+        std::string tag = fractional ? " at N = 25.9" : " at N = 26";
+        check(result.locked_before, "locked at the forced band before the step" + tag);
+        check(result.phase_error_s.size() == static_cast<std::size_t>(cycles), "one error a reference cycle" + tag);
+        near(result.phase_start_s, options.phase_s, 0.03 * std::fabs(options.phase_s), "phase error at the step" + tag);
+        double difference = rms_difference_over_peak(result.phase_error_s, expected);
+        std::printf("     phase-step run%s against the linear loop: %.2f %% of the peak\n", tag.c_str(), difference * 100);
+        check(difference < (fractional ? 0.05 : 0.03), "phase-step run follows the linear loop" + tag);
+    }
+
     // Fast counter with the pump all but off: 256 reference cycles hold 128 N ftap edges
     Corner quiet = corner;
     quiet.icp = 1e-12;
