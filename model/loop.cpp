@@ -26,11 +26,25 @@ CurvePoint curve_point(const Curve& curve, double v) {
 Loop::Loop(const ModelParams& params, Logic& logic)
     : params_(params), logic_(logic), values_(FilterValues::from(params)) {
     set_tuning(params.tuning);
+    // Each source runs out of headroom at its rail: the down curve ends at zero
+    // current at ground and the up curve at the supply.
+    pump_up_ = params.pump_up;
+    pump_down_ = params.pump_down;
+    if (pump_down_.x.front() > 0) {
+        pump_down_.x.insert(pump_down_.x.begin(), 0.0);
+        pump_down_.y.insert(pump_down_.y.begin(), 0.0);
+    }
+    if (pump_up_.x.back() < params.vdd_v) {
+        pump_up_.x.push_back(params.vdd_v);
+        pump_up_.y.push_back(0.0);
+    }
+
     // The curves give the shape and the up/down mismatch; together they are
     // scaled so that their mean at vpre delivers charge_gain x icp.
-    double mean = 0.5 * (params.pump_up.value(params.vpre_v) + params.pump_down.value(params.vpre_v));
+    double mean = 0.5 * (pump_up_.value(params.vpre_v) + pump_down_.value(params.vpre_v));
     if (mean <= 0) throw ModelError("the pump curves carry no current at vpre");
     pump_scale_ = params.charge_gain * params.icp_a / mean;
+    offset_scale_ = params.offset_a / pump_down_.value(params.vpre_v);
     apply_outputs();
 }
 
@@ -52,16 +66,14 @@ void Loop::shift_reference(double seconds) {
 FilterDrive Loop::drive_at(const FilterState& state) const {
     FilterDrive drive;
     if (held_.en) {
-        double current = -params_.offset_a, conductance = 0;
+        // The offset sinks through a source like the down source, so it takes the down curve's shape
+        CurvePoint down = curve_point(pump_down_, state.pump);
+        double sink = offset_scale_ + (dn_ ? pump_scale_ : 0.0);
+        double current = -sink * down.current, conductance = -sink * down.slope;
         if (up_) {
-            CurvePoint up = curve_point(params_.pump_up, state.pump);
+            CurvePoint up = curve_point(pump_up_, state.pump);
             current += pump_scale_ * up.current;
             conductance += pump_scale_ * up.slope;
-        }
-        if (dn_) {
-            CurvePoint down = curve_point(params_.pump_down, state.pump);
-            current -= pump_scale_ * down.current;
-            conductance -= pump_scale_ * down.slope;
         }
         drive.current = current;
         drive.conductance = conductance;
@@ -73,7 +85,18 @@ FilterDrive Loop::drive_at(const FilterState& state) const {
     return drive;
 }
 
-double Loop::vco_frequency(double vtune) const { return bands_[static_cast<std::size_t>(held_.band)].value(vtune); }
+// The tuning table is held flat past its ends rather than extrapolated, because
+// the varactors saturate there.
+double Loop::vco_frequency(double vtune) const {
+    const Curve& band = bands_[static_cast<std::size_t>(held_.band)];
+    return band.value(std::clamp(vtune, band.x.front(), band.x.back()));
+}
+
+double Loop::vco_gain(double vtune) const {
+    const Curve& band = bands_[static_cast<std::size_t>(held_.band)];
+    if (vtune < band.x.front() || vtune >= band.x.back()) return 0;
+    return band.slope(vtune);
+}
 
 void Loop::set_tuning(const TuningTable& table) {
     params_.tuning = table;
@@ -90,7 +113,7 @@ Loop::Analog Loop::advance_piece(const Analog& from, double dt) const {
     if (running_) {
         // Frequency is straight in vtune along one piece of the tuning table
         double v0 = from.filter.vtune;
-        double gain = bands_[static_cast<std::size_t>(held_.band)].slope(v0);
+        double gain = vco_gain(v0);
         to.phase += vco_frequency(v0) * dt + gain * (to.filter.vtune_integral - v0 * dt);
     }
     to.filter.vtune_integral += from.filter.vtune_integral;
@@ -98,24 +121,30 @@ Loop::Analog Loop::advance_piece(const Analog& from, double dt) const {
 }
 
 double Loop::first_crossing(const Analog& from, const Analog& to, double dt) const {
-    // Each straight piece in force: the tuning table in vtune, the pump curves in the pump node
+    // Each straight piece in force: the tuning table in vtune, held flat past its
+    // ends, and the pump curves in the pump node, straight past their ends
     struct Track {
-        const Curve* curve;
+        const double* begin;
+        const double* end;
         double FilterState::*node;
     };
-    std::vector<Track> tracks;
-    if (running_) tracks.push_back({&bands_[static_cast<std::size_t>(held_.band)], &FilterState::vtune});
-    if (held_.en && up_) tracks.push_back({&params_.pump_up, &FilterState::pump});
-    if (held_.en && dn_) tracks.push_back({&params_.pump_down, &FilterState::pump});
+    std::array<Track, 3> tracks;
+    std::size_t count = 0;
+    if (running_) {
+        const auto& x = bands_[static_cast<std::size_t>(held_.band)].x;
+        tracks[count++] = {x.data(), x.data() + x.size(), &FilterState::vtune};
+    }
+    for (const Curve* curve : {held_.en && up_ ? &pump_up_ : nullptr, held_.en ? &pump_down_ : nullptr})
+        if (curve) tracks[count++] = {curve->x.data() + 1, curve->x.data() + curve->x.size() - 1, &FilterState::pump};
 
     double first = never;
-    for (const auto& track : tracks) {
-        const Curve& curve = *track.curve;
+    for (std::size_t i_track = 0; i_track < count; ++i_track) {
+        const Track& track = tracks[i_track];
+        auto piece = [&](double v) { return std::upper_bound(track.begin, track.end, v) - track.begin; };
         double v0 = from.filter.*track.node, v1 = to.filter.*track.node;
-        std::size_t piece = curve.segment(v0);
-        if (curve.segment(v1) == piece) continue;
-        double boundary = v1 > v0 ? curve.x[piece + 1] : curve.x[piece];
-
+        auto start = piece(v0);
+        if (piece(v1) == start) continue;
+        double boundary = v1 > v0 ? track.begin[start] : track.begin[start - 1];
         // Illinois method on v(t) - boundary; returns a time just past the crossing
         double low = 0, high = dt;
         double g_low = v0 - boundary, g_high = v1 - boundary;

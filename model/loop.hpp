@@ -91,6 +91,7 @@ private:
     // Pump, precharge and VCO settings held between events
     FilterDrive drive_at(const FilterState& state) const;
     double vco_frequency(double vtune) const;
+    double vco_gain(double vtune) const;
     Analog advance_piece(const Analog& from, double dt) const;
     // Time into an interval at which the first straight piece ends, or never
     double first_crossing(const Analog& from, const Analog& to, double dt) const;
@@ -110,7 +111,10 @@ private:
     FilterValues values_;
     std::vector<Curve> bands_;
     std::function<void(const ReferenceSample&)> observer_;
+    Curve pump_up_;
+    Curve pump_down_;
     double pump_scale_;
+    double offset_scale_;
 
     double time_ = 0;
     FilterState filter_;
