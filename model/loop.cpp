@@ -85,18 +85,11 @@ FilterDrive Loop::drive_at(const FilterState& state) const {
     return drive;
 }
 
-// The tuning table is held flat past its ends rather than extrapolated, because
-// the varactors saturate there.
-double Loop::vco_frequency(double vtune) const {
-    const Curve& band = bands_[static_cast<std::size_t>(held_.band)];
-    return band.value(std::clamp(vtune, band.x.front(), band.x.back()));
-}
+// Past the ends of the tuning table the end pieces go on straight, because the
+// varactor cells biased at 0 V and at VDD are still in their transitions there.
+double Loop::vco_frequency(double vtune) const { return bands_[static_cast<std::size_t>(held_.band)].value(vtune); }
 
-double Loop::vco_gain(double vtune) const {
-    const Curve& band = bands_[static_cast<std::size_t>(held_.band)];
-    if (vtune < band.x.front() || vtune >= band.x.back()) return 0;
-    return band.slope(vtune);
-}
+double Loop::vco_gain(double vtune) const { return bands_[static_cast<std::size_t>(held_.band)].slope(vtune); }
 
 void Loop::set_tuning(const TuningTable& table) {
     params_.tuning = table;
@@ -121,8 +114,8 @@ Loop::Analog Loop::advance_piece(const Analog& from, double dt) const {
 }
 
 double Loop::first_crossing(const Analog& from, const Analog& to, double dt) const {
-    // Each straight piece in force: the tuning table in vtune, held flat past its
-    // ends, and the pump curves in the pump node, straight past their ends
+    // Each straight piece in force: the tuning table in vtune and the pump curves
+    // in the pump node, both straight past their ends
     struct Track {
         const double* begin;
         const double* end;
@@ -132,7 +125,7 @@ double Loop::first_crossing(const Analog& from, const Analog& to, double dt) con
     std::size_t count = 0;
     if (running_) {
         const auto& x = bands_[static_cast<std::size_t>(held_.band)].x;
-        tracks[count++] = {x.data(), x.data() + x.size(), &FilterState::vtune};
+        tracks[count++] = {x.data() + 1, x.data() + x.size() - 1, &FilterState::vtune};
     }
     for (const Curve* curve : {held_.en && up_ ? &pump_up_ : nullptr, held_.en ? &pump_down_ : nullptr})
         if (curve) tracks[count++] = {curve->x.data() + 1, curve->x.data() + curve->x.size() - 1, &FilterState::pump};

@@ -90,7 +90,7 @@ int run_figures(const ModelParams& params) {
     run_loop(params);
 
     std::printf("# model: cold start from reset release through the sequencer and band search, worst of\n"
-                "# N = 25.334, 25.9 and 26.6, to a 40-cycle mean frequency held within 10 ppm\n");
+                "# N = 25.334, 25.9 and 26.6, to a 150-cycle mean frequency held within 10 ppm\n");
     double worst = 0;
     for (std::uint32_t word : cold_words) {
         Session session(params);

@@ -50,13 +50,15 @@ private:
     std::vector<Cycle> cycles_;
 };
 
-// The frequency rule. The core clock's mean frequency over a window of 40
-// reference cycles is the least-squares slope of its phase at the 41 reference
-// edges of the window. The loop is within 10 ppm from the end of the first
-// window that is within 10 ppm of N x fref and is followed only by windows
-// that are, to the end of the run, which must last hold_s longer.
+// The frequency rule. The core clock's mean frequency over a window of 150
+// reference cycles (1 us) is the least-squares slope of its phase at the 151
+// reference edges of the window. The loop is within 10 ppm from the end of the
+// first window that is within 10 ppm of N x fref and is followed only by windows
+// that are, to the end of the run, which must last hold_s longer. Shorter
+// windows read the modulator's pattern in the phase at the reference edges
+// (about 5 ppm rms over 40 cycles).
 struct SettleRule {
-    int window = 40;
+    int window = 150;
     double ppm = 10;
     double hold_s = 20e-6;
 };

@@ -252,14 +252,14 @@ int main() {
     const double ratio = 26;
     std::vector<double> profile(3500, 0.0);
     // A least-squares window barely sees one bad cycle at its end, so the bad
-    // cycles are 1% off: even one of them puts the window 35 ppm out
-    for (std::size_t k = 0; k < 100; ++k) profile[k] = 10000;
+    // cycles are 10% off: even one of them puts the window out
+    for (std::size_t k = 0; k < 100; ++k) profile[k] = 100000;
     Settling clean = settling(frequency_profile(profile, ratio), ratio, 150e6);
     check(clean.settled, "settles after a frequency step");
-    near(clean.time_s, 140 / 150e6, 1e-12, "settled at the end of the first window past the step");
-    for (std::size_t k = 200; k < 260; ++k) profile[k] = 10000;
+    near(clean.time_s, 250 / 150e6, 1e-12, "settled at the end of the first window past the step");
+    for (std::size_t k = 200; k < 260; ++k) profile[k] = 100000;
     Settling touched = settling(frequency_profile(profile, ratio), ratio, 150e6);
-    near(touched.time_s, 300 / 150e6, 1e-12, "a window touched once does not count");
+    near(touched.time_s, 410 / 150e6, 1e-12, "a window touched once does not count");
     std::vector<double> late(3500, 0.0);
     for (std::size_t k = 0; k < 600; ++k) late[k] = 500;
     check(!settling(frequency_profile(late, ratio), ratio, 150e6).settled, "held for less than 20 us");
