@@ -116,6 +116,11 @@ ColdStart cold_start(Session& session, std::uint32_t word, double run_s) {
     for (const auto& cycle : cycles)
         if (cycle.pre) searching.push_back(cycle.vtune);
     if (!searching.empty()) result.search_vtune = searching[searching.size() * 3 / 4];
+    for (std::size_t i = 1; i < cycles.size(); ++i)
+        if (cycles[i - 1].pre && !cycles[i].pre) {
+            result.search_band = cycles[i].band;
+            break;
+        }
     return result;
 }
 

@@ -83,7 +83,8 @@ struct ColdStart {
     bool locked = false;
     bool cal_fail = false;
     double vtune_end = 0;
-    double search_vtune = 0;  // vtune in the middle of the band search
+    double search_vtune = 0;  // vtune late in the band search
+    int search_band = -1;     // band when the loop closed
 };
 
 // Reset, RATIO, then CTRL enable; the run lasts run_s from reset release
