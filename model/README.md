@@ -1,0 +1,117 @@
+# Loop model
+
+The model is an event-driven simulator of the whole loop built around the Verilated `sawquell_logic`. The logic runs cycle for cycle on the reference, the divider output and the register clock, and everything analog between its pins is computed from one parameter file of block figures that the `model` bench measures at a corner. Between events the analog state moves exactly, so the model needs no time step and a 60 µs cold start takes well under a second.
+
+## What it integrates
+
+**Filter.** The pump drives the pump node (C2), which feeds the integrating node through R1 into C1 and vtune through R3 into C3. With the capacitor voltages as state,
+
+```
+C1 dv1/dt = (v2 - v1) / R1 + Gpre (vpre - v1)
+C2 dv2/dt = Ipump(v2) - (v2 - v1) / R1 - (v2 - v3) / R3 + Gpre (vpre - v2)
+C3 dv3/dt = (v2 - v3) / R3
+```
+
+where Gpre is 1/`precharge_ohm` while `pre` is high and zero otherwise. vpre is `vpre_v` while `en` is high and ground without bias. Between events the pump is a Norton source along one straight piece of its curve, so the system is linear with a constant input, and we step it with the matrix exponential of the augmented state matrix (Eigen). A fourth state carries the integral of vtune for the VCO phase.
+
+**VCO.** The band's row of the tuning table, interpolated straight between its voltages and continued straight past its ends, gives f(vtune). The VCO phase in cycles is the integral of f over time. Along one piece of the table f is linear in vtune, so the phase over an interval is f(v0) dt + K (integral of vtune - v0 dt), which is exact. When vtune or the pump node crosses a breakpoint of its table, the interval is split there, so the model is exact for the straight-piece curves it is given. The VCO runs from `vco_start_s` after `en` rises and stops when `en` falls.
+
+**Dividers.** The divide-by-2 makes the core clock, one edge for every two VCO cycles. The MMD counts core edges and ends a cycle after 16 + p of them (its terminal count). fdiv rises `divider_delay_s` after the terminal count, and the logic's modulator, clocked by that edge, sets p for the cycle that began at the terminal count just before it, as the transistor MMD does. fdiv stays high for eight core cycles.
+
+**Detector and pump.** A rising reference edge sets up, a rising fdiv edge sets down, and when both are high they clear together `reset_delay_s` later, so every cycle has a down pulse of the reset delay and an up pulse that is longer by the phase error. The pump delivers
+
+```
+Ipump(v) = k (up Iup(v) - dn Idn(v)) - offset_a Idn(v) / Idn(vpre)
+k = charge_gain icp_a / ((Iup(vpre) + Idn(vpre)) / 2)
+```
+
+with Iup and Idn the measured curves against the pump node. The curves carry the shape and the up/down mismatch, and k scales them so that a picosecond of up-minus-down width delivers `charge_gain` times `icp_a` of charge at vpre (R14). The offset current sinks all the time (R13), through a source shaped like the down source. The down curve is run to zero current at ground and the up curve at the supply, so a pump node driven to a rail stops there.
+
+**Counter and monitor.** While `count_en` is high the fast counter counts ftap edges, one for every four VCO cycles, and holds its state while the gate is shut. `count_q` is the count modulo 64 and `count_carry` the complement of its bit 5. `mon_hi` and `mon_lo` compare vtune with `monitor_high_v` and `monitor_low_v` while the bias is on. The logic sees both at every edge of the reference.
+
+## Events
+
+| Event | What happens |
+|---|---|
+| reference rises | the loop's state is recorded; the logic is clocked with the detector's outputs from before the edge; up is set |
+| reference falls | the logic is clocked (the lock detector samples `pfd_up` here) |
+| terminal count | found by Newton's method on the VCO phase; fdiv is scheduled after the divider delay |
+| fdiv rises | the logic is clocked, down is set, and p sets the length of the running MMD cycle |
+| fdiv falls | the logic is clocked |
+| detector reset ends | up and down clear |
+| VCO start | the VCO, divide-by-2 and MMD start from phase zero |
+| straight piece ends | vtune or the pump node crosses a breakpoint of its curve; the interval is split |
+| pclk edge | the register bus moves; the analog side sees it only through the logic's outputs |
+
+The logic's outputs are read after every clock edge, and a change of `en`, `pre`, `band` or `count_en` acts from that instant.
+
+## Figures
+
+`sawquell_model figures --params FILE` prints every figure of the model at one corner. All of them come from the model, and the jitter figure is an estimate.
+
+| Figure | How it is made |
+|---|---|
+| `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg` | open-loop gain L(s) = icp charge_gain Z(s) K / (N_VCO s) e^(-sT) for each of the 64 bands at the local gain at 0.35, 0.45, 0.60, 0.75 and 0.85 V (slope over ±50 mV), with N_VCO the band's frequency there over the reference; unity-gain frequency and 180° plus its phase there. T is half a reference period, the divider delay and the reset delay. The band and point of each worst are printed beside it. No pump trim |
+| `jitter_mash_ps` | the modulator's share of the jitter at the core clock, 10 kHz to 100 MHz: the summed quantisation error of the MASH, (1 - z^-1)^2 on uniform noise of 1/12, through L/(1 + L) of the same sweep, worst band and point. No device noise |
+| `jitter_mash_run_ps` | the same share from the phase of a locked run at N = 25.9 (65,536 reference cycles), 10 kHz to 75 MHz, a check on the linear estimate |
+| `cold_start_us` | worst of the cold starts at N = 25.334, 25.9 and 26.6, each printed as well |
+| `frac_spur_dbc` | sideband at 146 kHz in the core clock's phase over 65,536 reference cycles locked at N = 26 + 2^-10 (Hann window) |
+
+The phase of a run is the core clock's phase at each reference edge less N cycles a reference cycle.
+
+## Cold start and the 10 ppm rule
+
+A cold start releases reset, writes RATIO and then CTRL with enable over the register bus, and lets the real sequencer go through bias, precharge, band search and lock. Its time counts from the release of reset.
+
+The core clock is within 10 ppm from the end of the first window of 150 reference cycles (1 µs) whose mean frequency is within 10 ppm of N times 150 MHz and after which every window is, to the end of a 60 µs run, which must go on for at least 20 µs after that point. The mean frequency of a window is the least-squares slope of the core clock's phase at its 151 reference edges. A window that is within 10 ppm once and then leaves does not count. We use 150 cycles because the modulator's pattern moves the phase at each reference edge by a few picoseconds, which puts 40-cycle windows about 5 ppm rms apart in a loop that is locked.
+
+A cold start that does not hold 10 ppm is printed as the run's 60 µs, with a comment line.
+
+## Phase step
+
+```
+build/bin/sawquell_model step --params FILE --ratio 25.9 --band 26 --vtune 0.625 --phase-ps -300 --cycles 450 --out FILE
+```
+
+The run forces the band (BAND register and the override bit), locks, waits 10 µs more, and then, 2.5 ns after a reference edge with the detector idle, sets vtune and the pump node to `--vtune` and the integrating node to `--integrating` (default the same) and moves every later reference edge by `--phase-ps` (negative is earlier). Without `--vtune` the filter keeps its locked state. The output file has one line for each reference cycle from the step on: cycle, time, phase error in ps against its mean over the last 40 cycles, vtune and the integrating node. A reference that comes early gives a negative error. The program prints the error at the step (`model_phase_start_ps`).
+
+## Logic bench
+
+`tools/bench_logic` runs `sawquell_model bench` on the corner files in `tests/cases/` and then the Icarus reset test. It prints one comment line for each case and `failures` and `reset_unknowns`.
+
+| Case | What must happen |
+|---|---|
+| `cold_CORNER_N`, N of 25.334, 25.9 and 26.6 at each corner | lock, 10 ppm held, cal_done and no cal_fail, STATUS band equal to the band output, vtune inside the monitor's window, the searched band the nearest at the search voltage (within 0.05%), COUNT within 1% of 128 N |
+| `ratio_refused_25p2`, `ratio_refused_26p7` | ratio_err set, RATIO unchanged, cleared by CLEAR, lock at 25.9 |
+| `ratio_accepted_25p8` | no ratio_err, RATIO taken, lock at 25.8 |
+| `divider_delay_1ns` | lock with 1 ns more divider delay, on the same band as without it |
+| `hot_relock` | lock on the cold table, then the hot table: the monitor steps the band and the loop holds 10 ppm again |
+| `edge_top`, `edge_bottom` | table scaled so that code 63 reaches 26.6 at 0.70 V (code 0 reaches 25.334 at 0.40 V): lock at the end code |
+| `out_of_reach` | table scaled so that code 63 at 0.90 V is 3% short of 26.6: cal_fail output and flag, no lock, failure state |
+
+## Running it
+
+| Command | What it does |
+|---|---|
+| `make model` | Verilates the logic into `build/verilated` and builds `build/bin/sawquell_model` |
+| `make test` | the model's tests (`tests/model`) with the rest of the project's |
+| `sawquell_model loop --params FILE` | the linear figures only |
+| `sawquell_model cold --params FILE --ratio N` | one cold start with its band, search voltage and status word |
+
+The tests check the filter's step response against its closed form, the linear loop against the textbook's second-order crossover and margin, the worst band picked from an unequal pair in both orders, garbled and incomplete parameter files, and a small phase step against the linear loop's response (within 1% of the peak, where twice the pump gain is 8% off).
+
+## Parameter file
+
+One item a line, `#` starts a comment, SI units. The reader refuses an unknown key, a key given twice, a missing key, a number it cannot read in full and a data block of the wrong length.
+
+| Key | Meaning |
+|---|---|
+| `corner`, `source` | corner name, and the runs and commit that made the file |
+| `fref_hz`, `vdd_v`, `temp_c` | reference, supply and temperature |
+| `icp_a`, `offset_a`, `charge_gain` | design pump current, offset current (sinking, positive) and delivered charge gain |
+| `r1_ohm`, `c1_f`, `c2_f`, `r3_ohm`, `c3_f` | filter, C3 with the VCO's tuning input |
+| `reset_delay_s`, `divider_delay_s`, `vco_start_s` | detector reset, core clock edge to fdiv, enable to a settled VCO |
+| `vpre_v`, `precharge_ohm` | precharge voltage and switch resistance |
+| `monitor_low_v`, `monitor_high_v` | vtune monitor thresholds |
+| `curve pump_up N`, `curve pump_down N` | N lines of node voltage and current, both positive |
+| `tuning 64 M V1 .. VM` | 64 lines of code and M frequencies; the voltages must include 0.30, 0.35, 0.40, 0.50, 0.55, 0.60, 0.65, 0.70, 0.80, 0.85 and 0.90 |
