@@ -114,10 +114,20 @@ int run_figures(const ModelParams& params) {
     const double fraction = std::ldexp(1.0, -10);
     LockedRun near_integer = locked_run(params, 26 + fraction, samples);
     std::printf("# model: VCO phase at the core clock over %d reference cycles in lock at N = 26 + 2^-10,\n"
-                "# sideband at the fractional offset %.4g kHz\n",
+                "# largest sideband at 1 to 8 times the fractional offset of %.4g kHz\n",
                 samples, fraction * params.fref_hz / 1e3);
     if (!near_integer.locked) std::fprintf(stderr, "sawquell_model: the run at N = 26 + 2^-10 lost lock\n");
-    print("frac_spur_dbc", sideband_dbc(near_integer.phase_rad, params.fref_hz, fraction * params.fref_hz));
+    double spur = -1e9, spur_hz = 0;
+    for (int harmonic = 1; harmonic <= 8; ++harmonic) {
+        double f = harmonic * fraction * params.fref_hz;
+        double level = sideband_dbc(near_integer.phase_rad, params.fref_hz, f);
+        if (level > spur) {
+            spur = level;
+            spur_hz = f;
+        }
+    }
+    print("frac_spur_dbc", spur);
+    print("frac_spur_offset_khz", spur_hz / 1e3);
     print("frac_spur_band", near_integer.band);
 
     LockedRun design = locked_run(params, 25.9, samples);

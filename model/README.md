@@ -55,7 +55,7 @@ The logic's outputs are read after every clock edge, and a change of `en`, `pre`
 | `jitter_mash_ps` | the modulator's share of the jitter at the core clock, 10 kHz to 100 MHz: the summed quantisation error of the MASH, (1 - z^-1)^2 on uniform noise of 1/12, through L/(1 + L) of the same sweep, worst band and point. No device noise |
 | `jitter_mash_run_ps` | the same share from the phase of a locked run at N = 25.9 (65,536 reference cycles), 10 kHz to 75 MHz, a check on the linear estimate |
 | `cold_start_us` | worst of the cold starts at N = 25.334, 25.9 and 26.6, each printed as well |
-| `frac_spur_dbc` | sideband at 146 kHz in the core clock's phase over 65,536 reference cycles locked at N = 26 + 2^-10 (Hann window) |
+| `frac_spur_dbc` | largest sideband at 1 to 8 times 146 kHz in the core clock's phase over 65,536 reference cycles locked at N = 26 + 2^-10 (Hann window) |
 
 The phase of a run is the core clock's phase at each reference edge less N cycles a reference cycle.
 
