@@ -11,14 +11,13 @@ namespace {
 struct CurvePoint {
     double current;
     double slope;
-    int piece;
 };
 
-// A pump curve below zero current is cut off, and that region is a piece of its own
+// A pump curve is cut off where it would cross zero current
 CurvePoint curve_point(const Curve& curve, double v) {
     double current = curve.value(v);
-    if (current <= 0) return {0, 0, -1};
-    return {current, curve.slope(v), static_cast<int>(curve.segment(v))};
+    if (current <= 0) return {0, 0};
+    return {current, curve.slope(v)};
 }
 
 }  // namespace
