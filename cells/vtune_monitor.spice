@@ -1,0 +1,63 @@
+* Window comparator on vtune, thresholds from the V/R bias current on rppd
+.subckt vtune_monitor vtune hi lo ibias vdd vss
+
+* bias, 10 uA sunk from ibias by the bias generator
+* The master's drain sits 0.2 V above its gate, close to the drain voltage of xph, so
+* the copy into the upper string does not lose current to the short headroom at 1.14 V.
+xbp bd ibias vdd vdd sg13_lv_pmos w=32u l=4u ng=4  ; master, moderate inversion, long against the drain mismatch
+xbr bd ibias vss rppd w=1u l=77u  ; 20 kohm
+xbc ibias vdd cap_cmim w=10u l=10u  ; 150 fF against coupling on the bias line
+xpn nb ibias vdd vdd sg13_lv_pmos w=16u l=2u ng=2  ; feeds the NMOS diode
+xbn nb nb vss vss sg13_lv_nmos w=2u l=2u  ; bias of the upper comparator
+cw_ibias ibias vss 2f  ; local
+
+* vtune filter
+* The sawtooth at the reference rate is larger than the hysteresis, so vtune reaches the
+* comparators through a 100 ns low-pass. The resistor also keeps their kickback off vtune.
+xrf vtune vtf vss rhigh w=0.5u l=62u  ; about 200 kohm, no DC current
+xcf vtf vss cap_cmim w=18u l=18u  ; about 0.5 pF
+cw_vtf vtf vss 2f  ; local
+
+* thresholds
+* Each threshold is 10 uA of V_BG/R into rppd, so it holds over the resistor corners. A switch
+* shorts the bottom segment of the string while the output is on one side, which sets the
+* hysteresis as a resistor ratio.
+xph rh ibias vdd vdd sg13_lv_pmos w=32u l=4u ng=4  ; 10 uA, as xbp
+xrhm rh rhs vss rppd w=1u l=325u  ; 0.842 V
+xrhh rhs vss vss rppd w=1u l=6u  ; 16 mV step
+xrhs rhs hi_int vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; shorts xrhh while hi is set
+xpl rlx ibias vdd vdd sg13_lv_pmos w=32u l=4u ng=4  ; as xph
+xrlx rlx rl vss rppd w=1u l=194u  ; 50 kohm, gives xpl the drain voltage of xph
+xrlm rl rls vss rppd w=1u l=131u  ; 0.342 V
+xrlh rls vss vss rppd w=1u l=6u  ; as xrhh
+xrls rls lo_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; shorts xrlh while lo is clear
+cw_rh rh vss 2f  ; local
+cw_rl rl vss 2f  ; local
+
+* upper comparator, NMOS pair at 0.85 V
+xht ht nb vss vss sg13_lv_nmos w=2u l=2u  ; 10 uA tail
+xh1 hd vtf ht vss sg13_lv_nmos w=4u l=1u ng=2  ; weak inversion, small offset
+xh2 ho rh ht vss sg13_lv_nmos w=4u l=1u ng=2  ; as xh1
+xhl1 hd hd vdd vdd sg13_lv_pmos w=2u l=1u  ; mirror load
+xhl2 ho hd vdd vdd sg13_lv_pmos w=2u l=1u  ; as xhl1
+xh3 hg ho vdd vdd sg13_lv_pmos w=1u l=0.5u  ; second stage, off while vtune is above
+xh4 hg nb vss vss sg13_lv_nmos w=1u l=2u  ; 5 uA load
+xh5 hi_int hg vdd vdd sg13_lv_pmos w=1u l=0.13u  ; restores full levels
+xh6 hi_int hg vss vss sg13_lv_nmos w=0.5u l=0.13u  ; as xh5
+xhb hi hi_int vdd vss sg13g2_buf_1
+
+* lower comparator, PMOS pair at 0.35 V
+xlt lt ibias vdd vdd sg13_lv_pmos w=16u l=2u ng=2  ; 10 uA tail
+xl1 ld vtf lt vdd sg13_lv_pmos w=8u l=1u ng=2  ; weak inversion, small offset
+xl2 lg1 rl lt vdd sg13_lv_pmos w=8u l=1u ng=2  ; as xl1
+xll1 ld ld vss vss sg13_lv_nmos w=1u l=1u  ; mirror load
+xll2 lg1 ld vss vss sg13_lv_nmos w=1u l=1u  ; as xll1
+xl3 lg lg1 vss vss sg13_lv_nmos w=0.5u l=0.5u  ; second stage, off while vtune is below
+xl4 lg ibias vdd vdd sg13_lv_pmos w=8u l=2u  ; 5 uA load
+xl5 lo_n lg vdd vdd sg13_lv_pmos w=1u l=0.13u  ; restores full levels
+xl6 lo_n lg vss vss sg13_lv_nmos w=0.5u l=0.13u  ; as xl5
+xlb lo lo_n vdd vss sg13g2_inv_1
+cw_lo_n lo_n vss 1f  ; local
+cw_hi_int hi_int vss 1f  ; local
+
+.ends vtune_monitor
