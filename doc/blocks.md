@@ -20,6 +20,8 @@ Port order is part of the interface. Ports are listed as they appear on the `.su
 | `charge_pump` | `up upb dn dnb out ibias vdd vss` | `ibias` as `div2_cml`, 100 uA of V_BG over rppd |
 | `loop_filter` | `in out vpre pre vss` | `in` is the pump node, `out` is vtune |
 | `bias_gen` | `en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp vhalf vfix vpre vdd vss` | |
+| `fast_counter` | `clk en q5 q4 q3 q2 q1 q0 carry vdd vss` | `clk` is `ftap`, `en` and the outputs are logic levels, every output through a kit `buf_1` |
+| `vtune_monitor` | `vtune hi lo ibias vdd vss` | `ibias` is the gate of a PMOS master, the bias generator sinks 10 uA of V_BG/R from it |
 
 | Level | Ports |
 |---|---|
@@ -27,7 +29,32 @@ Port order is part of the interface. Ports are listed as they appear on the `.su
 | `mmd` | `clkp clkn p3 p2 p1 p0 fdiv ftap ibias vdd vss` |
 | `sawquell_analog` | `ref en pre b5 b4 b3 b2 b1 b0 p3 p2 p1 p0 fdiv ftap clkp clkn vtune vdd vss` |
 
-`ftap` is the first TSPC cell's input (the `cml_to_cmos` output), which the fast counter will count. `fdiv` is the retimed divider output that feeds the detector and clocks the modulator. The MMD divides by `16 + 8 p3 + 4 p2 + 2 p1 + p0`.
+`ftap` is the first TSPC cell's input (the `cml_to_cmos` output), which the fast counter counts. `fdiv` is the retimed divider output that feeds the detector and clocks the modulator. The MMD divides by `16 + 8 p3 + 4 p2 + 2 p1 + p0`.
+
+## Fast counter
+
+The fast counter counts rising edges of `ftap` for the band search. With the MMD held at 16, `ftap` is the core clock over two, so a gate of 256 reference cycles counts 128 N (3,315 at N = 25.9). A kit clock gate (`sg13g2_lgcp_1`) latches `en` while `clk` is low and passes `clk` to a TSPC toggle, and five kit flops ripple from it. The TSPC stage carries a weak keeper, because its output would otherwise float while the gate holds its clock low. The state is therefore static while `en` is low, for as long as the logic needs.
+
+| Port | Use |
+|---|---|
+| `en` | high counts, low holds; an `en` edge within about 100 ps of a `clk` rising edge may count that edge or not |
+| `q5` to `q0` | the count modulo 64, settled 1 ns after `en` falls at the pin and stable while `en` stays low |
+| `carry` | the complement of `q5`, so it rises once each time the count wraps from 63 to 0 |
+
+The logic forms the count as 64 times the `carry` rises while the gate was open, plus `q` after less `q` before. The last `carry` rise can come up to 1 ns after `en` falls at the pin. Each gate can be off by one edge at each of its two ends, which is 0.06% of a 256-cycle count.
+
+The counter adds about 8 fF to `ftap` (the first TSPC cell presents about 18 fF), which delays `ftap` by 4 to 7 ps and the first TSPC cell's output by 8 to 14 ps. It takes about 0.34 mA at 1.95 GHz at typical and 0.03 mA while the gate is closed.
+
+## vtune monitor
+
+The monitor compares vtune with two thresholds, each a copy of the 10 uA bias current into an rppd string. The bias current is V_BG over an rppd resistor in the bias generator, so the thresholds follow V_BG and not the resistor corner. A switch shorts a 1.6 kohm segment at the foot of each string while the output is on one side, which gives about 15 mV of hysteresis. vtune reaches the comparators through a 200 kohm, 0.5 pF low-pass, which takes the reference-rate sawtooth down by about 90 times and keeps the comparators' kickback off vtune. The only load on vtune is that resistor's end (a few fF), with no DC current. The outputs are asynchronous to every clock. They follow a step of vtune within 0.12 us (0.8 to 0.9 V) to 0.4 us (0.9 to 0.3 V), mostly the filter's delay.
+
+| Output | Rises when vtune | Falls when vtune |
+|---|---|---|
+| `hi` | rises through 0.851 to 0.863 V | falls through 0.838 to 0.848 V |
+| `lo` | falls through 0.341 to 0.344 V | rises through 0.357 to 0.360 V |
+
+The ranges are those of `tb_monitor` at the three corners. The bias generator's output must sink 10 uA within about 1% of V_BG/R with its pin at 0.63 to 0.77 V, because the thresholds move with the current. The monitor takes about 60 uA at typical from its own supply.
 
 ## Conventions
 
