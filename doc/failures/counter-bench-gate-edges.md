@@ -10,4 +10,4 @@ The gate's latch samples en at the ftap edge, give or take its own delays, so an
 
 ## Fix
 
-The bench runs ftap at 2.25 GHz, exactly 15 times the reference, so every en edge meets ftap at the same phase, and a -120 degree phase puts it 131 to 318 ps after the previous ftap edge (of 444 ps) over the corners and crossings. Every gate's count is then exact. The first gate opening only sets a known state and is not judged.
+The bench runs ftap at 2.25 GHz, exactly 15 times the reference, so every en edge meets ftap at the same phase, and a -120 degree phase puts it 166 to 319 ps after an ftap edge, so at least 125 ps before the next (the period is 444 ps), over the corners and crossings. Every gate's count is then exact. The first gate opening only sets a known state and is not judged.
