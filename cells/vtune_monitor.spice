@@ -2,8 +2,8 @@
 .subckt vtune_monitor vtune hi lo ibias vdd vss
 
 * bias, 10 uA sunk from ibias by the bias generator
-* The master's drain sits 0.2 V above its gate, close to the drain voltage of xph, so
-* the copy into the upper string does not lose current to the short headroom at 1.14 V.
+* xph has only 0.28 V across it at 1.14 V, so the master's drain is held 0.2 V above its
+* gate to give both nearly the same drain voltage and the same current.
 xbp bd ibias vdd vdd sg13_lv_pmos w=32u l=4u ng=4  ; master, moderate inversion, long against the drain mismatch
 xbr bd ibias vss rppd w=1u l=77u  ; 20 kohm
 xbc ibias vdd cap_cmim w=10u l=10u  ; 150 fF against coupling on the bias line
@@ -23,12 +23,12 @@ cw_vtf vtf vss 2f  ; local
 * shorts the bottom segment of the string while the output is on one side, which sets the
 * hysteresis as a resistor ratio.
 xph rh ibias vdd vdd sg13_lv_pmos w=32u l=4u ng=4  ; 10 uA, as xbp
-xrhm rh rhs vss rppd w=1u l=325u  ; 0.842 V
-xrhh rhs vss vss rppd w=1u l=6u  ; 16 mV step
+xrhm rh rhs vss rppd w=1u l=325u  ; 84 kohm, 0.842 V at 10 uA
+xrhh rhs vss vss rppd w=1u l=6u  ; 1.6 kohm, 16 mV of hysteresis
 xrhs rhs hi_int vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; shorts xrhh while hi is set
 xpl rlx ibias vdd vdd sg13_lv_pmos w=32u l=4u ng=4  ; as xph
 xrlx rlx rl vss rppd w=1u l=194u  ; 50 kohm, gives xpl the drain voltage of xph
-xrlm rl rls vss rppd w=1u l=131u  ; 0.342 V
+xrlm rl rls vss rppd w=1u l=131u  ; 34 kohm, 0.342 V at 10 uA
 xrlh rls vss vss rppd w=1u l=6u  ; as xrhh
 xrls rls lo_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; shorts xrlh while lo is clear
 cw_rh rh vss 2f  ; local
