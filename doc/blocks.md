@@ -54,7 +54,7 @@ The monitor compares vtune with two thresholds, each a copy of the 10 uA bias cu
 | `hi` | rises through 0.851 to 0.863 V | falls through 0.838 to 0.848 V |
 | `lo` | falls through 0.341 to 0.344 V | rises through 0.357 to 0.360 V |
 
-The ranges are those of `tb_monitor` at the three corners. The bias generator's output must sink 10 uA within about 1% of V_BG/R with its pin at 0.63 to 0.77 V, because the thresholds move with the current. The monitor takes about 60 uA at typical from its own supply.
+The ranges are those of `tb_monitor` at the three corners. The thresholds move with the current, so the bias generator's output must sink 10 uA within about 1% of V_BG/R with its pin at 0.43 to 0.58 V. A plain 2 um by 2 um sink unit with its own diode is not enough: it sinks 1.3% less at slow and 3.1% more at fast, which moves the upper threshold to 0.889 V at fast. The monitor takes about 60 uA at typical from its own supply.
 
 ## Conventions
 

@@ -12,4 +12,4 @@ The bench's first stand-in was a 2 um by 2 um NMOS mirror like the bias generato
 
 ## Fix
 
-The bias generator now sinks the current from a PMOS master, 32 um by 4 um. A 20 kohm rppd between its drain and its gate holds the drain about 0.2 V above the gate, close to the drain voltage of the copy into the upper string, and the copy into the lower string has 50 kohm in series for the same reason. The string currents are now within 0.3 to 1.8% of the input, and the upper comparator trips at 0.851 to 0.863 V over the corners and the four crossings at 0.847 to 0.864 V. The bench takes the current from a V/R current source through the bias line's resistance. The bias generator's output for the monitor must be as accurate, so a plain sink unit is not enough there.
+The bias generator now sinks the current from a PMOS master, 32 um by 4 um. A 20 kohm rppd between its drain and its gate holds the drain about 0.2 V above the gate, close to the drain voltage of the copy into the upper string, and the copy into the lower string has 50 kohm in series for the same reason. The string currents are now within 0.3 to 1.8% of the input, and the upper comparator trips at 0.851 to 0.863 V over the corners and the four crossings at 0.847 to 0.864 V. A second 20 kohm between the gate and the `ibias` pin brings the pin down to 0.43 to 0.58 V, nearer the gate voltage of the generator's NMOS diode. The bench takes the current from a V/R current source through the bias line's resistance. The generator's output for the monitor must be about as accurate, which a plain 2 um by 2 um sink unit is not: at the new pin voltage it still sinks 1.3% too little at slow and 3.1% too much at fast.
