@@ -45,6 +45,8 @@ The logic forms the count as 64 times the `carry` rises while the gate was open,
 
 The counter adds about 8 fF to `ftap` (the first TSPC cell presents about 18 fF), which delays `ftap` by 4 to 7 ps and the first TSPC cell's output by 8 to 14 ps. It takes about 0.34 mA at 1.95 GHz at typical and 0.03 mA while the gate is closed.
 
+`tb_counter` runs `ftap` at 2.25 GHz, above the top code at 0.9 V at any corner (8.68 GHz at slow, so 2.17 GHz at `ftap`). Run by hand at the four crossings (ss at -40 C, ff at 125 C and 1.14 V, and each transistor corner with the other passive corner) it counted every gate exactly. At slow the counter still counts at 2.7 GHz but the gate then drops one edge at its opening, and at 3.0 GHz it stops.
+
 ## vtune monitor
 
 The monitor compares vtune with two thresholds, each a copy of the 10 uA bias current into an rppd string. The bias current is V_BG over an rppd resistor in the bias generator, so the thresholds follow V_BG and not the resistor corner. A switch shorts a 1.6 kohm segment at the foot of each string while the output is on one side, which gives about 15 mV of hysteresis. vtune reaches the comparators through a 200 kohm, 0.5 pF low-pass, which takes the reference-rate sawtooth down by about 90 times and keeps the comparators' kickback off vtune. The only load on vtune is that resistor's end (a few fF), with no DC current. The outputs are asynchronous to every clock. They follow a step of vtune within 0.12 us (0.8 to 0.9 V) to 0.4 us (0.9 to 0.3 V), mostly the filter's delay.
@@ -54,7 +56,7 @@ The monitor compares vtune with two thresholds, each a copy of the 10 uA bias cu
 | `hi` | rises through 0.851 to 0.863 V | falls through 0.838 to 0.848 V |
 | `lo` | falls through 0.341 to 0.344 V | rises through 0.357 to 0.360 V |
 
-The ranges are those of `tb_monitor` at the three corners. The thresholds move with the current, so the bias generator's output must sink 10 uA within about 1% of V_BG/R with its pin at 0.43 to 0.58 V. A plain 2 um by 2 um sink unit with its own diode is not enough: it sinks 1.3% less at slow and 3.1% more at fast, which moves the upper threshold to 0.889 V at fast. The monitor takes about 60 uA at typical from its own supply.
+The ranges are those of `tb_monitor` at the three corners. Run by hand at the four crossings, `hi` rose at 0.847 to 0.864 V and fell at 0.836 to 0.849 V, and `lo` rose at 0.339 to 0.345 V and fell at 0.356 to 0.361 V. The thresholds move with the current, so the bias generator's output must sink 10 uA within about 1% of V_BG/R with its pin at 0.43 to 0.58 V. A plain 2 um by 2 um sink unit with its own diode is not enough: it sinks 1.3% less at slow and 3.1% more at fast, which moves the upper threshold to 0.889 V at fast. The monitor takes about 60 uA at typical from its own supply.
 
 ## Conventions
 
