@@ -3,7 +3,8 @@
 
 * clock gate
 * The kit gate latches en while clk is low, so an en edge that arrives while clk is high
-* waits for the next low phase and gclk never carries a shortened pulse.
+* waits for the next low phase. gclk carries a shortened pulse only when en moves right
+* at a rising edge of clk, and that edge is then counted or not.
 xgate gclk_k clk en vdd vss sg13g2_lgcp_1  ; about 6 fF on ftap
 xgi1p gclk_n gclk_k vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; the kit gate drives only this pair
 xgi1n gclk_n gclk_k vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; as xgi1p

@@ -45,7 +45,7 @@ The logic forms the count as 64 times the `carry` rises while the gate was open,
 
 The counter adds about 8 fF to `ftap` (the first TSPC cell presents about 18 fF), which delays `ftap` by 4 to 7 ps and the first TSPC cell's output by 8 to 14 ps. It takes about 0.34 mA at 1.95 GHz at typical and 0.03 mA while the gate is closed.
 
-`tb_counter` runs `ftap` at 2.25 GHz, above the top code at 0.9 V at any corner (8.68 GHz at slow, so 2.17 GHz at `ftap`). Run by hand at the four crossings (ss at -40 C, ff at 125 C and 1.14 V, and each transistor corner with the other passive corner) it counted every gate exactly. At slow the counter still counts at 2.7 GHz but the gate then drops one edge at its opening, and at 3.0 GHz it stops.
+`tb_counter` runs `ftap` at 2.25 GHz, above the top code at 0.9 V at any corner (8.68 GHz at slow, so 2.17 GHz at `ftap`). Run by hand at the four crossings (ss at -40 C, ff at 125 C and 1.14 V, and each transistor corner with the other passive corner) it counted every gate exactly. At slow the counter still counts at 2.7 GHz, but each gate then comes out one edge short, and at 3.0 GHz it stops.
 
 ## vtune monitor
 
