@@ -1,5 +1,5 @@
 * Phase detector pulse widths and dead zone, loaded by the pump
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/bias_gen.spice
 .include cells/pfd.spice
 .include cells/charge_pump.spice

@@ -1,5 +1,5 @@
 * VCO start-up from zero supply with the bias generator and the divide-by-2 load
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/bias_gen.spice
 .include cells/coil.spice
 .include cells/vco_core.spice

@@ -14,7 +14,7 @@ esac
 run=${2:-$build/runs/$deck}
 mkdir -p "$run"
 run=$(cd "$run" && pwd)
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+: "${PDK_ROOT:?set PDK_ROOT to the folder that holds ihp-sg13g2}"
 
 "$loop/build_cosim.sh" "$build/cosim" > /dev/null
 
