@@ -16,8 +16,8 @@ Sawquell behavioural loop at N = 25.9 from a preset vtune with a phase error
 .param tbuf=65p
 .temp 25
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .include vco_table.inc
 .include osc_dividers_behavioural.inc
@@ -26,8 +26,8 @@ Sawquell behavioural loop at N = 25.9 from a preset vtune with a phase error
 .include charge_pump_behavioural.inc
 .include loop_filter_behavioural.inc
 
-* Modulator, ratio 25.9, clock to p 100 ps
-.model sawquell_mash_vvp d_cosim simulation="ivlng" delay=100p
+* Modulator, ratio 25.9, clock to p 350 ps as in the loop bench
+.model sawquell_mash_vvp d_cosim simulation="ivlng" delay=350p
 + sim_args=["sawquell_mash111_cosim.vvp" "+ratio=25.9" "+warm=500"]
 
 * Supplies and bias

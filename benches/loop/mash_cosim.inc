@@ -1,7 +1,7 @@
 * MASH 1-1-1 in Icarus through d_cosim, clocked by fdiv, driving p through kit buffers
 *
 * The deck defines the modulator model with its ratio, for example
-*   .model sawquell_mash_vvp d_cosim simulation="ivlng" delay=100p
+*   .model sawquell_mash_vvp d_cosim simulation="ivlng" delay=350p
 *   + sim_args=["sawquell_mash111_cosim.vvp" "+ratio=25.9"]
 * where delay is the clock-to-output delay of the p register, and runs ngspice in a
 * folder that holds the .vvp built by build_cosim.sh. Only one Icarus instance can

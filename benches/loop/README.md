@@ -44,7 +44,7 @@ and its outputs leave through dac_bridges with 50 ps edges into kit `sg13g2_buf_
 drivers. The deck defines its model, which carries the ratio and the clock-to-p delay:
 
 ```
-.model sawquell_mash_vvp d_cosim simulation="ivlng" delay=100p
+.model sawquell_mash_vvp d_cosim simulation="ivlng" delay=350p
 + sim_args=["sawquell_mash111_cosim.vvp" "+ratio=25.9"]
 ```
 
@@ -94,9 +94,12 @@ thresholds at `vdd`/2 and 50 ps edges. Points to watch:
   `bias_gen` does.
 - `tbuf` must match the delay of the fdiv buffer at its load (65 ps with 5 fF on fdiv),
   so that the delay from the core clock to fdiv is `tdiv`.
-- The modulator's p pins change 179 to 184 ps after the fdiv crossing (100 ps in the
-  model, half a bridge edge and the kit buffer). The transistor MMD accepts p up to
-  0.68 ns after the fdiv edge at the slow corner (`tb_mmd`).
+- The modulator's p pins change about 80 ps after the model's delay at typical (half a
+  bridge edge and the kit buffer). The delay is 350 ps, because a synthesised modulator's
+  register (a kit `sg13g2_dfrbp_1` with about 100 µm of route) gets p to the MMD's
+  input buffer 348 ps after the fdiv edge at slow (`p_register.sp`, recorded in
+  `runs/loop/p_register`). The transistor MMD accepts p up to 0.68 ns after the fdiv
+  edge at the slow corner (`tb_mmd`).
 - Only one Icarus instance can run in an ngspice process, and a Verilator `d_cosim`
   beside it needs a distinct non-zero `irreversible` value (the MMD model uses 2).
 - `+warm=K` clocks the modulator K times between 0.5 ns and 0.5 ns + 2K ps while its p
