@@ -1,0 +1,15 @@
+# Detector set at the start of the transistor loop
+
+## What was seen
+
+A short run of the fast transistor deck, with the filter nodes held at their settled voltages until 3.09 ns, showed the pump node 5 mV below its target during the hold, and after the hold it fell from 0.632 V to 0.17 V within 1.3 ns, before the first reference edge at 4.5 ns had arrived. vtune followed it through R3 from 0.701 V to 0.657 V. The probe run, which has no reference at all, showed the same from time zero: the pump node went from 0.685 V to 0.07 V in 2 ns and vtune to 0.17 V by 16 ns.
+
+## Cause
+
+The pump sank its full current from the start. In the operating point the detector's down flip-flop (`qdn`) was set and its up flip-flop cleared, although the detector carries `.nodeset v(qup)=0 v(qdn)=0`. fdiv is high in that operating point and the flip-flop's D pin is tied high, so a set state is as consistent as a cleared one for the solver, and the nodeset on the output alone did not choose between them. The same deck at typical, code 26 and 0.626 V, came up with both flip-flops cleared.
+
+## Fix
+
+The transistor decks give both detector flip-flops the cleared state by `.ic`, on the outputs and on the master and slave nodes of the kit cell (`net6` and `net2` at VDD, `net4` and `net5` at 0 V), which is the detector's state between reference edges in lock. With it the fast operating point converged as before, both flip-flops stayed cleared, and the held pump node sat 0.4 mV from its target, which is the offset current across the hold conductance.
+
+The settling run has the same detector and starts from its own operating point. It is a start from a preset, and it recovers from a set down flip-flop within its first reference cycles, so it was left as it is.
