@@ -12,4 +12,4 @@ The pump sank its full current from the start. In the operating point the detect
 
 The transistor decks give both detector flip-flops the cleared state by `.ic`, on the outputs and on the master and slave nodes of the kit cell (`net6` and `net2` at VDD, `net4` and `net5` at 0 V), which is the detector's state between reference edges in lock. With it the fast operating point converged as before, both flip-flops stayed cleared, and the held pump node sat 0.4 mV from its target, which is the offset current across the hold conductance.
 
-The settling run has the same detector and starts from its own operating point. It is a start from a preset, and it recovers from a set down flip-flop within its first reference cycles, so it was left as it is.
+The settling run has the same detector, and its probe at fast (no reference) showed the pump node falling only at the offset current, 41 mV in the first nanosecond, until the first divider edge. Its detector came up cleared, so the settling deck was left as it is.
