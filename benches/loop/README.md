@@ -69,16 +69,17 @@ The figures come from `sqmeasure` (`tools/measure`), the same code that judges t
 The loop starts with vtune at 0.62 V (20 mV, 185 ppm above lock) and the reference 0.5 ns
 late, with the modulator started warm (`+warm=500`), and runs for 5 µs. The lock rule is
 the project's own (see the README). These figures come from
-`run_behavioural.sh loop` and `run_behavioural.sh oscillator` at typical.
+`run_behavioural.sh loop` and `run_behavioural.sh oscillator` at typical, with the
+modulator's clock-to-p delay at 350 ps.
 
 | Figure | Value |
 |---|---|
 | locked, last 40 reference cycles | 1 |
-| Mean frequency error, least-squares over the window | 2.6 ppm |
-| Oscillator phase drift between the window's halves | 0.61 ps |
+| Mean frequency error, least-squares over the window | 1.3 ppm |
+| Oscillator phase drift between the window's halves | 0.44 ps |
 | Detector phase offset, divider after reference | 664 ps |
 | vtune over the window | 0.561 to 0.629 V |
-| Run time, one thread | 238 s |
+| Run time, one thread | 271 s |
 | Oscillator run: core edges against the analytic phase, after the first four | within 0.013 ps of a constant offset, drift 0.0005 ps over 2 µs |
 
 The offset of 664 ps matches the 10% offset current over a 6.67 ns reference period.
