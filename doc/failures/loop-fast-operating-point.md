@@ -19,3 +19,6 @@ The ten transistor cycles at fast start from the settled filter voltages (vtune 
 The transistor decks now never ask for an operating point at the settled voltages. Every one of them (the probe, the ten cycles and the whole run) solves it with the three filter nodes at the preset vtune, where the probe run has already found it at that corner. Three behavioural current sources on the bench then pull vtune, C1 and the pump node to the settled voltages through 0.02, 0.5 and 0.2 S, from 20 ps until 1.5 ns before the first reference edge, and their conductance ramps to exactly zero in the last 20 ps. The settled voltages are read from the settling run at the same point of its reference cycle, 1.5 ns before one of its last reference edges, so the pump node carries the right part of its sawtooth when it is let go. The bench prints how far the filter nodes are from those voltages at the end of the hold (`cycles_hold_error_mv`) and stops above 2 mV. The method is the same at every corner.
 
 A short run of the fast deck in this form (operating point at 0.685 V, nodes held at 0.702, 0.681 and 0.641 V until 3.09 ns, reference at 4.5 ns) found its operating point in about two minutes, and the nodes reached their targets within 0.5 ns. It also showed that the detector's down flip-flop came up set, which is in its own note ("Detector set at the start of the transistor loop").
+
+With both changes the `loop` bench at fast ran the ten cycles (`runs/loop/fast`): the divider counted the modulus it was given in all ten intervals, the integrating node moved +21.0 mV against +21.3 mV predicted, the filter nodes were within 0.8 mV of the settled state when the hold ended, and `locked` is 1. The run took 48 minutes, 25 of them in the ten cycles.
+
