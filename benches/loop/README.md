@@ -55,6 +55,7 @@ drivers. The deck defines its model, which carries the ratio and the clock-to-p 
 | Build the .vvp and the MMD library into a folder | `benches/loop/build_cosim.sh build/cosim` (or `make cosim`) |
 | Behavioural loop, built, run and measured | `benches/loop/run_behavioural.sh loop [RUN_FOLDER]` |
 | Oscillator timing accuracy | `benches/loop/run_behavioural.sh oscillator [RUN_FOLDER]` |
+| Modulator register to the MMD's p input at slow | `PDK=ihp-sg13g2 ngspice -b benches/loop/p_register.sp`, run in a folder that holds the kit's `.spiceinit` |
 
 Builds go to `$SAWQUELL_BUILD` (default `build/`). A measured tuning table (the vco
 bench's format: a `code` header with the vtune values, then the VCO frequency in Hz for
