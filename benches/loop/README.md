@@ -44,7 +44,7 @@ and its outputs leave through dac_bridges with 50 ps edges into kit `sg13g2_buf_
 drivers. The deck defines its model, which carries the ratio and the clock-to-p delay:
 
 ```
-.model sawquell_mash_vvp d_cosim simulation="ivlng" delay=100p
+.model sawquell_mash_vvp d_cosim simulation="ivlng" delay=350p
 + sim_args=["sawquell_mash111_cosim.vvp" "+ratio=25.9"]
 ```
 
@@ -55,6 +55,7 @@ drivers. The deck defines its model, which carries the ratio and the clock-to-p 
 | Build the .vvp and the MMD library into a folder | `benches/loop/build_cosim.sh build/cosim` (or `make cosim`) |
 | Behavioural loop, built, run and measured | `benches/loop/run_behavioural.sh loop [RUN_FOLDER]` |
 | Oscillator timing accuracy | `benches/loop/run_behavioural.sh oscillator [RUN_FOLDER]` |
+| Modulator register to the MMD's p input at slow | `PDK=ihp-sg13g2 ngspice -b benches/loop/p_register.sp`, run in a folder that holds the kit's `.spiceinit` |
 
 Builds go to `$SAWQUELL_BUILD` (default `build/`). A measured tuning table (the vco
 bench's format: a `code` header with the vtune values, then the VCO frequency in Hz for
@@ -69,16 +70,17 @@ The figures come from `sqmeasure` (`tools/measure`), the same code that judges t
 The loop starts with vtune at 0.62 V (20 mV, 185 ppm above lock) and the reference 0.5 ns
 late, with the modulator started warm (`+warm=500`), and runs for 5 µs. The lock rule is
 the project's own (see the README). These figures come from
-`run_behavioural.sh loop` and `run_behavioural.sh oscillator` at typical.
+`run_behavioural.sh loop` and `run_behavioural.sh oscillator` at typical, with the
+modulator's clock-to-p delay at 350 ps.
 
 | Figure | Value |
 |---|---|
 | locked, last 40 reference cycles | 1 |
-| Mean frequency error, least-squares over the window | 2.6 ppm |
-| Oscillator phase drift between the window's halves | 0.61 ps |
+| Mean frequency error, least-squares over the window | 1.3 ppm |
+| Oscillator phase drift between the window's halves | 0.44 ps |
 | Detector phase offset, divider after reference | 664 ps |
 | vtune over the window | 0.561 to 0.629 V |
-| Run time, one thread | 238 s |
+| Run time, one thread | 271 s |
 | Oscillator run: core edges against the analytic phase, after the first four | within 0.013 ps of a constant offset, drift 0.0005 ps over 2 µs |
 
 The offset of 664 ps matches the 10% offset current over a 6.67 ns reference period.
@@ -94,9 +96,12 @@ thresholds at `vdd`/2 and 50 ps edges. Points to watch:
   `bias_gen` does.
 - `tbuf` must match the delay of the fdiv buffer at its load (65 ps with 5 fF on fdiv),
   so that the delay from the core clock to fdiv is `tdiv`.
-- The modulator's p pins change 179 to 184 ps after the fdiv crossing (100 ps in the
-  model, half a bridge edge and the kit buffer). The transistor MMD accepts p up to
-  0.68 ns after the fdiv edge at the slow corner (`tb_mmd`).
+- The modulator's p pins change about 80 ps after the model's delay at typical (half a
+  bridge edge and the kit buffer). The delay is 350 ps, because a synthesised modulator's
+  register (a kit `sg13g2_dfrbp_1` with about 100 µm of route) gets p to the MMD's
+  input buffer 348 ps after the fdiv edge at slow (`p_register.sp`, recorded in
+  `runs/loop/p_register`). The transistor MMD accepts p up to 0.68 ns after the fdiv
+  edge at the slow corner (`tb_mmd`).
 - Only one Icarus instance can run in an ngspice process, and a Verilator `d_cosim`
   beside it needs a distinct non-zero `irreversible` value (the MMD model uses 2).
 - `+warm=K` clocks the modulator K times between 0.5 ns and 0.5 ns + 2K ps while its p
