@@ -310,32 +310,6 @@ void test_counts() {
     throws([] { sample_at({0, 1}, {0, 1}, 2); }, "sample past the end");
 }
 
-void test_correction() {
-    // Divider 100 ps later than the offset on every cycle: up charge, node rises
-    std::vector<double> reference, divider, time, node;
-    for (int k = 0; k < 11; ++k) {
-        reference.push_back(1e-9 + k * 6.667e-9);
-        divider.push_back(1e-9 + k * 6.667e-9 + 767e-12);
-    }
-    for (int i = 0; i <= 800; ++i) {
-        time.push_back(i * 0.1e-9);
-        node.push_back(0.6 + 1e-4 * i * 0.1);
-    }
-    auto up = judge_correction(reference, divider, time, node, 667e-12, 0.8e-3, 96e-12);
-    near(up.phase_error_sum_ps, 1000, 1e-6, "ten cycles of 100 ps");
-    near(up.predicted_mv, 0.8e-3 * 1e-9 / 96e-12 * 1e3, 1e-9, "predicted rise");
-    check(up.right_sign == 1, "rising node follows late divider");
-
-    std::vector<double> falling;
-    for (double v : node) falling.push_back(1.2 - v);
-    check(judge_correction(reference, divider, time, falling, 667e-12, 0.8e-3, 96e-12).right_sign == 0,
-          "falling node against late divider is the wrong sign");
-    auto early = judge_correction(reference, divider, time, falling, 867e-12, 0.8e-3, 96e-12);
-    check(early.right_sign == 1 && early.phase_error_sum_ps < 0, "divider early against a larger offset");
-    throws([&] { judge_correction(reference, {}, time, node, 0, 0.8e-3, 96e-12); }, "no divider edges");
-    throws([&] { judge_correction(reference, divider, time, node, 0, 0, 96e-12); }, "no pump current");
-}
-
 void test_oscillator() {
     // Edges of an ideal modulated oscillator, 30 ps late
     const double f0 = 3.885e9, f1 = 3.6e6, fm = 2e6, w = 2 * M_PI * fm;
@@ -363,7 +337,6 @@ void test_oscillator() {
 
 int main() {
     test_oscillator();
-    test_correction();
     test_counts();
     test_frequency();
     test_slope_overlap_extremes();

@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "measure.hpp"
+#include "pump.hpp"
 
 using namespace sawquell;
 
@@ -26,7 +27,10 @@ const char* usage =
     "  sqmeasure count WAVE --core COL[:LEVEL] --div COL:LEVEL --p P3,P2,P1,P0 --vdd VOLTS [--skip 1]\n"
     "  sqmeasure sample WAVE COL TIME...\n"
     "  sqmeasure oscillator WAVE --core COL:LEVEL --centre HZ --deviation HZ --modulation HZ --delay S\n"
-    "  sqmeasure correction WAVE --ref COL:LEVEL --div COL:LEVEL --node COL --offset S --icp A --capacitance F\n";
+    "  sqmeasure correction WAVE --ref COL:LEVEL --div COL:LEVEL --node COL --offset S --icp A --r1 OHM --c1 F --c2 F\n"
+    "  sqmeasure pattern --fraction F --cycles N --seed S --period S\n"
+    "  sqmeasure pump WAVE --ref COL:LEVEL --div COL:LEVEL --up COL:LEVEL --dn COL:LEVEL --current COL --node COL\n"
+    "                 --vtune COL --integrating COL --period S --skip N --kvco HZ_PER_V [--design A]\n";
 
 struct Probe {
     std::string column;
@@ -258,23 +262,6 @@ int run_sample(int argc, char** argv) {
     return 0;
 }
 
-int run_correction(int argc, char** argv) {
-    if (argc < 3) throw MeasureError("correction needs a waveform");
-    Waveform wave = read_waveform_file(argv[2]);
-    auto options = parse_options(argc, argv, 3);
-    auto ref_edges = rising_edges(wave, require(options, "ref"), 0.1);
-    auto div_edges = rising_edges(wave, require(options, "div"), 0.1);
-    auto result = judge_correction(ref_edges, div_edges, wave.time, wave.column(require(options, "node")),
-                                   number(require(options, "offset")), number(require(options, "icp")),
-                                   number(require(options, "capacitance")));
-    print("correction_cycles", result.cycles);
-    print("phase_error_sum_ps", result.phase_error_sum_ps);
-    print("correction_predicted_mv", result.predicted_mv);
-    print("correction_measured_mv", result.measured_mv);
-    print("correction_ok", result.right_sign);
-    return 0;
-}
-
 int run_oscillator(int argc, char** argv) {
     if (argc < 3) throw MeasureError("oscillator needs a waveform");
     Waveform wave = read_waveform_file(argv[2]);
@@ -315,7 +302,9 @@ int main(int argc, char** argv) {
         if (command == "divider") return run_divider(argc, argv);
         if (command == "count") return run_count(argc, argv);
         if (command == "sample") return run_sample(argc, argv);
-        if (command == "correction") return run_correction(argc, argv);
+        if (command == "correction") return correction_command(argc, argv);
+        if (command == "pattern") return pattern_command(argc, argv);
+        if (command == "pump") return pump_command(argc, argv);
         if (command == "oscillator") return run_oscillator(argc, argv);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "sqmeasure: %s\n", error.what());

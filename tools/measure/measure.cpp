@@ -397,37 +397,6 @@ double sample_at(const std::vector<double>& time, const std::vector<double>& val
     return value[i - 1] + (value[i] - value[i - 1]) * (t - time[i - 1]) / (time[i] - time[i - 1]);
 }
 
-Correction judge_correction(const std::vector<double>& all_reference_edges, const std::vector<double>& divider_edges,
-                            const std::vector<double>& time, const std::vector<double>& node, double offset_s,
-                            double icp, double capacitance) {
-    if (all_reference_edges.size() < 2) throw MeasureError("fewer than two reference edges");
-    const double reference_hz = 1.0 / (all_reference_edges[1] - all_reference_edges[0]);
-    const auto reference_edges = paired_reference_edges(all_reference_edges, divider_edges, reference_hz);
-    if (reference_edges.size() < 3) throw MeasureError("fewer than three reference edges");
-    if (icp <= 0 || capacitance <= 0) throw MeasureError("pump current and capacitance must be positive");
-
-    // The charge of the last cycle has not reached the integrating node yet
-    double sum = 0;
-    for (std::size_t k = 0; k + 1 < reference_edges.size(); ++k) {
-        double r = reference_edges[k];
-        auto it = std::lower_bound(divider_edges.begin(), divider_edges.end(), r);
-        double best = 1e300;
-        if (it != divider_edges.end()) best = *it - r;
-        if (it != divider_edges.begin() && std::fabs(*(it - 1) - r) < std::fabs(best)) best = *(it - 1) - r;
-        if (std::fabs(best) > 0.5 / reference_hz) throw MeasureError("a reference edge has no divider edge near it");
-        sum += best - offset_s;
-    }
-
-    Correction result{};
-    result.cycles = static_cast<int>(reference_edges.size()) - 1;
-    result.phase_error_sum_ps = sum * 1e12;
-    result.predicted_mv = icp * sum / capacitance * 1e3;
-    result.measured_mv =
-        (sample_at(time, node, reference_edges.back()) - sample_at(time, node, reference_edges.front())) * 1e3;
-    result.right_sign = (result.predicted_mv > 0) == (result.measured_mv > 0) && result.predicted_mv != 0;
-    return result;
-}
-
 double time_average(const std::vector<double>& time, const std::vector<double>& value, double t_begin,
                     double t_end) {
     if (time.size() != value.size()) throw MeasureError("time and value differ in length");

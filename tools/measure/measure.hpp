@@ -149,22 +149,6 @@ CountCheck check_counts(const std::vector<double>& core_edges, const std::vector
 // Delay from the last core clock edge to each divider edge, in seconds
 std::vector<double> divider_delays(const std::vector<double>& core_edges, const std::vector<double>& divider_edges);
 
-// Response of the loop to its phase errors over a short run. Each reference
-// edge is paired with the nearest divider edge; the pump should deliver
-// Icp (divider - reference - offset) of net charge a cycle, which the filter's
-// integrating node must follow in sign.
-struct Correction {
-    int cycles;
-    double phase_error_sum_ps;  // sum of (divider - reference - offset)
-    double predicted_mv;        // Icp times that sum over the capacitance
-    double measured_mv;         // node change from the first to the last reference edge
-    int right_sign;
-};
-
-Correction judge_correction(const std::vector<double>& reference_edges, const std::vector<double>& divider_edges,
-                            const std::vector<double>& time, const std::vector<double>& node, double offset_s,
-                            double icp, double capacitance);
-
 // Value of a sampled signal at time t, interpolated
 double sample_at(const std::vector<double>& time, const std::vector<double>& value, double t);
 
