@@ -10,21 +10,27 @@ measure=${measure:-$root/build/bin/sqmeasure}
 source "$root/tools/vco_deck.sh"
 
 # Modulator pattern: at N = 25.4 (3.81 GHz) seed 40 swings the divider edge
-# from -466 to +479 ps about its mean over the 36 measured cycles, the widest
+# from -471 to +474 ps about its mean over the 28 measured cycles, the widest
 # of 200 seeds and five fractions tried, against the +-0.52 ns that the MASH
 # can reach there.
 pump_ratio=25.4
 pump_seed=40
-pump_cycles=36
-pump_warm=4               # cycles before the measured ones, for the sawtooth to settle
+pump_pattern_length=40    # cycles drawn; the last pump_warm + pump_cycles are run
+pump_cycles=28
+pump_warm=4               # cycles before the measured ones, for the node to settle
 pump_fref=150e6
 pump_kvco=100e6           # the K_VCO ceiling, at the VCO
-pump_band=63              # the code with the least varactor on vtune, so the least filtering
 pump_icp_r1=6.56          # 0.8 mA times 8.2 kOhm, held across the resistor corners
 
-# Divider lag behind the reference that balances the offset current: 10% of
-# the period, plus the detector's up-to-down skew measured in lock.
-pump_lag_ps=${pump_lag_ps:-745}
+# Divider lag behind the reference; each point starts from this guess and
+# corrects it by short runs at a constant lag until the cycle charge balances
+# within pump_balance_ps. The pattern then runs at the balanced lag less and
+# more pump_step_ps, and the gain is taken between the two runs.
+pump_lag_ps=${pump_lag_ps:-1000}
+pump_balance_cycles=6
+pump_balance_rounds=3
+pump_balance_ps=25
+pump_step_ps=20
 
 pump_value() { awk -v name="$1" '$1 == name { print $3 }' "$2"; }
 
@@ -84,48 +90,63 @@ DECK
     echo "filter_c2_f = $filter_c2"
 }
 
-# Divider source: one PWL edge pair a cycle, each rising edge pump_lag_ps plus
-# the pattern after its reference edge
-pump_divider_source() {  # first_reference_s period_s
-    local core_period
-    core_period=$(awk -v n=$pump_ratio -v f=$pump_fref 'BEGIN { printf "%.6e", 1 / (n * f) }')
-    "$measure" pattern --fraction "$(awk -v n=$pump_ratio 'BEGIN { print n - int(n) }')" \
-        --cycles $((pump_warm + pump_cycles)) --seed $pump_seed --period "$core_period" > pattern.txt
-    awk -v t0="$1" -v period="$2" -v lag=$pump_lag_ps '
+# Divider source: one PWL edge pair a cycle, each rising edge lag_ps plus the
+# pattern's offset after its reference edge
+pump_divider_source() {  # first_reference_s period_s lag_ps pattern_file
+    awk -v t0="$1" -v period="$2" -v lag="$3" '
         BEGIN { printf "vdivider div_source 0 pwl(0 0" }
         { r = t0 + (NR - 1) * period + lag * 1e-12 + $1
           printf "\n+ %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0", r - 50e-12, r + 50e-12, r + period / 2 - 50e-12, r + period / 2 + 50e-12 }
-        END { print ")" }' pattern.txt
+        END { print ")" }' "$4"
 }
 
-pump_bits() {
-    local i
-    for i in 5 4 3 2 1 0; do
-        echo "vb$i b$i 0 $(awk -v c=$pump_band -v i=$i -v v="$SIGNOFF_VDD" 'BEGIN { print v * (int(c / 2 ^ i) % 2) }')"
-    done
+# Modulator pattern: the last pump_warm plus pump_cycles edge offsets of the
+# drawn sequence about their own mean, in s
+pump_pattern() {  # file
+    local core_period
+    core_period=$(awk -v n=$pump_ratio -v f=$pump_fref 'BEGIN { printf "%.6e", 1 / (n * f) }')
+    "$measure" pattern --fraction "$(awk -v n=$pump_ratio 'BEGIN { print n - int(n) }')" \
+        --cycles $pump_pattern_length --seed $pump_seed --period "$core_period" |
+        tail -n $((pump_warm + pump_cycles)) |
+        awk '{ v[NR] = $1; s += $1 } END { for (k = 1; k <= NR; k++) printf "%.6e\n", v[k] - s / NR }' > "$1"
+}
+
+# The VCO's tuning input: its four varactor blocks and band decoder, taken
+# from the vco level. The tank is an AC ground at the reference frequency and
+# reaches the varactor gates only through the bias capacitors, so its nodes
+# are tied to ground here; the core and bank stay out, which halves the run.
+pump_vco_load() {
+    echo ".subckt pump_vco_load vtune vfix vhalf b5 b4 vdd vss"
+    awk '/^\.subckt vco /{inside = 1} inside && /^\.ends/{exit}
+        inside && /^(xdecoder|xblock|cw_sel)/ {
+            sub(/;.*/, "")
+            if ($1 ~ /^xblock/) { $2 = "vss"; $3 = "vss" }
+            print }' "$root/levels/vco.spice"
+    echo ".ends pump_vco_load"
 }
 
 # The deck: reference and divider edges through kit buffers into the detector,
 # the pump into the filter through an ammeter, the VCO's tuning input as the
 # filter's load, every node of the filter started at vtune
-pump_deck() {  # deck vtune
-    local deck=$1 vtune=$2 period t0 stop
+pump_deck() {  # deck vtune lag_ps pattern_file [node_offset_v]
+    local deck=$1 vtune=$2 lag=$3 pattern=$4 offset=${5:-0} period t0 stop node
     period=$(awk -v f=$pump_fref 'BEGIN { printf "%.6e", 1 / f }')
     t0=2e-9
-    stop=$(awk -v t=$t0 -v p="$period" -v n=$((pump_warm + pump_cycles)) 'BEGIN { printf "%.6e", t + (n - 0.5) * p + 1e-9 }')
+    stop=$(awk -v t=$t0 -v p="$period" -v n="$(grep -c . "$pattern")" 'BEGIN { printf "%.6e", t + (n - 0.5) * p + 1e-9 }')
+    node=$(awk -v v="$vtune" -v o="$offset" 'BEGIN { printf "%.4f", v + o }')
     cat > "$deck" <<DECK
 * detector, pump and filter under a modulator pattern, $SIGNOFF_CORNER, vtune $vtune V
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $stdcells
-.include $root/levels/vco.spice
+$(pump_vco_load)
 
 vdd vdd 0 {vdd}
 
 * reference and divider, 100 ps edges through 50 Ohm into kit buffers
 vreference ref_source 0 pulse(0 {vdd} $(awk -v t=$t0 'BEGIN { printf "%.6e", t - 50e-12 }') 100p 100p $(awk -v p="$period" 'BEGIN { printf "%.6e", p / 2 - 100e-12 }') $period)
 rreference ref_source ref 50
-$(pump_divider_source $t0 "$period")
+$(pump_divider_source $t0 "$period" "$lag" "$pattern")
 rdivider div_source div 50
 xref_buffer ref_i ref vdd 0 sg13g2_buf_2
 xdiv_driver div_i div vdd 0 sg13g2_buf_2
@@ -148,11 +169,11 @@ xpump up upb dn dnb pump_out ibias_cp vdd 0 charge_pump
 vmeter pump_out filter_in 0
 xfilter filter_in vtune vpre pre_i 0 loop_filter
 
-* The VCO loads vtune with its varactor switches and blocks. Its core is held
-* off, because an oscillating tank would need 50 times more time steps.
-vvco_off vco_en 0 0
-$(pump_bits)
-xvco vco_p vco_n vtune vfix vhalf b5 b4 b3 b2 b1 b0 ibias_vco vco_en vdd 0 vco
+* the VCO's tuning input and its bias input
+vb5 b5 0 {vdd}
+vb4 b4 0 {vdd}
+xvtune_load vtune vfix vhalf b5 b4 vdd 0 pump_vco_load
+xload_vco ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=20u ng=4 l=0.5u
 
 cw_ibias_vco ibias_vco 0 30f
 cw_ibias_div ibias_div 0 30f
@@ -166,7 +187,7 @@ cw_ref_i ref_i 0 5f
 cw_div_i div_i 0 5f
 cw_pump_out pump_out 0 5f
 
-.ic v(vtune)=$vtune v(xfilter.c1top)=$vtune v(pump_out)=$vtune v(filter_in)=$vtune
+.ic v(vtune)=$vtune v(xfilter.c1top)=$vtune v(pump_out)=$node v(filter_in)=$node
 
 .control
 set num_threads=1
@@ -186,15 +207,42 @@ DECK
 # Runs the deck at one vtune and prints its figures; the design gain is the
 # corner's Icp R1 over its R1, so pump_filter_values must have run first
 pump_charge() {  # vtune [name]
-    local vtune=$1 name=${2:-pump_$1} period half design
+    local vtune=$1 name=${2:-pump_$1} period half design lag=$pump_lag_ps round correction
     : "${filter_r1:?pump_filter_values first}"
     period=$(awk -v f=$pump_fref 'BEGIN { printf "%.6e", 1 / f }')
     half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
     design=$(awk -v p=$pump_icp_r1 -v r="$filter_r1" 'BEGIN { printf "%.6e", p / r }')
-    pump_deck "$name.sp" "$vtune"
-    run_ngspice "$name.sp" "$name.log"
-    "$measure" pump "$name.txt" --ref "v(ref_i):$half" --div "v(div_i):$half" --up "v(up):$half" \
-        --dn "v(dn):$half" --current current --node "v(pump_out)" --vtune "v(vtune)" \
-        --integrating "v(xfilter.c1top)" --period "$period" \
-        --skip $pump_warm --kvco $pump_kvco --design "$design"
+
+    # Balance at a constant lag, taken over the last half of each short run
+    awk -v n=$pump_balance_cycles 'BEGIN { for (k = 0; k < n; k++) print 0 }' > "${name}_constant.txt"
+    for round in $(seq 1 $pump_balance_rounds); do
+        pump_deck "${name}_balance.sp" "$vtune" "$lag" "${name}_constant.txt"
+        run_ngspice "${name}_balance.sp" "${name}_balance.log"
+        "$measure" balance "${name}_balance.txt" --ref "v(ref_i):$half" --current current --period "$period" \
+            --skip $((pump_balance_cycles / 2)) --gain "$design" > "${name}_balance_$round.txt"
+        correction=$(pump_value lag_correction_ps "${name}_balance_$round.txt")
+        lag=$(awk -v l="$lag" -v c="$correction" 'BEGIN { printf "%.1f", l + c }')
+        awk -v c="$correction" -v b=$pump_balance_ps 'BEGIN { exit !(c < b && c > -b) }' && break
+    done
+    awk -v c="$correction" -v b=$pump_balance_ps 'BEGIN { exit !(c < b && c > -b) }' ||
+        { echo "pump_charge: the lag at $vtune V did not settle in $pump_balance_rounds rounds" >&2; return 1; }
+
+    echo "lag_ps = $lag"
+
+    # Pattern runs just below and above the balance. The pump node starts at
+    # the shift across R1 that the step leaves in steady state.
+    pump_pattern "${name}_pattern.txt"
+    local side sign node_shift
+    for side in low high; do
+        sign=$([ $side = low ] && echo -1 || echo 1)
+        node_shift=$(awk -v s=$sign -v g="$design" -v r="$filter_r1" -v d=$pump_step_ps -v p="$period" \
+            'BEGIN { printf "%.4f", s * g * d * 1e-12 * r / p }')
+        pump_deck "${name}_$side.sp" "$vtune" "$(awk -v l="$lag" -v s=$sign -v d=$pump_step_ps 'BEGIN { print l + s * d }')" \
+            "${name}_pattern.txt" "$node_shift"
+        run_ngspice "${name}_$side.sp" "${name}_$side.log"
+        "$measure" pump "${name}_$side.txt" --ref "v(ref_i):$half" --div "v(div_i):$half" --up "v(up):$half" \
+            --dn "v(dn):$half" --current current --node "v(pump_out)" --vtune "v(vtune)" \
+            --integrating "v(xfilter.c1top)" --period "$period" --skip $pump_warm --kvco $pump_kvco > "${name}_$side.fig"
+    done
+    "$measure" gain "${name}_low.fig" "${name}_high.fig" --design "$design"
 }

@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -114,57 +115,56 @@ void test_pump_gain() {
     const std::vector<double> lag{700e-12, 900e-12, 500e-12, 1100e-12, 300e-12, 800e-12, 600e-12, 1000e-12,
                                   400e-12, 750e-12};
     // Up and down differ, and the gain is the up current because the down width is fixed
-    auto run = ideal_pump(0.8e-3, 0.7e-3, 80e-6, lag);
+    auto run = ideal_pump(0.8e-3, 0.9e-3, 80e-6, lag);
     auto cycles = cycles_of(run);
     check(cycles.size() == lag.size(), "one cycle a reference edge");
     near(cycles[3].width_difference, 1100e-12, 0.5e-12, "width difference is the divider lag");
-    near(cycles[3].charge, 0.8e-3 * 1600e-12 - 0.7e-3 * 500e-12 - 80e-6 / 150e6, 2e-15, "cycle charge");
-    near(cycles[3].up_current, 0.8e-3, 1e-9, "up current against the idle offset");
-    auto figures = pump_figures(cycles, 0.6);
+    near(cycles[3].charge, 0.8e-3 * 1600e-12 - 0.9e-3 * 500e-12 - 80e-6 / 150e6, 2e-15, "cycle charge");
+    near(cycles[3].current_at_max, 0.8e-3 - 80e-6, 1e-9, "up current alone before the peak");
+    near(cycles[3].current_at_min, -80e-6, 1e-9, "offset alone before the trough");
+    auto figures = pump_figures(cycles);
     near(figures.gain, 0.8e-3, 0.8e-3 * 1e-3, "gain is the up current");
     near(figures.gain_edge, 0.8e-3, 0.8e-3 * 1e-3, "gain against the input edges");
     near(figures.width_min, 300e-12, 0.5e-12, "shortest width difference");
     near(figures.width_max, 1100e-12, 0.5e-12, "longest width difference");
+    near(figures.width_mean, 705e-12, 0.5e-12, "mean width difference");
+    near(figures.charge_mean, 0.8e-3 * 1205e-12 - 0.9e-3 * 500e-12 - 80e-6 / 150e6, 2e-15, "mean cycle charge");
 
     // A pump that delivers charge the wrong way has a negative gain
     auto reversed = run;
     for (double& i : reversed.current) i = -i;
-    check(pump_figures(cycles_of(reversed), 0.6).gain < 0, "reversed current gives a negative gain");
+    check(pump_figures(cycles_of(reversed)).gain < 0, "reversed current gives a negative gain");
 
     // Half the up current halves the gain
-    near(pump_figures(cycles_of(ideal_pump(0.4e-3, 0.7e-3, 80e-6, lag)), 0.6).gain, 0.4e-3, 0.4e-6,
+    near(pump_figures(cycles_of(ideal_pump(0.4e-3, 0.9e-3, 80e-6, lag))).gain, 0.4e-3, 0.4e-6,
          "half the up current");
 
-    // The node extremes and the up current at the highest peak, in both orders
+    // The node extremes and the currents at the highest peak and lowest trough, in both orders
     std::vector<PumpCycle> pair(2);
     pair[0].node_max = 0.9;
     pair[0].node_min = 0.5;
-    pair[0].up_current = 0.7e-3;
+    pair[0].current_at_max = 0.7e-3;
+    pair[0].current_at_min = -0.85e-3;
     pair[1].node_max = 0.8;
     pair[1].node_min = 0.4;
-    pair[1].up_current = 0.75e-3;
+    pair[1].current_at_max = 0.75e-3;
+    pair[1].current_at_min = -0.75e-3;
     for (int order = 0; order < 2; ++order) {
         std::vector<PumpCycle> set{pair[order], pair[1 - order], pair[order]};
         for (int k = 0; k < 3; ++k) set[k].width_difference = set[k].edge_difference = k * 1e-12;
-        set[0].up_node = 0.6;
-        set[1].up_node = 0.7;
-        set[2].up_node = 0.8;
-        auto f = pump_figures(set, 0.6);
+        auto f = pump_figures(set);
         near(f.node_max, 0.9, 1e-12, "highest node in either order");
         near(f.node_min, 0.4, 1e-12, "lowest node in either order");
-        near(f.up_at_peak, 0.7e-3, 1e-12, "up current of the highest cycle in either order");
+        near(f.current_at_peak, 0.7e-3, 1e-12, "current of the highest cycle in either order");
+        near(f.current_at_trough, -0.75e-3, 1e-12, "current of the lowest cycle in either order");
     }
 
-    // Up current falling with the node
-    std::vector<PumpCycle> slope(3);
-    for (int k = 0; k < 3; ++k) {
-        slope[k].width_difference = slope[k].edge_difference = k * 1e-12;
-        slope[k].up_node = 0.5 + 0.1 * k;
-        slope[k].up_current = 0.8e-3 - 0.3e-3 * (slope[k].up_node - 0.6);
-    }
-    auto f = pump_figures(slope, 0.6);
-    near(f.up_at_vtune, 0.8e-3, 1e-12, "up current at vtune from the line");
-    near(f.up_slope, -0.3e-3, 1e-12, "falling up current has a negative slope");
+    // Cycle charges for the lag balance
+    auto charges = cycle_charges(run.time, run.current, run.reference, 1 / 150e6);
+    check(charges.size() == lag.size(), "one charge a cycle");
+    near(charges[1], 0.8e-3 * 1400e-12 - 0.9e-3 * 500e-12 - 80e-6 / 150e6, 2e-15, "charge of one cycle");
+    check(charges[1] > charges[0] && charges[2] < charges[0], "longer lag, more charge");
+    throws([&] { cycle_charges(run.time, run.current, run.reference, 0); }, "no period");
 
     // Garbled runs fail
     auto missing = run;
@@ -173,8 +173,42 @@ void test_pump_gain() {
     auto extra = run;
     extra.divider.insert(extra.divider.begin() + 2, extra.divider[2] + 1e-9);
     throws([&] { cycles_of(extra); }, "a cycle with two divider edges");
-    throws([&] { pump_figures({}, 0.6); }, "no cycles");
+    throws([&] { pump_figures({}); }, "no cycles");
     throws([] { fit_line({1, 1, 1}, {1, 2, 3}); }, "a line through one x");
+}
+
+std::string run_text(double charge_fc, double width_ps, double node_max, double node_min, double spur) {
+    std::ostringstream text;
+    text << "pump_cycles = 28\ncharge_gain_cycle_ma = 0.7\ncharge_mean_fc = " << charge_fc
+         << "\nwidth_difference_mean_ps = " << width_ps << "\nnode_max_v = " << node_max << "\nnode_min_v = " << node_min
+         << "\nup_at_peak_ua = " << node_max * 1000 << "\nsink_at_trough_ua = " << node_min * 1000
+         << "\nvtune_ripple_uv = 900\nref_spur_dbc = " << spur << "\n";
+    return text.str();
+}
+
+void test_pair() {
+    std::istringstream low_text(run_text(-16, 980, 0.45, 0.25, -64)), high_text(run_text(16, 1020, 0.47, 0.27, -65));
+    auto low = read_run_figures(low_text), high = read_run_figures(high_text);
+    near(low.charge_mean, -16e-15, 1e-21, "mean charge read in fC");
+    auto pair = pair_figures(low, high);
+    near(pair.gain, 32e-15 / 40e-12, 1e-9, "gain from the two means");
+    auto swapped = pair_figures(high, low);
+    near(swapped.gain, pair.gain, 1e-12, "gain whichever run comes first");
+    near(pair.node_max, 0.47, 1e-12, "highest node of either run");
+    near(pair.node_min, 0.25, 1e-12, "lowest node of either run");
+    near(swapped.node_max, 0.47, 1e-12, "highest node, runs swapped");
+    near(swapped.node_min, 0.25, 1e-12, "lowest node, runs swapped");
+    near(pair.up_at_peak, 0.47e-3, 1e-12, "up current from the run with the peak");
+    near(pair.sink_at_trough, 0.25e-3, 1e-12, "sink current from the run with the trough");
+    near(pair.spur_dbc, -64, 1e-12, "worse spur");
+    near(swapped.spur_dbc, -64, 1e-12, "worse spur, runs swapped");
+    std::istringstream same_text(run_text(16, 980, 0.47, 0.27, -65));
+    auto same = read_run_figures(same_text);
+    throws([&] { pair_figures(low, same); }, "runs with one mean width");
+    std::istringstream missing("charge_mean_fc = 3\n");
+    throws([&] { read_run_figures(missing); }, "figures missing");
+    std::istringstream garbled(run_text(-16, 980, 0.45, 0.25, -64) + "node_max_v = high\n");
+    throws([&] { read_run_figures(garbled); }, "figure not a number");
 }
 
 void test_tone() {
@@ -257,6 +291,7 @@ void test_correction() {
 int main() {
     test_pattern();
     test_pump_gain();
+    test_pair();
     test_tone();
     test_response();
     test_correction();

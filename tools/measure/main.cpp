@@ -30,7 +30,9 @@ const char* usage =
     "  sqmeasure correction WAVE --ref COL:LEVEL --div COL:LEVEL --node COL --offset S --icp A --r1 OHM --c1 F --c2 F\n"
     "  sqmeasure pattern --fraction F --cycles N --seed S --period S\n"
     "  sqmeasure pump WAVE --ref COL:LEVEL --div COL:LEVEL --up COL:LEVEL --dn COL:LEVEL --current COL --node COL\n"
-    "                 --vtune COL --integrating COL --period S --skip N --kvco HZ_PER_V [--design A]\n";
+    "                 --vtune COL --integrating COL --period S --skip N --kvco HZ_PER_V\n"
+    "  sqmeasure balance WAVE --ref COL:LEVEL --current COL --period S --skip N --gain A\n"
+    "  sqmeasure gain LOW_FIGURES HIGH_FIGURES --design A\n";
 
 struct Probe {
     std::string column;
@@ -305,6 +307,8 @@ int main(int argc, char** argv) {
         if (command == "correction") return correction_command(argc, argv);
         if (command == "pattern") return pattern_command(argc, argv);
         if (command == "pump") return pump_command(argc, argv);
+        if (command == "balance") return balance_command(argc, argv);
+        if (command == "gain") return gain_command(argc, argv);
         if (command == "oscillator") return run_oscillator(argc, argv);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "sqmeasure: %s\n", error.what());

@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
+#include <sstream>
 #include <map>
 #include <random>
 #include <string>
@@ -98,25 +100,31 @@ std::vector<PumpCycle> pump_cycles(const std::vector<double>& time, const std::v
         double up_width = next_edge(up_falling, up_start, b, "falling up edge") - up_start;
         double down_width = next_edge(down_falling, down_start, b, "falling down edge") - down_start;
         cycle.width_difference = up_width - down_width;
-        if (down_start - guard <= up_start) throw MeasureError("a down pulse starts before its up pulse");
-        cycle.up_current = sample_at(time, current, down_start - guard) - sample_at(time, current, a);
-        cycle.up_node = sample_at(time, node, down_start - guard);
         cycle.charge = integral(time, current, a, b);
         cycle.node_max = -1e300;
         cycle.node_min = 1e300;
+        double t_max = a, t_min = a;
         for (std::size_t i = 0; i < time.size(); ++i)
             if (time[i] >= a && time[i] <= b) {
-                cycle.node_max = std::max(cycle.node_max, node[i]);
-                cycle.node_min = std::min(cycle.node_min, node[i]);
+                if (node[i] > cycle.node_max) {
+                    cycle.node_max = node[i];
+                    t_max = time[i];
+                }
+                if (node[i] < cycle.node_min) {
+                    cycle.node_min = node[i];
+                    t_min = time[i];
+                }
             }
+        cycle.current_at_max = sample_at(time, current, std::max(a, t_max - guard));
+        cycle.current_at_min = sample_at(time, current, std::max(a, t_min - guard));
         cycles.push_back(cycle);
     }
     if (cycles.empty()) throw MeasureError("no whole reference cycle in the waveform");
     return cycles;
 }
 
-PumpFigures pump_figures(const std::vector<PumpCycle>& cycles, double vtune) {
-    std::vector<double> width, edge, charge, up_current, up_node;
+PumpFigures pump_figures(const std::vector<PumpCycle>& cycles) {
+    std::vector<double> width, edge, charge;
     PumpFigures figures{};
     figures.node_max = -1e300;
     figures.node_min = 1e300;
@@ -124,13 +132,16 @@ PumpFigures pump_figures(const std::vector<PumpCycle>& cycles, double vtune) {
         width.push_back(c.width_difference);
         edge.push_back(c.edge_difference);
         charge.push_back(c.charge);
-        up_current.push_back(c.up_current);
-        up_node.push_back(c.up_node);
+        figures.charge_mean += c.charge;
+        figures.width_mean += c.width_difference;
         if (c.node_max > figures.node_max) {
             figures.node_max = c.node_max;
-            figures.up_at_peak = c.up_current;
+            figures.current_at_peak = c.current_at_max;
         }
-        figures.node_min = std::min(figures.node_min, c.node_min);
+        if (c.node_min < figures.node_min) {
+            figures.node_min = c.node_min;
+            figures.current_at_trough = c.current_at_min;
+        }
     }
     Line by_width = fit_line(width, charge);
     figures.gain = by_width.gain;
@@ -140,13 +151,26 @@ PumpFigures pump_figures(const std::vector<PumpCycle>& cycles, double vtune) {
         double r = charge[k] - by_width.intercept - by_width.gain * width[k];
         sum += r * r;
     }
-    figures.residual = std::sqrt(sum / static_cast<double>(width.size()));
+    const double count = static_cast<double>(width.size());
+    figures.residual = std::sqrt(sum / count);
+    figures.charge_mean /= count;
+    figures.width_mean /= count;
     figures.width_min = smallest(width).value;
     figures.width_max = largest(width).value;
-    Line by_node = fit_line(up_node, up_current);
-    figures.up_at_vtune = by_node.intercept + by_node.gain * vtune;
-    figures.up_slope = by_node.gain;
     return figures;
+}
+
+std::vector<double> cycle_charges(const std::vector<double>& time, const std::vector<double>& current,
+                                  const std::vector<double>& reference_edges, double period) {
+    if (period <= 0) throw MeasureError("period must be positive");
+    if (time.empty()) throw MeasureError("no samples");
+    std::vector<double> charges;
+    for (double r : reference_edges) {
+        double a = r - period / 2, b = r + period / 2;
+        if (a < time.front() || b > time.back()) continue;
+        charges.push_back(integral(time, current, a, b));
+    }
+    return charges;
 }
 
 Line fit_line(const std::vector<double>& x, const std::vector<double>& y) {
@@ -213,6 +237,63 @@ double integrating_response(const std::vector<double>& pulse_times, const std::v
         move += pulse_charges[k] / total * (1 - std::exp(-age / tau));
     }
     return move;
+}
+
+RunFigures read_run_figures(std::istream& in) {
+    std::map<std::string, double> values;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::string name, equals, text, extra;
+        if (!(words >> name)) continue;
+        if (!(words >> equals >> text) || equals != "=" || (words >> extra))
+            throw MeasureError("figures line " + std::to_string(number) + ": not 'name = value'");
+        std::size_t used = 0;
+        double value = 0;
+        try {
+            value = std::stod(text, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != text.size() || !std::isfinite(value))
+            throw MeasureError("figures line " + std::to_string(number) + ": not a number: '" + text + "'");
+        values[name] = value;
+    }
+    auto get = [&](const std::string& name) {
+        auto it = values.find(name);
+        if (it == values.end()) throw MeasureError("figures lack " + name);
+        return it->second;
+    };
+    RunFigures run{};
+    run.charge_mean = get("charge_mean_fc") * 1e-15;
+    run.width_mean = get("width_difference_mean_ps") * 1e-12;
+    run.gain_cycle = get("charge_gain_cycle_ma") * 1e-3;
+    run.node_max = get("node_max_v");
+    run.node_min = get("node_min_v");
+    run.up_at_peak = get("up_at_peak_ua") * 1e-6;
+    run.sink_at_trough = get("sink_at_trough_ua") * 1e-6;
+    run.ripple = get("vtune_ripple_uv") * 1e-6;
+    run.spur_dbc = get("ref_spur_dbc");
+    return run;
+}
+
+PairFigures pair_figures(const RunFigures& low, const RunFigures& high) {
+    const double step = high.width_mean - low.width_mean;
+    if (std::fabs(step) < 1e-12) throw MeasureError("the two runs' mean widths differ by less than 1 ps");
+    PairFigures pair{};
+    pair.gain = (high.charge_mean - low.charge_mean) / step;
+    pair.gain_cycle = (low.gain_cycle + high.gain_cycle) / 2;
+    const RunFigures& upper = high.node_max >= low.node_max ? high : low;
+    const RunFigures& lower = high.node_min <= low.node_min ? high : low;
+    pair.node_max = upper.node_max;
+    pair.up_at_peak = upper.up_at_peak;
+    pair.node_min = lower.node_min;
+    pair.sink_at_trough = lower.sink_at_trough;
+    pair.ripple = std::max(low.ripple, high.ripple);
+    pair.spur_dbc = std::max(low.spur_dbc, high.spur_dbc);
+    return pair;
 }
 
 Correction judge_correction(const std::vector<double>& all_reference_edges, const std::vector<double>& divider_edges,
@@ -347,29 +428,70 @@ int pump_command(int argc, char** argv) {
     double drift = sample_at(wave.time, integrating, cycles.back().reference) -
                    sample_at(wave.time, integrating, cycles.front().reference);
 
-    double vtune_mean = time_average(wave.time, vtune, t_begin, t_end);
-    PumpFigures figures = pump_figures(cycles, vtune_mean);
+    PumpFigures figures = pump_figures(cycles);
 
     show("pump_cycles", static_cast<double>(cycles.size()));
-    show("charge_gain_ma", figures.gain * 1e3);
+    show("charge_gain_cycle_ma", figures.gain * 1e3);
     show("charge_gain_edge_ma", figures.gain_edge * 1e3);
+    show("charge_mean_fc", figures.charge_mean * 1e15);
+    show("width_difference_mean_ps", figures.width_mean * 1e12);
     show("charge_fit_residual_fc", figures.residual * 1e15);
     show("width_difference_min_ps", figures.width_min * 1e12);
     show("width_difference_max_ps", figures.width_max * 1e12);
     show("node_max_v", figures.node_max);
     show("node_min_v", figures.node_min);
-    show("up_at_peak_ua", figures.up_at_peak * 1e6);
-    show("up_at_vtune_ua", figures.up_at_vtune * 1e6);
-    show("up_slope_ua_per_v", figures.up_slope * 1e6);
-    show("vtune_mean_v", vtune_mean);
+    show("up_at_peak_ua", figures.current_at_peak * 1e6);
+    show("sink_at_trough_ua", -figures.current_at_trough * 1e6);
+    show("vtune_mean_v", time_average(wave.time, vtune, t_begin, t_end));
     show("integrating_drift_mv", drift * 1e3);
     show("vtune_ripple_uv", ripple * 1e6);
     show("ref_spur_dbc", fm_sideband_dbc(ripple, kvco, 1 / period));
-    if (options.count("design")) {
-        double design = value_of(options["design"]);
-        if (design <= 0) throw MeasureError("design gain must be positive");
-        show("charge_gain_ratio", figures.gain / design);
-    }
+    return 0;
+}
+
+int balance_command(int argc, char** argv) {
+    if (argc < 3) throw MeasureError("balance needs a waveform");
+    Waveform wave = read_waveform_file(argv[2]);
+    auto options = options_from(argc, argv, 3);
+    double period = value_of(option(options, "period"));
+    double skip = value_of(option(options, "skip"));
+    double gain = value_of(option(options, "gain"));
+    if (skip < 0 || skip != std::floor(skip)) throw MeasureError("skip must be a whole number");
+    if (gain <= 0) throw MeasureError("gain must be positive");
+    auto charges = cycle_charges(wave.time, wave.column(option(options, "current")),
+                                 edges_of(wave, option(options, "ref"), Edge::rising), period);
+    if (charges.size() < skip + 2) throw MeasureError("fewer than two cycles after the skipped ones");
+    double mean = 0;
+    for (std::size_t k = static_cast<std::size_t>(skip); k < charges.size(); ++k) mean += charges[k];
+    mean /= static_cast<double>(charges.size() - static_cast<std::size_t>(skip));
+    show("balance_cycles", static_cast<double>(charges.size()) - skip);
+    show("balance_charge_fc", mean * 1e15);
+    show("lag_correction_ps", -mean / gain * 1e12);
+    return 0;
+}
+
+int gain_command(int argc, char** argv) {
+    if (argc < 4) throw MeasureError("gain needs two figure files");
+    auto read = [](const char* path) {
+        std::ifstream in(path);
+        if (!in) throw MeasureError(std::string("cannot open '") + path + "'");
+        return read_run_figures(in);
+    };
+    RunFigures low = read(argv[2]), high = read(argv[3]);
+    auto options = options_from(argc, argv, 4);
+    double design = value_of(option(options, "design"));
+    if (design <= 0) throw MeasureError("design gain must be positive");
+    PairFigures pair = pair_figures(low, high);
+    show("charge_gain_ma", pair.gain * 1e3);
+    show("charge_gain_cycle_ma", pair.gain_cycle * 1e3);
+    show("design_gain_ma", design * 1e3);
+    show("node_max_v", pair.node_max);
+    show("node_min_v", pair.node_min);
+    show("up_at_peak_ua", pair.up_at_peak * 1e6);
+    show("sink_at_trough_ua", pair.sink_at_trough * 1e6);
+    show("vtune_ripple_uv", pair.ripple * 1e6);
+    show("ref_spur_dbc", pair.spur_dbc);
+    show("charge_gain_ratio", pair.gain / design);
     return 0;
 }
 

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <cstdint>
+#include <istream>
 #include <vector>
 
 #include "measure.hpp"
@@ -21,20 +22,25 @@ struct PumpCycle {
     double charge;            // net charge into the filter over the cycle, C
     double node_max;          // highest and lowest pump node voltage in the cycle
     double node_min;
-    double up_current;        // current at the end of the up-only interval less that at the cycle's start, A
-    double up_node;           // pump node voltage at that time
+    double current_at_max;    // current guard before the node's highest point, A
+    double current_at_min;    // current guard before the node's lowest point
 };
 
 // Cycles centred on each reference edge, from half a period before it to half a
 // period after. The up pulse must start and the divider edge and down pulse
-// must lie inside the cycle; a cycle without them is an error. The up current
-// is sampled guard before the down pulse starts, against the idle current (the
-// offset) at the cycle's start.
+// must lie inside the cycle; a cycle without them is an error. The node peaks
+// as the down current starts and is lowest as the last sink stops, so the
+// current just before each is that of the up source or of the sink alone.
 std::vector<PumpCycle> pump_cycles(const std::vector<double>& time, const std::vector<double>& reference_edges,
                                    const std::vector<double>& divider_edges, const std::vector<double>& up_rising,
                                    const std::vector<double>& up_falling, const std::vector<double>& down_rising,
                                    const std::vector<double>& down_falling, const std::vector<double>& current,
                                    const std::vector<double>& node, double period, double guard = 60e-12);
+
+// Net charge of each reference cycle, from half a period before its edge to
+// half a period after; cycles that the waveform does not span are left out
+std::vector<double> cycle_charges(const std::vector<double>& time, const std::vector<double>& current,
+                                  const std::vector<double>& reference_edges, double period);
 
 // Least-squares line y = intercept + gain x
 struct Line {
@@ -44,22 +50,21 @@ struct Line {
 
 Line fit_line(const std::vector<double>& x, const std::vector<double>& y);
 
-// Charge gain and extremes over a run of cycles. The gain is the slope of the
-// cycle charge against the width difference, in amperes; the up current at
-// the peak is that of the cycle with the highest node, and the up current at
-// vtune comes from a line through every cycle's up current against its node.
+// Figures over a run of cycles. The cycle gain is the slope of the cycle
+// charge against the width difference, in amperes. The currents at the peak
+// and the trough are those of the cycles with the highest and lowest node.
 struct PumpFigures {
     double gain;
     double gain_edge;          // slope against the input edge difference
     double residual;           // rms charge left by the line, C
-    double width_min, width_max;
+    double charge_mean;
+    double width_mean, width_min, width_max;
     double node_max, node_min;
-    double up_at_peak;
-    double up_at_vtune;
-    double up_slope;           // A/V
+    double current_at_peak;
+    double current_at_trough;
 };
 
-PumpFigures pump_figures(const std::vector<PumpCycle>& cycles, double vtune);
+PumpFigures pump_figures(const std::vector<PumpCycle>& cycles);
 
 // Amplitude of the component at frequency of a sampled signal over
 // [t_begin, t_end], after the least-squares line through the samples in that
@@ -103,9 +108,39 @@ Correction judge_correction(const std::vector<double>& reference_edges, const st
                             const std::vector<double>& time, const std::vector<double>& node, double offset_s,
                             double icp, const Filter& filter);
 
+// Figures of two pattern runs that straddle the balanced lag. The gain is the
+// change of the mean cycle charge over the change of the mean width
+// difference, so the pattern's own charge cancels and the node's shift across
+// R1 under a lasting error is included. Extremes and the spur are the worse
+// of the two runs.
+struct RunFigures {
+    double charge_mean;      // C
+    double width_mean;       // s
+    double gain_cycle;       // A
+    double node_max, node_min;
+    double up_at_peak, sink_at_trough;  // A
+    double ripple;           // V
+    double spur_dbc;
+};
+
+RunFigures read_run_figures(std::istream& in);
+
+struct PairFigures {
+    double gain;
+    double gain_cycle;
+    double node_max, node_min;
+    double up_at_peak, sink_at_trough;
+    double ripple;
+    double spur_dbc;
+};
+
+PairFigures pair_figures(const RunFigures& low, const RunFigures& high);
+
 // Subcommands of sqmeasure: pattern, pump and correction
 int pattern_command(int argc, char** argv);
 int pump_command(int argc, char** argv);
+int balance_command(int argc, char** argv);
+int gain_command(int argc, char** argv);
 int correction_command(int argc, char** argv);
 
 }  // namespace sawquell
