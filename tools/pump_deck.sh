@@ -26,7 +26,7 @@ pump_icp_r1=6.56          # 0.8 mA times 8.2 kOhm, held across the resistor corn
 # corrects it by short runs at a constant lag until the cycle charge balances
 # within pump_balance_ps. The pattern then runs at the balanced lag less and
 # more pump_step_ps, and the gain is taken between the two runs.
-pump_lag_ps=${pump_lag_ps:-1000}
+pump_lag_ps=${pump_lag_ps:-750}
 pump_balance_cycles=6
 pump_balance_rounds=3
 pump_balance_ps=25
