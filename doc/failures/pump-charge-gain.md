@@ -1,0 +1,49 @@
+# Pump charge gain off the design gain under the modulator pattern
+
+## What was seen
+
+In the ten transistor cycles of the `loop` bench the filter's integrating node moved 12.1 mV at typical and 9.1 mV at slow, against 20.3 and 21.7 mV predicted from 0.8 mA times the summed phase error over C1 + C2.
+
+The `pump` bench measures the delivered charge per picosecond of up-minus-down width on the detector, pump and filter alone, with a MASH pattern on the divider edge (-471 to +474 ps) and the lag balanced at each tuning voltage. At typical, with the continuous offset current and C2 of 2.1 pF (`runs/pump/typical`):
+
+| vtune | Gain, two runs 40 ps apart | Cycle by cycle | Ratio to the design gain | Pump node |
+|---|---|---|---|---|
+| 0.35 V | 0.949 mA | 0.682 mA | 1.184 | 0.160 to 0.595 V |
+| 0.40 V | 0.810 mA | 0.696 mA | 1.011 | 0.207 to 0.636 V |
+| 0.80 V | 0.707 mA | 0.700 mA | 0.882 | 0.610 to 1.009 V |
+
+The design gain at typical is 0.801 mA (0.8 mA × 8.2 kΩ over the 8.19 kΩ of R1 at 25 °C). The ratio to it at the other corners (`runs/pump/slow`, `runs/pump/fast`):
+
+| vtune | Slow, ratio | Slow, pump node | Fast, ratio | Fast, pump node |
+|---|---|---|---|---|
+| 0.35 V | 1.457 | 0.199 to 0.583 V | 1.200 | 0.121 to 0.636 V |
+| 0.40 V | 1.186 | 0.243 to 0.613 V | 1.026 | 0.174 to 0.682 V |
+| 0.80 V | 0.733 | 0.635 to 0.962 V | 0.956 | 0.574 to 1.052 V |
+| 0.85 V | 0.603 | 0.689 to 1.004 V | 0.875 | 0.628 to 1.097 V |
+
+At slow the gain at 0.85 V is 0.60 of the design gain. Runs of 24 cycles at a constant lag 60 ps either side of the balance, without the pattern, gave 0.39 there and 1.25 at 0.35 V, so the trend does not come from the method.
+
+## Cause
+
+Three things are mixed in the ten-cycle figure.
+
+- **Charge still on C2.** The prediction took the whole charge as settled on C1 + C2. Through R1 the charge reaches the integrating node with the time constant R1 C1 C2 / (C1 + C2), 16.8 ns, so the last two or three cycles have moved it only in part. The `correction` measurement now carries each cycle's charge through the filter to the last reference edge (`sqmeasure correction`, `tools/measure/pump.cpp`), with R1, C1 and C2 measured at the corner and the design gain of the corner as the ideal pump current. In the `loop` bench at typical (`build/signoff/loop-typical`, same cycles as before) an ideal pump predicts 16.3 mV, 0.80 of the old 20.3 mV, and the node moved 12.1 mV, 0.745 of the ideal pump.
+- **The up source under the sawtooth.** During an up pulse the pump node rises by about 0.25 V. The up source has no cascode, and its drain node (the source of the two 64 µm switches and the drain of the 240 µm source, about 0.5 pF) follows the node, so part of the current charges that node instead of the filter. At typical with vtune at 0.6 V the current into the filter during a long pulse fell from 757 µA at 0.53 V to 713 µA at 0.70 V, against 805 µA from the pump's DC bench at 0.6 V. Cycle by cycle the gain is therefore 0.68 to 0.70 mA at every point.
+- **The node's shift across R1.** When the phase error lasts, the mean pump current flows through R1 and lifts or lowers the pump node by R1 times that current. The pump currents depend on the node voltage, so the gain that the loop sees at its bandwidth differs from the cycle-by-cycle one. The bench takes it from two pattern runs 20 ps either side of the balance. With the continuous offset it falls from 1.18 of the design gain at 0.35 V to 0.88 at 0.80 V, so the loop bandwidth would move by about ±15% over the monitor's window from the pump alone.
+
+A static check agrees with the two-run figure. At typical and 0.6 V, runs of 24 cycles at a constant lag of 600 and 900 ps settled at -118 and +118 fC a cycle with the node 129 mV below and 175 mV above the integrating node, a gain of 0.785 mA. The two-run figure at the same point was 0.804 mA.
+
+## Fix tried
+
+The fallback of R13 was built: the continuous offset was replaced by a copy of the down source switched onto the pump node for about 1 ns after each up edge (a flip-flop set by up and cleared through an 12 kΩ, 50 fF RC), with C1 and C2 scaled by 1.5 (141 pF and 3.15 pF). In lock the up pulse and the offset pulse overlap, and the node stayed within about 0.1 V of vtune. At typical it gave:
+
+| vtune | Gain, two runs | Cycle by cycle | Ratio | Pump node | Spur |
+|---|---|---|---|---|---|
+| 0.35 V | 0.520 mA | 0.723 mA | 0.649 | 0.242 to 0.452 V | -63.9 dBc |
+| 0.40 V | 0.499 mA | 0.736 mA | 0.623 | 0.297 to 0.502 V | -64.4 dBc |
+| 0.80 V | 0.861 mA | 0.793 mA | 1.075 | 0.692 to 0.911 V | -66.4 dBc |
+| 0.85 V | 0.818 mA | 0.797 mA | 1.021 | 0.747 to 0.962 V | -66.7 dBc |
+
+The node's range and the spur improved by 12 to 15 dB, and the cycle-by-cycle gain rose, but the gain at the loop's bandwidth spread further, because up, offset and down currents now flow together for about 1 ns in every cycle and each moves with the node. At low vtune the cascoded sinks work near the edge of saturation, and most likely the offset current rises with the node's shift across R1 and takes back much of the charge. Decoupling the cascode gate and the mirror line with 2 pF each made the 0.35 V point worse (cycle by cycle 0.683 against 0.724 mA), because the switching kicks then shifted `vcas` down by about 10 mV on average. Holding `vcas` and the mirror line with ideal sources, in a copy used only for this search, did not raise the gain (0.66 mA cycle by cycle), so the kicks are not the cause.
+
+The fallback is not kept: the continuous offset stays, with C1 and C2 as designed, and the row `pump_charge_gain` stays on the pending list. A pump whose net current does not move with its node voltage over the pulse, in particular an up source with more output resistance than a single 0.5 µm device gives within 0.19 V of headroom at slow, is the next step.
