@@ -11,6 +11,7 @@ The `pump` bench measures the delivered charge per picosecond of up-minus-down w
 | 0.35 V | 0.949 mA | 0.682 mA | 1.184 | 0.160 to 0.595 V |
 | 0.40 V | 0.810 mA | 0.696 mA | 1.011 | 0.207 to 0.636 V |
 | 0.80 V | 0.707 mA | 0.700 mA | 0.882 | 0.610 to 1.009 V |
+| 0.85 V | 0.605 mA | 0.675 mA | 0.756 | 0.661 to 1.048 V |
 
 The design gain at typical is 0.801 mA (0.8 mA × 8.2 kΩ over the 8.19 kΩ of R1 at 25 °C). The ratio to it at the other corners (`runs/pump/slow`, `runs/pump/fast`):
 
@@ -29,7 +30,7 @@ Three things are mixed in the ten-cycle figure.
 
 - **Charge still on C2.** The prediction took the whole charge as settled on C1 + C2. Through R1 the charge reaches the integrating node with the time constant R1 C1 C2 / (C1 + C2), 16.8 ns, so the last two or three cycles have moved it only in part. The `correction` measurement now carries each cycle's charge through the filter to the last reference edge (`sqmeasure correction`, `tools/measure/pump.cpp`), with R1, C1 and C2 measured at the corner and the design gain of the corner as the ideal pump current. In the `loop` bench at typical (`build/signoff/loop-typical`, same cycles as before) an ideal pump predicts 16.3 mV, 0.80 of the old 20.3 mV, and the node moved 12.1 mV, 0.745 of the ideal pump.
 - **The up source under the sawtooth.** During an up pulse the pump node rises by about 0.25 V. The up source has no cascode, and its drain node (the source of the two 64 µm switches and the drain of the 240 µm source, about 0.5 pF) follows the node, so part of the current charges that node instead of the filter. At typical with vtune at 0.6 V the current into the filter during a long pulse fell from 757 µA at 0.53 V to 713 µA at 0.70 V, against 805 µA from the pump's DC bench at 0.6 V. Cycle by cycle the gain is therefore 0.68 to 0.70 mA at every point.
-- **The node's shift across R1.** When the phase error lasts, the mean pump current flows through R1 and lifts or lowers the pump node by R1 times that current. The pump currents depend on the node voltage, so the gain that the loop sees at its bandwidth differs from the cycle-by-cycle one. The bench takes it from two pattern runs 20 ps either side of the balance. With the continuous offset it falls from 1.18 of the design gain at 0.35 V to 0.88 at 0.80 V, so the loop bandwidth would move by about ±15% over the monitor's window from the pump alone.
+- **The node's shift across R1.** When the phase error lasts, the mean pump current flows through R1 and lifts or lowers the pump node by R1 times that current. The pump currents depend on the node voltage, so the gain that the loop sees at its bandwidth differs from the cycle-by-cycle one. The bench takes it from two pattern runs 20 ps either side of the balance. With the continuous offset it falls from 1.18 of the design gain at 0.35 V to 0.76 at 0.85 V at typical, and from 1.46 to 0.60 at slow, so the loop bandwidth would move by tens of percent over the monitor's window from the pump alone. At the high end the up source runs out of headroom as the sawtooth lifts the node to 1.0 V and more. At the low end the gain rises above the design gain; the cause there was not isolated.
 
 A static check agrees with the two-run figure. At typical and 0.6 V, runs of 24 cycles at a constant lag of 600 and 900 ps settled at -118 and +118 fC a cycle with the node 129 mV below and 175 mV above the integrating node, a gain of 0.785 mA. The two-run figure at the same point was 0.804 mA.
 
