@@ -28,7 +28,7 @@ At slow the gain at 0.85 V is 0.60 of the design gain. Runs of 24 cycles at a co
 
 Three things are mixed in the ten-cycle figure.
 
-- **Charge still on C2.** The prediction took the whole charge as settled on C1 + C2. Through R1 the charge reaches the integrating node with the time constant R1 C1 C2 / (C1 + C2), 16.8 ns, so the last two or three cycles have moved it only in part. The `correction` measurement now carries each cycle's charge through the filter to the last reference edge (`sqmeasure correction`, `tools/measure/pump.cpp`), with R1, C1 and C2 measured at the corner and the design gain of the corner as the ideal pump current. In the `loop` bench at typical (`build/signoff/loop-typical`, same cycles as before) an ideal pump predicts 16.3 mV, 0.80 of the old 20.3 mV, and the node moved 12.1 mV, 0.745 of the ideal pump.
+- **Charge still on C2.** The prediction took the whole charge as settled on C1 + C2. Through R1 the charge reaches the integrating node with the time constant R1 C1 C2 / (C1 + C2), 16.8 ns, so the last two or three cycles have moved it only in part. The `correction` measurement now carries each cycle's charge through the filter to the last reference edge (`sqmeasure correction`, `tools/measure/pump.cpp`), with R1, C1 and C2 measured at the corner and the design gain of the corner as the ideal pump current. In the `loop` bench at typical, rerun on the same cycles, an ideal pump predicts 16.3 mV, 0.80 of the old 20.3 mV, and the node moved 12.1 mV, 0.745 of the ideal pump.
 - **The up source under the sawtooth.** During an up pulse the pump node rises by about 0.25 V. The up source has no cascode, and its drain node (the source of the two 64 µm switches and the drain of the 240 µm source, about 0.5 pF) follows the node, so part of the current charges that node instead of the filter. At typical with vtune at 0.6 V the current into the filter during a long pulse fell from 757 µA at 0.53 V to 713 µA at 0.70 V, against 805 µA from the pump's DC bench at 0.6 V. Cycle by cycle the gain is therefore 0.68 to 0.70 mA at every point.
 - **The node's shift across R1.** When the phase error lasts, the mean pump current flows through R1 and lifts or lowers the pump node by R1 times that current. The pump currents depend on the node voltage, so the gain that the loop sees at its bandwidth differs from the cycle-by-cycle one. The bench takes it from two pattern runs 20 ps either side of the balance. With the continuous offset it falls from 1.18 of the design gain at 0.35 V to 0.76 at 0.85 V at typical, and from 1.46 to 0.60 at slow, so the loop bandwidth would move by tens of percent over the monitor's window from the pump alone. At the high end the up source runs out of headroom as the sawtooth lifts the node to 1.0 V and more. At the low end the gain rises above the design gain; the cause there was not isolated.
 
@@ -36,7 +36,7 @@ A static check agrees with the two-run figure. At typical and 0.6 V, runs of 24 
 
 ## Fix tried
 
-The fallback of R13 was built: the continuous offset was replaced by a copy of the down source switched onto the pump node for about 1 ns after each up edge (a flip-flop set by up and cleared through an 12 kΩ, 50 fF RC), with C1 and C2 scaled by 1.5 (141 pF and 3.15 pF). In lock the up pulse and the offset pulse overlap, and the node stayed within about 0.1 V of vtune. At typical it gave:
+The fallback of R13 was built: the continuous offset was replaced by a copy of the down source switched onto the pump node for about 1 ns after each up edge (a flip-flop set by up and cleared through a 12 kΩ, 50 fF RC), with C1 and C2 scaled by 1.5 (141 pF and 3.15 pF). In lock the up pulse and the offset pulse overlap, and the node stayed within about 0.1 V of vtune. At typical it gave:
 
 | vtune | Gain, two runs | Cycle by cycle | Ratio | Pump node | Spur |
 |---|---|---|---|---|---|
@@ -45,6 +45,6 @@ The fallback of R13 was built: the continuous offset was replaced by a copy of t
 | 0.80 V | 0.861 mA | 0.793 mA | 1.075 | 0.692 to 0.911 V | -66.4 dBc |
 | 0.85 V | 0.818 mA | 0.797 mA | 1.021 | 0.747 to 0.962 V | -66.7 dBc |
 
-The node's range and the spur improved by 12 to 15 dB, and the cycle-by-cycle gain rose, but the gain at the loop's bandwidth spread further, because up, offset and down currents now flow together for about 1 ns in every cycle and each moves with the node. At low vtune the cascoded sinks work near the edge of saturation, and most likely the offset current rises with the node's shift across R1 and takes back much of the charge. Decoupling the cascode gate and the mirror line with 2 pF each made the 0.35 V point worse (cycle by cycle 0.683 against 0.724 mA), because the switching kicks then shifted `vcas` down by about 10 mV on average. Holding `vcas` and the mirror line with ideal sources, in a copy used only for this search, did not raise the gain (0.66 mA cycle by cycle), so the kicks are not the cause.
+The spur improved by 12 to 15 dB and the cycle-by-cycle gain rose, but the gain at the loop's bandwidth spread further, because up, offset and down currents now flow together for about 1 ns in every cycle and each moves with the node. At low vtune the cascoded sinks work near the edge of saturation, and most likely the offset current rises with the node's shift across R1 and takes back much of the charge. Decoupling the cascode gate and the mirror line with 2 pF each made the 0.35 V point worse (cycle by cycle 0.683 against 0.724 mA), because the switching kicks then shifted `vcas` down by about 10 mV on average. Holding `vcas` and the mirror line with ideal sources, in a copy used only for this search, did not raise the gain (0.66 mA cycle by cycle), so the kicks are not the cause.
 
 The fallback is not kept: the continuous offset stays, with C1 and C2 as designed, and the row `pump_charge_gain` stays on the pending list. A pump whose net current does not move with its node voltage over the pulse, in particular an up source with more output resistance than a single 0.5 µm device gives within 0.19 V of headroom at slow, is the next step.
