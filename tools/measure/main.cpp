@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "measure.hpp"
+#include "vco.hpp"
 
 using namespace sawquell;
 
@@ -20,6 +21,8 @@ const char* usage =
     "  sqmeasure tuning \"CODES\" \"VOLTAGES\" T_BEGIN COLUMN WAVE...\n"
     "      a wave for each code and voltage, code by code; frequency from rising crossings after T_BEGIN\n"
     "  sqmeasure vco TABLE [--inner TABLE] [--conventional TABLE]\n"
+    "  sqmeasure drift COLD HOT --hold VOLTS\n"
+    "      vtune that holds each code's cold frequency at VOLTS on the hot curve\n"
     "  sqmeasure lock WAVE --ratio N --reference HZ --core COL[:LEVEL] --ref COL:LEVEL --div COL:LEVEL\n"
     "                 --vtune COL [--supply COL --vdd VOLTS] [--cycles 40]\n"
     "  sqmeasure divider WAVE --core COL[:LEVEL] --div COL:LEVEL\n"
@@ -117,8 +120,9 @@ int run_vco(int argc, char** argv) {
     if (argc < 3) throw MeasureError("vco needs a table");
     TuningTable table = read_tuning_table_file(argv[2]);
     auto options = parse_options(argc, argv, 3);
-    const std::vector<double> centres{0.35, 0.6, 0.85};
+    const std::vector<double> centres{0.35, 0.45, 0.6, 0.75, 0.85};
     VcoFigures figures = vco_figures(table, 0.3, 0.9, centres, 0.05);
+    LocalGainRange local = local_gain_range(table, centres, 0.05);
 
     print("f_lowest_ghz", figures.f_lowest_ghz);
     print("f_highest_ghz", figures.f_highest_ghz);
@@ -132,12 +136,18 @@ int run_vco(int argc, char** argv) {
         print("kvco_ratio", figures.kvco_max_mhz_per_v / figures.kvco_min_mhz_per_v);
     else
         std::fprintf(stderr, "sqmeasure: a code tunes the wrong way, so no kvco_ratio is given\n");
-    for (const auto& local : figures.local) {
+    for (const auto& point : figures.local) {
         char name[64];
-        std::snprintf(name, sizeof name, "kvco_local_%03d", static_cast<int>(std::lround(local.centre * 100)));
-        print(std::string(name) + "_min_mhz_per_v", local.min_mhz_per_v);
-        print(std::string(name) + "_max_mhz_per_v", local.max_mhz_per_v);
+        std::snprintf(name, sizeof name, "kvco_local_%03d", static_cast<int>(std::lround(point.centre * 100)));
+        print(std::string(name) + "_min_mhz_per_v", point.min_mhz_per_v);
+        print(std::string(name) + "_max_mhz_per_v", point.max_mhz_per_v);
     }
+    print("kvco_local_min_mhz_per_v", local.lowest.mhz_per_v);
+    print("kvco_local_min_code", local.lowest.code);
+    print("kvco_local_min_vtune_v", local.lowest.centre);
+    print("kvco_local_max_mhz_per_v", local.highest.mhz_per_v);
+    print("kvco_local_max_code", local.highest.code);
+    print("kvco_local_max_vtune_v", local.highest.centre);
 
     // Edges inside the monitor's window less the drift allowance
     if (options.count("inner")) {
@@ -311,6 +321,7 @@ int main(int argc, char** argv) {
     try {
         if (command == "tuning") return run_tuning(argc, argv);
         if (command == "vco") return run_vco(argc, argv);
+        if (command == "drift") return drift_command(argc, argv);
         if (command == "lock") return run_lock(argc, argv);
         if (command == "divider") return run_divider(argc, argv);
         if (command == "count") return run_count(argc, argv);
