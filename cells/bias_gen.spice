@@ -54,9 +54,15 @@ xodiv ibias_div vbp vdd vdd sg13_lv_pmos w=40u ng=10 l=2u ; 10 units, 100 uA
 xobuf ibias_buf vbp vdd vdd sg13_lv_pmos w=40u ng=10 l=2u ; 10 units, 100 uA
 xommd ibias_mmd vbp vdd vdd sg13_lv_pmos w=40u ng=10 l=2u ; 10 units, 100 uA
 xocp ibias_cp vbp vdd vdd sg13_lv_pmos w=40u ng=10 l=2u ; 10 units, 100 uA
-xvp nvco vbp vdd vdd sg13_lv_pmos w=4u l=2u ; one unit to the sink mirror
+* VCO current, 100 uA at 25 C rising 20% from -40 to 125 C. A hot core with the
+* same current swings less and runs fast, so a third of its bias is PTAT.
+xvp nvco vbp vdd vdd sg13_lv_pmos w=2.3u l=2u ; flat share, 5.9 uA
+xpq npt nq2 vss vss npn13G2 Nx=1 m=8 selft=0 ; same area and Vbe as xq2, copies its dVbe/R0 current
+xpd npt npt vdd vdd sg13_lv_pmos w=2u l=2u ; 3.6 uA diode, holds the xpq collector near 0.6 V
+xpm nvco npt vdd vdd sg13_lv_pmos w=2.4u l=2u ; PTAT share, 4.3 uA at 25 C
 xvd nvco nvco vss vss sg13_lv_nmos w=2u l=2u ; 10 uA diode
 xvo ibias_vco nvco vss vss sg13_lv_nmos w=20u ng=10 l=2u ; 10 x xvd, sinks 100 uA
+cw_npt npt vss 2f ; local
 
 * vfix tap on a 0.8 V string
 xfp nfix vbp vdd vdd sg13_lv_pmos w=4u l=2u ; one unit, 10 uA
