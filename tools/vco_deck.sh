@@ -9,13 +9,22 @@ vco_settle_ns=0.6
 vco_stop_ns=1.75
 vco_step_ps=2.2    # 50 steps a cycle up to 9 GHz
 
+# The varactor gates carry a rectified offset from the start, which decays
+# through their bias resistors in about 1.5 ns. It hardly moves a frequency,
+# but it does move a slope over 0.1 V. Against 5 ns of settling, codes 0, 31
+# and 63 at typical gave local gains up to 8% off after 0.6 ns and up to 2.8%
+# off after 2 ns, so the vco bench, which judges local slopes, settles for 2 ns.
+vco_settle_long_ns=2.0
+vco_stop_long_ns=2.85
+
 # Bias of the VCO and its divider load: the bias generator's operating point at
 # this corner, with those blocks as its loads. The sweeps then take these
 # values from DC sources, which costs a third less time a step than carrying
 # the generator through every transient. Sets bias_vco, bias_div, bias_vhalf
 # and bias_vfix.
-vco_bias_point() {
-    cat > bias_point.sp <<DECK
+vco_bias_point() {  # [deck name, default bias_point]
+    local name=${1:-bias_point}
+    cat > "$name.sp" <<DECK
 * bias operating point, $SIGNOFF_CORNER
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -51,14 +60,14 @@ echo "bias_vfix $&v(vfix)"
 .endc
 .end
 DECK
-    run_ngspice bias_point.sp bias_point.log
-    bias_vco=$(awk '$1 == "bias_vco" { print $2 }' bias_point.log)
-    bias_div=$(awk '$1 == "bias_div" { print $2 }' bias_point.log)
-    bias_vhalf=$(awk '$1 == "bias_vhalf" { print $2 }' bias_point.log)
-    bias_vfix=$(awk '$1 == "bias_vfix" { print $2 }' bias_point.log)
+    run_ngspice "$name.sp" "$name.log"
+    bias_vco=$(awk '$1 == "bias_vco" { print $2 }' "$name.log")
+    bias_div=$(awk '$1 == "bias_div" { print $2 }' "$name.log")
+    bias_vhalf=$(awk '$1 == "bias_vhalf" { print $2 }' "$name.log")
+    bias_vfix=$(awk '$1 == "bias_vfix" { print $2 }' "$name.log")
     local value
     for value in "$bias_vco" "$bias_div" "$bias_vhalf" "$bias_vfix"; do
-        awk -v v="$value" 'BEGIN { exit !(v + 0 > 0) }' || { echo "vco_bias_point: no bias point in bias_point.log" >&2; return 1; }
+        awk -v v="$value" 'BEGIN { exit !(v + 0 > 0) }' || { echo "vco_bias_point: no bias point in $name.log" >&2; return 1; }
     done
 }
 
