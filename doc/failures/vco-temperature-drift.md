@@ -10,4 +10,15 @@ Heating only one group of devices by 165 K, with the rest at -40 C, split the 27
 
 ## Fix
 
-Not fixed in the VCO. With 120 uA instead of 100 uA at 125 C the amplitude returns to 1.09 V and code 31 lands 4 MHz from its -40 C frequency, which is 0.06 V of vtune. A VCO bias current that rises by about 20% from -40 C to 125 C (about 1200 ppm/K) would therefore hold the drift well inside 0.15 V. Until the bias generator provides it, the vtune monitor has to follow the drift by stepping the band, one or two steps across the whole temperature range.
+`bias_gen` now gives the VCO a current that is one third PTAT: an 8-unit npn beside `xq2` copies its dVbe/R0 current, and a PMOS mirror adds it to the flat share in the sink diode. The VCO current is 94, 102 and 113 uA at -40, 25 and 125 C at typical (1.20 ratio), 1.28 times from cold to hot at the slow process and 1.19 times at the fast process. The other outputs and the settling times of the bias bench did not move.
+
+The `vco` bench reports the drift as the change of vtune that holds the frequency that codes 0, 31 and 63 give at 0.6 V and -40 C, once heated to 125 C, at the corner's process, supply and passives (positive when vtune must rise). With the same decks run by hand before the record:
+
+| Process and supply | Code 0 | Code 31 | Code 63 |
+|---|---|---|---|
+| typical, flat VCO current | -0.40 V | -0.43 V | -0.50 V |
+| typical, one third PTAT | +0.105 V | +0.077 V | +0.046 V |
+| slow (ss, 1.14 V), one third PTAT | +0.50 V | +0.54 V | +0.67 V |
+| fast (ff, 1.26 V), one third PTAT | -0.31 V | -0.40 V | -0.58 V |
+
+Drifts beyond 0.3 V are extrapolated from the end of the hot curve. At typical the drift is now inside 0.15 V. At the slow process and 1.14 V the hot core gains more amplitude from the extra current than it did at typical, so the frequency falls with heating, and at the fast process and 1.26 V it still rises. The two corners need PTAT shares of opposite sign from the present one, so one fixed share cannot hold all three. The `vco_drift` row fails at slow and fast, and the vtune monitor still has to follow the drift there by stepping the band. A VCO current that follows the core's amplitude (an amplitude loop) rather than temperature is the likely next step.
