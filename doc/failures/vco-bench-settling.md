@@ -11,3 +11,7 @@ The operating point of an `.ic` run is solved with the tank nodes held apart, so
 ## Fix
 
 Our benches start the tank with a 50 ps pulse on a 16 um NMOS from its operating point, which comes within 3 MHz of the settled frequency in 0.5 ns and within 0.5 MHz in 1 ns, and run one transient for each code and vtune. A staircase bench needs at least 3 ns of settling after each step. The highest frequency at the slow corner is 8.67 GHz, so 50 steps a cycle needs a step of 2.3 ps or less there.
+
+## Local slopes
+
+The offset left on the varactor gates hardly moves a frequency, but it moves a slope over 0.1 V. Against 5 ns of settling, codes 0, 31 and 63 at typical gave local gains up to 8% off after 0.6 ns (the 0.85 V slope low, the 0.6 V slope high) and up to 2.8% off after 2 ns. The `vco` bench therefore settles for 2 ns and measures over the next 0.85 ns. The `loop` bench keeps 0.6 ns for its band search and fit.
