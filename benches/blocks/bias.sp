@@ -1,5 +1,5 @@
 * Bias generator start-up, final values and vtune precharge
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/bias_gen.spice
 .include cells/charge_pump.spice
 .include cells/loop_filter.spice

@@ -1,6 +1,6 @@
 varactor block testbench: differential capacitance against vtune, selected and unselected
 .include ../../cells/varactor_block.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vt=0.6 vsel=0
 .csparam supply={vdd}

@@ -6,7 +6,7 @@ VCO tank testbench: one code and vtune, frequency, amplitude and current, divide
 .include ../../cells/band_decoder.spice
 .include ../../cells/div2_cml.spice
 .include ../../levels/vco.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param ven=1
 .csparam supply={vdd}
