@@ -10,7 +10,15 @@ The local gain is the slope over 0.1 V at 0.35, 0.45, 0.6, 0.75 and 0.85 V. It m
 | slow | 83.0 | 92.9 | 92.6 | 76.7 | 66.0 |
 | fast | 58.8 | 55.3 | 75.1 | 70.8 | 60.1 |
 
-The full sweeps at the three corners are in `runs/vco/CORNER`.
+The recorded sweeps of all 64 codes with the kept design (`runs/vco/CORNER`, 2 ns of settling, PTAT share in the VCO bias) give:
+
+| Corner | Lowest local slope | Highest local slope |
+|---|---|---|
+| typical | 57.9 MHz/V (code 49, 0.85 V) | 90.3 MHz/V (code 60, 0.6 V) |
+| slow | 57.4 MHz/V (code 2, 0.85 V) | 94.4 MHz/V (code 63, 0.45 V) |
+| fast | 50.3 MHz/V (code 49, 0.45 V) | 77.2 MHz/V (code 15, 0.75 V) |
+
+Over all corners the local gain runs from 50.3 to 94.4 MHz/V, a geometric mean of 69.0 MHz/V.
 
 ## Cause
 
@@ -41,4 +49,4 @@ Attempt 2 flattened typical (a shape ratio of 1.25 against 1.38), but at fast th
 
 ## What is kept
 
-The first blocks are kept, because no attempt raised the lowest slope or lowered the highest slope over all corners. The bias generator's PTAT share raises the VCO current at slow (125 C) and lowers it at fast (-40 C), which moves the slopes of the record by a few percent against the table above. A flatter gain needs either a fourth cell position nearer 0.85 V, which the specification's three bias voltages do not give, or a loop that does not follow the local gain (pump current scaled per quarter of the codes).
+The first blocks are kept, because no attempt raised the lowest slope or lowered the highest slope over all corners. The bias generator's PTAT share raises the VCO current at slow (125 C) and lowers it at fast (-40 C), which moves the recorded slopes by a few percent against the table of code 63 above. A flatter gain needs either a fourth cell position nearer 0.85 V, which the specification's three bias voltages do not give, or a loop that does not follow the local gain (pump current scaled per quarter of the codes).
