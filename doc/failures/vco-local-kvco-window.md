@@ -36,7 +36,7 @@ The corners also scale the whole curve. The mean slope of code 63 is 83.9 MHz/V 
 
 ## Attempts
 
-Each attempt changed every block in the same proportion and settled for 3 ns. Figures are the lowest and highest local slope over the codes run.
+Each attempt changed every block in the same proportion, settled for 3 ns and ran with the flat VCO current of the first bias generator. Figures are the lowest and highest local slope over the codes run.
 
 | Attempt | Codes | typical | slow | fast | Over all |
 |---|---|---|---|---|---|
