@@ -2,7 +2,7 @@
 
 ## What was seen
 
-The local gain is the slope over 0.1 V at 0.35, 0.45, 0.6, 0.75 and 0.85 V. It must lie inside 58 to 88 MHz/V at every code and corner, and never outside 55 to 90 MHz/V. With the first varactor blocks, code 63 alone (block 3 only, 3 ns of settling) gave these slopes:
+The local gain is the slope over 0.1 V at 0.35, 0.45, 0.6, 0.75 and 0.85 V. It must lie inside 58 to 88 MHz/V at every code and corner, and never outside 55 to 90 MHz/V. With the first varactor blocks and the flat VCO current of the first bias generator, code 63 alone (block 3 only, 3 ns of settling) gave these slopes:
 
 | Corner | 0.35 V | 0.45 V | 0.6 V | 0.75 V | 0.85 V |
 |---|---|---|---|---|---|
