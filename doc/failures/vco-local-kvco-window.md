@@ -30,7 +30,7 @@ We ran block 3 with only one of its three cells in place (code 63, typical, 0.6 
 | gate biased at vhalf | 57 | 43 | 19 | 4 | 3.5 |
 | gate biased at vss | 3.6 | 3.6 | 3.6 | 3.6 | 3.6 |
 
-The vdd cell rises steeply between 0.4 and 0.55 V and then falls by 15 to 20% towards 0.85 V, whatever its bias capacitor. The vhalf cell falls slowly from below 0.3 V to about 0.7 V. Their sum therefore peaks near 0.6 V, and only the vdd cell is left at 0.85 V. The vss cell only adds a small, even slope. The supply moves the vdd cell twice as far as the vhalf cell, so at fast (1.26 V) the two cells move apart and the sum dips at 0.45 V, and at slow (1.14 V) they close up and the peak moves to 0.45 V.
+The vdd cell rises steeply between 0.4 and 0.55 V, and from 0.6 to 0.85 V it falls by 15 to 20% whatever its bias capacitor. The vhalf cell falls slowly from below 0.3 V to about 0.7 V. Their sum therefore peaks near 0.6 V, and only the vdd cell is left at 0.85 V. The vss cell only adds a small, even slope. The supply moves the vdd cell twice as far as the vhalf cell, so at fast (1.26 V) the two cells move apart and the sum dips at 0.45 V, and at slow (1.14 V) they close up and the peak moves to 0.45 V.
 
 The corners also scale the whole curve. The mean slope of code 63 is 83.9 MHz/V at slow and 64.7 MHz/V at fast, a ratio of 1.30, of which 1.18 is the f^3 of the bank's frequency (8.65 against 8.18 GHz at 0.6 V). The recorded mean slopes over all codes span 60 to 84 MHz/V, a ratio of 1.40, against 1.52 for 58 to 88 MHz/V. The shape of the curve would have to stay within about 4% across the window at every corner, and the flattest that we ran, for any code at any corner, had a highest over lowest slope of 1.21.
 
@@ -49,4 +49,4 @@ Attempt 2 flattened typical (a shape ratio of 1.25 against 1.38), but at fast th
 
 ## What is kept
 
-The first blocks are kept, because no attempt raised the lowest slope or lowered the highest slope over all corners. The bias generator's PTAT share raises the VCO current at slow (125 C) and lowers it at fast (-40 C), which moves the recorded slopes by a few percent against the table of code 63 above. A flatter gain needs either a fourth cell position nearer 0.85 V, which the specification's three bias voltages do not give, or a loop that does not follow the local gain (pump current scaled per quarter of the codes).
+The first blocks are kept, because no attempt raised the lowest slope over all corners, and the one that lowered the highest (2a) took the lowest down to 43.9 MHz/V. The bias generator's PTAT share raises the VCO current at slow (125 C) and lowers it at fast (-40 C), which moves the recorded slopes by a few percent against the table of code 63 above. A flatter gain needs a cell that turns over nearer 0.85 V, which the specification's three bias voltages do not give, and less spread of the mean gain between slow and fast.
