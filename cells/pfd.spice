@@ -1,5 +1,5 @@
 * Phase-frequency detector on kit flip-flops
-.subckt pfd ref div up upb dn dnb vdd vss
+.subckt pfd ref div hold up upb dn dnb vdd vss
 
 * Both flip-flops start cleared. Without this hint the operating-point search
 * wanders between latch states and failed at slow and fast in the detector bench.
@@ -12,7 +12,9 @@ xdn qdn qdnb div high rstb vdd vss sg13g2_dfrbp_1 ; matches xup
 
 * Reset goes through a delay cell so that both pump currents are fully on
 * before it lands (about 0.5 ns of overlap at typical), which removes the dead zone.
-xboth both_n qup qdn vdd vss sg13g2_nand2_1 ; light load on Q
+* The AND-OR-invert takes the place of a nand, so hold clears both flip-flops
+* with no extra stage in the reset path.
+xboth both_n qup qdn hold vdd vss sg13g2_a21oi_1 ; light load on Q, hold on the single input
 xdly rstb both_n vdd vss sg13g2_dlygate4sd1_1 ; shortest kit delay cell
 
 * Outputs from Q only, so the complement has one stage less. A larger inverter on

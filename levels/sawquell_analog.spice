@@ -29,7 +29,7 @@ xmmd core_p core_n p3_i p2_i p1_i p0_i fdiv_i ftap ibias_mmd vdd vss mmd
 xfdiv_buffer fdiv fdiv_i vdd vss sg13g2_buf_2
 
 * detector, pump and filter
-xpfd ref_i fdiv_i up upb dn dnb vdd vss pfd
+xpfd ref_i fdiv_i pre_i up upb dn dnb vdd vss pfd
 xpump up upb dn dnb pump_out ibias_cp vdd vss charge_pump
 xfilter pump_out vtune vpre pre_i vss loop_filter
 

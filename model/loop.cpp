@@ -223,6 +223,11 @@ void Loop::apply_outputs() {
             divider_rise_ = never;
         }
     }
+    // pre holds both detector flip-flops cleared
+    if (out.pre) {
+        up_ = dn_ = false;
+        reset_end_ = never;
+    }
     if (out.count_en != held_.count_en) {
         long ftap = static_cast<long>(std::floor(phase_ / 4)) + ftap_base_;
         if (out.count_en) gate_anchor_ = ftap;
@@ -262,7 +267,7 @@ void Loop::reference_edge(bool rising) {
         }
         logic_.set_inputs(inputs());
         logic_.reference_clock(true);
-        if (reset_end_ == never) {
+        if (reset_end_ == never && !held_.pre) {
             up_ = true;
             if (dn_) reset_end_ = time_ + params_.reset_delay_s;
         }
@@ -282,7 +287,7 @@ void Loop::divider_edge(bool rising) {
     if (rising) {
         divider_rise_ = never;
         ++divider_edges_;
-        if (reset_end_ == never) {
+        if (reset_end_ == never && !held_.pre) {
             dn_ = true;
             if (up_) reset_end_ = time_ + params_.reset_delay_s;
         }

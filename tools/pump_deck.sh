@@ -164,7 +164,7 @@ xload_mmd ibias_mmd ibias_mmd 0 0 sg13_lv_nmos w=25u ng=5 l=1u
 * detector, pump and filter as in the IP
 vpre_logic pre 0 0
 xpre_buffer pre_i pre vdd 0 sg13g2_buf_1
-xpfd ref_i div_i up upb dn dnb vdd 0 pfd
+xpfd ref_i div_i pre_i up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb pump_out ibias_cp vdd 0 charge_pump
 vmeter pump_out filter_in 0
 xfilter filter_in vtune vpre pre_i 0 loop_filter

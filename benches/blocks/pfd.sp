@@ -10,7 +10,8 @@ vddp vddp 0 {vdd}
 vddl vddl 0 {vdd}
 
 * 150 MHz reference and a divider edge that moves cycle by cycle:
-* 0, 0, +5, -5, +10, -10, +20, -20, +50, -50, +100, -100, +670, 0 ps
+* 0, 0, +5, -5, +10, -10, +20, -20, +50, -50, +100, -100, +670, 0 ps, then -100, +100 and 0 ps
+* with hold high, and +100 ps after hold falls
 vref refi 0 pwl(
 + 0 0 2.0000n 0 2.0500n {vdd} 5.3500n {vdd} 5.4000n 0 8.6667n 0 8.7167n {vdd} 12.0167n {vdd}
 + 12.0667n 0 15.3334n 0 15.3834n {vdd} 18.6834n {vdd} 18.7334n 0 22.0001n 0 22.0501n {vdd}
@@ -19,7 +20,10 @@ vref refi 0 pwl(
 + 48.6669n 0 48.7169n {vdd} 52.0169n {vdd} 52.0669n 0 55.3336n 0 55.3836n {vdd} 58.6836n {vdd}
 + 58.7336n 0 62.0003n 0 62.0503n {vdd} 65.3503n {vdd} 65.4003n 0 68.6670n 0 68.7170n {vdd}
 + 72.0170n {vdd} 72.0670n 0 75.3337n 0 75.3837n {vdd} 78.6837n {vdd} 78.7337n 0 82.0004n 0
-+ 82.0504n {vdd} 85.3504n {vdd} 85.4004n 0 88.6671n 0 88.7171n {vdd} 92.0171n {vdd} 92.0671n 0)
++ 82.0504n {vdd} 85.3504n {vdd} 85.4004n 0 88.6671n 0 88.7171n {vdd} 92.0171n {vdd} 92.0671n 0
++ 95.3338n 0 95.3838n {vdd} 98.6838n {vdd} 98.7338n 0 102.0005n 0 102.0505n {vdd} 105.3505n {vdd}
++ 105.4005n 0 108.6672n 0 108.7172n {vdd} 112.0172n {vdd} 112.0672n 0 115.3339n 0 115.3839n {vdd}
++ 118.6839n {vdd} 118.7339n 0)
 vdiv divi 0 pwl(
 + 0 0 2.0000n 0 2.0500n {vdd} 5.3500n {vdd} 5.4000n 0 8.6667n 0 8.7167n {vdd} 12.0167n {vdd}
 + 12.0667n 0 15.3384n 0 15.3884n {vdd} 18.6884n {vdd} 18.7384n 0 21.9951n 0 22.0451n {vdd}
@@ -28,12 +32,17 @@ vdiv divi 0 pwl(
 + 48.6469n 0 48.6969n {vdd} 51.9969n {vdd} 52.0469n 0 55.3836n 0 55.4336n {vdd} 58.7336n {vdd}
 + 58.7836n 0 61.9503n 0 62.0003n {vdd} 65.3003n {vdd} 65.3503n 0 68.7670n 0 68.8170n {vdd}
 + 72.1170n {vdd} 72.1670n 0 75.2337n 0 75.2837n {vdd} 78.5837n {vdd} 78.6337n 0 82.6704n 0
-+ 82.7204n {vdd} 86.0204n {vdd} 86.0704n 0 88.6671n 0 88.7171n {vdd} 92.0171n {vdd} 92.0671n 0)
++ 82.7204n {vdd} 86.0204n {vdd} 86.0704n 0 88.6671n 0 88.7171n {vdd} 92.0171n {vdd} 92.0671n 0
++ 95.2338n 0 95.2838n {vdd} 98.5838n {vdd} 98.6338n 0 102.1005n 0 102.1505n {vdd} 105.4505n {vdd}
++ 105.5005n 0 108.6672n 0 108.7172n {vdd} 112.0172n {vdd} 112.0672n 0 115.4339n 0 115.4839n {vdd}
++ 118.7839n {vdd} 118.8339n 0)
 xbref ref refi vddl 0 sg13g2_buf_2
 xbdiv div divi vddl 0 sg13g2_buf_2
+vhold holdi 0 pwl(0 0 93.5n 0 93.6n {vdd} 110n {vdd} 110.1n 0)
+xbhold hold holdi vddl 0 sg13g2_buf_1
 
 * detector into the pump
-xpfd ref div up upb dn dnb vddf 0 pfd
+xpfd ref div hold up upb dn dnb vddf 0 pfd
 ven eni 0 {vdd}
 xben en eni vddl 0 sg13g2_buf_1
 xbias en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp vhalf vfix vpre vddl 0 bias_gen
@@ -48,7 +57,7 @@ cw_dnb dnb 0 10f
 vout out 0 0.6
 
 .options method=trap
-.tran 1p 95.3n 0 5p
+.tran 1p 121.9n 0 5p
 
 .control
 set num_threads=1
@@ -159,6 +168,18 @@ echo "charge_p670_fc = $&x"
 * up lead where the cycle charge crosses zero, from the 100 and 670 ps cycles
 let x = (100e-12 - q10*(670e-12-100e-12)/(q12-q10))*1e9
 echo "lock_up_lead_ns = $&x"
+
+* held: no pulse while hold is high, and the detector works again after it
+meas tran uheld max v(up) from=94n to=112n
+meas tran dheld max v(dn) from=94n to=112n
+let x = uheld/vsup
+echo "held_up_max_rel = $&x"
+let x = dheld/vsup
+echo "held_dn_max_rel = $&x"
+meas tran wu14 trig v(up) val=$&vh rise=15 targ v(up) val=$&vh fall=15
+meas tran wd14 trig v(dn) val=$&vh rise=15 targ v(dn) val=$&vh fall=15
+let x = (wu14-wd14)*t
+echo "width_diff_p100_after_hold_ps = $&x"
 
 let ifd = -i(vddf)
 meas tran ifavg avg ifd from=8.6667n to=88.667n

@@ -1,5 +1,5 @@
 // The event-driven loop around a stand-in logic: phase step against the linear loop,
-// lock offset, counter, monitor, VCO start and the 10 ppm rule
+// lock offset, counter, monitor, VCO start, the detector held by pre and the 10 ppm rule
 #include <complex>
 #include <vector>
 
@@ -246,6 +246,32 @@ int main() {
         std::string at = " at " + std::to_string(vtune) + " V";
         check(logic.last.mon_hi == (vtune > 0.85), "upper monitor" + at);
         check(logic.last.mon_lo == (vtune < 0.35), "lower monitor" + at);
+    }
+
+    // Precharge with the MMD at 16: the divider runs at 244 MHz against the
+    // 150 MHz reference, but pre holds the detector, so only the offset current
+    // flows through the 200 Ohm switch and vtune stays 16 mV below vpre
+    {
+        StandIn logic;
+        logic.out.en = true;
+        logic.out.pre = true;
+        Loop loop(params, logic);
+        logic.loop = &loop;
+        loop.set_filter({0.6, 0.6, 0.6, 0});
+        std::vector<ReferenceSample> samples;
+        loop.on_reference([&](const ReferenceSample& sample) { samples.push_back(sample); });
+        loop.run_until(4e-6);
+        bool idle = !samples.empty() && !logic.divider_rises.empty();
+        for (const auto& sample : samples) idle = idle && !sample.pfd_up && !sample.pfd_dn;
+        check(idle, "detector idle at every reference edge while pre is high");
+        near(loop.filter().vtune, 0.6 - 8e-5 * 200, 2e-3, "vtune held at vpre less the offset across the switch");
+
+        logic.out.pre = false;
+        std::size_t released = samples.size();
+        loop.run_until(4.1e-6);
+        bool pulsing = false;
+        for (std::size_t k = released; k < samples.size(); ++k) pulsing = pulsing || samples[k].pfd_dn;
+        check(pulsing, "detector pulses again once pre falls");
     }
 
     // The 10 ppm rule
