@@ -48,3 +48,17 @@ The fallback of R13 was built: the continuous offset was replaced by a copy of t
 The spur improved by 12 to 15 dB and the cycle-by-cycle gain rose, but the gain at the loop's bandwidth spread further, because up, offset and down currents now flow together for about 1 ns in every cycle and each moves with the node. At low vtune the cascoded sinks work near the edge of saturation, and most likely the offset current rises with the node's shift across R1 and takes back much of the charge. Decoupling the cascode gate and the mirror line with 2 pF each made the 0.35 V point worse (cycle by cycle 0.683 against 0.724 mA), because the switching kicks then shifted `vcas` down by about 10 mV on average. Holding `vcas` and the mirror line with ideal sources, in a copy used only for this search, did not raise the gain (0.66 mA cycle by cycle), so the kicks are not the cause.
 
 The fallback is not kept: the continuous offset stays, with C1 and C2 as designed, and the row `pump_charge_gain` stays on the pending list. A pump whose net current does not move with its node voltage over the pulse, in particular an up source with more output resistance than a single 0.5 µm device gives within 0.19 V of headroom at slow, is the next step.
+
+## Cause at low vtune
+
+We took the typical 0.35 V point of the `pump` bench apart, on the bench's own two pattern runs, with ammeters on the up switch, the down switch and the offset sink in a copy of the pump. From the run 20 ps below the balance to the run 20 ps above it the mean cycle charge rose by 38.9 fC, where 40 ps at 0.8 mA gives 32 fC:
+
+| Branch | Low run | High run | Change |
+|---|---|---|---|
+| up, into the filter | 976.7 fC | 1011.9 fC | +35.2 fC |
+| down, out of the filter | 472.0 fC | 465.8 fC | -6.2 fC |
+| offset, out of the filter | 530.4 fC | 532.6 fC | +2.2 fC |
+
+The down pulse had the same width in every cycle (0.52 ns), yet its charge ran from 427 to 524 fC from cycle to cycle. A fit of each cycle's down charge against the voltages at the start of its pulse gave -405 fC/V on `dump` and +267 fC/V on `out`. At that moment `dump` sat about 0.2 V below `out` (0.24 against 0.45 V in the low run), because during the lone part of the up pulse the down source still sinks 0.8 mA from `dump` while the up current goes to the filter, and the buffer cannot follow within the pulse. The switch source node `nsw` (the cascode drain and two switches, about 0.4 pF) starts each down pulse at the dumped level, so each pulse carries a charge-sharing term that moves with the node's level and with the length of the lone up pulse. When the lasting phase error lifts the node, that term takes less charge from the filter, which acts as a negative output conductance and lifts the gain.
+
+In a copy with `dump` driven by an ideal follower of `out`, the same point gave 1.025 of the design gain instead of 1.180, and the down charge changed by +0.7 fC between the runs instead of -6.2 fC. The up charge still rose by 35.8 fC, and the cycle-by-cycle gain stayed at 0.674 mA, because `psw` still follows `out` during each up pulse and takes part of its charge.
