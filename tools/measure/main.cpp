@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "measure.hpp"
+#include "model_params.hpp"
 
 using namespace sawquell;
 
@@ -26,7 +27,9 @@ const char* usage =
     "  sqmeasure count WAVE --core COL[:LEVEL] --div COL:LEVEL --p P3,P2,P1,P0 --vdd VOLTS [--skip 1]\n"
     "  sqmeasure sample WAVE COL TIME...\n"
     "  sqmeasure oscillator WAVE --core COL:LEVEL --centre HZ --deviation HZ --modulation HZ --delay S\n"
-    "  sqmeasure correction WAVE --ref COL:LEVEL --div COL:LEVEL --node COL --offset S --icp A --capacitance F\n";
+    "  sqmeasure correction WAVE --ref COL:LEVEL --div COL:LEVEL --node COL --offset S --icp A --capacitance F\n"
+    "  sqmeasure filter --out-hz HZ --out \"RE,IM ...\" --in-hz HZ --in RE,IM --ratio RE,IM\n"
+    "  sqmeasure params --corner NAME --source TEXT --figures FILE --pump FILE --tuning TABLE\n";
 
 struct Probe {
     std::string column;
@@ -317,6 +320,8 @@ int main(int argc, char** argv) {
         if (command == "sample") return run_sample(argc, argv);
         if (command == "correction") return run_correction(argc, argv);
         if (command == "oscillator") return run_oscillator(argc, argv);
+        if (command == "filter") return filter_command(argc, argv);
+        if (command == "params") return params_command(argc, argv);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "sqmeasure: %s\n", error.what());
         return 1;

@@ -1,0 +1,263 @@
+// Known-answer tests of the filter extraction and the model's parameter file
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "model_params.hpp"
+
+using namespace sawquell;
+using Complex = std::complex<double>;
+
+namespace {
+
+int failures = 0;
+int checks = 0;
+
+void check(bool condition, const std::string& what) {
+    ++checks;
+    if (!condition) {
+        ++failures;
+        std::printf("FAIL %s\n", what.c_str());
+    }
+}
+
+void near(double value, double expected, double relative, const std::string& what) {
+    bool ok = std::fabs(value - expected) <= relative * std::fabs(expected);
+    if (!ok) std::printf("     %s: got %.9g, expected %.9g\n", what.c_str(), value, expected);
+    check(ok, what);
+}
+
+void throws(const std::function<void()>& action, const std::string& what) {
+    bool thrown = false;
+    try {
+        action();
+    } catch (const MeasureError&) {
+        thrown = true;
+    }
+    check(thrown, what);
+}
+
+const double two_pi = 6.283185307179586;
+
+// Small-signal answers of a filter with known parts
+struct Filter {
+    double r1 = 8200, c1 = 94e-12, c2 = 2.1e-12, r3 = 34800;
+    double out_hz = 10e6, in_hz = 200e3;
+
+    Complex out_admittance(double c3) const { return {1 / r3, two_pi * out_hz * c3}; }
+    Complex ratio() const { return 1.0 / Complex(1, two_pi * in_hz * r1 * c1); }
+    Complex in_admittance() const {
+        Complex jw(0, two_pi * in_hz);
+        return 1 / r3 + jw * c2 + jw * c1 * ratio();
+    }
+};
+
+void test_filter_values() {
+    Filter filter;
+    std::vector<Complex> out{filter.out_admittance(376e-15), filter.out_admittance(313e-15),
+                             filter.out_admittance(340e-15)};
+    auto values = filter_values(filter.out_hz, out, filter.in_hz, filter.in_admittance(), filter.ratio());
+    near(values.r1_ohm, 8200, 1e-9, "R1 from the C1 node and the pump node");
+    near(values.c1_f, 94e-12, 1e-9, "C1");
+    near(values.c2_f, 2.1e-12, 1e-9, "C2 under the much larger C1 branch");
+    near(values.r3_ohm, 34800, 1e-9, "R3");
+    near(values.c3_f, 376e-15, 1e-9, "C3 is the largest over the codes");
+    near(values.c3_min_f, 313e-15, 1e-9, "smallest C3");
+    check(values.c3_largest == 0, "code of the largest C3, first");
+
+    // the same codes in the other order
+    std::vector<Complex> reversed(out.rbegin(), out.rend());
+    values = filter_values(filter.out_hz, reversed, filter.in_hz, filter.in_admittance(), filter.ratio());
+    near(values.c3_f, 376e-15, 1e-9, "largest C3 with the codes reversed");
+    near(values.c3_min_f, 313e-15, 1e-9, "smallest C3 with the codes reversed");
+    check(values.c3_largest == 2, "code of the largest C3, last");
+
+    // frequencies swapped between the two analyses must not pass as the same filter
+    values = filter_values(filter.in_hz, out, filter.in_hz, filter.in_admittance(), filter.ratio());
+    check(std::fabs(values.c3_f / 376e-15 - 1) > 0.5, "vtune analysis frequency is used for C3");
+}
+
+void test_filter_refusals() {
+    Filter filter;
+    std::vector<Complex> out{filter.out_admittance(300e-15)};
+    throws([&] { filter_values(filter.out_hz, {}, filter.in_hz, filter.in_admittance(), filter.ratio()); },
+           "no vtune admittance");
+    throws([&] { filter_values(filter.out_hz, out, filter.in_hz, filter.in_admittance(), std::conj(filter.ratio())); },
+           "C1 node leading the pump node (sign swapped)");
+    throws([&] { filter_values(filter.out_hz, out, filter.in_hz, filter.in_admittance(), 0.5 * filter.ratio()); },
+           "C1 node that does not follow through R1 alone");
+    throws([&] { filter_values(filter.out_hz, {std::conj(out[0])}, filter.in_hz, filter.in_admittance(),
+                               filter.ratio()); },
+           "inductive vtune admittance");
+    std::vector<Complex> uneven{filter.out_admittance(300e-15), Complex(1.1 / filter.r3, 1e-5)};
+    throws([&] { filter_values(filter.out_hz, uneven, filter.in_hz, filter.in_admittance(), filter.ratio()); },
+           "R3 that changes with the code");
+    throws([&] { filter_values(0, out, filter.in_hz, filter.in_admittance(), filter.ratio()); }, "zero frequency");
+}
+
+const char* figures_text =
+    "fref_hz 150e6\n"
+    "vdd_v 1.2\n"
+    "temp_c -40\n"
+    "icp_a 8.0e-4  # design\n"
+    "offset_a 8.07e-5  # pump_dc.sp at 0.6 V\n"
+    "charge_gain 0.97\n"
+    "r1_ohm 8220\n"
+    "c1_f 9.39e-11\n"
+    "c2_f 2.38e-12\n"
+    "r3_ohm 34260\n"
+    "c3_f 3.77e-13\n"
+    "reset_delay_s 5.21e-10\n"
+    "divider_delay_s 1.46e-10\n"
+    "vco_start_s 2.14e-6\n"
+    "vpre_v 0.6017\n"
+    "precharge_ohm 72.6\n"
+    "# thresholds not measured\n"
+    "monitor_low_v 0.35\n"
+    "monitor_high_v 0.85\n";
+
+const char* pump_text =
+    "0.15 7.149e-4 7.193e-4\n"
+    "0.60 8.053e-4 8.052e-4\n"
+    "1.05 8.198e-4 8.065e-4\n";
+
+std::string tuning_text(int codes, const std::string& voltages) {
+    std::ostringstream text;
+    text << "code " << voltages << "\n";
+    std::istringstream list(voltages);
+    std::vector<double> v;
+    for (double x; list >> x;) v.push_back(x);
+    for (int code = 0; code < codes; ++code) {
+        text << code;
+        for (double x : v) text << " " << 7.35e9 + 1.75e7 * code + 7e7 * x;
+        text << "\n";
+    }
+    return text.str();
+}
+
+const std::string contract_voltages = "0.30 0.35 0.40 0.50 0.55 0.60 0.65 0.70 0.80 0.85 0.90";
+
+ModelParams make_params(const std::string& figures, const std::string& pump, const std::string& tuning) {
+    ModelParams params;
+    params.corner = "typical";
+    params.source = "tools/bench_model at test";
+    std::istringstream f(figures), p(pump), t(tuning);
+    params.items = read_param_items(f);
+    params.pump = read_pump_curves(p);
+    params.tuning = read_tuning_table(t);
+    return params;
+}
+
+std::string written(const ModelParams& params) {
+    std::ostringstream out;
+    write_model_params(out, params);
+    return out.str();
+}
+
+std::vector<std::string> lines_of(const std::string& text) {
+    std::vector<std::string> lines;
+    std::istringstream in(text);
+    for (std::string line; std::getline(in, line);) lines.push_back(line);
+    return lines;
+}
+
+void test_params_file() {
+    auto text = written(make_params(figures_text, pump_text, tuning_text(64, contract_voltages)));
+    auto lines = lines_of(text);
+    check(lines.size() == 2 + 19 + 2 * 4 + 1 + 64, "line count: header, items, comment, curves, table");
+    check(lines[0] == "corner typical", "corner line first");
+    check(lines[1] == "source tools/bench_model at test", "source line second");
+    check(lines[2] == "fref_hz 1.5e+08", "reference frequency");
+    check(lines[4] == "temp_c -40", "negative temperature kept");
+    check(lines[5] == "icp_a 0.0008  # design", "note after the value");
+    check(text.find("# thresholds not measured\nmonitor_low_v 0.35\n") != std::string::npos,
+          "comment line above its item");
+    check(text.find("curve pump_up 3\n0.15 7.149000e-04\n0.60 8.053000e-04\n1.05 8.198000e-04\n") !=
+              std::string::npos,
+          "up curve, up column");
+    check(text.find("curve pump_down 3\n0.15 7.193000e-04\n0.60 8.052000e-04\n1.05 8.065000e-04\n") !=
+              std::string::npos,
+          "down curve, down column");
+    check(text.find("tuning 64 11 " + contract_voltages + "\n") != std::string::npos, "tuning header");
+    check(text.find("\n63 8.473500000e+09 ") != std::string::npos, "last code's first frequency");
+    check(lines.back().rfind("63 ", 0) == 0, "table ends the file");
+
+    // items in the interface's order whatever the order given
+    std::string shuffled = std::string("c1_f 9.39e-11\n") + figures_text;
+    shuffled.erase(shuffled.find("c1_f 9.39e-11\n", 1), 14);
+    auto reordered = written(make_params(shuffled, pump_text, tuning_text(64, contract_voltages)));
+    check(reordered == text, "order of the figures does not matter");
+}
+
+std::string without(const std::string& text, const std::string& line) {
+    std::string result = text;
+    auto at = result.find(line);
+    if (at != std::string::npos) result.erase(at, line.size());
+    return result;
+}
+
+std::string replaced(const std::string& text, const std::string& from, const std::string& to) {
+    std::string result = text;
+    auto at = result.find(from);
+    if (at != std::string::npos) result.replace(at, from.size(), to);
+    return result;
+}
+
+void test_params_refusals() {
+    std::string tuning = tuning_text(64, contract_voltages);
+
+    auto missing_gain = written(make_params(without(figures_text, "charge_gain 0.97\n"), pump_text, tuning));
+    check(missing_gain.find("\ncharge_gain ") == std::string::npos &&
+              missing_gain.find("# charge_gain is not measured") != std::string::npos,
+          "missing charge gain is left out with a comment, never filled in");
+
+    throws([&] { written(make_params(without(figures_text, "r1_ohm 8220\n"), pump_text, tuning)); }, "missing R1");
+    throws([&] { written(make_params(without(figures_text, "monitor_high_v 0.85\n"), pump_text, tuning)); },
+           "missing upper monitor threshold");
+    throws([&] { written(make_params(std::string(figures_text) + "kvco 70e6\n", pump_text, tuning)); },
+           "unknown key");
+    throws([&] { written(make_params(std::string(figures_text) + "c2_f 2e-12\n", pump_text, tuning)); },
+           "key given twice");
+    throws([&] { make_params(replaced(figures_text, "8220", "8.2k"), pump_text, tuning); }, "garbled number");
+    throws([&] { make_params(replaced(figures_text, "8220", "nan"), pump_text, tuning); }, "not a number");
+    throws([&] { make_params(replaced(figures_text, "r1_ohm 8220", "r1_ohm"), pump_text, tuning); },
+           "key without a value");
+    throws([&] { written(make_params(replaced(figures_text, "c2_f 2.38e-12", "c2_f -2.38e-12"), pump_text, tuning)); },
+           "negative capacitance");
+    throws([&] { written(make_params(replaced(figures_text, "monitor_low_v 0.35", "monitor_low_v 0.9"), pump_text,
+                                     tuning)); },
+           "monitor thresholds swapped");
+    throws([&] { make_params(std::string(figures_text) + "# stray\n", pump_text, tuning); },
+           "comment that belongs to no item");
+
+    throws([&] { make_params(figures_text, replaced(pump_text, "7.193e-4", "-7.193e-4"), tuning); },
+           "down current of the wrong sign");
+    throws([&] { make_params(figures_text, replaced(pump_text, "0.60 ", "0.10 "), tuning); }, "voltages not rising");
+    throws([&] { make_params(figures_text, replaced(pump_text, " 7.193e-4", ""), tuning); }, "pump line short");
+    throws([&] { make_params(figures_text, "0.15 7.1e-4 7.2e-4\n", tuning); }, "a single pump point");
+
+    throws([&] { written(make_params(figures_text, pump_text, tuning_text(63, contract_voltages))); },
+           "63 codes");
+    throws([&] { written(make_params(figures_text, pump_text,
+                                     tuning_text(64, replaced(contract_voltages, "0.55 ", "0.45 ")))); },
+           "table without 0.55 V");
+
+    ModelParams params = make_params(figures_text, pump_text, tuning);
+    params.corner = "";
+    throws([&] { written(params); }, "empty corner");
+}
+
+}  // namespace
+
+int main() {
+    test_filter_values();
+    test_filter_refusals();
+    test_params_file();
+    test_params_refusals();
+    std::printf("%d checks, %d failed\n", checks, failures);
+    return failures == 0 ? 0 : 1;
+}

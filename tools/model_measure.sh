@@ -1,0 +1,499 @@
+# Deck writers of the model bench; sourced after tools/vco_deck.sh, not run
+
+# Bias generator enabled through a kit buffer, with diode loads on the
+# current outputs whose block is not in the deck. Arguments name the outputs
+# that the deck connects itself (vco, div, buf, mmd, cp).
+bias_generator() {
+    local used=" $* " output
+    cat <<DECK
+ven_source en_in 0 {vdd}
+xen_buffer en en_in vdd 0 sg13g2_buf_1
+xbias en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp vhalf vfix vpre vdd 0 bias_gen
+DECK
+    [[ $used == *" vco "* ]] || echo "xload_vco ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=20u ng=4 l=0.5u"
+    for output in div buf mmd cp; do
+        [[ $used == *" $output "* ]] || echo "xload_$output ibias_$output ibias_$output 0 0 sg13_lv_nmos w=25u ng=5 l=1u"
+    done
+    for output in vco div buf mmd cp; do echo "cw_ibias_$output ibias_$output 0 30f"; done
+    echo "cw_vfix vfix 0 30f"
+    echo "cw_vhalf vhalf 0 30f"
+    echo "cw_vpre vpre 0 30f"
+}
+
+# Six band bits from kit buffers, fed by sources named vband5_source to vband0_source
+band_bits() {  # code
+    local i
+    for i in 5 4 3 2 1 0; do
+        echo "vband${i}_source b${i}_in 0 $(awk -v c="$1" -v i=$i -v v="$SIGNOFF_VDD" 'BEGIN { print v * (int(c / 2 ^ i) % 2) }')"
+        echo "xb${i}_buffer b$i b${i}_in vdd 0 sg13g2_buf_1"
+    done
+}
+
+# Control lines that set the band sources to the code in the ngspice variable $code
+band_alter_lines() {
+    local i
+    for i in 5 4 3 2 1 0; do
+        echo "  let bit = $SIGNOFF_VDD * (floor(\$code / $((1 << i))) % 2)"
+        echo "  alter vband${i}_source dc = \$&bit"
+    done
+}
+
+# Pump currents against the pump node, switches static and driven as by the
+# detector. Prints "pump_point V IDLE UP DOWN" with currents positive into the
+# node for idle, and up and down as the switched currents (both positive).
+model_pump_deck() {  # deck
+    cat > "$1" <<DECK
+* pump currents against the pump node, $SIGNOFF_CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $stdcells
+
+vdd vdd 0 {vdd}
+$(bias_generator cp)
+
+* switch drive from the detector's output cells
+vup_source up_in 0 0
+vdn_source dn_in 0 0
+xup_driver up up_in vdd 0 sg13g2_buf_8
+xupb_driver upb up_in vdd 0 sg13g2_inv_4
+xdn_driver dn dn_in vdd 0 sg13g2_buf_8
+xdnb_driver dnb dn_in vdd 0 sg13g2_inv_2
+cw_up up 0 10f
+cw_upb upb 0 10f
+cw_dn dn 0 10f
+cw_dnb dnb 0 10f
+
+xpump up upb dn dnb out ibias_cp vdd 0 charge_pump
+vout out 0 0.6
+
+.control
+set num_threads=1
+dc vout 0.15 1.05 0.05
+let idle = i(vout)
+alter vup_source dc = $SIGNOFF_VDD
+dc vout 0.15 1.05 0.05
+let with_up = i(vout)
+alter vup_source dc = 0
+alter vdn_source dc = $SIGNOFF_VDD
+dc vout 0.15 1.05 0.05
+let with_down = i(vout)
+let node = v(out)
+let up = dc2.with_up - dc1.idle
+let down = dc1.idle - with_down
+let k = 0
+while k lt length(node)
+  let x1 = node[k]
+  let x2 = dc1.idle[k]
+  let x3 = up[k]
+  let x4 = down[k]
+  echo "pump_point \$&x1 \$&x2 \$&x3 \$&x4"
+  let k = k + 1
+end
+.endc
+.end
+DECK
+}
+
+# Detector reset: reference and divider edges together for two cycles, then
+# the reference 0.67 ns ahead (about where the offset current holds it in
+# lock) for two more. Both outputs are high from the later rise to the
+# earlier fall. Prints "reset_cycle K OVERLAP UP_WIDTH DOWN_WIDTH" in seconds.
+model_reset_deck() {  # deck
+    local period=6.6667e-9
+    cat > "$1" <<DECK
+* detector reset delay, $SIGNOFF_CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $stdcells
+
+vdd vdd 0 {vdd}
+$(bias_generator cp)
+
+* 150 MHz reference and divider with 50 ps edges into kit buffers
+vref_source ref_in 0 pulse(0 {vdd} 2n 50p 50p 3.2833n $period)
+vdiv_source div_in 0 pwl(0 0
+$(awk -v p=$period 'BEGIN {
+    for (k = 0; k < 5; k++) {
+        t = 2e-9 + k * p + (k >= 2 ? 0.67e-9 : 0)
+        printf "+ %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0\n", t, t + 50e-12, t + 3.2833e-9, t + 3.2833e-9 + 50e-12
+    } }'))
+xref_buffer ref ref_in vdd 0 sg13g2_buf_2
+xdiv_buffer div div_in vdd 0 sg13g2_buf_2
+cw_ref ref 0 5f
+cw_div div 0 5f
+
+xpfd ref div up upb dn dnb vdd 0 pfd
+xpump up upb dn dnb out ibias_cp vdd 0 charge_pump
+cw_up up 0 10f
+cw_upb upb 0 10f
+cw_dn dn 0 10f
+cw_dnb dnb 0 10f
+vout out 0 0.6
+
+.control
+set num_threads=1
+tran 1p 31n 0 5p
+let half = $SIGNOFF_VDD / 2
+foreach k 2 4
+  let upr = -1
+  let upf = -1
+  let dnr = -1
+  let dnf = -1
+  meas tran upr when v(up)=\$&half rise=\$k
+  meas tran upf when v(up)=\$&half fall=\$k
+  meas tran dnr when v(dn)=\$&half rise=\$k
+  meas tran dnf when v(dn)=\$&half fall=\$k
+  if upr lt 0 or upf lt 0 or dnr lt 0 or dnf lt 0
+    echo "error: detector edges of cycle \$k not found"
+  else
+    let overlap = min(upf, dnf) - max(upr, dnr)
+    let upw = upf - upr
+    let dnw = dnf - dnr
+    echo "reset_cycle \$k \$&overlap \$&upw \$&dnw"
+  end
+end
+.endc
+.end
+DECK
+}
+
+# Loop filter in lock (pre low) with the VCO's tuning input on vtune, by small
+# signal at the operating point. Prints "filter_out CODE F RE IM": the
+# admittance at vtune with the pump node held, one line a band quarter;
+# "filter_in F RE IM HRE HIM": the admittance at the pump node with vtune held,
+# and the ratio of the C1 node to the pump node; "filter_vpre V" from the bias
+# generator; and "precharge_ohm R": the slope resistance from vpre to the
+# pump node of a second filter with pre high and vpre held at 0.6 V.
+model_filter_deck() {  # deck
+    cat > "$1" <<DECK
+* loop filter values and precharge switch, $SIGNOFF_CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $stdcells
+.include $root/levels/vco.spice
+
+vdd vdd 0 {vdd}
+$(bias_generator vco div)
+
+* filter as in lock, both ends held at 0.6 V by the test sources
+vpre_source pre_in 0 0
+xpre_buffer pre pre_in vdd 0 sg13g2_buf_1
+vin_source in 0 dc 0.6 ac 0
+vout_source vtune 0 dc 0.6 ac 0
+xfilter in vtune vpre pre 0 loop_filter
+
+* VCO on vtune with its divide-by-2 load; the tank is at rest in this analysis
+$(band_bits 0)
+xvco outp outn vtune vfix vhalf b5 b4 b3 b2 b1 b0 ibias_vco en vdd 0 vco
+xdiv outp outn divp divn ibias_div vdd 0 div2_cml
+cw_divp divp 0 20f
+cw_divn divn 0 20f
+
+* precharge: pre high, vpre held, the pump node swept around it
+vhigh_source high_in 0 {vdd}
+xhigh_buffer pre_high high_in vdd 0 sg13g2_buf_1
+vpre_test vpre_fixed 0 0.6
+vtest_source test_in 0 0.6
+xfilter_precharge test_in test_out vpre_fixed pre_high 0 loop_filter
+
+.control
+set num_threads=1
+op
+let x = v(vpre)
+echo "filter_vpre \$&x"
+
+* vtune admittance, one code in each quarter so that each set of varactor blocks is seen
+alter @vout_source[acmag] = 1
+foreach code 0 16 32 48
+$(band_alter_lines)
+  ac lin 1 10meg 10meg
+  let y = -i(vout_source) / v(vtune)
+  let yr = real(y)
+  let yi = imag(y)
+  echo "filter_out \$code 1e7 \$&yr \$&yi"
+end
+
+* pump-node admittance and the C1 node
+$(band_alter_lines | sed 's/\$code/0/')
+alter @vout_source[acmag] = 0
+alter @vin_source[acmag] = 1
+ac lin 1 200k 200k
+let y = -i(vin_source) / v(in)
+let h = v(xfilter.c1top) / v(in)
+let yr = real(y)
+let yi = imag(y)
+let hr = real(h)
+let hi = imag(h)
+echo "filter_in 2e5 \$&yr \$&yi \$&hr \$&hi"
+
+dc vtest_source 0.59 0.61 0.02
+let current = -i(vtest_source)
+let r = 0.02 / (current[1] - current[0])
+echo "precharge_ohm \$&r"
+.endc
+.end
+DECK
+}
+
+# Whole analog top with the reference held low and a fixed modulus of 26, as
+# the loop bench's probe: the delay from a core clock edge to the divider
+# output that feeds the detector. Writes divider.txt.
+model_divider_deck() {  # deck
+    cat > "$1" <<DECK
+* divider delay, $SIGNOFF_CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $stdcells
+.include $root/levels/vco.spice
+.include $root/levels/mmd.spice
+.include $root/levels/sawquell_analog.spice
+
+vdd vdd 0 {vdd}
+vreference ref 0 0
+ven en 0 {vdd}
+vpre pre 0 0
+$(for i in 5 4 3 2 1 0; do echo "vb$i b$i 0 $(awk -v i=$i -v v="$SIGNOFF_VDD" 'BEGIN { print v * (int(31 / 2 ^ i) % 2) }')"; done)
+* modulus 16 + 10
+vp3 p3 0 {vdd}
+vp2 p2 0 0
+vp1 p1 0 {vdd}
+vp0 p0 0 0
+
+xdut ref en pre b5 b4 b3 b2 b1 b0 p3 p2 p1 p0 fdiv ftap clkp clkn vtune vdd 0 sawquell_analog
+xfdiv_load fdiv_load fdiv vdd 0 sg13g2_buf_1
+cl_clkp clkp 0 200f
+cl_clkn clkn 0 200f
+cw_ftap ftap 0 5f
+
+.ic v(vtune)=0.6 v(xdut.xfilter.c1top)=0.6 v(xdut.pump_out)=0.6
+* Latch states for the divide-by-2 and the first MMD cell, which do not find
+* an operating point from their balanced state at the cold fast corner
+.nodeset v(xdut.xdiv2.mq)=1.1 v(xdut.xdiv2.mqb)=0.6 v(xdut.core_p)=1.1 v(xdut.core_n)=0.6
++ v(xdut.xmmd.xcell0.amp)=1.1 v(xdut.xmmd.xcell0.amn)=0.6 v(xdut.xmmd.a0p)=1.1 v(xdut.xmmd.a0n)=0.6
+
+* tank start-up kick from the operating point, with its twin for balance
+xkick xdut.vco_p kick 0 0 sg13_lv_nmos w=16u l=0.13u
+xkick_twin xdut.vco_n 0 0 0 sg13_lv_nmos w=16u l=0.13u
+vkick kick 0 pwl(0 0 10p {vdd} 40p {vdd} 50p 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+option klu
+optran 1 1 1 0 0 0
+save v(xdut.core_p) v(xdut.core_n) v(xdut.fdiv_i)
+tran 2.5p 16n 0 2.5p
+let core = v(xdut.core_p) - v(xdut.core_n)
+wrdata divider.txt core v(xdut.fdiv_i)
+.endc
+.end
+DECK
+}
+
+# VCO start-up from zero supply with the bias generator. The supplies ramp
+# from zero in 1 us and en rises with them through a kit buffer; band code 0
+# starts slowest. The run stops once the VCO is settled (its supply current
+# moved by 0.1 % or less and its amplitude by 0.5 % or less over the last
+# 300 ns), checked every 100 ns from 1.5 us to 6 us. Prints
+# "start_figure NAME VALUE" lines.
+vco_start_deck() {  # deck
+    cat > "$1" <<DECK
+* VCO start-up from zero supply, $SIGNOFF_CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $stdcells
+.include $root/levels/vco.spice
+
+* supply ramp, generator and VCO on their own sources
+vddb vddb 0 pwl(0 0 1u {vdd})
+vddv vddv 0 pwl(0 0 1u {vdd})
+vddl vddl 0 pwl(0 0 1u {vdd})
+ven en_in 0 pwl(0 0 1u {vdd})
+xen_buffer en en_in vddl 0 sg13g2_buf_1
+vb5 b5 0 0
+vb4 b4 0 0
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+
+* vtune through about the filter's output network
+vtune_source tune_in 0 0.6
+xrtune tune_in vtune 0 rppd w=0.5u l=2u
+xctune vtune 0 cap_cmim w=11.3u l=11.3u
+
+* bias generator, diode loads on the outputs that feed other blocks
+xbias en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp vhalf vfix vpre vddb 0 bias_gen
+xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=25u ng=5 l=1u
+xload_mmd ibias_mmd ibias_mmd 0 0 sg13_lv_nmos w=25u ng=5 l=1u
+xload_cp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=25u ng=5 l=1u
+cw_ibias_vco ibias_vco 0 30f
+cw_ibias_div ibias_div 0 30f
+cw_vfix vfix 0 30f
+cw_vhalf vhalf 0 30f
+cw_vpre vpre 0 30f
+
+* oscillator and its divide-by-2 load
+vmeter_vco ivco ibias_vco 0
+xvco outp outn vtune vfix vhalf b5 b4 b3 b2 b1 b0 ivco en vddv 0 vco
+vmeter_div ibias_div idiv 0
+xdiv outp outn divp divn idiv vddl 0 div2_cml
+cw_divp divp 0 20f
+cw_divn divn 0 20f
+
+* Transient analysis has no noise, and the symmetric tank would stay at rest. A
+* 1 uA tone near the tank frequency stands in for it from 0.6 us, before the
+* core can oscillate. The start times moved by under 3 ns with a 10 nA tone
+* from time zero.
+iseed outp outn sin(0 1u 7.5g 0.6u)
+
+* probes through 2 ns: mean of |v(outp) - v(outn)| and the VCO supply current
+bdetect detect 0 v=abs(v(outp) - v(outn))
+rdetect detect envelope 1k
+cdetect envelope 0 2p
+bsupply supply 0 v=-i(vddv)
+rsupply supply isupply 1k
+csupply isupply 0 2p
+
+* Plain trapezoidal steps, because xmu=0.4 lowered the tank amplitude by 5% even at 2.5 ps
+.options method=trap klu
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(envelope) v(isupply) i(vmeter_vco) i(vmeter_div)
+
+* The 0.2 ns step limit applies only before the tone. From then on the error
+* control keeps steps near 6 ps, and a run at 2.5 ps gave start times within
+* 12 ns and an amplitude within 0.3% of these.
+let tseed = 0.6e-6
+let tmax = 6e-6
+let tcheck = 1.5e-6
+let broken = 0
+stop when time > \$&tcheck
+tran 200p \$&tmax 0 200p
+
+* settled: supply current and envelope over the last 20 ns against 300 ns earlier
+let settled = 0
+while settled eq 0
+  let tnow = time[length(time) - 1]
+  let tend = tnow - 20e-9
+  let tback = tend - 300e-9
+  let tback_end = tnow - 300e-9
+  let envf = -1
+  let isupf = -1
+  let envb = -1
+  let isupb = -1
+  meas tran envf avg v(envelope) from=\$&tend to=\$&tnow
+  meas tran isupf avg v(isupply) from=\$&tend to=\$&tnow
+  meas tran envb avg v(envelope) from=\$&tback to=\$&tback_end
+  meas tran isupb avg v(isupply) from=\$&tback to=\$&tback_end
+  if envf le 0 or isupf le 0 or envb le 0 or isupb le 0
+    echo "error: settling checks not measured at \$&tnow s"
+    let broken = 1
+    let settled = 1
+  else
+    if abs(isupf/isupb - 1) le 1e-3 and abs(envf/envb - 1) le 5e-3
+      let settled = 1
+    else
+      let tcheck = tcheck + 100e-9
+      if tcheck gt tmax
+        echo "error: the VCO has not settled by \$&tmax s"
+        let broken = 1
+        let settled = 1
+      else
+        delete all
+        stop when time > \$&tcheck
+        resume
+      end
+    end
+  end
+end
+delete all
+
+* final amplitude and bias currents
+let vd = v(outp) - v(outn)
+let vhi = -1
+let vlo = 1
+let ibv = -1
+let ibd = -1
+meas tran vhi max vd from=\$&tend to=\$&tnow
+meas tran vlo min vd from=\$&tend to=\$&tnow
+meas tran ibv avg i(vmeter_vco) from=\$&tend to=\$&tnow
+meas tran ibd avg i(vmeter_div) from=\$&tend to=\$&tnow
+if vhi lt vlo or ibv lt 0 or ibd lt 0
+  echo "error: final values not measured"
+  let broken = 1
+end
+let amplitude = (vhi - vlo)/2
+let stopped = 0
+if amplitude lt 0.2
+  let stopped = 1
+end
+let stuck = 0
+if ibv lt 50e-6 or ibd lt 50e-6
+  let stuck = 1
+end
+
+* last exit from the 5% band of the envelope and the 1% band of the current
+let renv = abs(v(envelope)/max(envf, 1e-3) - 1)
+let rsup = abs(v(isupply)/max(isupf, 1e-6) - 1)
+let tamp = -1
+let tcur = -1
+let tgrow = -1
+meas tran tamp when renv=0.05 cross=last from=\$&tseed to=\$&tend
+meas tran tcur when rsup=0.01 cross=last from=\$&tseed to=\$&tend
+meas tran tgrow when v(envelope)=0.02 rise=1 from=\$&tseed to=\$&tend
+if tamp lt 0 or tcur lt 0
+  echo "error: settling times not measured"
+  let broken = 1
+end
+
+* The tone must not set the start. A core that could already oscillate would
+* grow from it within a few nanoseconds.
+if tgrow gt 0 and tgrow lt tseed + 50e-9
+  echo "error: the tank grew as soon as the tone came on, so the start time is the tone's"
+  let broken = 1
+end
+
+let x = tamp*1e6
+echo "start_figure amplitude_settled_us \$&x"
+let x = tcur*1e6
+echo "start_figure current_settled_us \$&x"
+let x = max(tamp, tcur)*1e6
+echo "start_figure vco_start_us \$&x"
+let x = tnow*1e6
+echo "start_figure run_end_us \$&x"
+echo "start_figure amplitude_v \$&amplitude"
+let x = isupf*1e3
+echo "start_figure current_ma \$&x"
+let x = ibv*1e6
+echo "start_figure ibias_vco_ua \$&x"
+let x = ibd*1e6
+echo "start_figure ibias_div_ua \$&x"
+echo "start_figure stopped \$&stopped"
+echo "start_figure zero_state \$&stuck"
+echo "start_figure failed \$&broken"
+.endc
+.end
+DECK
+}
+
+# Runs a deck that pauses itself with "stop when"; an interruption counts
+# only where a stop condition was met
+run_ngspice_paused() {  # deck log
+    if ! ngspice -b "$1" > "$2" 2>&1; then
+        tail -20 "$2" >&2
+        echo "ngspice failed on $1" >&2
+        return 1
+    fi
+    local pauses interruptions
+    pauses=$(grep -c "condition met: stop" "$2" || true)
+    interruptions=$(grep -ci "simulation interrupted" "$2" || true)
+    if grep -qiE "^error|timestep too small|no such vector|can't find" "$2" || [ "$interruptions" -gt "$pauses" ]; then
+        grep -iE "^error|timestep too small|no such vector|can't find|simulation interrupted" "$2" | head -5 >&2
+        echo "ngspice reported an error on $1" >&2
+        return 1
+    fi
+}
