@@ -14,7 +14,7 @@ COSIM := build/cosim/sawquell_mash111_cosim.vvp build/cosim/sawquell_mmd_model.s
 COSIM_SOURCES := rtl/sawquell_mash111.sv rtl/sawquell_mash111_cosim.sv benches/loop/sawquell_mmd_model.v \
                  benches/loop/build_cosim.sh
 
-.PHONY: all tools cosim test loop vco loop-whole record-vco record-loop plots signoff clean
+.PHONY: all tools cosim test loop vco loop-whole record-vco record-loop record-model plots signoff clean
 
 all: tools cosim
 
@@ -64,6 +64,18 @@ record-vco: all
 record-loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER) | tee build/loop-$(CORNER).log
 	tools/record loop $(CORNER) build/signoff/loop-$(CORNER)/spec/loop/$(CORNER) build/loop-$(CORNER).log
+
+# Model bench at one corner, its parameter file kept for the logic bench as
+# tests/cases/model_NAME.params; TEMP=cold or TEMP=hot runs it at -40 or 125 C
+TEMP ?=
+model_temp_cold := -40
+model_temp_hot := 125
+MODEL_NAME = $(CORNER)$(if $(TEMP),_$(TEMP))
+record-model: all
+	$(if $(TEMP),$(if $(model_temp_$(TEMP)),,$(error TEMP must be cold or hot)))
+	signoff sim $(CONFIG) model --corner $(CORNER) $(if $(TEMP),--at temp=$(model_temp_$(TEMP))) \
+	    --out build/signoff/model-$(MODEL_NAME) | tee build/model-$(MODEL_NAME).log
+	tools/record_model $(MODEL_NAME) build/signoff/model-$(MODEL_NAME) build/model-$(MODEL_NAME).log
 
 # Plots for the datasheet, from the recorded tuning tables and the last typical loop run
 build/venv/.ready:
