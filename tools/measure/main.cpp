@@ -10,7 +10,7 @@
 #include <vector>
 
 #include "measure.hpp"
-#include "model_params.hpp"
+#include "model_file.hpp"
 
 using namespace sawquell;
 

@@ -1,4 +1,4 @@
-#include "model_params.hpp"
+#include "model_file.hpp"
 
 #include <algorithm>
 #include <cmath>

@@ -7,7 +7,7 @@
 #include <string>
 #include <vector>
 
-#include "model_params.hpp"
+#include "model_file.hpp"
 
 using namespace sawquell;
 using Complex = std::complex<double>;
