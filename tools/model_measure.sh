@@ -497,3 +497,60 @@ run_ngspice_paused() {  # deck log
         return 1
     fi
 }
+
+# vtune monitor thresholds on slow ramps of vtune through the filter's R3 and
+# C3: up through the upper threshold, then down through the lower one. Prints
+# "monitor_point NAME V" for high_trip (hi rises) and low_trip (lo rises).
+model_monitor_deck() {  # deck
+    cat > "$1" <<DECK
+* vtune monitor thresholds, $SIGNOFF_CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $stdcells
+
+vdd vdd 0 {vdd}
+$(bias_generator)
+
+* The generator has no output for the monitor yet, so one is made here from
+* its 10 uA unit: a PMOS unit on its mirror gate, folded into an NMOS sink.
+* The NMOS pair is sized so that the unit's drain sits near the core's 0.70 V
+* and the diode near the monitor's input, because the thresholds follow this
+* current and a 2u/2u pair gave 3 % more of it.
+xmonitor_unit monitor_fold xbias.vbp vdd vdd sg13_lv_pmos w=4u l=2u
+xmonitor_diode monitor_fold monitor_fold 0 0 sg13_lv_nmos w=0.7u l=2u
+xmonitor_sink ibias_monitor monitor_fold 0 0 sg13_lv_nmos w=0.7u l=2u
+cw_ibias_monitor ibias_monitor 0 30f
+
+* 5 mV/us ramps, so the monitor's 100 ns input filter lags by about 0.5 mV
+vramp ramp 0 pwl(0 0.78 1u 0.78 25u 0.90 26u 0.42 27u 0.42 51u 0.30)
+xr3 ramp vtune 0 rppd w=1u l=134.2u
+xc3 vtune 0 cap_cmim w=13u l=13u
+cw_vtune vtune 0 10f
+
+xmonitor vtune hi lo ibias_monitor vdd 0 vtune_monitor
+
+* the logic's synchroniser flops as loads
+vclock clock 0 0
+xsync_hi hi_q hi_qn clock hi vdd vdd 0 sg13g2_dfrbp_1
+xsync_lo lo_q lo_qn clock lo vdd vdd 0 sg13g2_dfrbp_1
+cw_hi hi 0 10f
+cw_lo lo 0 10f
+
+.control
+set num_threads=1
+tran 10n 51u 0 20n
+let half = $SIGNOFF_VDD / 2
+let high_trip = -1
+let low_trip = -1
+meas tran high_trip find v(vtune) when v(hi)=\$&half rise=1
+meas tran low_trip find v(vtune) when v(lo)=\$&half rise=1
+if high_trip gt 0 and low_trip gt 0
+  echo "monitor_point high_trip \$&high_trip"
+  echo "monitor_point low_trip \$&low_trip"
+else
+  echo "error: a monitor output did not rise"
+end
+.endc
+.end
+DECK
+}
