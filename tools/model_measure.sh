@@ -206,11 +206,11 @@ echo "filter_vpre \$&x"
 alter @vout_source[acmag] = 1
 foreach code 0 16 32 48
 $(band_alter_lines)
-  ac lin 1 10meg 10meg
+  ac lin 1 200k 200k
   let y = -i(vout_source) / v(vtune)
   let yr = real(y)
   let yi = imag(y)
-  echo "filter_out \$code 1e7 \$&yr \$&yi"
+  echo "filter_out \$code 2e5 \$&yr \$&yi"
 end
 
 * pump-node admittance and the C1 node
