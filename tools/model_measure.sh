@@ -293,12 +293,19 @@ DECK
 }
 
 # VCO start-up from zero supply with the bias generator. The supplies ramp
-# from zero in 1 us and en rises with them through a kit buffer; band code 0
-# starts slowest. The run stops once the VCO is settled (its supply current
-# moved by 0.1 % or less and its amplitude by 0.5 % or less over the last
-# 300 ns), checked every 100 ns from 1.5 us to 6 us. Prints
-# "start_figure NAME VALUE" lines.
-vco_start_deck() {  # deck
+# from zero in 1 us and en rises with them through a kit buffer, or with an
+# edge at en_at seconds; band code 0 starts slowest. The run stops once the
+# VCO is settled (its supply current moved by 0.1 % or less and its amplitude
+# by 0.5 % or less over the last 300 ns), checked every 100 ns from 1.5 us to
+# 6 us after en starts. Prints "start_figure NAME VALUE" lines, times from en.
+vco_start_deck() {  # deck [en_at]
+    local en_at=${2:-0} en_source tseed
+    if awk -v t="$en_at" 'BEGIN { exit !(t > 0) }'; then
+        en_source="pwl(0 0 $en_at 0 $(awk -v t="$en_at" 'BEGIN { printf "%.6e", t + 5e-9 }') {vdd})"
+    else
+        en_source="pwl(0 0 1u {vdd})"
+    fi
+    tseed=$(awk -v t="$en_at" 'BEGIN { printf "%.6e", (t > 0.6e-6) ? t : 0.6e-6 }')
     cat > "$1" <<DECK
 * VCO start-up from zero supply, $SIGNOFF_CORNER
 .include $SIGNOFF_HEADER
@@ -310,7 +317,7 @@ vco_start_deck() {  # deck
 vddb vddb 0 pwl(0 0 1u {vdd})
 vddv vddv 0 pwl(0 0 1u {vdd})
 vddl vddl 0 pwl(0 0 1u {vdd})
-ven en_in 0 pwl(0 0 1u {vdd})
+ven en_in 0 $en_source
 xen_buffer en en_in vddl 0 sg13g2_buf_1
 vb5 b5 0 0
 vb4 b4 0 0
@@ -344,10 +351,11 @@ cw_divp divp 0 20f
 cw_divn divn 0 20f
 
 * Transient analysis has no noise, and the symmetric tank would stay at rest. A
-* 1 uA tone near the tank frequency stands in for it from 0.6 us, before the
-* core can oscillate. The start times moved by under 3 ns with a 10 nA tone
-* from time zero.
-iseed outp outn sin(0 1u 7.5g 0.6u)
+* 1 uA tone near the tank frequency stands in for it from 0.6 us or the en
+* edge, before the core can oscillate. The start times moved by under 3 ns
+* with a 10 nA tone from time zero, and the tank grew about 0.4 us after the
+* tone at typical, with steps of about 40 ps until then.
+iseed outp outn sin(0 1u 7.5g $tseed)
 
 * probes through 2 ns: mean of |v(outp) - v(outn)| and the VCO supply current
 bdetect detect 0 v=abs(v(outp) - v(outn))
@@ -367,9 +375,10 @@ save v(outp) v(outn) v(envelope) v(isupply) i(vmeter_vco) i(vmeter_div)
 * The 0.2 ns step limit applies only before the tone. From then on the error
 * control keeps steps near 6 ps, and a run at 2.5 ps gave start times within
 * 12 ns and an amplitude within 0.3% of these.
-let tseed = 0.6e-6
-let tmax = 6e-6
-let tcheck = 1.5e-6
+let tseed = $tseed
+let ten = $en_at
+let tmax = ten + 6e-6
+let tcheck = ten + 1.5e-6
 let broken = 0
 stop when time > \$&tcheck
 tran 200p \$&tmax 0 200p
@@ -457,12 +466,14 @@ if tgrow gt 0 and tgrow lt tseed + 50e-9
   let broken = 1
 end
 
-let x = tamp*1e6
+let x = (tamp - ten)*1e6
 echo "start_figure amplitude_settled_us \$&x"
-let x = tcur*1e6
+let x = (tcur - ten)*1e6
 echo "start_figure current_settled_us \$&x"
-let x = max(tamp, tcur)*1e6
+let x = (max(tamp, tcur) - ten)*1e6
 echo "start_figure vco_start_us \$&x"
+let x = (tgrow - ten)*1e6
+echo "start_figure growth_us \$&x"
 let x = tnow*1e6
 echo "start_figure run_end_us \$&x"
 echo "start_figure amplitude_v \$&amplitude"
