@@ -19,7 +19,7 @@ const char* usage =
     "  sawquell_model figures --params FILE\n"
     "  sawquell_model loop --params FILE\n"
     "  sawquell_model cold --params FILE --ratio N [--run-us 60]\n"
-    "  sawquell_model step --params FILE --ratio N --band CODE --vtune V [--integrating V]\n"
+    "  sawquell_model step --params FILE --ratio N --band CODE [--vtune V [--integrating V]]\n"
     "                      --phase-ps PS --cycles C --out FILE\n"
     "  sawquell_model bench --typical FILE --slow FILE --fast FILE --hot FILE\n";
 
@@ -90,7 +90,7 @@ int run_figures(const ModelParams& params) {
     run_loop(params);
 
     std::printf("# model: cold start from reset release through the sequencer and band search, worst of\n"
-                "# N = 25.334, 25.9 and 26.6, to a 40-cycle mean frequency held within 10 ppm\n");
+                "# N = 25.334, 25.9 and 26.6, to a 150-cycle mean frequency held within 10 ppm\n");
     double worst = 0;
     for (std::uint32_t word : cold_words) {
         Session session(params);
@@ -114,10 +114,20 @@ int run_figures(const ModelParams& params) {
     const double fraction = std::ldexp(1.0, -10);
     LockedRun near_integer = locked_run(params, 26 + fraction, samples);
     std::printf("# model: VCO phase at the core clock over %d reference cycles in lock at N = 26 + 2^-10,\n"
-                "# sideband at the fractional offset %.4g kHz\n",
+                "# largest sideband at 1 to 8 times the fractional offset of %.4g kHz\n",
                 samples, fraction * params.fref_hz / 1e3);
     if (!near_integer.locked) std::fprintf(stderr, "sawquell_model: the run at N = 26 + 2^-10 lost lock\n");
-    print("frac_spur_dbc", sideband_dbc(near_integer.phase_rad, params.fref_hz, fraction * params.fref_hz));
+    double spur = -1e9, spur_hz = 0;
+    for (int harmonic = 1; harmonic <= 8; ++harmonic) {
+        double f = harmonic * fraction * params.fref_hz;
+        double level = sideband_dbc(near_integer.phase_rad, params.fref_hz, f);
+        if (level > spur) {
+            spur = level;
+            spur_hz = f;
+        }
+    }
+    print("frac_spur_dbc", spur);
+    print("frac_spur_offset_khz", spur_hz / 1e3);
     print("frac_spur_band", near_integer.band);
 
     LockedRun design = locked_run(params, 25.9, samples);
@@ -150,7 +160,8 @@ int run_step(const ModelParams& params, const std::map<std::string, std::string>
     StepOptions step;
     step.ratio = number(require(opts, "ratio"));
     step.band = static_cast<int>(number(require(opts, "band")));
-    step.vtune = number(require(opts, "vtune"));
+    step.preset = opts.count("vtune") > 0;
+    if (step.preset) step.vtune = number(opts.at("vtune"));
     if (opts.count("integrating")) step.integrating = number(opts.at("integrating"));
     step.phase_s = number(require(opts, "phase-ps")) * 1e-12;
     step.cycles = static_cast<int>(number(require(opts, "cycles")));
@@ -159,8 +170,9 @@ int run_step(const ModelParams& params, const std::map<std::string, std::string>
     StepResult result = phase_step(params, step);
     std::ofstream out(path);
     if (!out) throw ModelError("cannot write " + path);
-    out << "# model phase step, " << params.corner << ": N " << step.ratio << ", band " << step.band << ", vtune "
-        << step.vtune << " V, reference moved " << step.phase_s * 1e12 << " ps\n";
+    out << "# model phase step, " << params.corner << ": N " << step.ratio << ", band " << step.band << ", "
+        << (step.preset ? "vtune preset to " + std::to_string(step.vtune) + " V" : std::string("filter as locked"))
+        << ", reference moved " << step.phase_s * 1e12 << " ps\n";
     out << "cycle time_s phase_error_ps vtune_v integrating_v\n";
     char line[160];
     for (std::size_t k = 0; k < result.time_s.size(); ++k) {

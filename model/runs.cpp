@@ -116,6 +116,11 @@ ColdStart cold_start(Session& session, std::uint32_t word, double run_s) {
     for (const auto& cycle : cycles)
         if (cycle.pre) searching.push_back(cycle.vtune);
     if (!searching.empty()) result.search_vtune = searching[searching.size() * 3 / 4];
+    for (std::size_t i = 1; i < cycles.size(); ++i)
+        if (cycles[i - 1].pre && !cycles[i].pre) {
+            result.search_band = cycles[i].band;
+            break;
+        }
     return result;
 }
 
@@ -142,11 +147,13 @@ StepResult phase_step(const ModelParams& params, const StepOptions& options) {
         loop.next_reference_rise() + options.phase_s > loop.now() + 2 * period)
         throw ModelError("the phase step is larger than the run can place");
 
-    FilterState preset = loop.filter();
-    preset.vtune = options.vtune;
-    preset.pump = options.vtune;
-    preset.integrating = options.integrating < 0 ? options.vtune : options.integrating;
-    loop.set_filter(preset);
+    if (options.preset) {
+        FilterState preset = loop.filter();
+        preset.vtune = options.vtune;
+        preset.pump = options.vtune;
+        preset.integrating = options.integrating < 0 ? options.vtune : options.integrating;
+        loop.set_filter(preset);
+    }
     loop.shift_reference(options.phase_s);
 
     const std::size_t first = session.cycles().size();

@@ -50,13 +50,15 @@ private:
     std::vector<Cycle> cycles_;
 };
 
-// The frequency rule. The core clock's mean frequency over a window of 40
-// reference cycles is the least-squares slope of its phase at the 41 reference
-// edges of the window. The loop is within 10 ppm from the end of the first
-// window that is within 10 ppm of N x fref and is followed only by windows
-// that are, to the end of the run, which must last hold_s longer.
+// The frequency rule. The core clock's mean frequency over a window of 150
+// reference cycles (1 us) is the least-squares slope of its phase at the 151
+// reference edges of the window. The loop is within 10 ppm from the end of the
+// first window that is within 10 ppm of N x fref and is followed only by windows
+// that are, to the end of the run, which must last hold_s longer. Shorter
+// windows read the modulator's pattern in the phase at the reference edges
+// (about 5 ppm rms over 40 cycles).
 struct SettleRule {
-    int window = 40;
+    int window = 150;
     double ppm = 10;
     double hold_s = 20e-6;
 };
@@ -81,7 +83,8 @@ struct ColdStart {
     bool locked = false;
     bool cal_fail = false;
     double vtune_end = 0;
-    double search_vtune = 0;  // vtune in the middle of the band search
+    double search_vtune = 0;  // vtune late in the band search
+    int search_band = -1;     // band when the loop closed
 };
 
 // Reset, RATIO, then CTRL enable; the run lasts run_s from reset release
@@ -91,7 +94,8 @@ ColdStart cold_start(Session& session, std::uint32_t ratio_word, double run_s);
 struct StepOptions {
     double ratio = 25.9;
     int band = 0;
-    double vtune = 0.6;
+    bool preset = true;       // otherwise the filter keeps its locked state
+    double vtune = 0.6;       // pump node and vtune
     double integrating = -1;  // the vtune preset when negative
     double phase_s = -300e-12;  // reference moved by this much; negative is earlier
     int cycles = 450;
