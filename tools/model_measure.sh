@@ -522,14 +522,9 @@ model_monitor_deck() {  # deck
 vdd vdd 0 {vdd}
 $(bias_generator)
 
-* The generator has no output for the monitor yet, so one is made here from
-* its 10 uA unit: a PMOS unit on its mirror gate, folded into an NMOS sink.
-* The NMOS pair is sized so that the unit's drain sits near the core's 0.70 V
-* and the diode near the monitor's input, because the thresholds follow this
-* current and a 2u/2u pair gave 3 % more of it.
-xmonitor_unit monitor_fold xbias.vbp vdd vdd sg13_lv_pmos w=4u l=2u
-xmonitor_diode monitor_fold monitor_fold 0 0 sg13_lv_nmos w=0.7u l=2u
-xmonitor_sink ibias_monitor monitor_fold 0 0 sg13_lv_nmos w=0.7u l=2u
+* The generator has no output for the monitor yet, so one is made here as it
+* makes the VCO's: a copy of its 10 uA NMOS diode, sinking from the monitor.
+xmonitor_sink ibias_monitor xbias.nvco 0 0 sg13_lv_nmos w=2u l=2u
 cw_ibias_monitor ibias_monitor 0 30f
 
 * 5 mV/us ramps, so the monitor's 100 ns input filter lags by about 0.5 mV
