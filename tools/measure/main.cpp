@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "measure.hpp"
+#include "model_file.hpp"
 #include "pump.hpp"
 #include "vco.hpp"
 
@@ -35,7 +36,9 @@ const char* usage =
     "  sqmeasure pump WAVE --ref COL:LEVEL --div COL:LEVEL --up COL:LEVEL --dn COL:LEVEL --current COL --node COL\n"
     "                 --vtune COL --integrating COL --period S --skip N --kvco HZ_PER_V\n"
     "  sqmeasure balance WAVE --ref COL:LEVEL --current COL --period S --skip N --gain A\n"
-    "  sqmeasure gain LOW_FIGURES HIGH_FIGURES --design A\n";
+    "  sqmeasure gain LOW_FIGURES HIGH_FIGURES --design A\n"
+    "  sqmeasure filter --out-hz HZ --out \"RE,IM ...\" --in-hz HZ --in RE,IM --ratio RE,IM\n"
+    "  sqmeasure params --corner NAME --source TEXT --figures FILE --pump FILE --tuning TABLE\n";
 
 struct Probe {
     std::string column;
@@ -321,6 +324,8 @@ int main(int argc, char** argv) {
         if (command == "balance") return balance_command(argc, argv);
         if (command == "gain") return gain_command(argc, argv);
         if (command == "oscillator") return run_oscillator(argc, argv);
+        if (command == "filter") return filter_command(argc, argv);
+        if (command == "params") return params_command(argc, argv);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "sqmeasure: %s\n", error.what());
         return 1;
