@@ -41,7 +41,7 @@ double TuningTable::local_gain(int code, double vtune, double half_width) const 
 }
 
 const std::vector<double>& required_tuning_voltages() {
-    static const std::vector<double> voltages{0.30, 0.35, 0.40, 0.50, 0.55, 0.60, 0.65, 0.70, 0.80, 0.85, 0.90};
+    static const std::vector<double> voltages{0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80, 0.90};
     return voltages;
 }
 

@@ -58,7 +58,7 @@ const KeyRule key_rules[] = {
     {"monitor_low_v", false},   {"monitor_high_v", false},
 };
 
-const double tuning_voltages[] = {0.30, 0.35, 0.40, 0.50, 0.55, 0.60, 0.65, 0.70, 0.80, 0.85, 0.90};
+const double tuning_voltages[] = {0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80, 0.90};
 
 void write_comments(std::ostream& out, const std::vector<std::string>& comments) {
     for (const auto& comment : comments) out << "# " << comment << "\n";

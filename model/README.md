@@ -114,4 +114,4 @@ One item a line, `#` starts a comment, SI units. The reader refuses an unknown k
 | `vpre_v`, `precharge_ohm` | precharge voltage and switch resistance |
 | `monitor_low_v`, `monitor_high_v` | vtune monitor thresholds |
 | `curve pump_up N`, `curve pump_down N` | N lines of node voltage and current, both positive |
-| `tuning 64 M V1 .. VM` | 64 lines of code and M frequencies; the voltages must include 0.30, 0.35, 0.40, 0.50, 0.55, 0.60, 0.65, 0.70, 0.80, 0.85 and 0.90 |
+| `tuning 64 M V1 .. VM` | 64 lines of code and M frequencies; the voltages must include 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90, so that each local gain of the five window points (0.35, 0.45, 0.6, 0.75 and 0.85 V, slope over ±50 mV) spans two measured points |
