@@ -117,8 +117,9 @@ int run_logic_bench(const std::map<std::string, std::string>& options) {
         {"fast", read_params_file(path("fast"))},
     };
     const ModelParams& typical = corners[0].second;
-    const ModelParams cold = options.count("cold") ? read_params_file(options.at("cold")) : typical;
+    const ModelParams cold = read_params_file(path("cold"));
     const ModelParams hot = read_params_file(path("hot"));
+    const ModelParams slow_cold = read_params_file(path("slow-cold"));
 
     std::vector<Case> cases;
     auto finish = [&](Case& c) {
@@ -178,29 +179,32 @@ int run_logic_bench(const std::map<std::string, std::string>& options) {
         finish(c);
     }
 
-    // Lock cold, then the hot tuning table: the monitor steps the band and the loop relocks (R3, R12)
-    {
-        Case c("hot_relock");
-        Session session(cold);
+    // Lock cold, then the hot tuning table: the monitor steps the band and the loop relocks (R3, R12).
+    // At typical process the drift is about 0.1 V; at slow process it is about 0.6 V.
+    auto heat = [&](const std::string& name, const ModelParams& locked_cold, const ModelParams& heated) {
+        Case c(name);
+        Session session(locked_cold);
         ColdStart start = start_with(session, ratio_word(25.9));
         Status before(start.status);
         c.expect(start.locked && start.settling.settled, "no cold lock before heating");
         double vtune_cold = session.loop().filter().vtune;
         const std::size_t switched = session.cycles().size();
-        session.loop().set_tuning(hot.tuning);
+        session.loop().set_tuning(heated.tuning);
         session.run_until(session.loop().now() + 60e-6);
         Status after(session.read(reg::status));
         std::vector<Cycle> later(session.cycles().begin() + static_cast<long>(switched), session.cycles().end());
-        Settling relock = settling(later, start.ratio, typical.fref_hz);
+        Settling relock = settling(later, start.ratio, locked_cold.fref_hz);
         double vtune_hot = session.loop().filter().vtune;
         c.note(format("vtune %.3f V", vtune_cold) + format(" cold, %.3f V hot", vtune_hot) + ", band " +
                std::to_string(before.band) + " to " + std::to_string(after.band));
         c.expect(after.stepped && after.band != before.band, "the monitor did not step the band");
         c.expect(after.locked && !after.cal_fail && after.state == state_locked, "not relocked");
         c.expect(relock.settled, "frequency not held within 10 ppm after the step");
-        c.expect(vtune_hot > typical.monitor_low_v && vtune_hot < typical.monitor_high_v, "vtune outside the window");
+        c.expect(vtune_hot > heated.monitor_low_v && vtune_hot < heated.monitor_high_v, "vtune outside the window");
         finish(c);
-    }
+    };
+    heat("hot_relock", cold, hot);
+    heat("hot_relock_slow", slow_cold, corners[1].second);
 
     // Targets at the ends of the bank that the loop can still reach (R8): every
     // trial of the search is too slow (or too fast), and the loop closes at the end code

@@ -21,7 +21,7 @@ const char* usage =
     "  sawquell_model cold --params FILE --ratio N [--run-us 60]\n"
     "  sawquell_model step --params FILE --ratio N --band CODE [--vtune V [--integrating V]]\n"
     "                      --phase-ps PS --cycles C --out FILE\n"
-    "  sawquell_model bench --typical FILE --slow FILE --fast FILE --hot FILE\n";
+    "  sawquell_model bench --typical FILE --slow FILE --fast FILE --hot FILE --cold FILE --slow-cold FILE\n";
 
 std::map<std::string, std::string> options(int argc, char** argv) {
     std::map<std::string, std::string> result;

@@ -2,7 +2,7 @@
 
 Sawquell is a fractional-N LC PLL IP on IHP SG13G2 that clocks the cores of a many-core accelerator at 3.80 to 3.99 GHz from a 150 MHz reference. An LC VCO runs at twice the core clock, 7.60 to 7.98 GHz, and a CML divide-by-2 gives the core clock. Its distinguishing part is a set of self-controlled varactor blocks, switched by the top two bits of the 64-code capacitor bank, which hold K_VCO nearly flat across the bank. A MASH 1-1-1 modulator in SystemVerilog sets the multi-modulus divider every reference cycle.
 
-This is the first loop: every analog block is a first-cut transistor circuit, the modulator acts in the run, and the whole loop locks at typical. Layout, the start-up logic, the model and the remaining benches come later and are listed in `signoff/pending`.
+Every analog block is a transistor circuit, the modulator acts in the transistor runs, and the logic (register block, start-up sequencer, band search, lock detection, modulator) is synthesisable SystemVerilog. A C++ model of the loop, built around the Verilated logic, runs on block figures that the `model` bench measures at each corner. No block is drawn yet. What is not met or not built yet is listed in `signoff/pending`.
 
 ```
  ref 150 MHz -> [kit buffer] -> [PFD] -> [charge pump] -> [loop filter] -> vtune ---------+
@@ -61,6 +61,8 @@ The project needs `signoff`, the sign-off command installed on this machine, and
 | `make test` | builds and runs the project's own tests |
 | `make vco CORNER=slow` | the `vco` bench at one corner |
 | `make loop-whole` | the whole transistor loop at typical (hours on one thread), recorded under `runs/loop-whole/` |
+| `make record-model CORNER=slow` | the `model` bench at one corner, recorded under `runs/model/` with its parameter file in `tests/cases/` (`TEMP=cold` or `hot` for typical at -40 or 125 °C) |
+| `make logic-test` | the logic's own tests (synthesis check, behavioural loop, reset) |
 | `make signoff` | `signoff run signoff/sawquell.toml`, every bench at every corner |
 | `.ci/run` | what CI runs on a clean clone |
 
@@ -84,17 +86,26 @@ The lock rule is judged over the last 40 reference cycles of a run (`sqmeasure l
 
 The phase error is read on the core clock rather than on the divider output, because the modulator moves every divider edge by up to ±0.44 ns and the mean of 20 such edges wanders by tens of ps in a loop that is locked.
 
+## The model bench
+
+The `model` bench (`tools/bench_model`, decks in `tools/model_measure.sh`) measures at its corner what the model needs and writes one parameter file: the tuning table of all 64 codes at 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V (2 ns of settling a point, one ngspice process), the pump's up and down currents against the pump node from 0.15 to 1.05 V with its offset, the delivered charge per picosecond under the modulator pattern at 0.6 V, the filter's values, the detector's reset delay, the divider delay, the monitor's thresholds and the start-up time of the bias generator and the VCO from zero supply (code 0, the supply ramping in 1 µs with `en`). It then runs the model on that file. The model gives the bandwidth and phase margin of every band at the local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V (each a slope over ±50 mV, so between two measured points), the cold start with the real sequencer and search at N = 25.334, 25.9 and 26.6, the fractional spur near an integer ratio and the modulator's share of the jitter. `model/README.md` describes the model and its figures.
+
+The start-up run is the bench's longest after the sweep, because once the tank runs its steps stay near 6 ps for more than a microsecond, so it has a lane of its own beside the sweep. An attempt to split it into a bias run and a tank run is described in the failure note "VCO start-up split into a bias run and a tank run".
+
+The `logic` bench (`tools/bench_logic`) closes the Verilated logic around the model on the parameter files recorded at typical, slow and fast and at typical process at -40 and 125 °C (`tests/cases/model_*.params`, written by `make record-model`), and then runs the Icarus reset test. Its cases are listed in `model/README.md`.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a leaf block, with the reason for each size beside the device |
 | `levels/` | `vco`, `mmd` and `sawquell_analog`, the levels above the leaves |
-| `rtl/` | the MASH 1-1-1 and its co-simulation wrapper |
+| `rtl/` | the logic (`sawquell_logic` and its parts), the MASH 1-1-1 and its co-simulation wrapper |
+| `model/` | the loop model and the logic bench around it (its own README) |
 | `benches/blocks/` | short block benches (`tb_*` in `signoff/sawquell.toml`) |
-| `benches/loop/` | behavioural models of the oscillator, dividers, detector, pump and filter, and the co-simulation parts |
-| `tools/` | the `vco` and `loop` bench scripts, the measurement code (`tools/measure`, C++) and the plot scripts |
-| `tests/` | tests of the measurement code and of the modulator |
+| `benches/loop/`, `benches/pump/` | behavioural parts and co-simulation for the loop bench, and the pump bench |
+| `tools/` | the bench scripts, the deck writers, the measurement code (`tools/measure`, C++) and the plot scripts |
+| `tests/` | tests of the measurement code, the model, the logic and the modulator; `tests/cases/` holds the recorded parameter files, `tests/faults/` the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `runs/` | recorded results of long runs, with the command that made them |
-| `doc/` | the block ports, the design review table, failure notes and plots |
+| `doc/` | the block ports, the logic's registers and states, the design review table, failure notes and plots |

@@ -85,7 +85,8 @@ The run forces the band (BAND register and the override bit), locks, waits 10 µ
 | `ratio_refused_25p2`, `ratio_refused_26p7` | ratio_err set, RATIO unchanged, cleared by CLEAR, lock at 25.9 |
 | `ratio_accepted_25p8` | no ratio_err, RATIO taken, lock at 25.8 |
 | `divider_delay_1ns` | lock with 1 ns more divider delay, on the same band as without it |
-| `hot_relock` | lock on the cold table, then the hot table: the monitor steps the band and the loop holds 10 ppm again |
+| `hot_relock` | lock on the typical table at -40 °C, then the one at 125 °C: the monitor steps the band and the loop holds 10 ppm again |
+| `hot_relock_slow` | the same at slow process and 1.14 V, from -40 °C to the slow corner's 125 °C |
 | `edge_top`, `edge_bottom` | table scaled so that code 63 reaches 26.6 at 0.70 V (code 0 reaches 25.334 at 0.40 V): lock at the end code |
 | `out_of_reach` | table scaled so that code 63 at 0.90 V is 3% short of 26.6: cal_fail output and flag, no lock, failure state |
 
