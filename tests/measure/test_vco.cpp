@@ -40,10 +40,14 @@ void throws(const std::function<void()>& action, const std::string& what) {
     check(thrown, what);
 }
 
-const std::vector<double> grid{0.30, 0.35, 0.40, 0.50, 0.55, 0.60, 0.65, 0.70, 0.80, 0.85, 0.90};
+// The vco bench's sweep: every gain point lies halfway between two columns
+const std::vector<double> grid{0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80, 0.90};
 const std::vector<double> centres{0.35, 0.45, 0.6, 0.75, 0.85};
 
-// Table of curves f = f0 + gain v, with an extra bump of bump_hz on one column
+// The drift decks' voltages, steps of 0.1 V through the 0.60 V hold point
+const std::vector<double> drift_grid{0.30, 0.40, 0.50, 0.60, 0.70, 0.80, 0.90};
+
+// Table of straight curves f = f0 + gain v
 TuningTable table_of(const std::vector<int>& codes, const std::vector<double>& gains_mhz_per_v,
                      const std::vector<double>& voltages = grid) {
     TuningTable table;
@@ -71,12 +75,12 @@ void test_local_range() {
     near(straight.highest.mhz_per_v, 80, 1e-6, "highest straight slope");
     check(straight.highest.code == 2, "code of the highest straight slope");
 
-    // A step of 2 MHz between 0.80 and 0.85 V on code 5 raises its slope at
-    // 0.85 V by 20 MHz/V; 1 MHz taken off 0.40 V lowers code 4 at 0.35 V by
-    // 10 MHz/V and raises it at 0.45 V by as much
+    // 2 MHz added at 0.90 V on code 5 raises its slope at 0.85 V by 20 MHz/V;
+    // 1 MHz taken off 0.40 V lowers code 4 at 0.35 V by 10 MHz/V and raises
+    // it at 0.45 V by as much
     auto table = table_of({4, 5}, {70, 70});
-    for (std::size_t j = column(table, 0.85); j < table.voltages.size(); ++j) table.frequency_hz[1][j] += 2e6;
-    table.frequency_hz[0][column(table, 0.40)] -= 1e6;
+    table.frequency_hz[1].at(column(table, 0.90)) += 2e6;
+    table.frequency_hz[0].at(column(table, 0.40)) -= 1e6;
     auto bumped = local_gain_range(table, centres, 0.05);
     near(bumped.highest.mhz_per_v, 90, 1e-6, "bumped slope");
     check(bumped.highest.code == 5, "code of the bumped slope");
@@ -97,15 +101,72 @@ void test_local_range() {
     auto falling = local_gain_range(table_of({0, 1}, {-30, 70}), centres, 0.05);
     near(falling.lowest.mhz_per_v, -30, 1e-6, "falling curve keeps its sign");
 
-    std::vector<double> no_045{0.30, 0.35, 0.40, 0.55, 0.60, 0.65, 0.70, 0.80, 0.85, 0.90};
-    throws([&] { local_gain_range(table_of({0, 1}, {70, 70}, no_045), centres, 0.05); }, "table without 0.50 V");
+    std::vector<double> no_050{0.30, 0.40, 0.55, 0.65, 0.70, 0.80, 0.90};
+    throws([&] { local_gain_range(table_of({0, 1}, {70, 70}, no_050), centres, 0.05); }, "table without 0.50 V");
+    std::vector<double> no_065{0.30, 0.40, 0.50, 0.55, 0.70, 0.80, 0.90};
+    throws([&] { local_gain_range(table_of({0, 1}, {70, 70}, no_065), centres, 0.05); }, "table without 0.65 V");
     throws([&] { local_gain_range(table_of({0, 1}, {70, 70}), {}, 0.05); }, "no centres");
     throws([&] { local_gain_range(table_of({0, 1}, {70, 70}), centres, 0); }, "zero half step");
 }
 
+// Curve with its own slope on each segment of the grid, in MHz/V
+TuningTable segmented(const std::vector<int>& codes, const std::vector<std::vector<double>>& segment_gains) {
+    TuningTable table;
+    table.voltages = grid;
+    table.codes = codes;
+    for (std::size_t i = 0; i < codes.size(); ++i) {
+        std::vector<double> row{7.5e9 + 20e6 * codes[i]};
+        for (std::size_t j = 1; j < grid.size(); ++j)
+            row.push_back(row.back() + segment_gains[i][j - 1] * 1e6 * (grid[j] - grid[j - 1]));
+        table.frequency_hz.push_back(row);
+    }
+    return table;
+}
+
+void test_gain_points() {
+    // Segments 0.30-0.40, 0.40-0.50, 0.50-0.55, 0.55-0.65, 0.65-0.70, 0.70-0.80
+    // and 0.80-0.90. The short segments at 0.50-0.55 and 0.65-0.70 belong to no
+    // gain point, so they are set far off to show that they do not enter.
+    const std::vector<double> low{60, 65, 200, 80, 5, 72, 58};
+    const std::vector<double> high{64, 71, 150, 91, 10, 75, 63};
+    const std::vector<double> expected_low{60, 65, 80, 72, 58};
+    const std::vector<double> expected_high{64, 71, 91, 75, 63};
+
+    for (bool swapped : {false, true}) {
+        std::string order = swapped ? ", codes swapped" : "";
+        auto table = swapped ? segmented({7, 8}, {high, low}) : segmented({7, 8}, {low, high});
+        auto figures = vco_figures(table, 0.3, 0.9, centres, 0.05);
+        check(figures.local.size() == centres.size(), "one local gain a centre" + order);
+        for (std::size_t k = 0; k < figures.local.size() && k < centres.size(); ++k) {
+            std::string at = " at " + std::to_string(centres[k]) + " V" + order;
+            near(figures.local[k].centre, centres[k], 1e-12, "centre" + at);
+            near(figures.local[k].min_mhz_per_v, expected_low[k], 1e-6, "lowest local gain" + at);
+            near(figures.local[k].max_mhz_per_v, expected_high[k], 1e-6, "highest local gain" + at);
+        }
+
+        // Mean slope 0.3 to 0.9 V: (6 + 6.5 + 10 + 8 + 0.25 + 7.2 + 5.8) MHz over 0.6 V
+        near(figures.kvco_min_mhz_per_v, 43.75 / 0.6, 1e-6, "mean slope of the lower code" + order);
+        check(figures.kvco_min_code == (swapped ? 8 : 7), "code of the lower mean slope" + order);
+
+        auto range = local_gain_range(table, centres, 0.05);
+        near(range.lowest.mhz_per_v, 58, 1e-6, "lowest local gain anywhere" + order);
+        near(range.lowest.centre, 0.85, 1e-9, "centre of the lowest local gain" + order);
+        check(range.lowest.code == (swapped ? 8 : 7), "code of the lowest local gain" + order);
+        near(range.highest.mhz_per_v, 91, 1e-6, "highest local gain anywhere" + order);
+        near(range.highest.centre, 0.6, 1e-9, "centre of the highest local gain" + order);
+        check(range.highest.code == (swapped ? 7 : 8), "code of the highest local gain" + order);
+    }
+
+    // The edges inside the window are table columns, not interpolated
+    auto inner = coverage_at(segmented({7, 8}, {low, high}), 0.5, 0.7);
+    near(inner.lowest_ghz, (7.5e9 + 140e6 + 6e6 + 6.5e6) * 1e-9, 1e-9, "lowest frequency at 0.5 V");
+    near(inner.highest_ghz, (7.5e9 + 160e6 + 6.4e6 + 7.1e6 + 7.5e6 + 9.1e6 + 0.5e6) * 1e-9, 1e-9,
+         "highest frequency at 0.7 V");
+}
+
 void test_drift() {
     // Hot curve 10 MHz below the cold one at 50 MHz/V: vtune must rise 0.2 V
-    auto cold = table_of({0, 31, 63}, {50, 50, 50});
+    auto cold = table_of({0, 31, 63}, {50, 50, 50}, drift_grid);
     auto hot = cold;
     for (auto& row : hot.frequency_hz)
         for (double& f : row) f -= 10e6;
@@ -144,7 +205,7 @@ void test_drift() {
     check(outside.extrapolated, "extrapolation flagged");
 
     // Broken inputs
-    auto fewer = table_of({0, 31}, {50, 50});
+    auto fewer = table_of({0, 31}, {50, 50}, drift_grid);
     throws([&] { vtune_drift(cold, fewer, 0.6); }, "codes differ between cold and hot");
     throws([&] { vtune_drift(cold, hot, 0.62); }, "hold voltage not a column");
     auto kinked = hot;
@@ -163,6 +224,10 @@ void test_tables_from_text() {
          "interpolated vtune from a read table");
     std::istringstream garbled("code 0.3 0.6 0.9\n0 7.60e9 x 7.64e9\n1 7.61e9 7.63e9 7.65e9\n");
     throws([&] { read_tuning_table(garbled); }, "garbled table");
+    std::istringstream short_row("code 0.30 0.40 0.50 0.55 0.65 0.70 0.80 0.90\n"
+                                 "0 7.60e9 7.61e9 7.62e9 7.63e9 7.64e9 7.65e9 7.66e9 7.67e9\n"
+                                 "1 7.61e9 7.62e9 7.63e9 7.64e9 7.65e9 7.66e9 7.67e9\n");
+    throws([&] { read_tuning_table(short_row); }, "row with a value missing");
     std::istringstream empty("");
     throws([&] { read_tuning_table(empty); }, "empty table");
 }
@@ -171,6 +236,7 @@ void test_tables_from_text() {
 
 int main() {
     test_local_range();
+    test_gain_points();
     test_drift();
     test_tables_from_text();
     std::printf("%d of %d vco checks passed\n", checks - failures, checks);
