@@ -45,7 +45,9 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 
 At fast the settling run locks, but the ten transistor cycles do not start, because the operating point of the whole transistor deck does not converge at the settled filter voltages (failure note "Transistor loop operating point at the fast corner"). `lock_corners` is on the pending list for that reason. From the 300 ps start, the 40-cycle frequency error of the typical settling run stays within 10 ppm from about 2.2 µs on.
 
-The `vco` bench takes about 23 minutes a corner on one thread and the `loop` bench 30 to 34 minutes (15 of them the settling run, 11 to 15 the ten transistor cycles). `runs/README.md` lists the command behind each folder.
+The `vco` bench (`tools/bench_vco`) runs all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, and takes the frequency after 2 ns of settling. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. At codes 0, 31 and 63 at typical these slopes came within 2.8% of those after 5 ns of settling (failure note "VCO bench start and vtune steps settle slowly"). The drift decks run codes 0, 31 and 63 at 0.50, 0.60 and 0.70 V cold and from 0.30 to 0.90 V in 0.1 V steps hot, and the conventional bank is swept at 0.30, 0.60 and 0.90 V at typical only. Both run beside the main sweep, so the bench uses three cores. The records in `runs/vco/` were made on eleven voltages, with 0.35, 0.60 and 0.85 V as well, which enter no figure. The eight-voltage sweep has been run once, at typical and not recorded. It took 55 minutes on a shared machine (65 minutes for the eleven voltages of `runs/vco/typical`) and gave every figure of `runs/vco/typical` to the last printed digit. Slow and fast have not been rerun.
+
+The `loop` bench takes 30 to 34 minutes (15 of them the settling run, 11 to 15 the ten transistor cycles). `runs/README.md` lists the command behind each folder.
 
 ![Tuning curves at typical](doc/plots/tuning_typical.png)
 
