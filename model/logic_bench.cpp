@@ -1,6 +1,7 @@
 // Logic bench cases around the loop model
 #include "logic_bench.hpp"
 
+#include <optional>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -106,20 +107,24 @@ ColdStart start_with(Session& session, std::uint32_t word) { return cold_start(s
 }  // namespace
 
 int run_logic_bench(const std::map<std::string, std::string>& options) {
-    auto path = [&](const std::string& key) {
+    // Typical is needed by every case. A file given as "none" has not been
+    // recorded, and each case that needs it fails as such.
+    auto load = [&](const std::string& key) -> std::optional<ModelParams> {
         auto it = options.find(key);
         if (it == options.end()) throw ModelError("missing --" + key);
-        return it->second;
+        if (it->second == "none") return std::nullopt;
+        return read_params_file(it->second);
     };
-    const std::vector<std::pair<std::string, ModelParams>> corners{
-        {"typical", read_params_file(path("typical"))},
-        {"slow", read_params_file(path("slow"))},
-        {"fast", read_params_file(path("fast"))},
+    const std::vector<std::pair<std::string, std::optional<ModelParams>>> corners{
+        {"typical", load("typical")},
+        {"slow", load("slow")},
+        {"fast", load("fast")},
     };
-    const ModelParams& typical = corners[0].second;
-    const ModelParams cold = read_params_file(path("cold"));
-    const ModelParams hot = read_params_file(path("hot"));
-    const ModelParams slow_cold = read_params_file(path("slow-cold"));
+    if (!corners[0].second) throw ModelError("the typical parameter file is needed");
+    const ModelParams& typical = *corners[0].second;
+    const std::optional<ModelParams> cold = load("cold");
+    const std::optional<ModelParams> hot = load("hot");
+    const std::optional<ModelParams> slow_cold = load("slow-cold");
 
     std::vector<Case> cases;
     auto finish = [&](Case& c) {
@@ -135,9 +140,14 @@ int run_logic_bench(const std::map<std::string, std::string>& options) {
     for (const auto& corner : corners) {
         for (const auto& ratio : ratios) {
             Case c("cold_" + corner.first + "_" + ratio.first);
-            Session session(corner.second);
+            if (!corner.second) {
+                c.expect(false, "no parameter file recorded at " + corner.first);
+                finish(c);
+                continue;
+            }
+            Session session(*corner.second);
             ColdStart start = start_with(session, ratio.second);
-            expect_lock(c, session, start, corner.second);
+            expect_lock(c, session, start, *corner.second);
             if (corner.first == "typical" && ratio.first == "25p9") design_band = start.search_band;
             finish(c);
         }
@@ -181,8 +191,16 @@ int run_logic_bench(const std::map<std::string, std::string>& options) {
 
     // Lock cold, then the hot tuning table: the monitor steps the band and the loop relocks (R3, R12).
     // At typical process the drift is about 0.1 V; at slow process it is about 0.6 V.
-    auto heat = [&](const std::string& name, const ModelParams& locked_cold, const ModelParams& heated) {
+    auto heat = [&](const std::string& name, const std::optional<ModelParams>& cold_file,
+                    const std::optional<ModelParams>& hot_file) {
         Case c(name);
+        if (!cold_file || !hot_file) {
+            c.expect(false, "no parameter file recorded for the cold or the hot table");
+            finish(c);
+            return;
+        }
+        const ModelParams& locked_cold = *cold_file;
+        const ModelParams& heated = *hot_file;
         Session session(locked_cold);
         ColdStart start = start_with(session, ratio_word(25.9));
         Status before(start.status);

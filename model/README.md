@@ -77,7 +77,7 @@ The run forces the band (BAND register and the override bit), locks, waits 10 µ
 
 ## Logic bench
 
-`tools/bench_logic` runs `sawquell_model bench` on the corner files in `tests/cases/` and then the Icarus reset test. It prints one comment line for each case and `failures` and `reset_unknowns`.
+`tools/bench_logic` runs `sawquell_model bench` on the corner files in `tests/cases/` and then the Icarus reset test. It prints one comment line for each case and `failures` and `reset_unknowns`. A corner file that has not been recorded yet is passed as `none`, and every case that needs it counts as a failure with that reason; the typical file is always needed.
 
 | Case | What must happen |
 |---|---|
