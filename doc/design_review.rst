@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 requirements and the plan and who worked concrete failing cases through it. A second
-review of the plan and the specification added four cases (C1 to C4 below). Each row
+review of the plan and the specification added four cases (C1 to C4 below), and a
+review of the first loop added R11 to R18. Each row
 gives the failing case, its severity, what we changed, and the test or run that covers
 it today. Where that test does not exist yet the row says so, and the item is on the
 pending list (``signoff/pending``) under the key given.
@@ -25,57 +26,64 @@ pending list (``signoff/pending``) under the key given.
      - N is one 5.24 fixed-point word, valid from 25.334 to 26.600, with the fraction
        running to 1 - 2^-24. The modulator takes the word as it is.
      - ``tests/rtl/run_mash111.sh`` runs the modulator at N = 25.334, 25.9, 26.6,
-       25.9999 and the largest fraction. The range check and error flag belong to the
-       register block, which is not built yet (pending ``logic_registers``).
+       25.9999 and the largest fraction. The register block refuses a word outside
+       0x19558107 to 0x1A999999, keeps the old one and sets ``ratio_err``: logic
+       bench cases ``ratio_refused_25p2``, ``ratio_refused_26p7`` and
+       ``ratio_accepted_25p8``, and the planted fault ``logic_ratio_fields.patch``.
    * - R2
      - Counting the 150 MHz divider output during a 10 us search resolves 0.4 %, about
        two bank steps.
      - high
      - A gated prescaler counts the first TSPC cell's input with the MMD held at 16,
        and the search ends with a comparison of the two nearest bands.
-     - The ``mmd`` level brings that node out as ``ftap``. The counter and the search
-       are not built yet (pending ``fast_counter``, ``logic_band_search``).
+     - The ``mmd`` level brings that node out as ``ftap``. ``tb_counter`` and
+       ``tb_counter_rate`` (row ``counter_rate``) run the transistor counter, and the
+       logic bench checks the count register within 1 % of 128 N at every cold
+       start, and the same band with 1 ns more divider delay (``divider_delay_1ns``).
    * - R3
      - A plain binary search can end a whole step off target, and heating from -40 to
        125 C moves the lock point by about 0.11 V, so vtune drifts out of range.
      - high
      - Nearest-band search, lock window of 0.4 to 0.8 V, K_VCO of 60 MHz/V or more,
        and a vtune monitor at 0.35 and 0.85 V that makes the logic step the band.
-     - The ``vco`` bench measures K_VCO at every code and corner. The monitor, the
-       logic case and the drift figure are not built yet (pending ``vtune_monitor``,
-       ``logic_band_search``, ``vco_drift``).
+     - The ``vco`` bench measures K_VCO at every code and corner and the drift at a
+       fixed code (row ``vco_drift``, see R12). ``tb_monitor`` runs the monitor at
+       every corner. The logic bench locks cold and heats (``hot_relock`` at typical
+       process, ``hot_relock_slow`` at slow process).
    * - R4
      - With C1/C2 = 25 and R3 C3 at 7 times the bandwidth the margin falls to 48 to
        50 degrees at slow, and the bandwidth to 0.98 MHz at low K_VCO.
      - high
      - C1/C2 = 45, R3 C3 at 12 times the bandwidth with C3 near C2/8, K_VCO held to 60
        to 85 MHz/V.
-     - ``cells/loop_filter.spice`` carries these values. The model rows for bandwidth
-       and margin are pending (``sawquell:spec:loop_bw_low`` and the rows after it).
+     - ``cells/loop_filter.spice`` carries these values. The model bench judges
+       bandwidth and margin at every band and corner (see R11).
    * - R5
      - Modulator noise folds into the band through up/down mismatch when the pump
        works across zero phase error.
      - high
      - The pump sinks an offset of about 10 % of Icp, so it always works on the up
        side, and a replica loop matches up to down.
-     - ``tb_pump`` (up and down from 0.15 to 1.05 V at each corner). The jitter row
-       and the reference spur with the offset are pending (``sawquell:spec:jitter``,
-       ``sawquell:spec:ref_spur``).
+     - ``tb_pump`` (up and down from 0.15 to 1.05 V at each corner), and the ``pump``
+       bench's reference spur with the offset (``ref_spur``, ``ref_spur_mismatch``).
+       The jitter row waits for the device-noise estimate (pending
+       ``sawquell:spec:jitter``).
    * - R6
      - The modulator swings the pump node by about 0.14 V around vtune, so the up
        current sags near the top of the range at slow.
      - medium
      - Lock window of 0.4 to 0.8 V, and a pump that holds its current within 10 % and
        up within 3 % of down from 0.25 to 0.95 V at slow.
-     - ``tb_pump`` at slow gives 4.4 % and 0.66 %. The bench with a modulator-like
-       pattern is part of the pump bench, not built yet (pending ``bench_pump``).
+     - ``tb_pump`` at slow gives 4.4 % and 0.66 %. The ``pump`` bench runs a
+       modulator-like pattern (see R13 and R14).
    * - R7
      - With the three varactor cells 0.6 V apart the sum is not linear over the
        window, so the slope at the lock point differs from the mean slope.
      - medium
      - The ``vco`` bench reports local K_VCO at 0.35, 0.6 and 0.85 V beside the mean
        slope, and the datasheet states what 1.2 V does to the technique.
-     - ``vco`` bench figures ``kvco_local_*``, and the tuning-curve plot.
+     - ``vco`` bench figures ``kvco_local_*`` at five points (see R11), and the
+       tuning-curve plot.
    * - R8
      - At slow the top code reaches 7.99 GHz only near the end of the range, so a
        search for 3.99 GHz ends at code 63, and a rule that refuses to close there
@@ -83,7 +91,7 @@ pending list (``signoff/pending``) under the key given.
      - medium
      - The loop closes at code 0 or 63 anyway. Failure is reported only on a lock
        time-out or when the monitor trips at the end code.
-     - Logic bench cases, not built yet (pending ``logic_band_search``).
+     - Logic bench cases ``edge_top``, ``edge_bottom`` and ``out_of_reach``.
    * - R9
      - A whole-loop transistor run is 1 to 1.5 million steps, 40 to 100 minutes a
        corner.
@@ -94,8 +102,7 @@ pending list (``signoff/pending``) under the key given.
      - ``loop`` bench (``tools/bench_loop``), 30 to 34 minutes a corner on one
        thread (``runs/loop/CORNER``), of which 15 are the fitted settling run and 11
        to 15 the ten transistor cycles. The whole transistor run takes about 18 ms a
-       2.5 ps step, and is ``make loop-whole``. Its first run of 1.5 us had not
-       finished after 4 hours, so ``runs/loop-whole/typical`` holds no record yet.
+       2.5 ps step, and is ``make loop-whole`` (see R17).
    * - R10
      - The MIM spread between bcs and wcs is 20 %, not 10 %.
      - low
@@ -111,8 +118,10 @@ pending list (``signoff/pending``) under the key given.
        expected count over 256 reference cycles is 128 N.
      - ``tb_mmd`` measures ``ftap`` with the MMD at 16 on transistors: its period is
        2.00 input periods (``ftap_period_16``, 1.9985 at typical), so 256 reference
-       cycles hold 128 N ``ftap`` edges. The counter and the search are pending
-       (``fast_counter``, ``logic_band_search``).
+       cycles hold 128 N ``ftap`` edges. ``tb_counter_rate`` runs the VCO, the
+       divide-by-2, the MMD at 16 and the counter on transistors for 8 reference
+       cycles and holds the count to 128 N within one count (row ``counter_rate``).
+       The logic bench checks the count register at every cold start.
    * - C2
      - No bench starts the bias generator or the VCO from zero, yet the sequencer
        assumes 2 us.
@@ -121,21 +130,18 @@ pending list (``signoff/pending``) under the key given.
        sequencer's wait must exceed the worst measured start-up with margin.
      - ``tb_bias`` settles 0.44 to 0.55 us after ``en`` and 1.18 to 1.45 us after
        the supply starts, with no zero-current state at any corner.
-       ``benches/blocks/vco_start.sp`` starts the bias generator and the VCO (code 0,
-       divide-by-2 load) from zero supply, run by hand under ``signoff sim``. With
-       ``en`` rising with the supply, the amplitude is within 5 % of final after
-       1.54, 1.67 and 1.17 us at typical, slow and fast, and the VCO current within
-       1 % after 2.14, 2.18 and 1.70 us. At slow and -40 C they are 2.45 and
-       2.86 us, so the case holds: the plan's 2 us is too short. The deck is not a
-       sign-off bench yet (pending ``bench_vco_start``).
-       The sequencer and its wait are not built yet (pending ``logic_sequencer``).
+       The ``model`` bench starts the bias generator and the VCO (code 0,
+       divide-by-2 load) from zero supply at every corner and the model applies it
+       (row ``vco_start``, at most 3.5 us, the sequencer's 525-cycle bias wait).
+       «C2_FIGURES»
    * - C3
      - The offset current's pulse and the modulator together take the pump node
        about 0.25 V from vtune, beyond the range that the pump bench checks.
      - medium
      - The pump is measured out to 0.15 and 1.05 V. The model must take pump current
        as a function of node voltage.
-     - ``tb_pump`` at 0.15 and 1.05 V. The model is pending (``model``).
+     - ``tb_pump`` at 0.15 and 1.05 V, the ``pump`` bench's node extremes at 0.35,
+       0.4, 0.8 and 0.85 V, and the model's pump curves against the node voltage.
    * - C4
      - The edge rows can pass with the edge frequencies reached only outside the
        monitor's 0.35 to 0.85 V, so a required frequency trips the monitor at the end
@@ -144,5 +150,76 @@ pending list (``signoff/pending``) under the key given.
      - Two rows of our own hold 7.60 GHz reachable at 0.5 V and 7.98 GHz at 0.7 V,
        the monitor window less 0.15 V of drift. The model's cold start at N = 25.334
        and 26.600 follows with the model.
-     - ``vco`` rows ``vco_low_edge_inner`` and ``vco_high_edge_inner``. The cold
-       start cases are pending (``model``).
+     - ``vco`` rows ``vco_low_edge_inner`` and ``vco_high_edge_inner``, the model's
+       cold start at N = 25.334 and 26.6, and the logic bench's cold starts at both
+       ratios at every corner.
+   * - R11
+     - Local K_VCO between 0.4 and 0.8 V ran 48 to 102 MHz/V across the corners, so
+       the bandwidth would run from 0.96 to 2.0 MHz.
+     - high
+     - Three attempts at the varactor blocks (failure note "Local K_VCO across the
+       monitor's window"); none raised the lowest slope at every corner, and the first
+       blocks are kept. The bench measures the local gain at 0.35, 0.45, 0.6, 0.75
+       and 0.85 V as slopes over ±50 mV between measured points, and the model judges
+       every band at those points.
+     - Rows ``kvco_local_min`` and ``kvco_local_max``: 57.9 to 90.3 MHz/V at typical, 57.4 to 94.4 at slow and
+       50.3 to 77.2 at fast (``runs/vco/CORNER``, eleven voltages; the bench now
+       sweeps eight, which gave the same figures at typical). Both rows stay pending
+       with these best figures.
+   * - R12
+     - At a fixed code vtune had to move 0.33 to 0.43 V from -40 to 125 C.
+     - high
+     - One third of the VCO current is PTAT (94, 102 and 113 uA at -40, 25 and 125 C).
+     - Row ``vco_drift``: 0.105 V at typical, 0.67 V at slow and 0.58 V at fast
+       (``runs/vco/CORNER``), so it is met at typical only and stays pending
+       (failure note "Frequency drift with temperature at a fixed code"). The
+       logic bench heats a locked loop at typical and at slow process.
+   * - R13
+     - The offset current's pulse and the modulator take the pump node 0.2 to 0.3 V
+       from vtune, where long pulses lose charge.
+     - high
+     - The ``pump`` bench drives detector, pump and filter through kit buffers with a
+       modulator-like pattern at 0.35, 0.4, 0.8 and 0.85 V and reads the node's
+       extremes. The fixed-width offset pulse was built and not kept (failure note
+       "Pump charge gain off the design gain under the modulator pattern").
+     - ``ref_spur`` and ``ref_spur_mismatch``: the worst of the four points is -51.7 dBc at
+       typical, -55.2 dBc at slow and -48.5 dBc at fast against at most -40 dBc
+       (``runs/pump/CORNER``, without mismatch samples; CI runs the ten samples).
+   * - R14
+     - In the ten transistor cycles the integrating node moved 0.6 of the charge
+       predicted over C1 + C2.
+     - high
+     - The prediction now carries each cycle's charge through the filter. The pump
+       bench measures the delivered charge per picosecond against the design gain,
+       and the model uses the measured figure.
+     - Row ``pump_charge_gain``: 0.76 to 1.18 of the design gain at typical, 0.60 to
+       1.46 at slow and 0.87 to 1.20 at fast (``runs/pump/CORNER``), against 0.93 to
+       1.11. The row stays pending; the attempts are in the failure note.
+   * - R15
+     - p[3:0] must settle at the MMD within 0.68 ns of the fdiv edge at slow.
+     - medium
+     - p[3:0] comes straight from flip-flops. A kit register with about 100 um of
+       route gets p to the MMD's input buffer 348 ps after the fdiv edge at slow
+       (``runs/loop/p_register``), and the transistor loop uses 350 ps.
+     - ``loop`` count figure; the flow's setup row when the logic goes through the
+       flow (pending ``sawquell:spec:flow_setup``).
+   * - R16
+     - The ten transistor cycles did not start at fast, because the operating point
+       did not converge at the settled filter voltages.
+     - medium
+     - The operating point is solved at the probe's filter voltages, and hold
+       sources take the filter nodes to the settled state before the first reference
+       edge; the detector starts cleared. No circuit was changed.
+     - ``lock_corners``: ``runs/loop/fast`` locked, with 10 of 10 moduli counted.
+   * - R17
+     - The whole transistor loop run had no recorded result.
+     - low
+     - One whole run at typical, started early on one core.
+     - «R17_FIGURES»
+   * - R18
+     - The modulator's noise through the loop reaches 0.87 to 1.12 ps at the top of
+       the local-gain window and with bcs passives.
+     - medium
+     - The model prints the modulator's share at every corner over every band.
+     - «R18_FIGURES» The jitter row waits for the device-noise estimate
+       (pending ``sawquell:spec:jitter``).
