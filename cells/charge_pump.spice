@@ -11,6 +11,7 @@ xbn vbp ibias vss vss sg13_lv_nmos w=7.5u ng=1 l=1u ; one finger, 20 uA into vbp
 xbp vbp vbp vdd vdd sg13_lv_pmos w=10u ng=2 l=1u ; low Vsg so the PMOS tails keep headroom
 xcp vcas vbp vdd vdd sg13_lv_pmos w=10u ng=2 l=1u ; 20 uA into the cascode diode
 xcd vcas vcas vss vss sg13_lv_nmos w=1.3u ng=1 l=0.5u ; leaves about 0.15 V on the source devices
+xcasc vcas vss cap_cmim w=36.5u l=36.5u ; 2 pF, holds vcas against the down cascodes' drain coupling
 
 * down source and offset sink
 xdns nds ibias vss vss sg13_lv_nmos w=300u ng=40 l=1u ; 8 x reference, wide for low Vdsat
@@ -51,7 +52,7 @@ cw_vgp vgp vss 15f ; main and replica gates, about 60 um
 cw_vcas vcas vss 15f ; reference, replica and down cascodes, about 60 um
 cw_vcl vcl vss 5f ; offset cascode, local
 cw_ofg ofg vss 5f ; offset mirror, local
-cw_vcp vcp vss 15f ; four cascodes, about 60 um
+cw_vcp vcp vss 15f ; up cascodes, replica and generator, about 60 um
 
 * Up cascode gate: one eighth of a cascode on 100 uA below a drop that stands
 * for the up source and its switch, so pco sits about 70 mV under vdd.
@@ -59,8 +60,6 @@ xgpr vdd gp vss rppd w=1u l=2.7u ; about 0.7 kOhm, 70 mV at 100 uA
 xgpd vcp vcp gp vdd sg13_lv_pmos w=60u ng=12 l=0.5u ; one eighth of xcuo
 xgps vcp ibias vss vss sg13_lv_nmos w=37.5u ng=5 l=1u ; 100 uA, one reference
 xgpc vdd vcp cap_cmim w=36.5u l=36.5u ; 2 pF, holds vcp against drain coupling
-
-xgnc vcas vss cap_cmim w=36.5u l=36.5u ; 2 pF, holds vcas against drain coupling
 
 * replica branch, one eighth of the main path, switches held on
 xrps rp vgp vdd vdd sg13_lv_pmos w=60u ng=12 l=0.5u ; one eighth of the up source

@@ -25,8 +25,10 @@ pump_icp_r1=6.56          # 0.8 mA times 8.2 kOhm, held across the resistor corn
 # Divider lag behind the reference; each point starts from this guess and
 # corrects it by short runs at a constant lag until the cycle charge balances
 # within pump_balance_ps. The pattern then runs at the balanced lag less and
-# more pump_step_ps, and the gain is taken between the two runs.
-pump_lag_ps=${pump_lag_ps:-750}
+# more pump_step_ps, and the gain is taken between the two runs. The cascoded
+# pump balances near 0.55 to 0.6 ns at every corner, and from a guess 0.2 ns
+# away three rounds were not enough at slow and 0.85 V.
+pump_lag_ps=${pump_lag_ps:-600}
 pump_balance_cycles=6
 pump_balance_rounds=3
 pump_balance_ps=25

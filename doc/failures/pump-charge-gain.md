@@ -62,3 +62,60 @@ We took the typical 0.35 V point of the `pump` bench apart, on the bench's own t
 The down pulse had the same width in every cycle (0.52 ns), yet its charge ran from 427 to 524 fC from cycle to cycle. A fit of each cycle's down charge against the voltages at the start of its pulse gave -405 fC/V on `dump` and +267 fC/V on `out`. At that moment `dump` sat about 0.2 V below `out` (0.24 against 0.45 V in the low run), because during the lone part of the up pulse the down source still sinks 0.8 mA from `dump` while the up current goes to the filter, and the buffer cannot follow within the pulse. The switch source node `nsw` (the cascode drain and two switches, about 0.4 pF) starts each down pulse at the dumped level, so each pulse carries a charge-sharing term that moves with the node's level and with the length of the lone up pulse. When the lasting phase error lifts the node, that term takes less charge from the filter, which acts as a negative output conductance and lifts the gain.
 
 In a copy with `dump` driven by an ideal follower of `out`, the same point gave 1.025 of the design gain instead of 1.180, and the down charge changed by +0.7 fC between the runs instead of -6.2 fC. The up charge still rose by 35.8 fC, and the cycle-by-cycle gain stayed at 0.674 mA, because `psw` still follows `out` during each up pulse and takes part of its charge.
+
+## Third attempt: a cascode after each steering switch
+
+Both causes above come from the switch source nodes following `out`. In the third pump each of the four steering switches is followed by its own cascode with a fixed gate, so the node between a switch and its cascode (`pco`, `pcd`, `nco`, `ncd`) stays at its own level while `out` moves. No charge is shared with `out` during a pulse, and `dump` no longer has to follow `out`.
+
+| Part | First design | Third design |
+|---|---|---|
+| Up path | 240 µm source, 64 µm switch to `out` | 480 µm source in triode, 64 µm switch, 480 µm × 0.5 µm cascode on `vcp` |
+| Down path | 300 µm source, 300 µm cascode, 40 µm switch to `out` | 300 µm source, 40 µm switch, 300 µm × 0.5 µm cascode on `vcas` |
+| `vcp` | none | one eighth of a cascode on 100 µA under a 70 mV drop, so the up source and its switch share 70 mV |
+| Reference | cascoded diode | the same with a held-on copy of the down switch, so the down source sits at the reference's drain voltage |
+| Offset sink | 0.8 × reference with the down cascode gate | own 80 µA mirror at low density and its own cascode gate, about 0.13 V on the sink |
+| `dump` | buffer following `out`, 4 pF | the same buffer holding half the supply, 6 pF, stronger PMOS output |
+| Replica | copy of source, switches and down cascode | copy of the whole up and down stacks, cascodes included |
+
+The up source gets only the 70 mV under `vcp` because at 0.85 V the node reaches 0.95 V at slow (1.14 V) and 1.0 V at typical, which leaves the cascode about 0.12 V. The DC bench (`tb_pump`) keeps up within 0.3% of down from 0.25 to 0.95 V at every corner (1.4% at 1.05 V at typical), with the down current at 721, 809 and 904 µA at slow, typical and fast (design gain 715, 801 and 897 µA).
+
+### Results
+
+`signoff sim signoff/sawquell.toml pump --corner CORNER --samples 0`, schematic cells, mismatch rows left out:
+
+| vtune | Slow, ratio | Slow, pump node | Typical, ratio | Typical, pump node | Fast, ratio | Fast, pump node |
+|---|---|---|---|---|---|---|
+| 0.35 V | 0.937 | 0.232 to 0.441 V | 0.977 | 0.205 to 0.473 V | 0.975 | 0.186 to 0.527 V |
+| 0.40 V | 0.955 | 0.271 to 0.493 V | 0.987 | 0.245 to 0.527 V | 0.971 | 0.225 to 0.579 V |
+| 0.80 V | 0.985 | 0.664 to 0.901 V | 1.005 | 0.635 to 0.931 V | 0.964 | 0.608 to 0.974 V |
+| 0.85 V | 0.889 | 0.728 to 0.952 V | 1.004 | 0.684 to 0.974 V | 0.958 | 0.656 to 1.018 V |
+
+The runs are in `build/signoff/pump3-slow`, `build/signoff/pump3-typical` and `build/signoff/pump3-fast` (10, 9 and 9 minutes by the bench's own count). Typical and fast now meet the row, and the spread at slow went from 0.60 to 1.46 down to 0.89 to 0.99. The reference spur is -58.7 dBc at slow, -54.5 dBc at typical and -50.5 dBc at fast at the worst point, 2 to 4 dB better than before.
+
+The bench's first guess of the divider lag went from 750 to 600 ps (`pump_lag_ps` in `tools/pump_deck.sh`). This pump balances near 0.55 to 0.6 ns, and from 750 ps three balance rounds did not settle at slow and 0.85 V. The measurement itself is unchanged.
+
+### What is left
+
+The row still fails at slow and 0.85 V (0.889). Two things work against each other there.
+
+- The up cascode leaves saturation at the top of each pulse. With 70 mV under `vcp` its source sits near 1.07 V at slow, so at the 0.95 V peak it has about 0.12 V, which is under four thermal voltages at 125 °C. In a DC sweep of the up stack alone at slow, with an ideal amplifier holding the replica at 0.85 V, the up current is 2% low at 0.9 V and 6% low at 0.95 V.
+- At each up edge `pco` rises by about 0.2 V from its idle level, and the cascode's gate capacitance couples that into `vcp` (+11 mV at slow, in a 75 ns rerun of the high pattern deck at 0.85 V in `build/signoff/q6-slow` with the inner nodes saved). The up source works in triode with 30 to 40 mV across it, so `vcp` moves its current for the rest of the pulse.
+
+We tried the following variants at slow on the 0.35 and 0.85 V points only, with a copy of the bench that takes the list of points from the environment (`build/bench_pump_quick`, run through `build/quick.toml`):
+
+| Variant | Folder | 0.35 V | 0.85 V |
+|---|---|---|---|
+| As kept | `build/signoff/pump3-slow` | 0.937 | 0.889 |
+| 960 µm × 0.5 µm up cascodes, 60 mV under `vcp`, 240 µm × 2 µm offset cascode | `build/signoff/q4-slow` | 0.892 | 0.959 |
+| The same with the offset cascode as kept | `build/signoff/q5-slow` | 0.883 | not run |
+| 960 µm × 0.3 µm up cascodes, 70 mV | `build/signoff/q6-slow` | 0.947 | 0.871 |
+| The same with 6 pF on `vcp` and a 200 µA generator | `build/signoff/q7-slow` | 0.980 | 0.825 |
+| The same with 60 mV | `build/signoff/q8-slow` | 0.970 | 0.830 |
+
+More decoupling on `vcp` raised the low end and lowered the high end, and no variant met both ends, so the pump with the smallest worst-case error was kept. The first version of this pump (240 µm × 0.3 µm up cascodes, 0.13 V under `vcp`, 25 µA keep-alive currents on the switch nodes) gave 0.927 and 0.713 at typical (`build/signoff/q1-typ`). The keep-alive currents were dropped because they did not match between up and down and pulled the replica 2 to 5% off.
+
+The pump now adds about 0.4 pF to the pump node (0.53 pF against 0.12 pF with the switches idle, AC at 150 MHz at typical), mostly the cascode drains. That adds to the filter's 2.1 pF C2, which by our estimate costs about 1.5° of phase margin at 1.4 MHz. The loop and model benches have not been rerun with this pump. The idle supply rose from 1.23 to 1.47 mA at typical.
+
+The `charge_gain_cycle_ma`, `up_at_peak_ua` and `sink_at_trough_ua` figures no longer mean what their names suggest. `pco` keeps the charge it took at turn-on and gives it back to `out` through the cascode after the pulse, most of it within 1 ns and the rest over the cycle, so the node peaks after the up pulse and each cycle's charge is spread in time. The charge per cycle is the same, so the gain from the two pattern runs is not affected.
+
+An up source with real headroom at slow and 0.85 V needs either a lower sawtooth on the pump node or a cascode that is switched at its gate, which removes the `pco` swing and its kick into `vcp` but needs a stiff `vcp` rail for the gate drivers.
