@@ -6,7 +6,7 @@ Each folder holds the figures of one bench run at one corner, with the date and 
 |---|---|
 | `vco/CORNER` | `make record-vco CORNER=CORNER` |
 | `loop/CORNER` | `make record-loop CORNER=CORNER` |
-| `loop-whole/typical` | `make loop-whole` |
+| `loop-whole/typical` | `make loop-whole`; the run kept there was stopped before its end (`stopped.md`) |
 | `model/CORNER` | `make record-model CORNER=CORNER` |
 | `model/typical_cold`, `model/typical_hot` | `make record-model CORNER=typical TEMP=cold` (or `hot`), typical process and supply at -40 or 125 °C |
 
