@@ -180,21 +180,26 @@ pending list (``signoff/pending``) under the key given.
      - high
      - The ``pump`` bench drives detector, pump and filter through kit buffers with a
        modulator-like pattern at 0.35, 0.4, 0.8 and 0.85 V and reads the node's
-       extremes. The fixed-width offset pulse was built and not kept (failure note
-       "Pump charge gain off the design gain under the modulator pattern").
-     - ``ref_spur`` and ``ref_spur_mismatch``: the worst of the four points is -51.7 dBc at
-       typical, -55.2 dBc at slow and -48.5 dBc at fast against at most -40 dBc
-       (``runs/pump/CORNER``, without mismatch samples; CI runs the ten samples).
+       extremes. The fixed-width offset pulse was built and not kept. The pump now
+       has a cascode after each steering switch, so the switch nodes no longer
+       follow the pump node, and its dump node is held at half the supply (failure
+       note "Pump charge gain off the design gain under the modulator pattern").
+     - ``ref_spur`` and ``ref_spur_mismatch``: the worst of the four points is -54.5 dBc at
+       typical, -58.7 dBc at slow and -50.5 dBc at fast against at most -40 dBc
+       (``runs/pump/CORNER``). A mismatch sample runs the pattern once at the
+       balanced lag and judges the spur alone.
    * - R14
      - In the ten transistor cycles the integrating node moved 0.6 of the charge
        predicted over C1 + C2.
      - high
      - The prediction now carries each cycle's charge through the filter. The pump
        bench measures the delivered charge per picosecond against the design gain,
-       and the model uses the measured figure.
-     - Row ``pump_charge_gain``: 0.76 to 1.18 of the design gain at typical, 0.60 to
-       1.46 at slow and 0.87 to 1.20 at fast (``runs/pump/CORNER``), against 0.93 to
-       1.11. The row stays pending; the attempts are in the failure note.
+       and the model uses the measured figure. Three attempts are recorded in the
+       failure note; the third is the cascoded pump.
+     - Row ``pump_charge_gain``: 0.977 to 1.005 of the design gain at typical, 0.958
+       to 0.975 at fast, and 0.889 to 0.985 at slow (``runs/pump/CORNER``), against
+       0.93 to 1.11. Only slow at 0.85 V misses, where the up cascode has about
+       0.12 V left at the node's peaks, and the row stays pending with that figure.
    * - R15
      - p[3:0] must settle at the MMD within 0.68 ns of the fdiv edge at slow.
      - medium
@@ -215,7 +220,10 @@ pending list (``signoff/pending``) under the key given.
      - The whole transistor loop run had no recorded result.
      - low
      - One whole run at typical, started early on one core.
-     - «R17_FIGURES»
+     - ``runs/loop-whole/typical`` keeps the first such run, stopped by hand after
+       2 h 40 min (1 h 55 min of processor time beside other runs) before its end,
+       so it gave no lock figure (``stopped.md`` there). A run on an idle core is
+       still to be recorded.
    * - R18
      - The modulator's noise through the loop reaches 0.87 to 1.12 ps at the top of
        the local-gain window and with bcs passives.

@@ -208,14 +208,15 @@ DECK
 
 # Runs the deck at one vtune and prints its figures; the design gain is the
 # corner's Icp R1 over its R1, so pump_filter_values must have run first
-pump_charge() {  # vtune [name]
-    local vtune=$1 name=${2:-pump_$1} period half design lag=$pump_lag_ps round correction
+# Balance at a constant lag, taken over the last half of each short run; sets
+# period, half, design and lag for the caller
+pump_balance() {  # vtune name
+    local vtune=$1 name=$2 round correction
     : "${filter_r1:?pump_filter_values first}"
     period=$(awk -v f=$pump_fref 'BEGIN { printf "%.6e", 1 / f }')
     half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
     design=$(awk -v p=$pump_icp_r1 -v r="$filter_r1" 'BEGIN { printf "%.6e", p / r }')
-
-    # Balance at a constant lag, taken over the last half of each short run
+    lag=$pump_lag_ps
     awk -v n=$pump_balance_cycles 'BEGIN { for (k = 0; k < n; k++) print 0 }' > "${name}_constant.txt"
     for round in $(seq 1 $pump_balance_rounds); do
         pump_deck "${name}_balance.sp" "$vtune" "$lag" "${name}_constant.txt"
@@ -227,9 +228,25 @@ pump_charge() {  # vtune [name]
         awk -v c="$correction" -v b=$pump_balance_ps 'BEGIN { exit !(c < b && c > -b) }' && break
     done
     awk -v c="$correction" -v b=$pump_balance_ps 'BEGIN { exit !(c < b && c > -b) }' ||
-        { echo "pump_charge: the lag at $vtune V did not settle in $pump_balance_rounds rounds" >&2; return 1; }
-
+        { echo "pump_balance: the lag at $vtune V did not settle in $pump_balance_rounds rounds" >&2; return 1; }
     echo "lag_ps = $lag"
+}
+
+# Reference spur alone: the pattern at the balanced lag, for mismatch samples
+pump_spur() {  # vtune [name]
+    local vtune=$1 name=${2:-pump_$1} period half design lag
+    pump_balance "$vtune" "$name" || return 1
+    pump_pattern "${name}_pattern.txt"
+    pump_deck "${name}_spur.sp" "$vtune" "$lag" "${name}_pattern.txt"
+    run_ngspice "${name}_spur.sp" "${name}_spur.log"
+    "$measure" pump "${name}_spur.txt" --ref "v(ref_i):$half" --div "v(div_i):$half" --up "v(up):$half" \
+        --dn "v(dn):$half" --current current --node "v(pump_out)" --vtune "v(vtune)" \
+        --integrating "v(xfilter.c1top)" --period "$period" --skip $pump_warm --kvco $pump_kvco
+}
+
+pump_charge() {  # vtune [name]
+    local vtune=$1 name=${2:-pump_$1} period half design lag
+    pump_balance "$vtune" "$name" || return 1
 
     # Pattern runs just below and above the balance. The pump node starts at
     # the shift across R1 that the step leaves in steady state.
