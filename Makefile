@@ -24,7 +24,7 @@ COSIM := build/cosim/sawquell_mash111_cosim.vvp build/cosim/sawquell_mmd_model.s
 COSIM_SOURCES := rtl/sawquell_mash111.sv rtl/sawquell_mash111_cosim.sv benches/loop/sawquell_mmd_model.v \
                  benches/loop/build_cosim.sh
 
-.PHONY: all tools cosim model test logic-test mash-test loop vco loop-whole record-vco record-loop record-model plots signoff clean
+.PHONY: all tools cosim model test logic-test mash-test loop vco loop-whole record-vco record-loop record-model crossings plots signoff clean
 
 all: tools cosim model
 
@@ -63,6 +63,7 @@ build/bin/test_%: $(MEASURE_SOURCES) tests/measure/test_%.cpp
 test: $(MEASURE_TESTS) $(MODEL_TESTS)
 	@for program in $(MEASURE_TESTS) $(MODEL_TESTS); do echo "$$program"; $$program || exit 1; done
 	tests/rtl/run_mash111.sh
+	tests/crossings/test_record_crossing.sh
 	$(MAKE) --no-print-directory logic-test
 	$(MAKE) --no-print-directory mash-test
 
@@ -127,6 +128,16 @@ record-model: all
 	signoff sim $(CONFIG) model --corner $(CORNER) $(if $(TEMP),--at temp=$(model_temp_$(TEMP))) \
 	    --out build/signoff/model-$(MODEL_NAME) | tee build/model-$(MODEL_NAME).log
 	tools/record_model $(MODEL_NAME) build/signoff/model-$(MODEL_NAME) build/model-$(MODEL_NAME).log
+
+# Block benches at four crossings of the corners (benches/crossings/crossings.toml),
+# one run at a time on one core, each recorded under runs/crossings/CROSSING/BENCH
+# whether it passes or not; about two hours for the whole set
+CROSSINGS ?= slow_cold fast_hot slow_bcs fast_wcs
+BLOCK_BENCHES ?= tb_vco tb_varactor tb_div2 tb_out_buffer tb_mmd tb_pump tb_pfd tb_bias tb_monitor tb_counter \
+                 tb_counter_rate
+crossings:
+	signoff validate benches/crossings/crossings.toml
+	tools/run_crossings "$(CROSSINGS)" "$(BLOCK_BENCHES)"
 
 # Plots for the datasheet, from the recorded tuning tables and the last typical loop run
 build/venv/.ready:

@@ -9,7 +9,17 @@ Each folder holds the figures of one bench run at one corner, with the date and 
 | `loop-whole/typical` | `make loop-whole` |
 | `model/CORNER` | `make record-model CORNER=CORNER` |
 | `model/typical_cold`, `model/typical_hot` | `make record-model CORNER=typical TEMP=cold` (or `hot`), typical process and supply at -40 or 125 °C |
+| `crossings/CROSSING/BENCH` | `make crossings` (or `CROSSINGS=... BLOCK_BENCHES=...` for some of them), every block bench at the crossings of `benches/crossings/crossings.toml` |
 
 A `model` record also keeps the tuning table, the pump curve and the filter values that went into the parameter file, and the run time of each deck (`run_times.txt`, seconds). The parameter file itself is kept as `tests/cases/model_NAME.params`, where the logic bench reads it.
 
 A run with `--corner` applies that corner to every row of the bench, so the records at slow and fast also list `kvco_ratio_conventional` as not measured. That row is stated at typical only and is not run at the other corners under `signoff run`.
+
+The block benches at the crossings are recorded by `tools/record_crossing` whether they pass or not. The second line of `figures.txt` gives the result, and `crossings/summary.md` tables them all. A pass means that `signoff sim` exited 0 and the deck printed figures. Only `tb_monitor`, `tb_counter` and `tb_counter_rate` have rows, so for the other benches a pass says only that the deck ran, and their figures must be read against the blocks' own targets. The crossings are:
+
+| Crossing | Process | Supply | Temperature | res, cap | hbt | coil_q |
+|---|---|---|---|---|---|---|
+| `slow_cold` | ss | 1.14 V | -40 °C | wcs | wcs | 10 |
+| `fast_hot` | ff | 1.14 V | 125 °C | bcs | bcs | 12 |
+| `slow_bcs` | ss | 1.14 V | 125 °C | bcs | wcs | 12 |
+| `fast_wcs` | ff | 1.26 V | -40 °C | wcs | bcs | 10 |
