@@ -131,7 +131,7 @@ record-model: all
 
 # Block benches at four crossings of the corners (benches/crossings/crossings.toml),
 # one run at a time on one core, each recorded under runs/crossings/CROSSING/BENCH
-# whether it passes or not; about two hours for the whole set
+# whether it passes or not; about 75 minutes for the whole set
 CROSSINGS ?= slow_cold fast_hot slow_bcs fast_wcs
 BLOCK_BENCHES ?= tb_vco tb_varactor tb_div2 tb_out_buffer tb_mmd tb_pump tb_pfd tb_bias tb_monitor tb_counter \
                  tb_counter_rate

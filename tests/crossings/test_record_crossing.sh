@@ -56,14 +56,17 @@ check "status that is not a number is refused" "[ \$? -eq 2 ]"
 tools/record_crossing slow_cold tb_bias 0 "$work/good" > /dev/null 2>&1
 check "missing argument is refused" "[ \$? -eq 2 ]"
 
-# summary: a fail, a pass and runs not made
+# summary: a fail, a pass and runs not made, a locked corner left out
 record 0 good
 tools/record_crossing fast_wcs tb_bias 1 "$work/good" "$work/good.log" > /dev/null 2>&1
+mkdir -p "$RUNS/crossings/slow/tb_bias"
+echo 'row slow_only, missed on the schematic: 2 (at most 1) at slow' > "$RUNS/crossings/slow/tb_bias/signoff.txt"
 tools/summarize_crossings > /dev/null
 summary=$RUNS/crossings/summary.md
 check "summary row" "grep -qx '| \`tb_bias\` | pass | not run | not run | fail |' '$summary'"
 check "summary lists a bench never run" "grep -qx '| \`tb_vco\` | not run | not run | not run | not run |' '$summary'"
 check "summary lists the missed row" "grep -q '^- row bias_row, missed' '$summary'"
+check "summary leaves out a locked corner" "! grep -q slow_only '$summary'"
 
 [ $failures -eq 0 ] || { echo "$failures failed"; exit 1; }
 echo "all passed"

@@ -23,3 +23,5 @@ The block benches at the crossings are recorded by `tools/record_crossing` wheth
 | `fast_hot` | ff | 1.14 V | 125 °C | bcs | bcs | 12 |
 | `slow_bcs` | ss | 1.14 V | 125 °C | bcs | wcs | 12 |
 | `fast_wcs` | ff | 1.26 V | -40 °C | wcs | bcs | 10 |
+
+The configuration also holds the three locked corners, so `make crossings CROSSINGS=slow BLOCK_BENCHES=tb_vco` gives a reference run at the nearest corner in the same form. `crossings/typical`, `slow` and `fast` hold such runs of `tb_vco` and `tb_bias`, and `slow` also one of `tb_counter_rate`. `summary.md` covers the four crossings only.

@@ -14,5 +14,5 @@
 
 Rows missed or not measured at a crossing:
 
-- row counter_rate, not measured: 1 of 1 runs gave no value: at slow_bcs, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 19 more; see build/signoff/crossings/slow_bcs/tb_counter_rate/spec/tb_counter_rate/slow_bcs/run.log
 - row counter_rate, not measured: 1 of 1 runs gave no value: at slow_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 19 more; see build/signoff/crossings/slow_cold/tb_counter_rate/spec/tb_counter_rate/slow_cold/run.log
+- row counter_rate, not measured: 1 of 1 runs gave no value: at slow_bcs, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 19 more; see build/signoff/crossings/slow_bcs/tb_counter_rate/spec/tb_counter_rate/slow_bcs/run.log
