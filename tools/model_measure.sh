@@ -524,9 +524,10 @@ model_monitor_deck() {  # deck
 vdd vdd 0 {vdd}
 $(bias_generator)
 
-* The generator has no output for the monitor yet, so one is made here as it
-* makes the VCO's: a copy of its 10 uA NMOS diode, sinking from the monitor.
-xmonitor_sink ibias_monitor xbias.nvco 0 0 sg13_lv_nmos w=2u l=2u
+* The generator has no output for the monitor yet, so one is made here from
+* its flat 10 uA NMOS diode for the tails. The VCO's diode carries a PTAT
+* share, which at slow and 125 C lifted the upper threshold past 0.9 V.
+xmonitor_sink ibias_monitor xbias.nbias 0 0 sg13_lv_nmos w=2u l=2u
 cw_ibias_monitor ibias_monitor 0 30f
 
 * 5 mV/us ramps, so the monitor's 100 ns input filter lags by about 0.5 mV

@@ -96,7 +96,7 @@ vkick kick 0 pwl(0 0 10p {vdd} 40p {vdd} 50p 0)
 .control
 set num_threads=1
 option method=trap
-option klu
+* The default sparse solver: with KLU the operating point is not found at slow (failure note "Counter rate bench finds no operating point at ss")
 let stop = tfirst + 8*tref + 4n
 save v(core_p) v(core_n) v(ftap) v(count_en) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(carry) vcount#branch
 tran 2.5p $&stop 0 2.5p

@@ -30,3 +30,7 @@ So the operating point at ss sits at the edge of what the KLU solver finds from 
 ## What is left
 
 The bench deck needs a start that the solver finds at ss, for example the sparse solver in place of KLU, or a nodeset on the bias generator's core. No circuit was changed. Until then, the row `counter_rate` fails at the locked slow corner under `signoff run`.
+
+## Fix
+
+The bench deck now uses ngspice's default sparse solver instead of KLU. At the three corners it gave `rate_error` of +0.063 (typical), +0.059 (slow) and -0.248 counts (fast), with `ftap_count_error` 0, from `signoff sim signoff/sawquell.toml tb_counter_rate --corner CORNER` at the commit that made the change. The crossings were not rerun with it.
