@@ -283,7 +283,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-option klu
+* The default sparse solver: with KLU the operating point was not found at slow
+* and fast (failure note "Transistor loop operating point under KLU").
 optran 1 1 1 0 0 0
 save v(xdut.core_p) v(xdut.core_n) v(xdut.fdiv_i)
 tran 2.5p 16n 0 2.5p

@@ -10,4 +10,4 @@ The same operating point converges with ngspice's default sparse solver, where s
 
 ## Fix
 
-The transistor decks of the `loop` bench use the default solver.
+The transistor decks of the `loop` bench and the divider deck of the `model` bench, which failed the same way at slow and fast, use the default solver.
