@@ -133,7 +133,9 @@ pending list (``signoff/pending``) under the key given.
        The ``model`` bench starts the bias generator and the VCO (code 0,
        divide-by-2 load) from zero supply at every corner and the model applies it
        (row ``vco_start``, at most 3.5 us, the sequencer's 525-cycle bias wait).
-       «C2_FIGURES»
+       At typical it settles 2.15 us after ``en`` (``runs/model/typical``). By hand
+       at slow and -40 C the same deck gave 2.86 us, the worst seen, under the
+       sequencer's 3.5 us.
    * - C3
      - The offset current's pulse and the modulator together take the pump node
        about 0.25 V from vtune, beyond the range that the pump bench checks.
@@ -215,7 +217,10 @@ pending list (``signoff/pending``) under the key given.
      - The operating point is solved at the probe's filter voltages, and hold
        sources take the filter nodes to the settled state before the first reference
        edge; the detector starts cleared. No circuit was changed.
-     - ``lock_corners``: ``runs/loop/fast`` locked, with 10 of 10 moduli counted.
+     - ``lock_corners``: fast locked with 10 of 10 moduli counted before the PTAT
+       bias, the detector's hold input and the cascoded pump. With them the
+       settling run stops with "timestep too small" at slow and fast
+       (``runs/loop/CORNER``), and the row is pending again.
    * - R17
      - The whole transistor loop run had no recorded result.
      - low
@@ -229,5 +234,5 @@ pending list (``signoff/pending``) under the key given.
        the local-gain window and with bcs passives.
      - medium
      - The model prints the modulator's share at every corner over every band.
-     - «R18_FIGURES» The jitter row waits for the device-noise estimate
+     - 0.646 ps at typical, worst band (``runs/model/typical``). The jitter row waits for the device-noise estimate
        (pending ``sawquell:spec:jitter``).

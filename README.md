@@ -17,37 +17,42 @@ Every analog block is a transistor circuit, the modulator acts in the transistor
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet) and names the recorded run that made it. Rows that the specification states for the model, the pump bench and the logic are not built yet and are on the pending list.
+Every figure below comes from the schematics (no block is drawn yet) and names the recorded run that made it (`runs/BENCH/CORNER`, whose first line gives the date and commit). Rows that are not met are on the pending list with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| VCO lowest frequency, 64 codes, 0.3 to 0.9 V | ≤ 7.60 GHz | 7.355 | 7.388 | 7.270 | `runs/vco/CORNER` |
-| VCO highest frequency | ≥ 7.98 GHz | 8.480 | 8.677 | 8.203 | `runs/vco/CORNER` |
-| Lowest frequency at vtune 0.5 V (own row) | ≤ 7.60 GHz | 7.368 | 7.402 | 7.281 | `runs/vco/CORNER` |
-| Highest frequency at vtune 0.7 V (own row) | ≥ 7.98 GHz | 8.466 | 8.664 | 8.190 | `runs/vco/CORNER` |
-| Smallest band overlap | ≥ 10 % | 29.7 | 25.8 | 33.8 | `runs/vco/CORNER` |
-| K_VCO max / min, mean slope 0.3 to 0.9 V | ≤ 1.5 | 1.135 | 1.240 | 1.110 | `runs/vco/CORNER` |
-| Largest K_VCO | ≤ 100 MHz/V | 75.5 | 83.7 | 66.6 | `runs/vco/CORNER` |
-| Smallest K_VCO | | 66.6 | 67.5 | 60.0 | `runs/vco/CORNER` |
-| Local K_VCO at 0.35 V, min to max | | 60.4 to 67.8 | 67.0 to 80.9 | 52.4 to 62.1 | `runs/vco/CORNER` |
-| Local K_VCO at 0.6 V | | 79.6 to 93.7 | 80.5 to 96.0 | 64.7 to 79.7 | `runs/vco/CORNER` |
-| Local K_VCO at 0.85 V | | 49.2 to 64.5 | 56.1 to 63.1 | 55.1 to 68.2 | `runs/vco/CORNER` |
-| K_VCO max / min with one plain varactor | stretch, printed | 1.517 | | | `runs/vco/typical` |
-| Loop locks (`locked`: settling run, count and correction on transistors) | = 1 | 1 | 1 | no figure, see below | `runs/loop/CORNER` |
-| Settling run, frequency error over the last 40 cycles | within ±10 ppm | +0.48 | -0.87 | -0.31 | `runs/loop/CORNER` |
-| Settling run, move of the mean phase error | ≤ 5 ps | 0.19 | 0.08 | 0.20 | `runs/loop/CORNER` |
-| Settling run, vtune over the last 40 cycles | 0.3 to 0.9 V | 0.571 to 0.650 | 0.471 to 0.527 | 0.611 to 0.717 | `runs/loop/CORNER` |
-| Settling run, phase error at the start | | -316 ps | -282 ps | -335 ps | `runs/loop/CORNER` |
-| Ten transistor cycles, moduli counted right | every cycle | 9 of 9 | 9 of 9 | not run | `runs/loop/CORNER` |
-| Ten transistor cycles, integrating node, predicted and measured | same sign | +20.3 and +12.1 mV | +21.7 and +9.1 mV | not run | `runs/loop/CORNER` |
-| Supply power of the IP in the ten transistor cycles | ≤ 90 mW at typical | 16.8 mW | 13.3 mW | | `runs/loop/CORNER` |
-| Whole transistor loop, 1.5 µs from the preset (`make loop-whole`) | lock rule | not recorded: the first run, started with a 32 ps phase error, had not finished after 4 hours on one thread | | | `runs/loop-whole/typical` |
+| VCO lowest frequency, 64 codes, 0.3 to 0.9 V | ≤ 7.60 GHz | 7.356 | 7.371 | 7.293 | `runs/vco/CORNER` (transistors) |
+| VCO highest frequency | ≥ 7.98 GHz | 8.480 | 8.662 | 8.234 | `runs/vco/CORNER` |
+| Lowest frequency at vtune 0.5 V (own row) | ≤ 7.60 GHz | 7.368 | 7.385 | 7.305 | `runs/vco/CORNER` |
+| Highest frequency at vtune 0.7 V (own row) | ≥ 7.98 GHz | 8.467 | 8.648 | 8.220 | `runs/vco/CORNER` |
+| Smallest band overlap | ≥ 10 % | 29.5 | 25.8 | 34.3 | `runs/vco/CORNER` |
+| K_VCO max / min, mean slope 0.3 to 0.9 V | ≤ 1.5 | 1.134 | 1.178 | 1.120 | `runs/vco/CORNER` |
+| Largest and smallest K_VCO, mean slope | ≤ 100 MHz/V | 75.6 and 66.7 | 83.6 and 71.0 | 67.6 and 60.3 | `runs/vco/CORNER` |
+| Local K_VCO at 0.35, 0.45, 0.6, 0.75 and 0.85 V, lowest and highest (own rows) | 55 to 90 MHz/V | 49.9 to 94.4 | 57.4 to 94.4 | 50.3 to 77.2 | `runs/vco/CORNER`; pending |
+| vtune that holds codes 0, 31 and 63 from -40 to 125 °C (own row) | ≤ 0.15 V | 0.105 | 0.670 | 0.576 | `runs/vco/CORNER`; pending |
+| K_VCO max / min with one plain varactor | stretch, printed | 1.513 | | | `runs/vco/typical` |
+| Reference spur, worst of vtune 0.35, 0.4, 0.8 and 0.85 V | ≤ -40 dBc | -54.5 | -58.7 | -50.5 | `runs/pump/CORNER` (transistors) |
+| Pump charge gain over the design gain, same four points (own row) | 0.93 to 1.11 | 0.977 to 1.005 | 0.889 to 0.985 | 0.958 to 0.975 | `runs/pump/CORNER`; pending |
+| Loop bandwidth, lowest and highest over 64 bands and five vtune points | 1.0 to 2.0 MHz | 0.9996 to 1.656 | see pending | see pending | `runs/model/CORNER` (model) |
+| Phase margin, lowest | ≥ 55° | 60.9 | see pending | see pending | `runs/model/CORNER` |
+| Cold start to 10 ppm, worst of N = 25.334, 25.9 and 26.6 | ≤ 25 µs | 21.24 | see pending | see pending | `runs/model/CORNER` |
+| Fractional spur near an integer ratio | stretch, ≤ -45 dBc | -74.2 | | | `runs/model/typical` |
+| Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.646 ps | | | `runs/model/typical` |
+| Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.15 | | | `runs/model/typical` (transistors) |
+| Loop locks (`locked`) | = 1 | «LOOP_T» | stops | stops | `runs/loop/CORNER`; pending at slow and fast |
+| Supply power in the ten transistor cycles | ≤ 90 mW at typical | «POWER_T» | | | `runs/loop/typical` |
+| Logic bench failures | 0 | 8: the cases that need the corner files not recorded yet | | | `tools/bench_logic` on `tests/cases/`; pending |
+| Unknown logic outputs after reset | 0 | 0 | | | `tools/bench_logic` |
+| Counter count error, 8 gates | 0 | 0 | 0 | 0 | `runs/counter/CORNER` (transistors) |
+| Counter over 8 reference cycles with VCO, divide-by-2 and MMD at 16, less 128 N (own row) | ±1 count | +0.063 | +0.059 | -0.248 | by hand after the solver change (failure note on the counter rate bench) |
+| Monitor thresholds, rising and falling (own rows) | 0.83 to 0.87 and 0.33 to 0.37 V | 0.858 and 0.342 | 0.851 and 0.341 | 0.863 and 0.344 | `runs/monitor/CORNER` (transistors) |
+| Whole transistor loop, 1.5 µs from the preset (`make loop-whole`) | lock rule | stopped before its end, no figure | | | `runs/loop-whole/typical` |
 
-At fast the settling run locks, but the ten transistor cycles do not start, because the operating point of the whole transistor deck does not converge at the settled filter voltages (failure note "Transistor loop operating point at the fast corner"). `lock_corners` is on the pending list for that reason. From the 300 ps start, the 40-cycle frequency error of the typical settling run stays within 10 ppm from about 2.2 µs on.
+The slow and fast columns of the `vco` rows come from the eleven-voltage records with 2 ns of settling, the typical column from the present bench (eight voltages, 0.6 ns), so the local gains at typical carry up to 8 % of settling error. The model's slow and fast figures and the whole-run record are still to be recorded, and the pending list says which rows fail where. At slow and fast the `loop` bench's settling run stops with "timestep too small" since the PTAT bias, the detector's hold input and the cascoded pump came in (failure note "Transistor loop operating point under KLU").
 
 The `vco` bench (`tools/bench_vco`) runs all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, and takes the frequency after 0.6 ns of settling. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. The varactor gates carry a start-up offset that decays in about 1.5 ns: at codes 0, 31 and 63 at typical the slopes after 0.6 ns came within 8 % of those after 5 ns, and within 2.8 % after 2 ns (failure note "VCO bench start and vtune steps settle slowly"). We settle 0.6 ns because CI cannot afford the 2 ns sweep in both the `vco` and the `model` bench, so the local-gain figures carry that 8 %. The drift decks settle 2 ns and run codes 0, 31 and 63 at 0.50, 0.60 and 0.70 V cold and from 0.30 to 0.90 V in 0.1 V steps hot, and the conventional bank is swept at 0.30, 0.60 and 0.90 V at typical only. Both run beside the main sweep, so the bench uses three cores. The records in `runs/vco/` were made on eleven voltages with 2 ns of settling; the eight-voltage sweep with 2 ns gave every figure of `runs/vco/typical` to the last printed digit.
 
-The `loop` bench takes 30 to 34 minutes (15 of them the settling run, 11 to 15 the ten transistor cycles). `runs/README.md` lists the command behind each folder.
+The `loop` bench takes 35 to 50 minutes a corner beside other runs, the `model` bench about 50 (its start-up run is the longest lane), the `pump` bench about 25 and each mismatch sample about 8. `runs/README.md` lists the command behind each folder.
 
 ![Tuning curves at typical](doc/plots/tuning_typical.png)
 
