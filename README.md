@@ -39,8 +39,8 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Fractional spur near an integer ratio | stretch, ≤ -45 dBc | -74.2 | | | `runs/model/typical` |
 | Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.646 ps | | | `runs/model/typical` |
 | Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.15 | | | `runs/model/typical` (transistors) |
-| Loop locks (`locked`) | = 1 | «LOOP_T» | stops | stops | `runs/loop/CORNER`; pending at slow and fast |
-| Supply power in the ten transistor cycles | ≤ 90 mW at typical | «POWER_T» | | | `runs/loop/typical` |
+| Loop locks (`locked`) | = 1 | 1 (ten cycles: 10 of 10 moduli, integrating node +21.7 mV predicted, +23.7 mV measured) | stops | stops | `runs/loop/CORNER`; pending at slow and fast |
+| Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.1 mW | | | `runs/loop/typical` |
 | Logic bench failures | 0 | 8: the cases that need the corner files not recorded yet | | | `tools/bench_logic` on `tests/cases/`; pending |
 | Unknown logic outputs after reset | 0 | 0 | | | `tools/bench_logic` |
 | Counter count error, 8 gates | 0 | 0 | 0 | 0 | `runs/counter/CORNER` (transistors) |
