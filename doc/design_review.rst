@@ -159,8 +159,8 @@ pending list (``signoff/pending``) under the key given.
      - Local K_VCO between 0.4 and 0.8 V ran 48 to 102 MHz/V across the corners, so
        the bandwidth would run from 0.96 to 2.0 MHz.
      - high
-     - Three attempts at the varactor blocks (failure note "Local K_VCO across the
-       monitor's window"); none raised the lowest slope at every corner, and the first
+     - Three attempts at the varactor blocks (failure note "Local K_VCO outside 58 to
+       88 MHz/V"); none raised the lowest slope at every corner, and the first
        blocks are kept. The bench measures the local gain at 0.35, 0.45, 0.6, 0.75
        and 0.85 V as slopes over ±50 mV between measured points, and the model judges
        every band at those points.
