@@ -7,38 +7,12 @@
 #include <string>
 #include <vector>
 
+#include "checks.hpp"
 #include "measure.hpp"
 
 using namespace sawquell;
 
 namespace {
-
-int failures = 0;
-int checks = 0;
-
-void check(bool condition, const std::string& what) {
-    ++checks;
-    if (!condition) {
-        ++failures;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
-
-void near(double value, double expected, double tolerance, const std::string& what) {
-    bool ok = std::fabs(value - expected) <= tolerance;
-    if (!ok) std::printf("     %s: got %.9g, expected %.9g\n", what.c_str(), value, expected);
-    check(ok, what);
-}
-
-void throws(const std::function<void()>& action, const std::string& what) {
-    bool thrown = false;
-    try {
-        action();
-    } catch (const MeasureError&) {
-        thrown = true;
-    }
-    check(thrown, what);
-}
 
 struct Sampled {
     std::vector<double> time, value;

@@ -9,36 +9,16 @@
 
 #include "model_file.hpp"
 
+#include "checks.hpp"
 using namespace sawquell;
 using Complex = std::complex<double>;
 
 namespace {
 
-int failures = 0;
-int checks = 0;
-
-void check(bool condition, const std::string& what) {
-    ++checks;
-    if (!condition) {
-        ++failures;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
-
-void near(double value, double expected, double relative, const std::string& what) {
+void near_relative(double value, double expected, double relative, const std::string& what) {
     bool ok = std::fabs(value - expected) <= relative * std::fabs(expected);
     if (!ok) std::printf("     %s: got %.9g, expected %.9g\n", what.c_str(), value, expected);
     check(ok, what);
-}
-
-void throws(const std::function<void()>& action, const std::string& what) {
-    bool thrown = false;
-    try {
-        action();
-    } catch (const MeasureError&) {
-        thrown = true;
-    }
-    check(thrown, what);
 }
 
 const double two_pi = 6.283185307179586;
@@ -61,19 +41,19 @@ void test_filter_values() {
     std::vector<Complex> out{filter.out_admittance(376e-15), filter.out_admittance(313e-15),
                              filter.out_admittance(340e-15)};
     auto values = filter_values(filter.out_hz, out, filter.in_hz, filter.in_admittance(), filter.ratio());
-    near(values.r1_ohm, 8200, 1e-9, "R1 from the C1 node and the pump node");
-    near(values.c1_f, 94e-12, 1e-9, "C1");
-    near(values.c2_f, 2.1e-12, 1e-9, "C2 under the much larger C1 branch");
-    near(values.r3_ohm, 34800, 1e-9, "R3");
-    near(values.c3_f, 376e-15, 1e-9, "C3 is the largest over the codes");
-    near(values.c3_min_f, 313e-15, 1e-9, "smallest C3");
+    near_relative(values.r1_ohm, 8200, 1e-9, "R1 from the C1 node and the pump node");
+    near_relative(values.c1_f, 94e-12, 1e-9, "C1");
+    near_relative(values.c2_f, 2.1e-12, 1e-9, "C2 under the much larger C1 branch");
+    near_relative(values.r3_ohm, 34800, 1e-9, "R3");
+    near_relative(values.c3_f, 376e-15, 1e-9, "C3 is the largest over the codes");
+    near_relative(values.c3_min_f, 313e-15, 1e-9, "smallest C3");
     check(values.c3_largest == 0, "code of the largest C3, first");
 
     // the same codes in the other order
     std::vector<Complex> reversed(out.rbegin(), out.rend());
     values = filter_values(filter.out_hz, reversed, filter.in_hz, filter.in_admittance(), filter.ratio());
-    near(values.c3_f, 376e-15, 1e-9, "largest C3 with the codes reversed");
-    near(values.c3_min_f, 313e-15, 1e-9, "smallest C3 with the codes reversed");
+    near_relative(values.c3_f, 376e-15, 1e-9, "largest C3 with the codes reversed");
+    near_relative(values.c3_min_f, 313e-15, 1e-9, "smallest C3 with the codes reversed");
     check(values.c3_largest == 2, "code of the largest C3, last");
 
     // frequencies swapped between the two analyses must not pass as the same filter

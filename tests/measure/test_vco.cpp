@@ -6,39 +6,13 @@
 #include <string>
 #include <vector>
 
+#include "checks.hpp"
 #include "measure.hpp"
 #include "vco.hpp"
 
 using namespace sawquell;
 
 namespace {
-
-int failures = 0;
-int checks = 0;
-
-void check(bool condition, const std::string& what) {
-    ++checks;
-    if (!condition) {
-        ++failures;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
-
-void near(double value, double expected, double tolerance, const std::string& what) {
-    bool ok = std::fabs(value - expected) <= tolerance;
-    if (!ok) std::printf("     %s: got %.9g, expected %.9g\n", what.c_str(), value, expected);
-    check(ok, what);
-}
-
-void throws(const std::function<void()>& action, const std::string& what) {
-    bool thrown = false;
-    try {
-        action();
-    } catch (const MeasureError&) {
-        thrown = true;
-    }
-    check(thrown, what);
-}
 
 // The vco bench's sweep: every gain point lies halfway between two columns
 const std::vector<double> grid{0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80, 0.90};
