@@ -164,10 +164,12 @@ pending list (``signoff/pending``) under the key given.
        blocks are kept. The bench measures the local gain at 0.35, 0.45, 0.6, 0.75
        and 0.85 V as slopes over ±50 mV between measured points, and the model judges
        every band at those points.
-     - Rows ``kvco_local_min`` and ``kvco_local_max``: 57.9 to 90.3 MHz/V at typical, 57.4 to 94.4 at slow and
-       50.3 to 77.2 at fast (``runs/vco/CORNER``, eleven voltages; the bench now
-       sweeps eight, which gave the same figures at typical). Both rows stay pending
-       with these best figures.
+     - Rows ``kvco_local_min`` and ``kvco_local_max``: 49.9 to 94.4 MHz/V at typical with 0.6 ns of settling a
+       point (``runs/vco/typical``; 57.9 to 90.3 with 2 ns), 57.4 to 94.4 at slow and
+       50.3 to 77.2 at fast with 2 ns (``runs/vco/CORNER``). Both rows stay pending
+       with these best figures. The model's bandwidth runs 0.9996 to 1.656 MHz at
+       typical and 0.854 to 1.680 MHz at slow (``runs/model/CORNER``), so
+       ``loop_bw_low`` misses.
    * - R12
      - At a fixed code vtune had to move 0.33 to 0.43 V from -40 to 125 C.
      - high
