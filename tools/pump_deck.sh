@@ -206,10 +206,9 @@ wrdata ${deck%.sp}.txt v(ref_i) v(div_i) v(up) v(dn) current v(pump_out) v(vtune
 DECK
 }
 
-# Runs the deck at one vtune and prints its figures; the design gain is the
-# corner's Icp R1 over its R1, so pump_filter_values must have run first
 # Balance at a constant lag, taken over the last half of each short run; sets
-# period, half, design and lag for the caller
+# period, half, design and lag for the caller. The design gain is the corner's
+# Icp R1 over its R1, so pump_filter_values must have run first.
 pump_balance() {  # vtune name
     local vtune=$1 name=$2 round correction
     : "${filter_r1:?pump_filter_values first}"
@@ -239,11 +238,18 @@ pump_spur() {  # vtune [name]
     pump_pattern "${name}_pattern.txt"
     pump_deck "${name}_spur.sp" "$vtune" "$lag" "${name}_pattern.txt"
     run_ngspice "${name}_spur.sp" "${name}_spur.log"
-    "$measure" pump "${name}_spur.txt" --ref "v(ref_i):$half" --div "v(div_i):$half" --up "v(up):$half" \
+    pump_figures "${name}_spur.txt"
+}
+
+# Figures of one pattern run, with half, period from pump_balance
+pump_figures() {  # waves
+    "$measure" pump "$1" --ref "v(ref_i):$half" --div "v(div_i):$half" --up "v(up):$half" \
         --dn "v(dn):$half" --current current --node "v(pump_out)" --vtune "v(vtune)" \
         --integrating "v(xfilter.c1top)" --period "$period" --skip $pump_warm --kvco $pump_kvco
 }
 
+# Runs the deck at one vtune and prints its figures, the gain taken between
+# two pattern runs either side of the balance
 pump_charge() {  # vtune [name]
     local vtune=$1 name=${2:-pump_$1} period half design lag
     pump_balance "$vtune" "$name" || return 1
@@ -259,9 +265,7 @@ pump_charge() {  # vtune [name]
         pump_deck "${name}_$side.sp" "$vtune" "$(awk -v l="$lag" -v s=$sign -v d=$pump_step_ps 'BEGIN { print l + s * d }')" \
             "${name}_pattern.txt" "$node_shift"
         run_ngspice "${name}_$side.sp" "${name}_$side.log"
-        "$measure" pump "${name}_$side.txt" --ref "v(ref_i):$half" --div "v(div_i):$half" --up "v(up):$half" \
-            --dn "v(dn):$half" --current current --node "v(pump_out)" --vtune "v(vtune)" \
-            --integrating "v(xfilter.c1top)" --period "$period" --skip $pump_warm --kvco $pump_kvco > "${name}_$side.fig"
+        pump_figures "${name}_$side.txt" > "${name}_$side.fig"
     done
     "$measure" gain "${name}_low.fig" "${name}_high.fig" --design "$design"
 }
