@@ -1,10 +1,10 @@
 // Logic bench cases around the loop model
 #include "logic_bench.hpp"
 
-#include <optional>
 #include <cmath>
 #include <cstdio>
 #include <functional>
+#include <optional>
 #include <vector>
 
 #include "runs.hpp"
