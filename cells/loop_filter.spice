@@ -2,17 +2,17 @@
 .subckt loop_filter in out vpre pre vss cvco=60f
 
 * The VCO's tuning-input capacitance (cvco, default 60 fF) is part of C3. Override
-* it on the instance; the MIM part of C3 shrinks so that C3 stays near C2/8.
-.param c3total=262f cwout=10f c3side={sqrt((c3total-cvco-cwout)/1.5e-15)*1e-6}
+* it on the instance; the MIM part of C3 shrinks so that the R3 C3 pole stays put.
+.param c3total=222f cwout=10f c3side={sqrt((c3total-cvco-cwout)/1.5e-15)*1e-6}
 
 * zero and main pole
-xr1 in c1top vss rppd w=1u l=31.6u ; R1 8.2 kOhm
-xc1 c1top vss cap_cmim w=62.6u l=62.6u m=16 ; C1 94 pF in 16 units
-xc2 in vss cap_cmim w=37.4u l=37.4u ; C2 2.1 pF, C1/C2 of 45
+xr1 in c1top vss rppd w=1u l=37.3u ; R1 9.7 kOhm, Icp R1 centres the bandwidth on 1.4 MHz
+xc1 c1top vss cap_cmim w=57.6u l=57.6u m=16 ; C1 80 pF in 16 units, zero kept where it was
+xc2 in vss cap_cmim w=29.4u l=29.4u ; C2 1.3 pF, C1/C2 of 61 for margin at the top of the range
 
 * third pole at 12 x the 1.4 MHz bandwidth
-xr3 in out vss rppd w=1u l=134.2u ; R3 34.8 kOhm, pole at 16.8 MHz with the switch and wire loads
-xc3 out vss cap_cmim w={c3side} l={c3side} ; 192 fF with cvco of 60 fF
+xr3 in out vss rppd w=1u l=158.4u ; R3 41 kOhm, pole at 16.8 MHz with the switch and wire loads
+xc3 out vss cap_cmim w={c3side} l={c3side} ; 152 fF with cvco of 60 fF
 
 * Precharge to vpre at both ends of R1. The switch on in also carries the
 * pump's 80 uA offset while pre is high, so it is wide to keep that drop near 10 mV.
