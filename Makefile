@@ -64,6 +64,7 @@ test: $(MEASURE_TESTS) $(MODEL_TESTS)
 	@for program in $(MEASURE_TESTS) $(MODEL_TESTS); do echo "$$program"; $$program || exit 1; done
 	tests/rtl/run_mash111.sh
 	tests/crossings/test_record_crossing.sh
+	tests/tools/test_deck_key.sh
 	$(MAKE) --no-print-directory logic-test
 	$(MAKE) --no-print-directory mash-test
 
