@@ -24,7 +24,7 @@ COSIM := build/cosim/sawquell_mash111_cosim.vvp build/cosim/sawquell_mmd_model.s
 COSIM_SOURCES := rtl/sawquell_mash111.sv rtl/sawquell_mash111_cosim.sv benches/loop/sawquell_mmd_model.v \
                  benches/loop/build_cosim.sh
 
-.PHONY: all tools cosim model test logic-test mash-test loop vco loop-whole record-vco record-loop record-model crossings plots signoff clean
+.PHONY: all tools cosim model test logic-test mash-test loop vco loop-whole record-vco record-loop record-block record-model crossings plots signoff clean
 
 all: tools cosim model
 
@@ -117,6 +117,11 @@ record-vco: all
 record-loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER) | tee build/loop-$(CORNER).log
 	tools/record loop $(CORNER) build/signoff/loop-$(CORNER)/spec/loop/$(CORNER) build/loop-$(CORNER).log
+
+# A block bench at one corner, for example BENCH=tb_pump
+record-block: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/signoff/$(BENCH)-$(CORNER) | tee build/$(BENCH)-$(CORNER).log
+	tools/record $(BENCH) $(CORNER) build/signoff/$(BENCH)-$(CORNER)/spec/$(BENCH)/$(CORNER) build/$(BENCH)-$(CORNER).log
 
 # Model bench at one corner, its parameter file kept for the logic bench as
 # tests/cases/model_NAME.params; TEMP=cold or TEMP=hot runs it at -40 or 125 C

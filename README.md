@@ -33,6 +33,7 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | K_VCO max / min with one plain varactor | stretch, printed | 1.513 | | | `runs/vco/typical` |
 | Reference spur, worst of vtune 0.35, 0.4, 0.8 and 0.85 V | ≤ -40 dBc | -54.5 | -58.7 | -50.5 | `runs/pump/CORNER` (transistors) |
 | Pump charge gain over the design gain, same four points (own row) | 0.93 to 1.11 | 0.977 to 1.005 | 0.889 to 0.985 | 0.958 to 0.975 | `runs/pump/CORNER`; pending |
+| Pump up against down current, pump node 0.25 to 0.95 V (own row) | ≤ 3 % | 0.26 | 0.27 | 0.11 | `runs/tb_pump/CORNER` (transistors) |
 | Loop bandwidth, lowest and highest over 64 bands and five vtune points | 1.0 to 2.0 MHz | 0.9996 to 1.656 | 0.854 to 1.680 | not measured | `runs/model/CORNER` (model) |
 | Phase margin, lowest | ≥ 55° | 60.9 | 58.1 | not measured | `runs/model/CORNER` |
 | Cold start to 10 ppm, worst of N = 25.334, 25.9 and 26.6 | ≤ 25 µs | 21.24 | 21.55 | not measured | `runs/model/CORNER` |
@@ -69,6 +70,7 @@ The project needs `signoff`, the sign-off command installed on this machine, and
 | `make vco CORNER=slow` | the `vco` bench at one corner |
 | `make loop-whole` | the whole transistor loop at typical (hours on one thread), recorded under `runs/loop-whole/` |
 | `make record-model CORNER=slow` | the `model` bench at one corner, recorded under `runs/model/` with its parameter file in `tests/cases/` (`TEMP=cold` or `hot` for typical at -40 or 125 °C) |
+| `make record-block BENCH=tb_pump CORNER=slow` | one block bench at one corner, recorded under `runs/BENCH/CORNER` |
 | `make logic-test` | the logic's own tests (synthesis check, behavioural loop, reset) |
 | `make signoff` | `signoff run signoff/sawquell.toml`, every bench at every corner |
 | `.ci/run` | what CI runs on a clean clone |

@@ -8,6 +8,7 @@ Each folder holds the figures of one bench run at one corner, with the date and 
 | `loop/CORNER` | `make record-loop CORNER=CORNER` |
 | `loop-whole/typical` | `make loop-whole`; the run kept there was stopped before its end (`stopped.md`) |
 | `model/CORNER` | `make record-model CORNER=CORNER` |
+| `tb_pump/CORNER` | `make record-block BENCH=tb_pump CORNER=CORNER` |
 | `model/typical_cold`, `model/typical_hot` | `make record-model CORNER=typical TEMP=cold` (or `hot`), typical process and supply at -40 or 125 °C |
 | `crossings/CROSSING/BENCH` | `make crossings` (or `CROSSINGS=... BLOCK_BENCHES=...` for some of them), every block bench at the crossings of `benches/crossings/crossings.toml` |
 
