@@ -65,6 +65,7 @@ test: $(MEASURE_TESTS) $(MODEL_TESTS)
 	tests/rtl/run_mash111.sh
 	tests/crossings/test_record_crossing.sh
 	tests/tools/test_deck_key.sh
+	tests/tools/test_start_settle.sh
 	$(MAKE) --no-print-directory logic-test
 	$(MAKE) --no-print-directory mash-test
 

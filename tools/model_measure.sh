@@ -296,12 +296,90 @@ wrdata divider.txt core v(xdut.fdiv_i)
 DECK
 }
 
+# Control lines that run the start-up transient on to its settled state, checked
+# every 50 ns from tcheck to tmax (ngspice vectors set by the deck, with tseed).
+# The amplitude band is 5 % of the envelope's mean over the last 20 ns. The
+# current band is 1 % of its final value, extrapolated from three 20 ns means
+# 150 ns apart as a decaying exponential, because the bias generator still
+# creeps by about 0.03 % in 100 ns at 3 us. The run is settled once both
+# signals have stayed in their bands for 150 ns, with the envelope steady
+# within 0.5 % and the current's steps shrinking by 0.8 or less. Leaves tamp
+# and tcur (last exits from the bands), tnow, tend, envf, isupf and
+# isup_final, and sets broken on a failure.
+start_settle_lines() {
+    cat <<'LINES'
+let settled = 0
+while settled eq 0
+  let tnow = time[length(time) - 1]
+  let tend = tnow - 20e-9
+  let tmid = tnow - 150e-9
+  let tmid_start = tmid - 20e-9
+  let tfirst = tnow - 300e-9
+  let tfirst_start = tfirst - 20e-9
+  let envf = -1
+  let envb = -1
+  let isupf = -1
+  let isupm = -1
+  let isupb = -1
+  meas tran envf avg v(envelope) from=$&tend to=$&tnow
+  meas tran envb avg v(envelope) from=$&tmid_start to=$&tmid
+  meas tran isupf avg v(isupply) from=$&tend to=$&tnow
+  meas tran isupm avg v(isupply) from=$&tmid_start to=$&tmid
+  meas tran isupb avg v(isupply) from=$&tfirst_start to=$&tfirst
+  if envf le 0 or envb le 0 or isupf le 0 or isupm le 0 or isupb le 0
+    echo "error: settling checks not measured at $&tnow s"
+    let broken = 1
+    let settled = 1
+  else
+    let ratio = -1
+    if abs(isupf - isupm) le 1e-5 * isupf
+      let ratio = 0
+    else
+      if isupm ne isupb
+        let ratio = (isupf - isupm) / (isupm - isupb)
+      end
+    end
+    let isup_final = isupf
+    if ratio gt 0 and ratio lt 1
+      let isup_final = isupf + (isupf - isupm) * ratio / (1 - ratio)
+    end
+    let held = 0
+    let tamp = -1
+    let tcur = -1
+    * A band is searched only when the last mean lies well inside it, because
+    * a search that finds no crossing prints an error.
+    if ratio ge 0 and ratio le 0.8 and abs(envf / envb - 1) le 5e-3 and abs(isupf / isup_final - 1) le 5e-3
+      let renv = abs(v(envelope) / envf - 1)
+      let rsup = abs(v(isupply) / isup_final - 1)
+      meas tran tamp when renv=0.05 cross=last from=$&tseed to=$&tend
+      meas tran tcur when rsup=0.01 cross=last from=$&tseed to=$&tend
+      let held = tend - max(tamp, tcur)
+    end
+    if tamp gt 0 and tcur gt 0 and held ge 150e-9
+      let settled = 1
+    else
+      let tcheck = tcheck + 50e-9
+      if tcheck gt tmax
+        echo "error: the VCO has not settled by $&tmax s"
+        let broken = 1
+        let settled = 1
+      else
+        delete all
+        stop when time > $&tcheck
+        resume
+      end
+    end
+  end
+end
+delete all
+LINES
+}
+
 # VCO start-up from zero supply with the bias generator. The supplies ramp
 # from zero in 1 us and en rises with them through a kit buffer, or with an
 # edge at en_at seconds; band code 0 starts slowest. The run stops once the
-# VCO is settled (its supply current moved by 0.1 % or less and its amplitude
-# by 0.5 % or less over the last 300 ns), checked every 100 ns from 1.5 us to
-# 6 us after en starts. Prints "start_figure NAME VALUE" lines, times from en.
+# VCO is settled (start_settle_lines), checked from 1.5 us to 6 us after en
+# starts. Prints "start_figure NAME VALUE" lines, times from en.
 vco_start_deck() {  # deck [en_at]
     local en_at=${2:-0} en_source tseed
     if awk -v t="$en_at" 'BEGIN { exit !(t > 0) }'; then
@@ -357,8 +435,8 @@ cw_divn divn 0 20f
 * Transient analysis has no noise, and the symmetric tank would stay at rest. A
 * 1 uA tone near the tank frequency stands in for it from 0.6 us or the en
 * edge, before the core can oscillate. The start times moved by under 3 ns
-* with a 10 nA tone from time zero, and the tank grew about 0.4 us after the
-* tone at typical, with steps of about 40 ps until then.
+* with a 10 nA tone from time zero. At typical the steps stay at 0.2 ns until
+* the tank starts to grow at about 0.85 us, so a later tone would save no time.
 iseed outp outn sin(0 1u 7.5g $tseed)
 
 * probes through 2 ns: mean of |v(outp) - v(outn)| and the VCO supply current
@@ -376,9 +454,10 @@ csupply isupply 0 2p
 set num_threads=1
 save v(outp) v(outn) v(envelope) v(isupply) i(vmeter_vco) i(vmeter_div)
 
-* The 0.2 ns step limit applies only before the tone. From then on the error
-* control keeps steps near 6 ps, and a run at 2.5 ps gave start times within
-* 12 ns and an amplitude within 0.3% of these.
+* Once the tank oscillates the error control keeps steps near 6 ps, and a run
+* at 2.5 ps gave start times within 12 ns and an amplitude within 0.3% of
+* these. Those steps take most of the run, so it stops as soon as both bands
+* have held for 150 ns.
 let tseed = $tseed
 let ten = $en_at
 let tmax = ten + 6e-6
@@ -387,43 +466,7 @@ let broken = 0
 stop when time > \$&tcheck
 tran 200p \$&tmax 0 200p
 
-* settled: supply current and envelope over the last 20 ns against 300 ns earlier
-let settled = 0
-while settled eq 0
-  let tnow = time[length(time) - 1]
-  let tend = tnow - 20e-9
-  let tback = tend - 300e-9
-  let tback_end = tnow - 300e-9
-  let envf = -1
-  let isupf = -1
-  let envb = -1
-  let isupb = -1
-  meas tran envf avg v(envelope) from=\$&tend to=\$&tnow
-  meas tran isupf avg v(isupply) from=\$&tend to=\$&tnow
-  meas tran envb avg v(envelope) from=\$&tback to=\$&tback_end
-  meas tran isupb avg v(isupply) from=\$&tback to=\$&tback_end
-  if envf le 0 or isupf le 0 or envb le 0 or isupb le 0
-    echo "error: settling checks not measured at \$&tnow s"
-    let broken = 1
-    let settled = 1
-  else
-    if abs(isupf/isupb - 1) le 1e-3 and abs(envf/envb - 1) le 5e-3
-      let settled = 1
-    else
-      let tcheck = tcheck + 100e-9
-      if tcheck gt tmax
-        echo "error: the VCO has not settled by \$&tmax s"
-        let broken = 1
-        let settled = 1
-      else
-        delete all
-        stop when time > \$&tcheck
-        resume
-      end
-    end
-  end
-end
-delete all
+$(start_settle_lines)
 
 * final amplitude and bias currents
 let vd = v(outp) - v(outn)
@@ -449,14 +492,7 @@ if ibv lt 50e-6 or ibd lt 50e-6
   let stuck = 1
 end
 
-* last exit from the 5% band of the envelope and the 1% band of the current
-let renv = abs(v(envelope)/max(envf, 1e-3) - 1)
-let rsup = abs(v(isupply)/max(isupf, 1e-6) - 1)
-let tamp = -1
-let tcur = -1
 let tgrow = -1
-meas tran tamp when renv=0.05 cross=last from=\$&tseed to=\$&tend
-meas tran tcur when rsup=0.01 cross=last from=\$&tseed to=\$&tend
 meas tran tgrow when v(envelope)=0.02 rise=1 from=\$&tseed to=\$&tend
 if tamp lt 0 or tcur lt 0
   echo "error: settling times not measured"
