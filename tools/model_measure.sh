@@ -457,7 +457,11 @@ save v(outp) v(outn) v(envelope) v(isupply) i(vmeter_vco) i(vmeter_div)
 * Once the tank oscillates the error control keeps steps near 6 ps, and a run
 * at 2.5 ps gave start times within 12 ns and an amplitude within 0.3% of
 * these. Those steps take most of the run, so it stops as soon as both bands
-* have held for 150 ns.
+* have held for 150 ns. At typical that ended the run at 2.4 us instead of
+* 3.0 us and took a third less time, and the start-up time came out 0.6 %
+* later (2.160 us against 2.147 us when the current had to stay within 0.1 %
+* over 300 ns). The amplitude and current figures are taken at the earlier end
+* and came out 0.2 % and 0.4 % lower.
 let tseed = $tseed
 let ten = $en_at
 let tmax = ten + 6e-6

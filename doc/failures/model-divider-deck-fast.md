@@ -26,3 +26,5 @@ The divider deck now gives the same latch states as an `.ic`, which holds the no
 | fast | 237.5 ps | none; the loop bench's probe gives 239.2 ps (runs/loop/fast) |
 
 The delay is measured from the last core clock edge before each divider edge, as in the loop bench's probe, and at fast the two agree within 2 ps.
+
+With this change the whole model bench ran at fast (`runs/model/fast`, 54 minutes beside other runs), and its divider deck gave the same 237.5 ps.
