@@ -268,9 +268,10 @@ cl_clkn clkn 0 200f
 cw_ftap ftap 0 5f
 
 .ic v(vtune)=0.6 v(xdut.xfilter.c1top)=0.6 v(xdut.pump_out)=0.6
-* Latch states for the divide-by-2 and the first MMD cell, which do not find
-* an operating point from their balanced state at the cold fast corner
-.nodeset v(xdut.xdiv2.mq)=1.1 v(xdut.xdiv2.mqb)=0.6 v(xdut.core_p)=1.1 v(xdut.core_n)=0.6
+* Latch states for the divide-by-2 and the first MMD cell, held through the
+* operating point. As a nodeset they were let go at the cold fast corner, the
+* latches fell back to their balanced state, and the operating point failed.
+.ic v(xdut.xdiv2.mq)=1.1 v(xdut.xdiv2.mqb)=0.6 v(xdut.core_p)=1.1 v(xdut.core_n)=0.6
 + v(xdut.xmmd.xcell0.amp)=1.1 v(xdut.xmmd.xcell0.amn)=0.6 v(xdut.xmmd.a0p)=1.1 v(xdut.xmmd.a0n)=0.6
 
 * tank start-up kick from the operating point, with its twin for balance

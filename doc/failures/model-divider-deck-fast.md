@@ -2,12 +2,27 @@
 
 ## What was seen
 
-At fast the model bench's divider deck (the analog top level on transistors with the MMD held at 26, band code 31, filter nodes started at 0.6 V) stops before its first step. With KLU the operating point was not found. With the default solver source stepping finds it, but the transient then stops at its start with "too many iterations without convergence". The deck wrote no data, so the bench writes no parameter file at fast and every model row is unmeasured there. At typical and slow the same deck runs.
+At fast the model bench's divider deck (the analog top level on transistors with the MMD held at 26, band code 31, filter nodes started at 0.6 V) stopped before its first step. With KLU the operating point was not found. With the default solver, dynamic and true gmin stepping failed, and source stepping stopped at 1.2586 V of the 1.26 V supply with "too many iterations without convergence". The deck wrote no data, so the bench wrote no parameter file at fast and every model row was unmeasured there. At typical and slow the same deck ran.
 
 ## Cause
 
-Not found yet. The `loop` bench's probe, which is the same top level with the band and vtune of its band search and the modulator acting, does run at fast with the default solver.
+The deck gave the divide-by-2 and the first MMD cell their latch states as a `.nodeset`, as the loop bench does. ngspice lets a nodeset go after the first iterations, and in the last iterations of the failed run both latches were back in their balanced state: `mq` and `mqb` at 0.994 V, `core_p` and `core_n` both at 0.939 V, `amp` and `amn` both at 0.969 V. The CML-to-CMOS converter then sat at mid-rail, so the TSPC cells saw no valid clock level, and the iterations swung at `mod3` of the last TSPC cell (0.5545 V against 0.5547 V) and never settled. Which start the solver reaches from the nodeset depends on the rest of the deck: the loop bench's probe, with code 34, vtune at 0.685 V and the modulator driving p, converges from the same nodeset at fast. This is a fault of the way the run is started, not of the circuit.
 
-## What is left
+| Hand run of the divider deck at fast (build/divhand) | Result |
+|---|---|
+| as recorded, latch states as `.nodeset` | operating point failed in source stepping, 54 s |
+| modulus 16 instead of 26 | operating point failed in source stepping |
+| `option rshunt=1e12` added | source stepping failed as well |
+| latch states as `.ic` | ran, 6435 points in 164 s |
 
-The model rows at fast stay on the pending list until the deck runs there.
+## Fix
+
+The divider deck now gives the same latch states as an `.ic`, which holds the nodes through the operating point and lets them go at the first step. The circuit is unchanged. Hand runs of the new deck gave these divider delays against the recorded ones.
+
+| Corner | Divider delay, `.ic` (hand run) | Recorded with `.nodeset` |
+|---|---|---|
+| typical | 151.0 ps | 150.4 ps (runs/model/typical) |
+| slow | 152.1 ps | 152.3 ps (runs/model/slow) |
+| fast | 237.5 ps | none; the loop bench's probe gives 239.2 ps (runs/loop/fast) |
+
+The delay is measured from the last core clock edge before each divider edge, as in the loop bench's probe, and at fast the two agree within 2 ps.
