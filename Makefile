@@ -24,7 +24,7 @@ COSIM := build/cosim/sawquell_mash111_cosim.vvp build/cosim/sawquell_mmd_model.s
 COSIM_SOURCES := rtl/sawquell_mash111.sv rtl/sawquell_mash111_cosim.sv benches/loop/sawquell_mmd_model.v \
                  benches/loop/build_cosim.sh
 
-.PHONY: all tools cosim model test logic-test mash-test loop vco loop-whole record-vco record-loop record-block record-model crossings plots signoff clean
+.PHONY: all tools cosim model test logic-test mash-test loop vco drift loop-whole record-vco record-loop record-block record-model crossings plots signoff clean
 
 all: tools cosim model
 
@@ -97,6 +97,13 @@ vco: all
 
 loop: all
 	signoff sim $(CONFIG) loop --corner typical
+
+# The vco bench's drift decks alone, about 8 minutes a corner on one core. No row
+# reads this bench, so it goes through a configuration written here that
+# includes ours; the vco bench gives the figure that is judged.
+drift: tools
+	printf 'include = "$(CONFIG)"\nname = "sawquell-drift"\n\n[[bench]]\nname = "drift"\ncommand = "tools/bench_drift"\ncell = ["coil", "vco_core", "cap_bank", "varactor_block", "band_decoder", "div2_cml", "bias_gen"]\nminutes = 30\n' > build/drift.toml
+	signoff sim build/drift.toml drift --corner $(CORNER) --out build/signoff/drift-$(CORNER) | tee build/drift-$(CORNER).log
 
 # Whole transistor loop at typical, hours on one thread; its figures are recorded.
 # The run is longer than the loop bench's time-out, so it goes through a
