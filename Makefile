@@ -98,7 +98,7 @@ vco: all
 loop: all
 	signoff sim $(CONFIG) loop --corner typical
 
-# The vco bench's drift decks alone, about 8 minutes a corner on one core. No row
+# The vco bench's drift decks alone, about 5 minutes a corner on one core. No row
 # reads this bench, so it goes through a configuration written here that
 # includes ours; the vco bench gives the figure that is judged.
 drift: tools

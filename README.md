@@ -68,7 +68,7 @@ The project needs `signoff`, the sign-off command installed on this machine, and
 | `make loop` | builds everything and runs the main job, the `loop` bench at typical |
 | `make test` | builds and runs the project's own tests |
 | `make vco CORNER=slow` | the `vco` bench at one corner |
-| `make drift CORNER=slow` | the `vco` bench's drift decks alone (`tools/bench_drift`), about 8 minutes a corner, with the VCO current cold and hot |
+| `make drift CORNER=slow` | the `vco` bench's drift decks alone (`tools/bench_drift`), about 5 minutes a corner, with the VCO current cold and hot |
 | `make loop-whole` | the whole transistor loop at typical (hours on one thread), recorded under `runs/loop-whole/` |
 | `make record-model CORNER=slow` | the `model` bench at one corner, recorded under `runs/model/` with its parameter file in `tests/cases/` (`TEMP=cold` or `hot` for typical at -40 or 125 °C) |
 | `make record-block BENCH=tb_pump CORNER=slow` | one block bench at one corner, recorded under `runs/BENCH/CORNER` |
