@@ -241,6 +241,10 @@ DECK
 # the loop bench's probe: the delay from a core clock edge to the divider
 # output that feeds the detector. Writes divider.txt.
 model_divider_deck() {  # deck
+    local bias_nodes
+    vco_bias_point divider_bias || return 1
+    bias_nodes=$(awk -F' = ' '$1 ~ /^xbias\.[A-Za-z0-9_.]+$/ { printf "%s v(xdut.%s)=%s", (count++ ? "\n+" : ".ic"), $1, $2 }
+        END { if (!count) exit 1; print "" }' divider_bias.nodes) || { echo "model_divider_deck: no bias generator nodes in divider_bias.nodes" >&2; return 1; }
     cat > "$1" <<DECK
 * divider delay, $SIGNOFF_CORNER
 .include $SIGNOFF_HEADER
@@ -273,6 +277,10 @@ cw_ftap ftap 0 5f
 * latches fell back to their balanced state, and the operating point failed.
 .ic v(xdut.xdiv2.mq)=1.1 v(xdut.xdiv2.mqb)=0.6 v(xdut.core_p)=1.1 v(xdut.core_n)=0.6
 + v(xdut.xmmd.xcell0.amp)=1.1 v(xdut.xmmd.xcell0.amn)=0.6 v(xdut.xmmd.a0p)=1.1 v(xdut.xmmd.a0n)=0.6
+* The bias generator's nodes from its own operating point, held through this
+* one. At typical and 125 C the solve lost the PTAT copy's collector and
+* failed without them.
+$bias_nodes
 
 * tank start-up kick from the operating point, with its twin for balance
 xkick xdut.vco_p kick 0 0 sg13_lv_nmos w=16u l=0.13u
@@ -287,6 +295,10 @@ option numdgt=12
 * The default sparse solver: with KLU the operating point was not found at slow
 * and fast (failure note "Transistor loop operating point under KLU").
 optran 1 1 1 0 0 0
+* A 1 GOhm shunt on every node gives the TSPC cells' and the detector's
+* dynamic nodes a path during source stepping; without it the solve failed at
+* slow and -40 C. It moves no delay of the 16 ns run.
+option rshunt=1e9
 save v(xdut.core_p) v(xdut.core_n) v(xdut.fdiv_i)
 tran 2.5p 16n 0 2.5p
 let core = v(xdut.core_p) - v(xdut.core_n)

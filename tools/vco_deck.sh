@@ -21,7 +21,7 @@ vco_stop_long_ns=2.85
 # this corner, with those blocks as its loads. The sweeps then take these
 # values from DC sources, which costs a third less time a step than carrying
 # the generator through every transient. Sets bias_vco, bias_div, bias_vhalf
-# and bias_vfix.
+# and bias_vfix, and leaves every node voltage in NAME.nodes.
 vco_bias_point() {  # [deck name, default bias_point]
     local name=${1:-bias_point}
     cat > "$name.sp" <<DECK
@@ -53,6 +53,7 @@ xdiv outp outn divp divn ibias_div vdd 0 div2_cml
 .control
 set num_threads=1
 op
+print all > $name.nodes
 echo "bias_vco $&i(vmeter_vco)"
 echo "bias_div $&i(vmeter_div)"
 echo "bias_vhalf $&v(vhalf)"
