@@ -191,7 +191,7 @@ pending list (``signoff/pending``) under the key given.
      - ``ref_spur`` and ``ref_spur_mismatch``: the worst of the four points is -54.5 dBc at
        typical, -58.7 dBc at slow and -50.5 dBc at fast against at most -40 dBc
        (``runs/pump/CORNER``). A mismatch sample runs the pattern once at the
-       balanced lag and judges the spur alone.
+       balanced lag, at 0.40 and 0.80 V only, and judges the spur alone.
    * - R14
      - In the ten transistor cycles the integrating node moved 0.6 of the charge
        predicted over C1 + C2.

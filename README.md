@@ -53,7 +53,7 @@ The slow and fast columns of the `vco` rows come from the eleven-voltage records
 
 The `vco` bench (`tools/bench_vco`) runs all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, and takes the frequency after 0.6 ns of settling. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. The varactor gates carry a start-up offset that decays in about 1.5 ns: at codes 0, 31 and 63 at typical the slopes after 0.6 ns came within 8 % of those after 5 ns, and within 2.8 % after 2 ns (failure note "VCO bench start and vtune steps settle slowly"). The `vco` and `model` benches share one sweep at each corner of a signoff run: the first bench to reach it runs it, the other waits and reads its waves, and `tools/deck_key` checks that the two decks and the cells they reach are the same. We still settle 0.6 ns, because the 2 ns sweep would be the longest lane of CI, so the local-gain figures carry that 8 %. The drift decks settle 2 ns and run codes 0, 31 and 63 at 0.50, 0.60 and 0.70 V cold and from 0.30 to 0.90 V in 0.1 V steps hot, and the conventional bank is swept at 0.30, 0.60 and 0.90 V at typical only. Both run beside the main sweep, so the bench uses three cores. The records in `runs/vco/` were made on eleven voltages with 2 ns of settling; the eight-voltage sweep with 2 ns gave every figure of `runs/vco/typical` to the last printed digit.
 
-The `loop` bench takes 35 to 50 minutes a corner beside other runs, the `model` bench about 40 (its 64-code sweep and its start-up run are the longest lanes), the `pump` bench about 25 and each mismatch sample about 8. `runs/README.md` lists the command behind each folder.
+The `loop` bench takes 35 to 50 minutes a corner beside other runs, the `model` bench about 40 (its 64-code sweep and its start-up run are the longest lanes), the `pump` bench about 25 and each mismatch sample, which runs 0.40 and 0.80 V only, about 5. `runs/README.md` lists the command behind each folder.
 
 ![Tuning curves at typical](doc/plots/tuning_typical.png)
 

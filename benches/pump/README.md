@@ -24,7 +24,7 @@ Each point's figures are printed with the prefix `at_0v35_` and so on. `charge_g
 | `up_at_peak_ua` | current into the filter 60 ps before the node's highest point, where the up source works alone |
 | `sink_at_trough_ua` | current out of the filter 60 ps before the node's lowest point |
 | `vtune_ripple_uv` | vtune component at 150 MHz over the measured cycles, after a straight line is removed; the larger of the two runs |
-| `ref_spur_dbc` | sideband of that ripple on the VCO with the 100 MHz/V ceiling, 20 log(K V / 2 f_ref); row `ref_spur` and, over 10 mismatch samples, `ref_spur_mismatch` |
+| `ref_spur_dbc` | sideband of that ripple on the VCO with the 100 MHz/V ceiling, 20 log(K V / 2 f_ref); row `ref_spur` and, over 10 mismatch samples, `ref_spur_mismatch`. A sample runs the pattern once at the balanced lag at 0.40 and 0.80 V only, the ends of the lock window; the nominal spur at typical is worst at 0.80 V |
 | `lag_ps` | the balanced lag of the divider behind the reference |
 
 The spur is taken at the VCO. At the core clock, after the divide-by-2, it is 6 dB lower.
