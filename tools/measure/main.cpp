@@ -12,6 +12,7 @@
 #include "measure.hpp"
 #include "model_file.hpp"
 #include "pump.hpp"
+#include "step.hpp"
 #include "vco.hpp"
 
 using namespace sawquell;
@@ -38,7 +39,10 @@ const char* usage =
     "  sqmeasure balance WAVE --ref COL:LEVEL --current COL --period S --skip N --gain A\n"
     "  sqmeasure gain LOW_FIGURES HIGH_FIGURES --design A\n"
     "  sqmeasure filter --out-hz HZ --out \"RE,IM ...\" --in-hz HZ --in RE,IM --ratio RE,IM\n"
-    "  sqmeasure params --corner NAME --source TEXT --figures FILE --pump FILE --tuning TABLE\n";
+    "  sqmeasure params --corner NAME --source TEXT --figures FILE --pump FILE (--tuning TABLE | --band-tuning TABLE)\n"
+    "  sqmeasure agreement WAVE --ratio N --reference HZ --core COL:LEVEL --ref COL:LEVEL --model STEP_FILE\n"
+    "                      [--out FILE]\n"
+    "      phase-step response of the run against the model's, rms difference over the run's peak\n";
 
 struct Probe {
     std::string column;
@@ -326,6 +330,7 @@ int main(int argc, char** argv) {
         if (command == "oscillator") return run_oscillator(argc, argv);
         if (command == "filter") return filter_command(argc, argv);
         if (command == "params") return params_command(argc, argv);
+        if (command == "agreement") return agreement_command(argc, argv);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "sqmeasure: %s\n", error.what());
         return 1;
