@@ -83,6 +83,7 @@ double mash_jitter_s(const FilterValues& filter, const LoopSettings& loop, doubl
 }
 
 LoopSweep sweep_loop(const ModelParams& params, const std::vector<double>& vtune_points) {
+    require_all_bands(params, "the sweep over every band");
     const FilterValues filter = FilterValues::from(params);
     LoopSweep sweep;
     for (int band = 0; band < params.tuning.codes(); ++band) {

@@ -119,6 +119,8 @@ int run_logic_bench(const std::map<std::string, std::string>& options) {
     const ModelParams& typical = corners[0].second;
     const ModelParams cold = options.count("cold") ? read_params_file(options.at("cold")) : typical;
     const ModelParams hot = read_params_file(path("hot"));
+    for (const ModelParams* params : {&corners[0].second, &corners[1].second, &corners[2].second, &cold, &hot})
+        require_all_bands(*params, "the logic bench");
 
     std::vector<Case> cases;
     auto finish = [&](Case& c) {

@@ -93,7 +93,7 @@ double Loop::vco_gain(double vtune) const { return bands_[static_cast<std::size_
 void Loop::set_tuning(const TuningTable& table) {
     params_.tuning = table;
     bands_.clear();
-    for (int code = 0; code < table.codes(); ++code) bands_.push_back(table.band(code));
+    for (int code = 0; code < table.codes(); ++code) bands_.push_back(table.holds(code) ? table.band(code) : Curve{});
 }
 
 Loop::Analog Loop::advance_piece(const Analog& from, double dt) const {
@@ -210,6 +210,20 @@ void Loop::apply_outputs() {
     if (out.band < 0 || out.band >= params_.tuning.codes()) throw ModelError("the logic set a band outside the table");
     if (out.p < 0 || out.p > 15) throw ModelError("the logic set p outside 0 to 15");
 
+    // With one band's tuning the VCO waits for that band, which the phase step
+    // forces as the precharge ends, and may never leave it
+    const bool known = params_.tuning.holds(out.band);
+    if (out.en && running_ && !known)
+        throw ModelError("the logic moved the VCO to band " + std::to_string(out.band) +
+                         ", which the tuning table does not hold");
+    if (out.en && waiting_for_band_ && held_.pre && !out.pre && !known)
+        throw ModelError("the precharge ended on band " + std::to_string(out.band) +
+                         ", which the tuning table does not hold");
+    if (out.en && waiting_for_band_ && known) {
+        waiting_for_band_ = false;
+        vco_start_ = time_;
+    }
+
     if (out.en != held_.en) {
         if (out.en) {
             vco_start_ = time_ + params_.vco_start_s;
@@ -217,6 +231,7 @@ void Loop::apply_outputs() {
             // The bias goes, and with it the VCO and the dividers
             ftap_base_ += static_cast<long>(std::floor(phase_ / 4));
             running_ = false;
+            waiting_for_band_ = false;
             phase_ = 0;
             vco_start_ = never;
             next_count_ = never;
@@ -237,9 +252,13 @@ void Loop::apply_outputs() {
 }
 
 void Loop::start_vco() {
+    vco_start_ = never;
+    if (!params_.tuning.holds(held_.band)) {
+        waiting_for_band_ = true;
+        return;
+    }
     running_ = true;
     phase_ = 0;
-    vco_start_ = never;
     last_count_ = 0;
     next_count_ = 16 + held_.p;
 }

@@ -131,6 +131,7 @@ private:
     // VCO and dividers
     bool running_ = false;
     double vco_start_ = never;
+    bool waiting_for_band_ = false;  // started on a band that a one-band table does not hold
     double last_count_ = 0;        // core cycles at the last terminal count
     double next_count_ = never;     // core cycles of the next terminal count
     double divider_rise_ = never;

@@ -203,6 +203,7 @@ int main(int argc, char** argv) {
             return 2;
         }
         ModelParams params = read_params_file(require(opts, "params"));
+        if (command != "step") require_all_bands(params, "'" + command + "'");
         if (command == "figures") return run_figures(params);
         if (command == "loop") return run_loop(params);
         if (command == "cold") return run_cold(params, opts);

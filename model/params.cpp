@@ -28,8 +28,12 @@ double Curve::slope(double at) const {
     return (y[i + 1] - y[i]) / (x[i + 1] - x[i]);
 }
 
+bool TuningTable::holds(int code) const {
+    return code >= 0 && code < codes() && !frequency_hz[static_cast<std::size_t>(code)].empty();
+}
+
 Curve TuningTable::band(int code) const {
-    if (code < 0 || code >= codes()) throw ModelError("band code " + std::to_string(code) + " is not in the table");
+    if (!holds(code)) throw ModelError("band code " + std::to_string(code) + " is not in the table");
     return Curve{voltages, frequency_hz[static_cast<std::size_t>(code)]};
 }
 
@@ -157,7 +161,41 @@ TuningTable read_tuning(Reader& reader, const Line& header) {
     return table;
 }
 
+// "tuning_band M V1 .. VM" and one line of a code and M frequencies
+TuningTable read_tuning_band(Reader& reader, const Line& header) {
+    if (header.words.size() < 2) fail(header, "tuning_band needs a voltage count and the voltages");
+    int points = count(header, header.words[1]);
+    if (points < 2) fail(header, "tuning_band needs two voltages or more");
+    if (header.words.size() != static_cast<std::size_t>(2 + points))
+        fail(header, "tuning_band announces " + std::to_string(points) + " voltages but lists " +
+                         std::to_string(header.words.size() - 2));
+    TuningTable table;
+    for (int i = 0; i < points; ++i) {
+        double voltage = number(header, header.words[static_cast<std::size_t>(2 + i)]);
+        if (!table.voltages.empty() && voltage <= table.voltages.back()) fail(header, "tuning voltages must rise");
+        table.voltages.push_back(voltage);
+    }
+    Line line = data_line(reader, header, static_cast<std::size_t>(1 + points));
+    double code = number(line, line.words[0]);
+    if (code < 0 || code > 63 || code != std::floor(code)) fail(line, "the band must be a code from 0 to 63");
+    table.only_band = static_cast<int>(code);
+    table.frequency_hz.resize(64);
+    auto& row = table.frequency_hz[static_cast<std::size_t>(table.only_band)];
+    for (int i = 0; i < points; ++i) {
+        double f = number(line, line.words[static_cast<std::size_t>(1 + i)]);
+        if (f <= 0) fail(line, "frequencies must be positive");
+        row.push_back(f);
+    }
+    return table;
+}
+
 }  // namespace
+
+void require_all_bands(const ModelParams& params, const std::string& use) {
+    if (params.tuning.only_band >= 0)
+        throw ModelError("the parameter file holds the tuning of band " + std::to_string(params.tuning.only_band) +
+                         " alone, which serves the phase step only, not " + use);
+}
 
 ModelParams read_params(std::istream& in) {
     ModelParams params;
@@ -203,8 +241,10 @@ ModelParams read_params(std::istream& in) {
             else if (line.words[1] == "pump_down") curve = &params.pump_down;
             else fail(line, "unknown curve '" + line.words[1] + "'");
             *curve = read_curve(reader, line, count(line, line.words[2]));
-        } else if (key == "tuning") {
-            params.tuning = read_tuning(reader, line);
+        } else if (key == "tuning" || key == "tuning_band") {
+            if (seen.count("tuning") && seen.count("tuning_band"))
+                fail(line, "a file holds tuning or tuning_band, not both");
+            params.tuning = key == "tuning" ? read_tuning(reader, line) : read_tuning_band(reader, line);
         } else {
             auto it = numbers.find(key);
             if (it == numbers.end()) fail(line, "unknown key '" + key + "'");
@@ -214,10 +254,11 @@ ModelParams read_params(std::istream& in) {
     }
 
     // Required items
-    std::vector<std::string> required{"corner", "source", "curve pump_up", "curve pump_down", "tuning"};
+    std::vector<std::string> required{"corner", "source", "curve pump_up", "curve pump_down"};
     for (const auto& entry : numbers) required.push_back(entry.first);
     for (const auto& item : required)
         if (!seen.count(item)) throw ModelError("missing '" + item + "'");
+    if (!seen.count("tuning") && !seen.count("tuning_band")) throw ModelError("missing 'tuning'");
 
     // Values that must be positive
     std::map<std::string, double> positive{

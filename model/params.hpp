@@ -23,11 +23,15 @@ struct Curve {
     double slope(double at) const;
 };
 
+// A file for the phase step alone may hold one band (only_band), whose row is
+// then the only one that is not empty.
 struct TuningTable {
     std::vector<double> voltages;
     std::vector<std::vector<double>> frequency_hz;  // [code][voltage]
+    int only_band = -1;
 
     int codes() const { return static_cast<int>(frequency_hz.size()); }
+    bool holds(int code) const;
     Curve band(int code) const;
     double frequency(int code, double vtune) const;
     // Mean slope over vtune +- half_width, Hz/V
@@ -64,6 +68,8 @@ struct ModelParams {
 const std::vector<double>& required_tuning_voltages();
 
 ModelParams read_params(std::istream& in);
+// Refuses a file with one band's tuning, for every use but the phase step
+void require_all_bands(const ModelParams& params, const std::string& use);
 ModelParams read_params_file(const std::string& path);
 
 }  // namespace sawquell

@@ -126,6 +126,8 @@ ColdStart cold_start(Session& session, std::uint32_t word, double run_s) {
 
 StepResult phase_step(const ModelParams& params, const StepOptions& options) {
     if (options.cycles < 80) throw ModelError("a phase step needs 80 reference cycles or more");
+    if (!params.tuning.holds(options.band))
+        throw ModelError("band " + std::to_string(options.band) + " is not in the tuning table");
     Session session(params);
     session.write(reg::band, static_cast<std::uint32_t>(options.band));
     session.write(reg::ratio, ratio_word(options.ratio));

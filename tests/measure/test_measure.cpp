@@ -159,6 +159,11 @@ void test_vco_figures() {
     near(coverage_at(ends, 0.3, 0.9).highest_ghz, 7.66, 1e-9, "coverage of the end codes alone");
     std::istringstream empty("");
     throws([&] { read_tuning_table(empty); }, "empty table");
+    std::istringstream one_code("code 0.3 0.9\n26 7.7e9 7.75e9\n"), one_accepted("code 0.3 0.9\n26 7.7e9 7.75e9\n");
+    throws([&] { read_tuning_table(one_code); }, "one code where two are needed");
+    check(read_tuning_table(one_accepted, 1).codes == std::vector<int>{26}, "one code where one is asked for");
+    std::istringstream header_only("code 0.3 0.9\n");
+    throws([&] { read_tuning_table(header_only, 1); }, "a header without codes");
     std::istringstream no_column("code 0.3 0.6\n0 7.6e9 7.64e9\n1 7.62e9 7.66e9\n");
     auto narrow = read_tuning_table(no_column);
     throws([&] { vco_figures(narrow, 0.3, 0.9, {}, 0.05); }, "table without 0.9 V");

@@ -148,7 +148,7 @@ ModelParams make_params(const std::string& figures, const std::string& pump, con
     std::istringstream f(figures), p(pump), t(tuning);
     params.items = read_param_items(f);
     params.pump = read_pump_curves(p);
-    params.tuning = read_tuning_table(t);
+    params.tuning = read_tuning_table(t, 1);
     return params;
 }
 
@@ -251,6 +251,40 @@ void test_params_refusals() {
     throws([&] { written(params); }, "empty corner");
 }
 
+// One band's table from the loop bench's fit, for the phase step
+void test_band_tuning() {
+    const std::string fit_voltages = "0.30 0.40 0.50 0.60 0.70 0.80 0.90";
+    std::string one = tuning_text(1, fit_voltages);
+    one.replace(one.find("\n0 ") + 1, 1, "26");
+    ModelParams params = make_params(figures_text, pump_text, one);
+    params.one_band = true;
+    auto text = written(params);
+    auto lines = lines_of(text);
+    check(lines.size() == 2 + 19 + 2 * 4 + 3, "one-band file: header, items, curves, comment, table header and line");
+    check(text.find("# one band, for the phase step alone\ntuning_band 7 " + fit_voltages + "\n26 7.371000000e+09 ") !=
+              std::string::npos,
+          "one-band header and its line, first frequency");
+    check(text.find("\ntuning ") == std::string::npos, "no 64-code header");
+    check(lines.back().rfind("26 ", 0) == 0, "band line ends the file");
+
+    ModelParams two = make_params(figures_text, pump_text, tuning_text(2, fit_voltages));
+    two.one_band = true;
+    throws([&] { written(two); }, "two codes as one band");
+    ModelParams whole = make_params(figures_text, pump_text, tuning_text(64, contract_voltages));
+    whole.one_band = true;
+    throws([&] { written(whole); }, "64 codes as one band");
+    ModelParams high = make_params(figures_text, pump_text, replaced(one, "\n26 ", "\n64 "));
+    high.one_band = true;
+    throws([&] { written(high); }, "band past 63");
+    ModelParams single_voltage = make_params(figures_text, pump_text, "code 0.60 0.70\n26 7.7e9 7.8e9\n");
+    single_voltage.one_band = true;
+    single_voltage.tuning.voltages.pop_back();
+    single_voltage.tuning.frequency_hz.front().pop_back();
+    throws([&] { written(single_voltage); }, "one voltage");
+    ModelParams not_marked = make_params(figures_text, pump_text, one);
+    throws([&] { written(not_marked); }, "one code without the one-band mark");
+}
+
 }  // namespace
 
 int main() {
@@ -258,6 +292,7 @@ int main() {
     test_filter_refusals();
     test_params_file();
     test_params_refusals();
+    test_band_tuning();
     std::printf("%d checks, %d failed\n", checks, failures);
     return failures == 0 ? 0 : 1;
 }

@@ -83,6 +83,24 @@ inline std::string params_text(const Corner& corner = {}) {
     return text.str();
 }
 
+// The same file with one band's tuning on 0.30 to 0.90 V in 0.1 V steps, as the loop bench writes it
+inline std::string one_band_text(int band, const Corner& corner = {}) {
+    std::string text = params_text(corner);
+    text.erase(text.find("tuning 64"));
+    std::ostringstream tuning;
+    tuning.precision(12);
+    tuning << "tuning_band 7 0.30 0.40 0.50 0.60 0.70 0.80 0.90\n" << band;
+    for (int i = 0; i < 7; ++i)
+        tuning << " " << corner.f_centre * (1 + corner.step * band) + corner.kvco * (0.3 + 0.1 * i - 0.6);
+    tuning << "\n";
+    return text + tuning.str();
+}
+
+inline sawquell::ModelParams one_band(int band, const Corner& corner = {}) {
+    std::istringstream in(one_band_text(band, corner));
+    return sawquell::read_params(in);
+}
+
 inline sawquell::ModelParams params(const Corner& corner = {}) {
     std::istringstream in(params_text(corner));
     return sawquell::read_params(in);

@@ -205,6 +205,51 @@ int main() {
         check(difference < (fractional ? 0.05 : 0.03), "phase-step run follows the linear loop" + tag);
     }
 
+    // One band's tuning: the VCO waits for that band while pre is high, and
+    // the phase step runs as on the whole table
+    {
+        Corner centred;
+        centred.f_centre = 7.8e9 / 1.01;
+        StandIn waiting;
+        waiting.out.en = true;
+        waiting.out.pre = true;
+        Loop loop(test::one_band(5, centred), waiting);
+        waiting.loop = &loop;
+        loop.set_filter({0.6, 0.6, 0.6, 0});
+        loop.run_until(3.5e-6);
+        check(waiting.divider_rises.empty() && !loop.running(), "VCO waits on a band that the table does not hold");
+        waiting.out.band = 5;
+        waiting.out.pre = false;
+        loop.run_until(4e-6);
+        check(loop.running() && !waiting.divider_rises.empty() && waiting.divider_rises.front() > 3.5e-6,
+              "VCO starts once its band is set");
+        waiting.out.band = 6;
+        throws([&] { loop.run_until(4.1e-6); }, "moving to a band that the table does not hold");
+
+        StandIn closed;
+        closed.out.en = true;
+        closed.out.pre = true;
+        Loop closed_loop(test::one_band(5, centred), closed);
+        closed_loop.run_until(3.5e-6);
+        closed.out.pre = false;
+        throws([&] { closed_loop.run_until(4e-6); }, "precharge ended on a band that the table does not hold");
+
+        StepOptions options;
+        options.cycles = cycles;
+        options.ratio = 26;
+        options.band = 5;
+        options.vtune = 0.605;
+        options.phase_s = -300e-12;
+        StepResult whole = phase_step(test::params(centred), options);
+        StepResult single = phase_step(test::one_band(5, centred), options);
+        check(single.locked_before, "one band's table locks before the step");
+        double difference = rms_difference_over_peak(single.phase_error_s, whole.phase_error_s);
+        std::printf("     one band's table against the whole table: %.4f %% of the peak\n", difference * 100);
+        check(difference < 0.005, "one band's table steps as the whole table");
+        options.band = 6;
+        throws([&] { phase_step(test::one_band(5, centred), options); }, "step on a band that the table does not hold");
+    }
+
     // Fast counter with the pump all but off: 256 reference cycles hold 128 N ftap edges
     Corner quiet = corner;
     quiet.icp = 1e-12;

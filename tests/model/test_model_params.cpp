@@ -78,5 +78,29 @@ int main() {
     throws([&] { parse(good.substr(0, good.size() - 40)); }, "file cut short");
     throws([&] { parse(""); }, "empty file");
     throws([] { read_params_file("tests/cases/no_such_file.params"); }, "missing file");
+
+    // One band's tuning, for the phase step alone
+    ModelParams single = parse(one_band_text(26));
+    check(single.tuning.only_band == 26 && single.tuning.holds(26), "one band held");
+    check(!single.tuning.holds(25) && !single.tuning.holds(27) && !single.tuning.holds(64), "no other band held");
+    near(single.tuning.frequency(26, 0.65), 7.8e9 * 1.052 + 75e6 * 0.05, 1, "one band's frequency between voltages");
+    throws([&] { single.tuning.frequency(25, 0.6); }, "another band's frequency");
+    throws([&] { require_all_bands(single, "the sweep"); }, "one band refused where every band is needed");
+    require_all_bands(p, "the sweep");
+    check(p.tuning.only_band == -1, "a full table holds every band");
+
+    const std::string band_good = one_band_text(26);
+    throws([&] { parse(replace_line(band_good, "tuning_band", "tuning_band 1 0.60")); }, "one voltage");
+    throws([&] { parse(replace_line(band_good, "tuning_band", "tuning_band 7 0.30 0.40 0.50 0.60 0.70 0.80")); },
+           "voltage count differs from the list");
+    throws([&] { parse(replace_line(band_good, "tuning_band", "tuning_band 7 0.30 0.40 0.50 0.70 0.60 0.80 0.90")); },
+           "voltages out of order");
+    throws([&] { parse(replace_line(band_good, "26 ", "64 1 2 3 4 5 6 7")); }, "band past 63");
+    throws([&] { parse(replace_line(band_good, "26 ", "2.5 1 2 3 4 5 6 7")); }, "band not whole");
+    throws([&] { parse(replace_line(band_good, "26 ", "26 1 2 3 -4 5 6 7")); }, "negative frequency");
+    throws([&] { parse(replace_line(band_good, "26 ", "26 1 2 3 4 5 6")); }, "a frequency missing");
+    throws([&] { parse(replace_line(band_good, "26 ", "")); }, "no band line");
+    throws([&] { parse(band_good + "27 1 2 3 4 5 6 7\n"); }, "a second band line");
+    throws([&] { parse(good + "tuning_band 2 0.3 0.9\n26 7.7e9 7.8e9\n"); }, "tuning and tuning_band both");
     return summary();
 }

@@ -154,7 +154,7 @@ double TuningTable::at(std::size_t code_index, double voltage) const {
     throw MeasureError(message.str());
 }
 
-TuningTable read_tuning_table(std::istream& in) {
+TuningTable read_tuning_table(std::istream& in, std::size_t fewest_codes) {
     TuningTable table;
     std::string line;
     int line_number = 0;
@@ -189,14 +189,16 @@ TuningTable read_tuning_table(std::istream& in) {
     }
 
     if (!have_header) throw MeasureError("empty tuning table");
-    if (table.codes.size() < 2) throw MeasureError("tuning table needs two or more codes");
+    if (table.codes.empty() || table.codes.size() < fewest_codes)
+        throw MeasureError("tuning table needs " + std::to_string(std::max<std::size_t>(fewest_codes, 1)) +
+                           " or more codes");
     return table;
 }
 
-TuningTable read_tuning_table_file(const std::string& path) {
+TuningTable read_tuning_table_file(const std::string& path, std::size_t fewest_codes) {
     std::ifstream in(path);
     if (!in) throw MeasureError("cannot open '" + path + "'");
-    return read_tuning_table(in);
+    return read_tuning_table(in, fewest_codes);
 }
 
 VcoFigures vco_figures(const TuningTable& table, double low, double high, const std::vector<double>& centres,

@@ -59,8 +59,9 @@ struct TuningTable {
     double at(std::size_t code_index, double voltage) const;
 };
 
-TuningTable read_tuning_table(std::istream& in);
-TuningTable read_tuning_table_file(const std::string& path);
+// A table needs two codes or more unless fewest_codes says otherwise
+TuningTable read_tuning_table(std::istream& in, std::size_t fewest_codes = 2);
+TuningTable read_tuning_table_file(const std::string& path, std::size_t fewest_codes = 2);
 
 struct LocalGain {
     double centre;

@@ -98,6 +98,17 @@ void check_tuning(const TuningTable& table) {
     }
 }
 
+void check_band_tuning(const TuningTable& table) {
+    if (table.codes.size() != 1) throw MeasureError("a one-band table needs exactly one code, has " +
+                                                    std::to_string(table.codes.size()));
+    if (table.codes.front() < 0 || table.codes.front() > 63) throw MeasureError("the band must be a code from 0 to 63");
+    if (table.voltages.size() < 2) throw MeasureError("a one-band table needs two voltages or more");
+    for (std::size_t j = 1; j < table.voltages.size(); ++j)
+        if (!(table.voltages[j] > table.voltages[j - 1])) throw MeasureError("tuning voltages must rise");
+    for (double f : table.frequency_hz.front())
+        if (!(f > 0) || !std::isfinite(f)) throw MeasureError("tuning table holds a frequency that is not positive");
+}
+
 }  // namespace
 
 FilterValues filter_values(double out_hz, const std::vector<std::complex<double>>& out_admittance, double in_hz,
@@ -238,7 +249,8 @@ void write_model_params(std::ostream& out, const ModelParams& params) {
         throw MeasureError("monitor thresholds out of order");
     check_curve(params.pump.up, "pump_up");
     check_curve(params.pump.down, "pump_down");
-    check_tuning(params.tuning);
+    if (params.one_band) check_band_tuning(params.tuning);
+    else check_tuning(params.tuning);
 
     out << "corner " << params.corner << "\n";
     out << "source " << trim(params.source) << "\n";
@@ -258,7 +270,8 @@ void write_model_params(std::ostream& out, const ModelParams& params) {
     write_curve(out, params.pump.down, "pump_down");
 
     const TuningTable& table = params.tuning;
-    out << "tuning " << table.codes.size() << " " << table.voltages.size();
+    if (params.one_band) out << "# one band, for the phase step alone\ntuning_band " << table.voltages.size();
+    else out << "tuning " << table.codes.size() << " " << table.voltages.size();
     for (double v : table.voltages) out << " " << voltage_text(v);
     out << "\n";
     for (std::size_t i = 0; i < table.codes.size(); ++i) {
@@ -320,7 +333,11 @@ int params_command(int argc, char** argv) {
     params.source = required(options, "source");
     params.items = read_param_items_file(required(options, "figures"));
     params.pump = read_pump_curves_file(required(options, "pump"));
-    params.tuning = read_tuning_table_file(required(options, "tuning"));
+    if (options.count("tuning") == options.count("band-tuning"))
+        throw MeasureError("give --tuning for 64 codes or --band-tuning for one band");
+    params.one_band = options.count("band-tuning") > 0;
+    params.tuning = params.one_band ? read_tuning_table_file(options.at("band-tuning"), 1)
+                                    : read_tuning_table_file(options.at("tuning"));
     std::ostringstream text;
     write_model_params(text, params);
     std::fputs(text.str().c_str(), stdout);

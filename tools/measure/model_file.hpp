@@ -61,11 +61,14 @@ struct ModelParams {
     std::vector<ParamItem> items;
     PumpCurves pump;
     TuningTable tuning;
+    bool one_band = false;  // the tuning of one band, which serves the phase step alone
 };
 
 // Writes the file in the order of the interface. Every key must be known and
 // given once, and every required key present; charge_gain alone may be
 // missing, and then a comment says so and the model's reader refuses the file.
+// A one-band table needs one code and two voltages or more, and is written as
+// tuning_band.
 void write_model_params(std::ostream& out, const ModelParams& params);
 
 // sqmeasure filter and sqmeasure params; argv[1] is the subcommand

@@ -75,6 +75,8 @@ build/bin/sawquell_model step --params FILE --ratio 25.9 --band 26 --vtune 0.625
 
 The run forces the band (BAND register and the override bit), locks, waits 10 µs more, and then, 2.5 ns after a reference edge with the detector idle, sets vtune and the pump node to `--vtune` and the integrating node to `--integrating` (default the same) and moves every later reference edge by `--phase-ps` (negative is earlier). Without `--vtune` the filter keeps its locked state. The output file has one line for each reference cycle from the step on: cycle, time, phase error in ps against its mean over the last 40 cycles, vtune and the integrating node. A reference that comes early gives a negative error. The program prints the error at the step (`model_phase_start_ps`).
 
+The `loop` bench runs this on a parameter file whose tuning is the one band that its settling run uses (`tuning_band`, below), because a 64-code sweep would add half an hour to the bench. With such a file the VCO does not start until the logic selects that band. The sequencer selects the forced band as the precharge ends, so the VCO then starts from phase zero, and the loop locks from there. A band change away from it, or a precharge that ends on another band, stops the run with an error. `figures`, `loop`, `cold` and the logic bench refuse a one-band file.
+
 ## Logic bench
 
 `tools/bench_logic` runs `sawquell_model bench` on the corner files in `tests/cases/` and then the Icarus reset test. It prints one comment line for each case and `failures` and `reset_unknowns`.
@@ -98,7 +100,7 @@ The run forces the band (BAND register and the override bit), locks, waits 10 µ
 | `sawquell_model loop --params FILE` | the linear figures only |
 | `sawquell_model cold --params FILE --ratio N` | one cold start with its band, search voltage and status word |
 
-The tests check the filter's step response against its closed form, the linear loop against the textbook's second-order crossover and margin, the worst band picked from an unequal pair in both orders, garbled and incomplete parameter files, and a small phase step against the linear loop's response (within 1% of the peak, where twice the pump gain is 8% off).
+The tests check the filter's step response against its closed form, the linear loop against the textbook's second-order crossover and margin, the worst band picked from an unequal pair in both orders, garbled and incomplete parameter files, a small phase step against the linear loop's response (within 1% of the peak, where twice the pump gain is 8% off), and the same step on a one-band file against the whole table.
 
 ## Parameter file
 
@@ -115,3 +117,4 @@ One item a line, `#` starts a comment, SI units. The reader refuses an unknown k
 | `monitor_low_v`, `monitor_high_v` | vtune monitor thresholds |
 | `curve pump_up N`, `curve pump_down N` | N lines of node voltage and current, both positive |
 | `tuning 64 M V1 .. VM` | 64 lines of code and M frequencies; the voltages must include 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90, so that each local gain of the five window points (0.35, 0.45, 0.6, 0.75 and 0.85 V, slope over ±50 mV) spans two measured points |
+| `tuning_band M V1 .. VM` | in place of `tuning`, for the phase step alone: one line of a code and M frequencies, M of two or more |
