@@ -1,0 +1,153 @@
+# Block decks of the model's parameter file and their figures, for the model and loop benches.
+# Sourced after tools/vco_deck.sh, tools/pump_deck.sh and tools/model_measure.sh; works in
+# the current folder and needs $measure.
+
+# Seconds that each step took, for the run-time figures
+timed() {  # name command...
+    local name=$1 begin
+    shift
+    begin=$(date +%s)
+    "$@"
+    echo "$name $(( $(date +%s) - begin ))" >> run_times.txt
+}
+
+model_pump_currents() {
+    model_pump_deck pump_dc.sp
+    run_ngspice pump_dc.sp pump_dc.log
+}
+model_reset_delay() {
+    model_reset_deck reset.sp
+    run_ngspice reset.sp reset.log
+}
+model_filter_values() {
+    model_filter_deck filter.sp
+    run_ngspice filter.sp filter.log
+}
+model_divider_delay() {
+    model_divider_deck divider.sp
+    run_ngspice divider.sp divider.log
+    "$measure" divider divider.txt --core core:0 --div "v(xdut.fdiv_i):$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
+        > divider_figures.txt
+}
+model_monitor_thresholds() {
+    model_monitor_deck monitor.sp
+    run_ngspice monitor.sp monitor.log
+}
+# Delivered charge per picosecond under the modulator pattern, at the middle of the window
+model_charge_gain() {
+    pump_filter_values > charge_filter.txt
+    pump_charge 0.60 charge > charge_figures.txt
+}
+model_vco_start() {
+    vco_start_deck vco_start.sp
+    run_ngspice_paused vco_start.sp vco_start.log
+}
+
+# The short decks one after another. The loop bench leaves out the divider
+# deck, because its settling run has a divider delay of its own.
+model_short_decks() {  # [divider]
+    timed pump model_pump_currents
+    timed reset model_reset_delay
+    timed filter model_filter_values
+    timed monitor model_monitor_thresholds
+    [ "${1:-}" != divider ] || timed divider model_divider_delay
+    timed charge model_charge_gain
+}
+
+# Figures from the logs; every value must be there exactly once
+model_is_number() { awk -v v="$1" 'BEGIN { exit !(v ~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$/) }'; }
+model_field() {  # file pattern column
+    local values
+    values=$(awk -v p="$2" -v c="$3" '$1 == p { print $c }' "$1")
+    if [ "$(echo "$values" | grep -c .)" != 1 ] || ! model_is_number "$values"; then
+        echo "model_blocks: no single '$2' value in $1" >&2
+        return 1
+    fi
+    echo "$values"
+}
+start_figure() { awk -v n="$1" '$1 == "start_figure" && $2 == n { print $3 }' vco_start.log; }
+pump_at() {  # voltage column (2 idle, 3 up, 4 down)
+    awk -v v="$1" -v c="$2" 'function abs(x) { return x < 0 ? -x : x }
+        abs($1 - v) < 1e-6 { print $c; found = 1 } END { exit !found }' pump_points.txt
+}
+filter_value() { awk -v n="$1" '$1 == n { print $3 }' filter_figures.txt; }
+
+# Checks the decks' logs and writes params_figures.txt, the items of the
+# parameter file. The divider delay is the divider deck's, or $1 seconds with
+# the run that measured it in $2. Sets the model_* values that the figures print.
+model_param_figures() {  # [divider_s divider_source]
+    [ "$(start_figure failed)" = 0 ] || { grep -i "^error" vco_start.log >&2; echo "model_blocks: start-up run failed" >&2; return 1; }
+    [ "$(start_figure stopped)" = 0 ] || { echo "model_blocks: the VCO did not oscillate" >&2; return 1; }
+    [ "$(start_figure zero_state)" = 0 ] || { echo "model_blocks: a bias current stayed at zero" >&2; return 1; }
+    model_vco_start_us=$(start_figure vco_start_us)
+    model_is_number "$model_vco_start_us" && awk -v v="$model_vco_start_us" 'BEGIN { exit !(v > 0) }' \
+        || { echo "model_blocks: no start-up time" >&2; return 1; }
+
+    awk '$1 == "pump_point" { print $2, $3, $4, $5 }' pump_dc.log > pump_points.txt
+    [ "$(wc -l < pump_points.txt)" = 19 ] || { echo "model_blocks: pump sweep incomplete" >&2; return 1; }
+    awk 'function abs(x) { return x < 0 ? -x : x }
+        { k = ($1 - 0.15) / 0.15 } abs(k - int(k + 0.5)) < 1e-6 { print $1, $3, $4 }' pump_points.txt > pump_curve.txt
+    [ "$(wc -l < pump_curve.txt)" = 7 ] || { echo "model_blocks: pump curve points missing" >&2; return 1; }
+    model_offset=$(awk -v i="$(pump_at 0.6 2)" 'BEGIN { printf "%.6g", -i }')
+
+    model_reset_s=$(awk '$1 == "reset_cycle" && $2 == 2 { print $3 }' reset.log)
+    model_reset_lock_s=$(awk '$1 == "reset_cycle" && $2 == 4 { print $3 }' reset.log)
+    model_is_number "$model_reset_s" && model_is_number "$model_reset_lock_s" \
+        || { echo "model_blocks: detector edges missing in reset.log" >&2; return 1; }
+
+    local out_list
+    out_list=$(awk '$1 == "filter_out" { printf "%s%s,%s", sep, $4, $5; sep = " " }' filter.log)
+    [ "$(awk '$1 == "filter_out"' filter.log | wc -l)" = 4 ] || { echo "model_blocks: vtune admittance missing" >&2; return 1; }
+    "$measure" filter --out-hz 2e5 --out "$out_list" --in-hz 2e5 \
+        --in "$(model_field filter.log filter_in 3),$(model_field filter.log filter_in 4)" \
+        --ratio "$(model_field filter.log filter_in 5),$(model_field filter.log filter_in 6)" > filter_figures.txt
+    model_vpre=$(model_field filter.log filter_vpre 2)
+    model_precharge=$(model_field filter.log precharge_ohm 2)
+
+    local divider_note
+    if [ $# -ge 1 ]; then
+        model_divider_s=$1
+        divider_note="$2, core clock edge to the divider output"
+    else
+        model_divider_s=$(awk '$1 == "divider_delay_s" { print $3 }' divider_figures.txt)
+        divider_note="divider.sp, core clock edge to the divider output"
+    fi
+    model_is_number "$model_divider_s" || { echo "model_blocks: no divider delay" >&2; return 1; }
+
+    model_monitor_high=$(awk '$1 == "monitor_point" && $2 == "high_trip" { print $3 }' monitor.log)
+    model_monitor_low=$(awk '$1 == "monitor_point" && $2 == "low_trip" { print $3 }' monitor.log)
+    model_is_number "$model_monitor_high" && model_is_number "$model_monitor_low" \
+        || { echo "model_blocks: no monitor thresholds" >&2; return 1; }
+    local charge_ma
+    charge_ma=$(awk '$1 == "charge_gain_ma" { print $3 }' charge_figures.txt)
+    model_charge_ratio=$(awk '$1 == "charge_gain_ratio" { print $3 }' charge_figures.txt)
+    model_is_number "$charge_ma" && model_is_number "$model_charge_ratio" \
+        || { echo "model_blocks: no charge gain" >&2; return 1; }
+    model_charge=$(awk -v g="$charge_ma" -v i="$model_icp" 'BEGIN { printf "%.6g", g * 1e-3 / i }')
+
+    {
+        echo "fref_hz $model_fref  # design reference"
+        echo "vdd_v $SIGNOFF_VDD  # corner supply"
+        echo "temp_c $SIGNOFF_TEMP  # corner temperature"
+        echo "icp_a $model_icp  # design pump current"
+        echo "# The pump curves are the switched up and down currents, and this offset comes on top of them."
+        echo "offset_a $model_offset  # pump_dc.sp, sinking at 0.6 V"
+        echo "charge_gain $model_charge  # charge.sp, vtune 0.6 V under the modulator pattern, over icp_a"
+        echo "r1_ohm $(filter_value r1_ohm)  # filter.sp"
+        echo "c1_f $(filter_value c1_f)  # filter.sp"
+        echo "c2_f $(filter_value c2_f)  # filter.sp, with the pump node's switch and wire"
+        echo "r3_ohm $(filter_value r3_ohm)  # filter.sp"
+        echo "c3_f $(filter_value c3_f)  # filter.sp, largest over the band quarters, VCO tuning input with the tank at rest"
+        echo "reset_delay_s $model_reset_s  # reset.sp, both outputs high with coincident edges"
+        echo "divider_delay_s $model_divider_s  # $divider_note"
+        echo "vco_start_s $(awk -v u="$model_vco_start_us" 'BEGIN { printf "%.6g", u * 1e-6 }')  # vco_start.sp, en with the supply ramp to amplitude within 5 % and current within 1 %"
+        echo "vpre_v $model_vpre  # filter.sp, bias generator output"
+        echo "precharge_ohm $model_precharge  # filter.sp, vpre to the pump node with pre high"
+        echo "monitor_low_v $model_monitor_low  # monitor.sp, lo rises on a falling ramp"
+        echo "monitor_high_v $model_monitor_high  # monitor.sp, hi rises on a rising ramp"
+    } > params_figures.txt
+}
+
+# Design values that the parameter file carries
+model_fref=150e6
+model_icp=8.0e-4
