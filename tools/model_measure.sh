@@ -122,7 +122,9 @@ xdiv_buffer div div_in vdd 0 sg13g2_buf_2
 cw_ref ref 0 5f
 cw_div div 0 5f
 
-xpfd ref div up upb dn dnb vdd 0 pfd
+vpre_logic pre 0 0
+xpre_buffer pre_i pre vdd 0 sg13g2_buf_1
+xpfd ref div pre_i up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb out ibias_cp vdd 0 charge_pump
 cw_up up 0 10f
 cw_upb upb 0 10f
