@@ -34,20 +34,21 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Local K_VCO at 0.85 V | | 49.2 to 64.5 | 56.1 to 63.1 | 55.1 to 68.2 | `runs/vco/CORNER` |
 | K_VCO max / min with one plain varactor | stretch, printed | 1.517 | | | `runs/vco/typical` |
 | Loop locks (`locked`: settling run, count and correction on transistors) | = 1 | 1 | 1 | no figure, see below | `runs/loop/CORNER` |
-| Settling run, frequency error over the last 40 cycles | within ±10 ppm | +0.48 | -0.87 | -0.31 | `runs/loop/CORNER` |
-| Settling run, move of the mean phase error | ≤ 5 ps | 0.19 | 0.08 | 0.20 | `runs/loop/CORNER` |
-| Settling run, vtune over the last 40 cycles | 0.3 to 0.9 V | 0.571 to 0.650 | 0.471 to 0.527 | 0.611 to 0.717 | `runs/loop/CORNER` |
-| Settling run, phase error at the start | | -316 ps | -282 ps | -335 ps | `runs/loop/CORNER` |
-| Ten transistor cycles, moduli counted right | every cycle | 9 of 9 | 9 of 9 | not run | `runs/loop/CORNER` |
-| Ten transistor cycles, integrating node, predicted and measured | same sign | +20.3 and +12.1 mV | +21.7 and +9.1 mV | not run | `runs/loop/CORNER` |
-| Supply power of the IP in the ten transistor cycles | ≤ 90 mW at typical | 16.8 mW | 13.3 mW | | `runs/loop/CORNER` |
+| Settling run, frequency error over the last 40 cycles | within ±10 ppm | +0.03 | -0.87 | -0.31 | `runs/loop/CORNER` |
+| Settling run, move of the mean phase error | ≤ 5 ps | 0.27 | 0.08 | 0.20 | `runs/loop/CORNER` |
+| Settling run, vtune over the last 40 cycles | 0.3 to 0.9 V | 0.562 to 0.640 | 0.471 to 0.527 | 0.611 to 0.717 | `runs/loop/CORNER` |
+| Settling run, phase error at the start | | -313 ps | -282 ps | -335 ps | `runs/loop/CORNER` |
+| Ten transistor cycles, moduli counted right | every cycle | 10 of 10 | 9 of 9 | not run | `runs/loop/CORNER` |
+| Ten transistor cycles, integrating node, predicted and measured | same sign | +20.7 and +19.4 mV | +21.7 and +9.1 mV | not run | `runs/loop/CORNER` |
+| Supply power of the IP in the ten transistor cycles | ≤ 90 mW at typical | 16.9 mW | 13.3 mW | | `runs/loop/CORNER` |
+| Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 1.0 % | not run | not run | `runs/loop/typical` |
 | Whole transistor loop, 1.5 µs from the preset (`make loop-whole`) | lock rule | not recorded: the first run, started with a 32 ps phase error, had not finished after 4 hours on one thread | | | `runs/loop-whole/typical` |
 
-At fast the settling run locks, but the ten transistor cycles do not start, because the operating point of the whole transistor deck does not converge at the settled filter voltages (failure note "Transistor loop operating point at the fast corner"). `lock_corners` is on the pending list for that reason. From the 300 ps start, the 40-cycle frequency error of the typical settling run stays within 10 ppm from about 2.2 µs on.
+At fast the settling run locks, but the ten transistor cycles do not start, because the operating point of the whole transistor deck does not converge at the settled filter voltages (failure note "Transistor loop operating point at the fast corner"). `lock_corners` is on the pending list for that reason. From the 300 ps start, the 40-cycle frequency error of the typical settling run stays within 10 ppm from about 2.1 µs on.
 
 The `vco` bench (`tools/bench_vco`) runs all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, and takes the frequency after 2 ns of settling. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. At codes 0, 31 and 63 at typical these slopes came within 2.8% of those after 5 ns of settling (failure note "VCO bench start and vtune steps settle slowly"). The drift decks run codes 0, 31 and 63 at 0.50, 0.60 and 0.70 V cold and from 0.30 to 0.90 V in 0.1 V steps hot, and the conventional bank is swept at 0.30, 0.60 and 0.90 V at typical only. Both run beside the main sweep, so the bench uses three cores. The records in `runs/vco/` were made on eleven voltages, with 0.35, 0.60 and 0.85 V as well, which enter no figure. The eight-voltage sweep has been run once, at typical and not recorded. It took 55 minutes on a shared machine (65 minutes for the eleven voltages of `runs/vco/typical`) and gave every figure of `runs/vco/typical` to the last printed digit. Slow and fast have not been rerun.
 
-The `loop` bench takes 30 to 34 minutes (15 of them the settling run, 11 to 15 the ten transistor cycles). `runs/README.md` lists the command behind each folder.
+The `loop` bench uses two cores. At typical it took 55 minutes on a shared machine (`runs/loop/typical`): 25 minutes for the settling run and 20 for the ten transistor cycles, while the second lane's model decks took 55 minutes, 49 of them the VCO start-up from zero supply. That deck now sets the bench's time, although its start-up time does not enter the phase step that the model is compared on. `runs/README.md` lists the command behind each folder.
 
 ![Tuning curves at typical](doc/plots/tuning_typical.png)
 
@@ -88,7 +89,9 @@ The `loop` bench (`tools/bench_loop`) runs at N = 25.9, a 3.885 GHz core clock, 
 - the phase error of a cycle is the core clock's phase at its reference edge less N cycles a reference cycle from cycle 0, in time at N times 150 MHz, against that response's own mean over the last 40 cycles of the settling run;
 - the figure is the rms difference of the two errors over every cycle of the settling run (450 in 3 µs), as a percentage of the largest magnitude of the settling run's error.
 
-An early reference gives a negative error in both. The bench prints both starts and both peaks beside the figure, and `step_compare.txt` holds the two responses.
+An early reference gives a negative error in both. The bench prints both starts and both peaks beside the figure, and `step_compare.txt` holds the two responses. At typical the two start at -312.8 and -313.7 ps and overshoot by 44.8 ps (run) and 41.8 ps (model) about 0.33 µs after the step. The largest difference, 16.9 ps, falls in the first 0.25 µs, where the model recovers a little faster. Slow and fast have not been run with the comparison.
+
+![Phase step of the settling run and the model at typical](doc/plots/step_agreement_typical.png)
 
 The lock rule is judged over the last 40 reference cycles of a run (`sqmeasure lock`, `tools/measure`):
 
@@ -100,7 +103,7 @@ The phase error is read on the core clock rather than on the divider output, bec
 
 ## The model bench
 
-The `model` bench (`tools/bench_model`, decks in `tools/model_measure.sh`) measures at its corner what the model needs and writes one parameter file: the tuning table of all 64 codes at 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V (2 ns of settling a point, one ngspice process), the pump's up and down currents against the pump node from 0.15 to 1.05 V with its offset, the delivered charge per picosecond under the modulator pattern at 0.6 V, the filter's values, the detector's reset delay, the divider delay, the monitor's thresholds and the start-up time of the bias generator and the VCO from zero supply (code 0, the supply ramping in 1 µs with `en`). It then runs the model on that file. The model gives the bandwidth and phase margin of every band at the local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V (each a slope over ±50 mV, so between two measured points), the cold start with the real sequencer and search at N = 25.334, 25.9 and 26.6, the fractional spur near an integer ratio and the modulator's share of the jitter. `model/README.md` describes the model and its figures.
+The `model` bench (`tools/bench_model`, decks in `tools/model_measure.sh`, their figures in `tools/model_blocks.sh`) measures at its corner what the model needs and writes one parameter file: the tuning table of all 64 codes at 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V (2 ns of settling a point, one ngspice process), the pump's up and down currents against the pump node from 0.15 to 1.05 V with its offset, the delivered charge per picosecond under the modulator pattern at 0.6 V, the filter's values, the detector's reset delay, the divider delay, the monitor's thresholds and the start-up time of the bias generator and the VCO from zero supply (code 0, the supply ramping in 1 µs with `en`). It then runs the model on that file. The model gives the bandwidth and phase margin of every band at the local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V (each a slope over ±50 mV, so between two measured points), the cold start with the real sequencer and search at N = 25.334, 25.9 and 26.6, the fractional spur near an integer ratio and the modulator's share of the jitter. `model/README.md` describes the model and its figures.
 
 The start-up run is the bench's longest after the sweep, because once the tank runs its steps stay near 6 ps for more than a microsecond, so it has a lane of its own beside the sweep. An attempt to split it into a bias run and a tank run is described in the failure note "VCO start-up split into a bias run and a tank run".
 
