@@ -89,7 +89,7 @@ The `loop` bench (`tools/bench_loop`) runs at N = 25.9, a 3.885 GHz core clock, 
 - the phase error of a cycle is the core clock's phase at its reference edge less N cycles a reference cycle from cycle 0, in time at N times 150 MHz, against that response's own mean over the last 40 cycles of the settling run;
 - the figure is the rms difference of the two errors over every cycle of the settling run (450 in 3 µs), as a percentage of the largest magnitude of the settling run's error.
 
-An early reference gives a negative error in both. The bench prints both starts and both peaks beside the figure, and `step_compare.txt` holds the two responses. At typical the two start at -312.8 and -313.7 ps and overshoot by 44.8 ps (run) and 41.8 ps (model) about 0.33 µs after the step. The largest difference, 16.9 ps, falls in the first 0.25 µs, where the model recovers a little faster. Slow and fast have not been run with the comparison.
+An early reference gives a negative error in both. The bench prints both starts and both peaks beside the figure, and `step_compare.txt` holds the two responses. At typical the two start at -312.8 and -313.7 ps and overshoot by 44.8 ps (run) and 41.8 ps (model) about 0.33 µs after the step. The largest difference, 16.9 ps, falls in the first 0.25 µs, where the model recovers a little faster. Slow and fast have not been run with the comparison, and the typical record was made before the charge pump got its cascodes, so it must be made again.
 
 ![Phase step of the settling run and the model at typical](doc/plots/step_agreement_typical.png)
 
