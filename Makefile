@@ -141,6 +141,8 @@ plots: build/venv/.ready
 	build/venv/bin/python tools/plot_lock.py build/signoff/loop-typical/spec/loop/typical/settle.txt \
 	    doc/plots/lock_settling_typical.png --core "v(xosc.core)" --ref "v(ref_i)" --vtune "v(vtune)" \
 	    --title "loop bench settling run, typical, schematic blocks around the fitted oscillator and dividers"
+	build/venv/bin/python tools/plot_step.py runs/loop/typical/step_compare.txt doc/plots/step_agreement_typical.png \
+	    --title "loop bench at typical (runs/loop/typical): settling run against the model on its phase step"
 
 signoff: all
 	signoff run $(CONFIG)
