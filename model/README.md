@@ -75,7 +75,7 @@ build/bin/sawquell_model step --params FILE --ratio 25.9 --band 26 --vtune 0.625
 
 The run forces the band (BAND register and the override bit), locks, waits 10 µs more, and then, 2.5 ns after a reference edge with the detector idle, sets vtune and the pump node to `--vtune` and the integrating node to `--integrating` (default the same) and moves every later reference edge by `--phase-ps` (negative is earlier). Without `--vtune` the filter keeps its locked state. The output file has one line for each reference cycle from the step on: cycle, time, phase error in ps against its mean over the last 40 cycles, vtune and the integrating node. A reference that comes early gives a negative error. The program prints the error at the step (`model_phase_start_ps`).
 
-The `loop` bench runs this on a parameter file whose tuning is the one band that its settling run uses (`tuning_band`, below), because a 64-code sweep would add half an hour to the bench. With such a file the VCO does not start until the logic selects that band. The sequencer selects the forced band as the precharge ends, so the VCO then starts from phase zero, and the loop locks from there. A band change away from it, or a precharge that ends on another band, stops the run with an error. `figures`, `loop`, `cold` and the logic bench refuse a one-band file.
+The `loop` bench runs this on a parameter file whose tuning is the one band that its settling run uses (`tuning_band`, below), because the 64-code sweep is the `model` bench's longest run. With such a file the VCO does not start until the logic selects that band. The sequencer selects the forced band as the precharge ends, so the VCO then starts from phase zero, and the loop locks from there. A band change away from it, or a precharge that ends on another band, stops the run with an error. `figures`, `loop`, `cold` and the logic bench refuse a one-band file.
 
 ## Logic bench
 
