@@ -127,7 +127,10 @@ int run_logic_bench(const std::map<std::string, std::string>& options) {
     const std::optional<ModelParams> slow_cold = load("slow-cold");
     for (const std::optional<ModelParams>* params : {&corners[0].second, &corners[1].second, &corners[2].second,
                                                      &cold, &hot, &slow_cold})
-        if (*params) require_all_bands(**params, "the logic bench");
+        if (*params) {
+            require_all_bands(**params, "the logic bench");
+            require_start_time(**params, "the logic bench");
+        }
 
     std::vector<Case> cases;
     auto finish = [&](Case& c) {

@@ -226,6 +226,7 @@ void Loop::apply_outputs() {
 
     if (out.en != held_.en) {
         if (out.en) {
+            require_start_time(params_, "a start with en");
             vco_start_ = time_ + params_.vco_start_s;
         } else {
             // The bias goes, and with it the VCO and the dividers

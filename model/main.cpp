@@ -204,6 +204,7 @@ int main(int argc, char** argv) {
         }
         ModelParams params = read_params_file(require(opts, "params"));
         if (command != "step") require_all_bands(params, "'" + command + "'");
+        if (command == "figures" || command == "cold") require_start_time(params, "'" + command + "'");
         if (command == "figures") return run_figures(params);
         if (command == "loop") return run_loop(params);
         if (command == "cold") return run_cold(params, opts);

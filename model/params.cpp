@@ -197,6 +197,11 @@ void require_all_bands(const ModelParams& params, const std::string& use) {
                          " alone, which serves the phase step only, not " + use);
 }
 
+void require_start_time(const ModelParams& params, const std::string& use) {
+    if (!params.has_vco_start)
+        throw ModelError("the parameter file has no vco_start_s, which " + use + " needs");
+}
+
 ModelParams read_params(std::istream& in) {
     ModelParams params;
     std::map<std::string, double*> numbers{
@@ -253,12 +258,15 @@ ModelParams read_params(std::istream& in) {
         }
     }
 
-    // Required items
+    // Required items. The start-up time may be left out, and every use that
+    // starts the VCO with en then refuses the file.
     std::vector<std::string> required{"corner", "source", "curve pump_up", "curve pump_down"};
-    for (const auto& entry : numbers) required.push_back(entry.first);
+    for (const auto& entry : numbers)
+        if (entry.first != "vco_start_s") required.push_back(entry.first);
     for (const auto& item : required)
         if (!seen.count(item)) throw ModelError("missing '" + item + "'");
     if (!seen.count("tuning") && !seen.count("tuning_band")) throw ModelError("missing 'tuning'");
+    params.has_vco_start = seen.count("vco_start_s") > 0;
 
     // Values that must be positive
     std::map<std::string, double> positive{

@@ -55,6 +55,7 @@ struct ModelParams {
     double reset_delay_s = 0;
     double divider_delay_s = 0;
     double vco_start_s = 0;
+    bool has_vco_start = false;  // the phase step's file may leave the start-up out
     double vpre_v = 0;
     double precharge_ohm = 0;
     double monitor_low_v = 0;
@@ -70,6 +71,8 @@ const std::vector<double>& required_tuning_voltages();
 ModelParams read_params(std::istream& in);
 // Refuses a file with one band's tuning, for every use but the phase step
 void require_all_bands(const ModelParams& params, const std::string& use);
+// Refuses a file without the VCO's start-up time, for every use that starts the VCO with en
+void require_start_time(const ModelParams& params, const std::string& use);
 ModelParams read_params_file(const std::string& path);
 
 }  // namespace sawquell

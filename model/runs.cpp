@@ -95,6 +95,7 @@ Settling settling(const std::vector<Cycle>& cycles, double ratio, double fref_hz
 }
 
 ColdStart cold_start(Session& session, std::uint32_t word, double run_s) {
+    require_start_time(session.loop().params(), "a cold start");
     ColdStart result;
     result.ratio = static_cast<double>(word) / (1 << 24);
     session.write(reg::ratio, word);
@@ -128,7 +129,14 @@ StepResult phase_step(const ModelParams& params, const StepOptions& options) {
     if (options.cycles < 80) throw ModelError("a phase step needs 80 reference cycles or more");
     if (!params.tuning.holds(options.band))
         throw ModelError("band " + std::to_string(options.band) + " is not in the tuning table");
-    Session session(params);
+    // The start-up only delays the lock that the step starts from, so a file
+    // without one starts the VCO with en
+    ModelParams started = params;
+    if (!started.has_vco_start) {
+        started.vco_start_s = 0;
+        started.has_vco_start = true;
+    }
+    Session session(started);
     session.write(reg::band, static_cast<std::uint32_t>(options.band));
     session.write(reg::ratio, ratio_word(options.ratio));
     session.write(reg::ctrl, 3);

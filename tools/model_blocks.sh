@@ -73,15 +73,26 @@ pump_at() {  # voltage column (2 idle, 3 up, 4 down)
 filter_value() { awk -v n="$1" '$1 == n { print $3 }' filter_figures.txt; }
 
 # Checks the decks' logs and writes params_figures.txt, the items of the
-# parameter file. The divider delay is the divider deck's, or $1 seconds with
-# the run that measured it in $2. Sets the model_* values that the figures print.
-model_param_figures() {  # [divider_s divider_source]
-    [ "$(start_figure failed)" = 0 ] || { grep -i "^error" vco_start.log >&2; echo "model_blocks: start-up run failed" >&2; return 1; }
-    [ "$(start_figure stopped)" = 0 ] || { echo "model_blocks: the VCO did not oscillate" >&2; return 1; }
-    [ "$(start_figure zero_state)" = 0 ] || { echo "model_blocks: a bias current stayed at zero" >&2; return 1; }
-    model_vco_start_us=$(start_figure vco_start_us)
-    model_is_number "$model_vco_start_us" && awk -v v="$model_vco_start_us" 'BEGIN { exit !(v > 0) }' \
-        || { echo "model_blocks: no start-up time" >&2; return 1; }
+# parameter file. With no arguments these are the model bench's, with the
+# divider deck and the start-up. The phase step's file ("step") takes its
+# divider delay of $2 seconds from the run named in $3 and has no start-up
+# time, which only a cold start needs. Sets the model_* values that the
+# figures print.
+model_param_figures() {  # [step divider_s divider_source]
+    local step=0
+    if [ $# -gt 0 ]; then
+        [ "$1" = step ] && [ $# = 3 ] || { echo "model_param_figures: give no arguments, or step, a delay and its run" >&2; return 1; }
+        step=1
+    fi
+    model_vco_start_us=
+    if [ $step = 0 ]; then
+        [ "$(start_figure failed)" = 0 ] || { grep -i "^error" vco_start.log >&2; echo "model_blocks: start-up run failed" >&2; return 1; }
+        [ "$(start_figure stopped)" = 0 ] || { echo "model_blocks: the VCO did not oscillate" >&2; return 1; }
+        [ "$(start_figure zero_state)" = 0 ] || { echo "model_blocks: a bias current stayed at zero" >&2; return 1; }
+        model_vco_start_us=$(start_figure vco_start_us)
+        model_is_number "$model_vco_start_us" && awk -v v="$model_vco_start_us" 'BEGIN { exit !(v > 0) }' \
+            || { echo "model_blocks: no start-up time" >&2; return 1; }
+    fi
 
     awk '$1 == "pump_point" { print $2, $3, $4, $5 }' pump_dc.log > pump_points.txt
     [ "$(wc -l < pump_points.txt)" = 19 ] || { echo "model_blocks: pump sweep incomplete" >&2; return 1; }
@@ -105,9 +116,9 @@ model_param_figures() {  # [divider_s divider_source]
     model_precharge=$(model_field filter.log precharge_ohm 2)
 
     local divider_note
-    if [ $# -ge 1 ]; then
-        model_divider_s=$1
-        divider_note="$2, core clock edge to the divider output"
+    if [ $step = 1 ]; then
+        model_divider_s=$2
+        divider_note="$3, core clock edge to the divider output"
     else
         model_divider_s=$(awk '$1 == "divider_delay_s" { print $3 }' divider_figures.txt)
         divider_note="divider.sp, core clock edge to the divider output"
@@ -140,7 +151,7 @@ model_param_figures() {  # [divider_s divider_source]
         echo "c3_f $(filter_value c3_f)  # filter.sp, largest over the band quarters, VCO tuning input with the tank at rest"
         echo "reset_delay_s $model_reset_s  # reset.sp, both outputs high with coincident edges"
         echo "divider_delay_s $model_divider_s  # $divider_note"
-        echo "vco_start_s $(awk -v u="$model_vco_start_us" 'BEGIN { printf "%.6g", u * 1e-6 }')  # vco_start.sp, en with the supply ramp to amplitude within 5 % and current within 1 %"
+        [ $step = 1 ] || echo "vco_start_s $(awk -v u="$model_vco_start_us" 'BEGIN { printf "%.6g", u * 1e-6 }')  # vco_start.sp, en with the supply ramp to amplitude within 5 % and current within 1 %"
         echo "vpre_v $model_vpre  # filter.sp, bias generator output"
         echo "precharge_ohm $model_precharge  # filter.sp, vpre to the pump node with pre high"
         echo "monitor_low_v $model_monitor_low  # monitor.sp, lo rises on a falling ramp"

@@ -263,6 +263,19 @@ void test_band_tuning() {
     throws([&] { written(single_voltage); }, "one voltage");
     ModelParams not_marked = make_params(figures_text, pump_text, one);
     throws([&] { written(not_marked); }, "one code without the one-band mark");
+
+    // The phase step's file may leave the start-up out, a 64-code file may not
+    ModelParams no_start = make_params(without(figures_text, "vco_start_s 2.14e-6\n"), pump_text, one);
+    no_start.one_band = true;
+    auto no_start_text = written(no_start);
+    check(no_start_text.find("\nvco_start_s ") == std::string::npos &&
+              no_start_text.find("\n# vco_start_s is not measured for the phase step") != std::string::npos,
+          "one-band file without a start-up time, with a comment in its place");
+    check(no_start_text.find("divider_delay_s 1.46e-10\n# vco_start_s") != std::string::npos,
+          "the comment stands where the start-up time would");
+    throws([&] { written(make_params(without(figures_text, "vco_start_s 2.14e-6\n"), pump_text,
+                                     tuning_text(64, contract_voltages))); },
+           "64-code file without a start-up time");
 }
 
 }  // namespace

@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <functional>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 
 #include "params.hpp"
@@ -94,6 +95,13 @@ inline std::string one_band_text(int band, const Corner& corner = {}) {
         tuning << " " << corner.f_centre * (1 + corner.step * band) + corner.kvco * (0.3 + 0.1 * i - 0.6);
     tuning << "\n";
     return text + tuning.str();
+}
+
+// A file's text without its vco_start_s line, as the loop bench writes its step file
+inline std::string without_start(const std::string& text) {
+    std::size_t at = text.find("vco_start_s ");
+    if (at == std::string::npos) throw std::runtime_error("no vco_start_s line");
+    return text.substr(0, at) + text.substr(text.find('\n', at) + 1);
 }
 
 inline sawquell::ModelParams one_band(int band, const Corner& corner = {}) {

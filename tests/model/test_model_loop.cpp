@@ -246,6 +246,25 @@ int main() {
         double difference = rms_difference_over_peak(single.phase_error_s, whole.phase_error_s);
         std::printf("     one band's table against the whole table: %.4f %% of the peak\n", difference * 100);
         check(difference < 0.005, "one band's table steps as the whole table");
+
+        // The step file leaves the start-up time out, which only delays the lock before the step
+        std::istringstream no_start_text(without_start(one_band_text(5, centred)));
+        ModelParams no_start = read_params(no_start_text);
+        StepResult started = phase_step(no_start, options);
+        check(started.locked_before, "a file without a start-up time locks before the step");
+        difference = rms_difference_over_peak(started.phase_error_s, single.phase_error_s);
+        std::printf("     without the start-up time against with it: %.4f %% of the peak\n", difference * 100);
+        check(difference < 0.005, "the step does not depend on the start-up time");
+        Session session(no_start);
+        throws([&] { cold_start(session, ratio_word(26), 60e-6); }, "cold start refused without a start-up time");
+        StandIn enabled;
+        enabled.out.en = true;
+        enabled.out.band = 5;
+        throws([&] {
+            Loop no_start_loop(no_start, enabled);
+            no_start_loop.run_until(1e-6);
+        }, "start with en refused without a start-up time");
+
         options.band = 6;
         throws([&] { phase_step(test::one_band(5, centred), options); }, "step on a band that the table does not hold");
     }

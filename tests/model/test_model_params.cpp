@@ -50,8 +50,19 @@ int main() {
     // Every required item missing in turn
     for (const char* key : {"corner", "source", "fref_hz", "vdd_v", "temp_c", "icp_a", "offset_a", "charge_gain",
                             "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "reset_delay_s", "divider_delay_s",
-                            "vco_start_s", "vpre_v", "precharge_ohm", "monitor_low_v", "monitor_high_v"})
+                            "vpre_v", "precharge_ohm", "monitor_low_v", "monitor_high_v"})
         throws([&] { parse(replace_line(good, std::string(key) + " ", "")); }, std::string("missing ") + key);
+
+    // The start-up time may be left out, and is then refused where the VCO starts with en
+    check(p.has_vco_start, "start-up time read");
+    near(p.vco_start_s, 2.9e-6, 1e-18, "start-up time");
+    require_start_time(p, "a cold start");
+    ModelParams no_start = parse(without_start(good));
+    check(!no_start.has_vco_start, "file without a start-up time reads");
+    throws([&] { require_start_time(no_start, "a cold start"); }, "file without a start-up time refused for a cold start");
+    throws([&] { parse(replace_line(good, "vco_start_s", "vco_start_s -1e-6")); }, "negative start-up time");
+    throws([&] { parse(replace_line(good, "vco_start_s", "vco_start_s 2.9us")); }, "garbled start-up time");
+    throws([&] { parse(good + "vco_start_s 2.9e-6\n"); }, "start-up time given twice");
 
     // Garbled items
     throws([&] { parse(replace_line(good, "icp_a", "icp_a 8.0e-4x")); }, "number with trailing text");

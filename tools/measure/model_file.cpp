@@ -239,7 +239,9 @@ void write_model_params(std::ostream& out, const ModelParams& params) {
     for (const auto& rule : key_rules) {
         auto it = given.find(rule.key);
         if (it == given.end()) {
-            if (std::string(rule.key) != "charge_gain") throw MeasureError(std::string("missing key '") + rule.key + "'");
+            const std::string key = rule.key;
+            if (key != "charge_gain" && !(key == "vco_start_s" && params.one_band))
+                throw MeasureError("missing key '" + key + "'");
             continue;
         }
         if (!rule.may_be_negative && !(it->second->value > 0))
@@ -257,7 +259,10 @@ void write_model_params(std::ostream& out, const ModelParams& params) {
     for (const auto& rule : key_rules) {
         auto it = given.find(rule.key);
         if (it == given.end()) {
-            out << "# charge_gain is not measured yet, so a model reader must refuse this file\n";
+            if (std::string(rule.key) == "charge_gain")
+                out << "# charge_gain is not measured yet, so a model reader must refuse this file\n";
+            else
+                out << "# vco_start_s is not measured for the phase step, so cold starts refuse this file\n";
             continue;
         }
         const ParamItem& item = *it->second;

@@ -68,7 +68,8 @@ struct ModelParams {
 // given once, and every required key present; charge_gain alone may be
 // missing, and then a comment says so and the model's reader refuses the file.
 // A one-band table needs one code and two voltages or more, and is written as
-// tuning_band.
+// tuning_band. Such a file serves the phase step alone and may leave out
+// vco_start_s, which a comment then notes.
 void write_model_params(std::ostream& out, const ModelParams& params);
 
 // sqmeasure filter and sqmeasure params; argv[1] is the subcommand
