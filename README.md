@@ -82,7 +82,7 @@ The `loop` bench (`tools/bench_loop`) runs at N = 25.9, a 3.885 GHz core clock, 
 1. **Fit.** On the transistor VCO with its divide-by-2 load, a binary search at vtune 0.6 V picks the band nearest the target, and that band's frequency is measured from 0.3 to 0.9 V. A short run of the whole transistor loop with the reference held off gives the first divider edge and the delay from the core clock to the divider output.
 2. **Settling run.** The transistor detector, pump, filter and bias generator close the loop around a behavioural oscillator and dividers (an XSPICE `d_osc` on the fitted tuning curve and a Verilated MMD with the fitted delay). It starts with vtune 5 mV above the fitted lock point and the reference about 300 ps earlier than its position in lock, runs for 3 µs, and is judged by the lock rule. The reference is placed 950 ps plus 300 ps before the first divider edge, because in lock the reference sits about 950 ps before the first divider edge of a warm-started modulator (the detector's offset with the pump's offset current, plus the modulator's divider phase at that edge). The run prints the phase error that it really started with (`settle_phase_start_ps`, negative when the reference is early), and the lock offset of the corner that it found (`lock_offset_ps`).
 3. **Ten reference cycles on transistors.** The whole transistor loop starts from the settled filter voltages, with the reference 300 ps earlier than the corner's lock offset. The tank is started by a short kick from its operating point, as on the `vco` bench. It must divide by exactly the modulus that the modulator sets in every cycle, and the filter's integrating node must move with the sign that the measured phase errors call for. The supply power is taken over these cycles. `cycles_freq_error_ppm` is the mean core-clock frequency over the last eight of these cycles while the loop is still correcting the 300 ps, not a lock figure.
-4. **Model on the same step.** From the start of the bench, a second lane runs the `model` bench's block decks at the corner in the run's `model` folder (pump currents, detector reset, filter, monitor thresholds, charge gain and VCO start-up) and writes the model's parameter file from them as the `model` bench does, with two exceptions. Its tuning is the fitted band alone (`fit_table.txt`, written as `tuning_band`), because the 64-code sweep is the `model` bench's longest run (58 minutes in `runs/model/typical`), and its divider delay is the probe's, the one that the settling run's oscillator is fitted with. The model then runs its phase step (`sawquell_model step`, `model/README.md`) on that band at N = 25.9, with vtune, the pump node and the integrating node set to the settling run's start voltage and the reference moved by `settle_phase_start_ps`.
+4. **Model on the same step.** From the start of the bench, a second lane runs the `model` bench's short block decks at the corner in the run's `model` folder (pump currents, detector reset, filter, monitor thresholds and charge gain, about 6 minutes) and writes the model's parameter file from them as the `model` bench does, with three exceptions. Its tuning is the fitted band alone (`fit_table.txt`, written as `tuning_band`), because the 64-code sweep is the `model` bench's longest run (58 minutes in `runs/model/typical`). Its divider delay is the probe's, the one that the settling run's oscillator is fitted with. It has no start-up time, because the VCO start-up from zero supply (about 50 minutes) plays no part in the step. The model then runs its phase step (`sawquell_model step`, `model/README.md`) on that band at N = 25.9, with vtune, the pump node and the integrating node set to the settling run's start voltage and the reference moved by `settle_phase_start_ps`.
 
 `locked` is 1 when the settling run meets the lock rule and the transistor run shows the right count and a correction of the right sign. The whole run (`SAWQUELL_LOOP=whole`) is judged by the lock rule alone.
 

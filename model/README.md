@@ -105,7 +105,7 @@ The tests check the filter's step response against its closed form, the linear l
 
 ## Parameter file
 
-One item a line, `#` starts a comment, SI units. The reader refuses an unknown key, a key given twice, a missing key, a number it cannot read in full and a data block of the wrong length.
+One item a line, `#` starts a comment, SI units. The reader refuses an unknown key, a key given twice, a missing key, a number it cannot read in full and a data block of the wrong length. `vco_start_s` alone may be left out, as the `loop` bench does in its phase-step file: the step then starts the VCO as `en` rises, which only moves the lock that the step starts from, while `figures`, `cold`, the logic bench and every other start with `en` refuse the file.
 
 | Key | Meaning |
 |---|---|
