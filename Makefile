@@ -114,8 +114,10 @@ record-vco: all
 	signoff sim $(CONFIG) vco --corner $(CORNER) --out build/signoff/vco-$(CORNER) | tee build/vco-$(CORNER).log
 	tools/record vco $(CORNER) build/signoff/vco-$(CORNER)/spec/vco/$(CORNER) build/vco-$(CORNER).log
 
+# The record runs the loop bench's ten transistor cycles at every corner, where CI runs them at typical alone
 record-loop: all
-	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER) | tee build/loop-$(CORNER).log
+	SAWQUELL_LOOP_CYCLES=every signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER) \
+	    | tee build/loop-$(CORNER).log
 	tools/record loop $(CORNER) build/signoff/loop-$(CORNER)/spec/loop/$(CORNER) build/loop-$(CORNER).log
 
 # Model bench at one corner, its parameter file kept for the logic bench as
