@@ -86,7 +86,16 @@ The `loop` bench (`tools/bench_loop`) runs at N = 25.9, a 3.885 GHz core clock, 
 3. **Ten reference cycles on transistors.** The whole transistor loop starts from the settled filter voltages, with the reference 300 ps earlier than the corner's lock offset. The tank is started by a short kick from its operating point, as on the `vco` bench. It must divide by exactly the modulus that the modulator sets in every cycle, and the filter's integrating node must move with the sign that the measured phase errors call for. The supply power is taken over these cycles. `cycles_freq_error_ppm` is the mean core-clock frequency over the last eight of these cycles while the loop is still correcting the 300 ps, not a lock figure.
 4. **Model on the same step.** From the start of the bench, a second lane runs the `model` bench's short block decks at the corner in the run's `model` folder (pump currents, detector reset, filter, monitor thresholds and charge gain, about 6 minutes) and writes the model's parameter file from them as the `model` bench does, with three exceptions. Its tuning is the fitted band alone (`fit_table.txt`, written as `tuning_band`), because the 64-code sweep is the `model` bench's longest run (58 minutes in `runs/model/typical`). Its divider delay is the probe's, the one that the settling run's oscillator is fitted with. It has no start-up time, because the VCO start-up from zero supply (about 50 minutes) plays no part in the step. The model then runs its phase step (`sawquell_model step`, `model/README.md`) on that band at N = 25.9, with vtune, the pump node and the integrating node set to the settling run's start voltage and the reference moved by `settle_phase_start_ps`.
 
-`locked` is 1 when the settling run meets the lock rule and the transistor run shows the right count and a correction of the right sign. The whole run (`SAWQUELL_LOOP=whole`) is judged by the lock rule alone.
+The bench runs the model before the ten transistor cycles, and those cycles do not run at every corner under CI. They take about 20 minutes a corner, and of the rows they serve only `power` is judged, at typical alone. `make record-loop` sets `SAWQUELL_LOOP_CYCLES=every`, so the records in `runs/loop/` hold every step at every corner.
+
+| Step | CI (`signoff run`) | `make record-loop CORNER=...` |
+|---|---|---|
+| Fit and probe | every corner | every corner |
+| Settling run | every corner | every corner |
+| Model lane and phase step | every corner | every corner |
+| Ten transistor cycles | typical | every corner |
+
+Where the ten cycles run, `locked` is 1 when the settling run meets the lock rule and the transistor run shows the right count and a correction of the right sign. Elsewhere it is the settling run's `settle_locked`, and the bench says so above the figure. The whole run (`SAWQUELL_LOOP=whole`) is judged by the lock rule alone.
 
 `model_error_pct` compares the two responses to that step, cycle by cycle (`sqmeasure agreement`):
 

@@ -22,3 +22,23 @@ A short run of the fast deck in this form (operating point at 0.685 V, nodes hel
 
 With both changes the `loop` bench at fast ran the ten cycles (`runs/loop/fast`): the divider counted the modulus it was given in all ten intervals, the integrating node moved +21.0 mV against +21.3 mV predicted, the filter nodes were within 0.8 mV of the settled state when the hold ended, and `locked` is 1. The run took 48 minutes, 25 of them in the ten cycles.
 
+
+## Probe at fast with the raised filter impedance
+
+Once the filter's R1 went to 9.7 kOhm, C1 to 80 pF, C2 to 1.3 pF and C3 to 222 fF, the probe's operating point at fast failed again (`make record-loop CORNER=fast`, run folder `build/signoff/loop-fast`): dynamic gmin, true gmin and source stepping all failed, and ngspice stopped with "too many iterations without convergence" after 1.5 minutes. The settling run never started. The same probe deck with the filter of before converged through source stepping, so the filter values set it off. The filter nodes are held by `.ic` during the operating point and carry no current, so this is the same knife edge as above rather than a new fault in the filter.
+
+In the last iterations the nodes that did not settle were the MMD's second TSPC cell (`xcell2`), `mod3` and the retiming flip-flop. Their dynamic nodes have no DC path with the clock held, and in the converged solution of the old filter they sat at 0.6 to 0.75 V. These were tried on the probe deck at fast, each stopping as above:
+
+| Change to the probe deck | Result |
+|---|---|
+| `option klu` | fails |
+| filter nodes started at 0.68 or 0.70 V instead of 0.6847 V | fails |
+| `gminsteps=100 srcsteps=100 itl1=500` | fails |
+| `option noopiter` | fails |
+| filter nodes held by the hold sources in place of `.ic` | fails |
+| `.nodeset` of all 510 node voltages of the old filter's solution | fails |
+| `.ic` on the retiming flip-flop's master and slave, either state | fails |
+| `.ic` on `ab` and `mb` of the three TSPC cells at the supply | fails |
+| `.ic` on all 110 MMD nodes from the old filter's solution | converges by dynamic gmin stepping |
+
+The last one needs a solution from another circuit, so it is no method for the bench. A state for every MMD node that the bench can write for itself at any corner is what is left, and with it the model bench's divider deck at fast (failure note "Model bench divider deck at fast"), which has the same top level, may converge too.

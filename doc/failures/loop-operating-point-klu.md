@@ -14,4 +14,23 @@ The transistor decks of the `loop` bench and the divider deck of the `model` ben
 
 ## Settling run at slow and fast
 
-With the default solver the probe then ran at slow and fast, but the settling run that follows it stopped with "timestep too small" at the logic supply's branch (`vlogic`), 162 ns in at slow and 324 ns in at fast (`runs/loop/slow`, `runs/loop/fast`). The settling run locked at both corners before the bias generator's PTAT share, the detector's hold input and the cascoded pump came in (the records before these, in the history of `runs/loop`). Which of the three sets it off has not been found, so `lock_corners` is on the pending list.
+With the default solver the probe then ran at slow and fast, but the settling run that follows it stopped with "timestep too small" at the logic supply's branch (`vlogic`), 162 ns in at slow and 324 ns in at fast. The settling run had locked at both corners before the bias generator's PTAT share, the detector's hold input and the cascoded pump came in.
+
+### What sets it off
+
+We cut the settling deck of each failed run down by hand (`build/repro-slow`, `build/repro-fast`, not kept) and swapped one block at a time back to its version before the change. The stop is a numerical one, not a circuit fault.
+
+| Slow deck, 600 ns | Result |
+|---|---|
+| as failed | stops at 162.088 ns |
+| bias generator without the PTAT share | stops at 162.088 ns, the same time point |
+| detector with the nand in place of the hold input | runs to 600 ns |
+| pump before the cascodes | runs to 600 ns |
+
+The bias generator's change reaches the settling run only through the VCO's bias output, which drives a dummy load there, so it changes nothing. The detector and the pump each move the detector's edges and the settled phase against the core clock by some picoseconds. Either one alone, reverted, was enough to move the run off the stop.
+
+The step size tells what happens. Every stop and every near stop falls on the first time point of a core clock edge from the behavioural oscillator (the `d_osc` and its bridge) that lands during a fast transition in the transistor blocks: the down flip-flop setting and the reset starting at slow, the reference buffer's falling edge at fast. There the step collapses from about 9 ps to below 1e-18 s before it grows again. At slow that happened at 148.7, 155.4 and 162.1 ns, one reference cycle apart, because the core edges keep their place against the divider's edges and the loop's phase moves slowly. At such steps every branch current is the difference of large capacitor companion currents, and the logic supply carries only the leakage of the modulator's four output buffers (2 nA at slow and 125 C, 0.3 nA at fast and -40 C). Its convergence limit, abstol (1 pA) plus 0.1 % of the current, is below the rounding of that difference, so Newton never converges and the step falls below the minimum. A 100 kOhm load on the logic supply in the same deck left the collapses in place, but the run then came back from each of them, which confirms the branch that fails.
+
+### Fix
+
+The settling deck sets `abstol` to 100 pA (`tools/bench_loop`). This bounds the current error of a Newton step at 100 pA, against detector and pump currents of microamperes to 0.8 mA, and a pump leakage of 100 pA over a whole reference cycle would move 0.7 fC, which the loop corrects with under 1 ps of phase. With it the slow deck above ran 1.5 µs through 25 collapses and the fast deck 700 ns through two, each recovered. The circuit is unchanged.
