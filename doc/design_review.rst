@@ -219,10 +219,10 @@ pending list (``signoff/pending``) under the key given.
      - The operating point is solved at the probe's filter voltages, and hold
        sources take the filter nodes to the settled state before the first reference
        edge; the detector starts cleared. No circuit was changed.
-     - ``lock_corners``: fast locked with 10 of 10 moduli counted before the PTAT
-       bias, the detector's hold input and the cascoded pump. With them the
-       settling run stops with "timestep too small" at slow and fast
-       (``runs/loop/CORNER``), and the row is pending again.
+     - ``lock_corners``: slow locks with 10 of 10 moduli counted
+       (``runs/loop/slow``), now that the settling run has abstol at 100 pA. At
+       fast the probe finds no operating point since the filter impedance was
+       raised (``runs/loop/fast``), and the row is pending for that.
    * - R17
      - The whole transistor loop run had no recorded result.
      - low
