@@ -40,8 +40,9 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Fractional spur near an integer ratio | stretch, ≤ -45 dBc | -74.2 | | | `runs/model/typical` |
 | Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.646 ps | | | `runs/model/typical` |
 | Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.15 | 2.14 | not measured | `runs/model/typical` (transistors) |
-| Loop locks (`locked`) | = 1 | 1 (ten cycles: 10 of 10 moduli, integrating node +21.7 mV predicted, +23.7 mV measured) | stops | stops | `runs/loop/CORNER`; pending at slow and fast |
-| Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.1 mW | | | `runs/loop/typical` |
+| Loop locks (`locked`) | = 1 | 1 (ten cycles: 10 of 10 moduli, integrating node +27.9 mV predicted, +25.7 mV measured) | 1 (10 of 10, +22.8 and +16.4 mV) | stops at its probe | `runs/loop/CORNER` (settling run and ten transistor cycles); pending at fast |
+| Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 3.3 | 4.7 | not run | `runs/loop/CORNER`; pending at fast |
+| Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.1 mW | 13.6 mW | | `runs/loop/CORNER` |
 | Logic bench failures | 0 | 5: the cases that need the corner files not recorded yet | | | `tools/bench_logic` on `tests/cases/`; pending |
 | Unknown logic outputs after reset | 0 | 0 | | | `tools/bench_logic` |
 | Counter count error, 8 gates | 0 | 0 | 0 | 0 | `runs/counter/CORNER` (transistors) |
@@ -53,7 +54,7 @@ The slow and fast columns of the `vco` rows come from the eleven-voltage records
 
 The `vco` bench (`tools/bench_vco`) runs all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, and takes the frequency after 0.6 ns of settling. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. The varactor gates carry a start-up offset that decays in about 1.5 ns: at codes 0, 31 and 63 at typical the slopes after 0.6 ns came within 8 % of those after 5 ns, and within 2.8 % after 2 ns (failure note "VCO bench start and vtune steps settle slowly"). The `vco` and `model` benches share one sweep at each corner of a signoff run: the first bench to reach it runs it, the other waits and reads its waves, and `tools/deck_key` checks that the two decks and the cells they reach are the same. We still settle 0.6 ns, because the 2 ns sweep would be the longest lane of CI, so the local-gain figures carry that 8 %. The drift decks settle 2 ns and run codes 0, 31 and 63 at 0.50, 0.60 and 0.70 V cold and from 0.30 to 0.90 V in 0.1 V steps hot, and the conventional bank is swept at 0.30, 0.60 and 0.90 V at typical only. Both run beside the main sweep, so the bench uses three cores. The records in `runs/vco/` were made on eleven voltages with 2 ns of settling; the eight-voltage sweep with 2 ns gave every figure of `runs/vco/typical` to the last printed digit.
 
-The `loop` bench takes 35 to 50 minutes a corner beside other runs, the `model` bench about 50 (its start-up run is the longest lane), the `pump` bench about 25 and each mismatch sample about 8. `runs/README.md` lists the command behind each folder.
+The `loop` record took 83 minutes at typical and 87 at slow on a shared machine (`runs/loop/CORNER`): 42 and 44 for the settling run, 30 and 35 for the ten transistor cycles, and about 10 for the model lane's short decks beside the band search. Under CI slow and fast leave the ten cycles out. The `model` bench takes about 50 (its start-up run is the longest lane), the `pump` bench about 25 and each mismatch sample about 8. `runs/README.md` lists the command behind each folder.
 
 ![Tuning curves at typical](doc/plots/tuning_typical.png)
 
@@ -103,7 +104,7 @@ Where the ten cycles run, `locked` is 1 when the settling run meets the lock rul
 - the phase error of a cycle is the core clock's phase at its reference edge less N cycles a reference cycle from cycle 0, in time at N times 150 MHz, against that response's own mean over the last 40 cycles of the settling run;
 - the figure is the rms difference of the two errors over every cycle of the settling run (450 in 3 µs), as a percentage of the largest magnitude of the settling run's error.
 
-An early reference gives a negative error in both. The bench prints both starts and both peaks beside the figure, and `step_compare.txt` holds the two responses. At typical the two start at -312.8 and -313.7 ps and overshoot by 44.8 ps (run) and 41.8 ps (model) about 0.33 µs after the step. The largest difference, 16.9 ps, falls in the first 0.25 µs, where the model recovers a little faster. Slow and fast have not been run with the comparison, and the typical record was made before the charge pump got its cascodes, so it must be made again.
+An early reference gives a negative error in both. The bench prints both starts and both peaks beside the figure, and `step_compare.txt` holds the two responses. At typical the two start at -447.7 and -448.9 ps and overshoot by 46.7 ps (run, 0.31 µs after the step) and 48.1 ps (model, 0.38 µs). The largest difference, 67.4 ps, falls 0.13 µs after the step, where the model recovers more slowly, and `model_error_pct` is 3.3 %. At slow it is 4.7 % (overshoot 52.9 ps in the run and 41.4 ps in the model, largest difference 85.7 ps at 0.22 µs). Fast has no figure, because the bench stops at its probe there.
 
 ![Phase step of the settling run and the model at typical](doc/plots/step_agreement_typical.png)
 

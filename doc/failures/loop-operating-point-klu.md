@@ -42,7 +42,7 @@ The loop filter's impedance was raised while this was found (R1 9.7 kOhm, C1 80 
 | Run | Result |
 |---|---|
 | `make record-loop CORNER=slow` (`runs/loop/slow`) | settling run locked, 2.0 ppm over the last 40 cycles, 44 minutes; ten transistor cycles with 10 of 10 moduli and the right correction; `model_error_pct` 4.7 % |
-| `make record-loop CORNER=typical` (`runs/loop/typical`) | see the record |
+| `make record-loop CORNER=typical` (`runs/loop/typical`) | settling run locked, 0.83 ppm, 42 minutes; ten transistor cycles with 10 of 10 moduli and the right correction; `model_error_pct` 3.3 % |
 | `make record-loop CORNER=fast` (`runs/loop/fast`) | stops at its probe, before the settling run (failure note "Transistor loop operating point at the fast corner") |
 | fast settling deck of the stopped run, by hand with the raised filter and the fix, 3 µs | locked by `sqmeasure lock`, 0.31 ppm, phase moved 0.29 ps over the window, no step failure |
 
