@@ -39,6 +39,7 @@ In the last iterations the nodes that did not settle were the MMD's second TSPC 
 | `.nodeset` of all 510 node voltages of the old filter's solution | fails |
 | `.ic` on the retiming flip-flop's master and slave, either state | fails |
 | `.ic` on `ab` and `mb` of the three TSPC cells at the supply | fails |
+| the divide-by-2 and first MMD cell states as `.ic` in place of `.nodeset`, which let the model bench's divider deck converge at fast | fails |
 | `.ic` on all 110 MMD nodes from the old filter's solution | converges by dynamic gmin stepping |
 
-The last one needs a solution from another circuit, so it is no method for the bench. A state for every MMD node that the bench can write for itself at any corner is what is left, and with it the model bench's divider deck at fast (failure note "Model bench divider deck at fast"), which has the same top level, may converge too.
+The last one needs a solution from another circuit, so it is no method for the bench. A state for every MMD node that the bench can write for itself at any corner is what is left. The model bench's divider deck, the same top level with the MMD held at 26, now converges at fast with its latch states as `.ic` (failure note "Model bench divider deck at fast"), but the same change did not help the probe.
