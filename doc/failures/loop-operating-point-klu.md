@@ -33,7 +33,7 @@ The step size tells what happens. Every stop and every near stop falls on the fi
 
 ### Fix
 
-The settling deck sets `abstol` to 100 pA (`tools/bench_loop`). This bounds the current error of a Newton step at 100 pA, against detector and pump currents of microamperes to 0.8 mA, and a pump leakage of 100 pA over a whole reference cycle would move 0.7 fC, which the loop corrects with under 1 ps of phase. With it the slow deck above ran 1.5 µs through 25 collapses and the fast deck 700 ns through two, each recovered. The circuit is unchanged.
+The settling deck sets `abstol` to 100 pA (`tools/bench_loop`). The detector and pump currents are microamperes to 0.8 mA, so the looser tolerance costs little accuracy: the typical record's settling deck rerun by hand with the default abstol (`build/typ-noabstol`, not kept) gave a phase offset of 613.0 ps against 612.6 ps, 0.96 against 0.83 ppm, a start of -447.4 against -447.8 ps, the same vtune range within 0.1 mV, and `model_error_pct` 3.27 % against 3.26 %. With it the slow deck above ran 1.5 µs through 25 collapses and the fast deck 700 ns through two, each recovered. The circuit is unchanged.
 
 ### Results with the fix
 
