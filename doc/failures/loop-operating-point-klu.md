@@ -33,7 +33,7 @@ The step size tells what happens. Every stop and every near stop falls on the fi
 
 ### Fix
 
-The settling deck sets `abstol` to 100 pA (`tools/bench_loop`). The detector and pump currents are microamperes to 0.8 mA, so the looser tolerance costs little accuracy: the typical record's settling deck rerun by hand with the default abstol (`build/typ-noabstol`, not kept) gave a phase offset of 613.0 ps against 612.6 ps, 0.96 against 0.83 ppm, a start of -447.4 against -447.8 ps, the same vtune range within 0.1 mV, and `model_error_pct` 3.27 % against 3.26 %. With it the slow deck above ran 1.5 µs through 25 collapses and the fast deck 700 ns through two, each recovered. The circuit is unchanged.
+The settling deck sets `abstol` to 100 pA (`tools/bench_loop`). The detector and pump currents are microamperes to 0.8 mA, so the looser tolerance costs little accuracy: the typical record's settling deck rerun by hand with the default abstol (`build/typ-noabstol`, not kept) gave a phase offset of 613.0 ps against 612.6 ps, 0.96 against 0.83 ppm, a start of -447.4 against -447.8 ps, the same vtune range within 0.1 mV, and `model_error_pct` 3.27 % against 3.26 %. With it the slow deck above, still with the filter of before, ran 1.5 µs through 25 collapses and the fast deck 700 ns through two, each recovered. The circuit is unchanged.
 
 ### Results with the fix
 
@@ -44,6 +44,6 @@ The loop filter's impedance was raised while this was found (R1 9.7 kOhm, C1 80 
 | `make record-loop CORNER=slow` (`runs/loop/slow`) | settling run locked, 2.0 ppm over the last 40 cycles, 44 minutes; ten transistor cycles with 10 of 10 moduli and the right correction; `model_error_pct` 4.7 % |
 | `make record-loop CORNER=typical` (`runs/loop/typical`) | settling run locked, 0.83 ppm, 42 minutes; ten transistor cycles with 10 of 10 moduli and the right correction; `model_error_pct` 3.3 % |
 | `make record-loop CORNER=fast` (`runs/loop/fast`) | stops at its probe, before the settling run (failure note "Transistor loop operating point at the fast corner") |
-| fast settling deck of the stopped run, by hand with the raised filter and the fix, 3 µs | locked by `sqmeasure lock`, 0.31 ppm, phase moved 0.29 ps over the window, no step failure |
+| the fast settling deck of the run that stopped at 324 ns (its fit and probe from before the filter change), by hand with the raised filter and the fix, 3 µs | locked by `sqmeasure lock`, 0.31 ppm, phase moved 0.29 ps over the window, no step failure |
 
 So the settling run now holds at both corners, and at fast the bench waits on its probe.
