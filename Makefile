@@ -60,8 +60,9 @@ build/bin/test_%: $(MEASURE_SOURCES) tests/measure/test_%.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Itools/measure $(MEASURE_LIBRARY) tests/measure/test_$*.cpp -o $@
 
-test: $(MEASURE_TESTS) $(MODEL_TESTS)
+test: $(MEASURE_TESTS) $(MODEL_TESTS) build/bin/sawquell_model
 	@for program in $(MEASURE_TESTS) $(MODEL_TESTS); do echo "$$program"; $$program || exit 1; done
+	tests/model/test_start_time.sh
 	tests/rtl/run_mash111.sh
 	tests/crossings/test_record_crossing.sh
 	tests/tools/test_deck_key.sh
@@ -122,8 +123,10 @@ record-vco: all
 	signoff sim $(CONFIG) vco --corner $(CORNER) --out build/signoff/vco-$(CORNER) | tee build/vco-$(CORNER).log
 	tools/record vco $(CORNER) build/signoff/vco-$(CORNER)/spec/vco/$(CORNER) build/vco-$(CORNER).log
 
+# The record runs the loop bench's ten transistor cycles at every corner, where CI runs them at typical alone
 record-loop: all
-	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER) | tee build/loop-$(CORNER).log
+	SAWQUELL_LOOP_CYCLES=every signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER) \
+	    | tee build/loop-$(CORNER).log
 	tools/record loop $(CORNER) build/signoff/loop-$(CORNER)/spec/loop/$(CORNER) build/loop-$(CORNER).log
 
 # A block bench at one corner, for example BENCH=tb_pump
@@ -166,6 +169,8 @@ plots: build/venv/.ready
 	build/venv/bin/python tools/plot_lock.py build/signoff/loop-typical/spec/loop/typical/settle.txt \
 	    doc/plots/lock_settling_typical.png --core "v(xosc.core)" --ref "v(ref_i)" --vtune "v(vtune)" \
 	    --title "loop bench settling run, typical, schematic blocks around the fitted oscillator and dividers"
+	build/venv/bin/python tools/plot_step.py runs/loop/typical/step_compare.txt doc/plots/step_agreement_typical.png \
+	    --title "loop bench at typical (runs/loop/typical): settling run against the model on its phase step"
 
 signoff: all
 	signoff run $(CONFIG)

@@ -50,8 +50,19 @@ int main() {
     // Every required item missing in turn
     for (const char* key : {"corner", "source", "fref_hz", "vdd_v", "temp_c", "icp_a", "offset_a", "charge_gain",
                             "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "reset_delay_s", "divider_delay_s",
-                            "vco_start_s", "vpre_v", "precharge_ohm", "monitor_low_v", "monitor_high_v"})
+                            "vpre_v", "precharge_ohm", "monitor_low_v", "monitor_high_v"})
         throws([&] { parse(replace_line(good, std::string(key) + " ", "")); }, std::string("missing ") + key);
+
+    // The start-up time may be left out, and is then refused where the VCO starts with en
+    check(p.has_vco_start, "start-up time read");
+    near(p.vco_start_s, 2.9e-6, 1e-18, "start-up time");
+    require_start_time(p, "a cold start");
+    ModelParams no_start = parse(without_start(good));
+    check(!no_start.has_vco_start, "file without a start-up time reads");
+    throws([&] { require_start_time(no_start, "a cold start"); }, "file without a start-up time refused for a cold start");
+    throws([&] { parse(replace_line(good, "vco_start_s", "vco_start_s -1e-6")); }, "negative start-up time");
+    throws([&] { parse(replace_line(good, "vco_start_s", "vco_start_s 2.9us")); }, "garbled start-up time");
+    throws([&] { parse(good + "vco_start_s 2.9e-6\n"); }, "start-up time given twice");
 
     // Garbled items
     throws([&] { parse(replace_line(good, "icp_a", "icp_a 8.0e-4x")); }, "number with trailing text");
@@ -78,5 +89,29 @@ int main() {
     throws([&] { parse(good.substr(0, good.size() - 40)); }, "file cut short");
     throws([&] { parse(""); }, "empty file");
     throws([] { read_params_file("tests/cases/no_such_file.params"); }, "missing file");
+
+    // One band's tuning, for the phase step alone
+    ModelParams single = parse(one_band_text(26));
+    check(single.tuning.only_band == 26 && single.tuning.holds(26), "one band held");
+    check(!single.tuning.holds(25) && !single.tuning.holds(27) && !single.tuning.holds(64), "no other band held");
+    near(single.tuning.frequency(26, 0.65), 7.8e9 * 1.052 + 75e6 * 0.05, 1, "one band's frequency between voltages");
+    throws([&] { single.tuning.frequency(25, 0.6); }, "another band's frequency");
+    throws([&] { require_all_bands(single, "the sweep"); }, "one band refused where every band is needed");
+    require_all_bands(p, "the sweep");
+    check(p.tuning.only_band == -1, "a full table holds every band");
+
+    const std::string band_good = one_band_text(26);
+    throws([&] { parse(replace_line(band_good, "tuning_band", "tuning_band 1 0.60")); }, "one voltage");
+    throws([&] { parse(replace_line(band_good, "tuning_band", "tuning_band 7 0.30 0.40 0.50 0.60 0.70 0.80")); },
+           "voltage count differs from the list");
+    throws([&] { parse(replace_line(band_good, "tuning_band", "tuning_band 7 0.30 0.40 0.50 0.70 0.60 0.80 0.90")); },
+           "voltages out of order");
+    throws([&] { parse(replace_line(band_good, "26 ", "64 1 2 3 4 5 6 7")); }, "band past 63");
+    throws([&] { parse(replace_line(band_good, "26 ", "2.5 1 2 3 4 5 6 7")); }, "band not whole");
+    throws([&] { parse(replace_line(band_good, "26 ", "26 1 2 3 -4 5 6 7")); }, "negative frequency");
+    throws([&] { parse(replace_line(band_good, "26 ", "26 1 2 3 4 5 6")); }, "a frequency missing");
+    throws([&] { parse(replace_line(band_good, "26 ", "")); }, "no band line");
+    throws([&] { parse(band_good + "27 1 2 3 4 5 6 7\n"); }, "a second band line");
+    throws([&] { parse(good + "tuning_band 2 0.3 0.9\n26 7.7e9 7.8e9\n"); }, "tuning and tuning_band both");
     return summary();
 }

@@ -40,8 +40,9 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Fractional spur near an integer ratio | stretch, ≤ -45 dBc | -74.0 | | | `runs/model/typical` |
 | Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.886 ps | | | `runs/model/typical` |
 | Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.15 | 2.14 | 1.70 | `runs/model/typical` (transistors) |
-| Loop locks (`locked`) | = 1 | 1 (ten cycles: 10 of 10 moduli, integrating node +21.7 mV predicted, +23.7 mV measured) | stops | stops | `runs/loop/CORNER`; pending at slow and fast |
-| Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.1 mW | | | `runs/loop/typical` |
+| Loop locks (`locked`) | = 1 | 1 (ten cycles: 10 of 10 moduli, integrating node +27.9 mV predicted, +25.7 mV measured) | 1 (10 of 10, +22.8 and +16.4 mV) | stops at its probe | `runs/loop/CORNER` (settling run and ten transistor cycles); pending at fast |
+| Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 3.3 | 4.7 | not run | `runs/loop/CORNER`; pending at fast |
+| Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.1 mW | 13.6 mW | | `runs/loop/CORNER` |
 | Logic bench failures | 0 | 5: the cases that need the corner files not recorded yet | | | `tools/bench_logic` on `tests/cases/`; pending |
 | Unknown logic outputs after reset | 0 | 0 | | | `tools/bench_logic` |
 | Counter count error, 8 gates | 0 | 0 | 0 | 0 | `runs/counter/CORNER` (transistors) |
@@ -85,8 +86,28 @@ The `loop` bench (`tools/bench_loop`) runs at N = 25.9, a 3.885 GHz core clock, 
 1. **Fit.** On the transistor VCO with its divide-by-2 load, a binary search at vtune 0.6 V picks the band nearest the target, and that band's frequency is measured from 0.3 to 0.9 V. A short run of the whole transistor loop with the reference held off gives the first divider edge and the delay from the core clock to the divider output.
 2. **Settling run.** The transistor detector, pump, filter and bias generator close the loop around a behavioural oscillator and dividers (an XSPICE `d_osc` on the fitted tuning curve and a Verilated MMD with the fitted delay). It starts with vtune 5 mV above the fitted lock point and the reference about 300 ps earlier than its position in lock, runs for 3 µs, and is judged by the lock rule. The reference is placed 950 ps plus 300 ps before the first divider edge, because in lock the reference sits about 950 ps before the first divider edge of a warm-started modulator (the detector's offset with the pump's offset current, plus the modulator's divider phase at that edge). The run prints the phase error that it really started with (`settle_phase_start_ps`, negative when the reference is early), and the lock offset of the corner that it found (`lock_offset_ps`).
 3. **Ten reference cycles on transistors.** The whole transistor loop starts from the settled filter voltages, with the reference 300 ps earlier than the corner's lock offset. The tank is started by a short kick from its operating point, as on the `vco` bench. It must divide by exactly the modulus that the modulator sets in every cycle, and the filter's integrating node must move with the sign that the measured phase errors call for. The supply power is taken over these cycles. `cycles_freq_error_ppm` is the mean core-clock frequency over the last eight of these cycles while the loop is still correcting the 300 ps, not a lock figure.
+4. **Model on the same step.** From the start of the bench, a second lane runs the `model` bench's short block decks at the corner in the run's `model` folder (pump currents, detector reset, filter, monitor thresholds and charge gain, about 6 minutes) and writes the model's parameter file from them as the `model` bench does, with three exceptions. Its tuning is the fitted band alone (`fit_table.txt`, written as `tuning_band`), because the 64-code sweep is the `model` bench's longest run (58 minutes in `runs/model/typical`). Its divider delay is the probe's, the one that the settling run's oscillator is fitted with. It has no start-up time, because the VCO start-up from zero supply (about 50 minutes) plays no part in the step. The model then runs its phase step (`sawquell_model step`, `model/README.md`) on that band at N = 25.9, with vtune, the pump node and the integrating node set to the settling run's start voltage and the reference moved by `settle_phase_start_ps`.
 
-`locked` is 1 when the settling run meets the lock rule and the transistor run shows the right count and a correction of the right sign. The whole run (`SAWQUELL_LOOP=whole`) is judged by the lock rule alone.
+The bench runs the model before the ten transistor cycles, and those cycles do not run at every corner under CI. They take about 20 minutes a corner, and of the rows they serve only `power` is judged, at typical alone. `make record-loop` sets `SAWQUELL_LOOP_CYCLES=every`, so the records in `runs/loop/` hold every step at every corner.
+
+| Step | CI (`signoff run`) | `make record-loop CORNER=...` |
+|---|---|---|
+| Fit and probe | every corner | every corner |
+| Settling run | every corner | every corner |
+| Model lane and phase step | every corner | every corner |
+| Ten transistor cycles | typical | every corner |
+
+Where the ten cycles run, `locked` is 1 when the settling run meets the lock rule and the transistor run shows the right count and a correction of the right sign. Elsewhere it is the settling run's `settle_locked`, and the bench says so above the figure. The whole run (`SAWQUELL_LOOP=whole`) is judged by the lock rule alone.
+
+`model_error_pct` compares the two responses to that step, cycle by cycle (`sqmeasure agreement`):
+
+- cycle 0 is the settling run's first reference edge and the model's first reference edge after the step, and cycle k is the k-th reference edge after it in each;
+- the phase error of a cycle is the core clock's phase at its reference edge less N cycles a reference cycle from cycle 0, in time at N times 150 MHz, against that response's own mean over the last 40 cycles of the settling run;
+- the figure is the rms difference of the two errors over every cycle of the settling run (450 in 3 µs), as a percentage of the largest magnitude of the settling run's error.
+
+An early reference gives a negative error in both. The bench prints both starts and both peaks beside the figure, and `step_compare.txt` holds the two responses. At typical the two start at -447.7 and -448.9 ps and overshoot by 46.7 ps (run, 0.31 µs after the step) and 48.1 ps (model, 0.38 µs). The largest difference, 67.4 ps, falls 0.13 µs after the step, where the model recovers more slowly, and `model_error_pct` is 3.3 %. At slow it is 4.7 % (overshoot 52.9 ps in the run and 41.4 ps in the model, largest difference 85.7 ps at 0.22 µs). Fast has no figure, because the bench stops at its probe there.
+
+![Phase step of the settling run and the model at typical](doc/plots/step_agreement_typical.png)
 
 The lock rule is judged over the last 40 reference cycles of a run (`sqmeasure lock`, `tools/measure`):
 
@@ -98,7 +119,7 @@ The phase error is read on the core clock rather than on the divider output, bec
 
 ## The model bench
 
-The `model` bench (`tools/bench_model`, decks in `tools/model_measure.sh`) measures at its corner what the model needs and writes one parameter file: the tuning table of all 64 codes at 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V (0.6 ns of settling a point as on the `vco` bench, so local gains within about 8 %, one ngspice process), the pump's up and down currents against the pump node from 0.15 to 1.05 V with its offset, the delivered charge per picosecond under the modulator pattern at 0.6 V, the filter's values, the detector's reset delay, the divider delay, the monitor's thresholds and the start-up time of the bias generator and the VCO from zero supply (code 0, the supply ramping in 1 µs with `en`). It then runs the model on that file. The model gives the bandwidth and phase margin of every band at the local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V (each a slope over ±50 mV, so between two measured points), the cold start with the real sequencer and search at N = 25.334, 25.9 and 26.6, the fractional spur near an integer ratio and the modulator's share of the jitter. `model/README.md` describes the model and its figures.
+The `model` bench (`tools/bench_model`, decks in `tools/model_measure.sh`, their figures in `tools/model_blocks.sh`) measures at its corner what the model needs and writes one parameter file: the tuning table of all 64 codes at 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V (0.6 ns of settling a point as on the `vco` bench, so local gains within about 8 %, one ngspice process), the pump's up and down currents against the pump node from 0.15 to 1.05 V with its offset, the delivered charge per picosecond under the modulator pattern at 0.6 V, the filter's values, the detector's reset delay, the divider delay, the monitor's thresholds and the start-up time of the bias generator and the VCO from zero supply (code 0, the supply ramping in 1 µs with `en`). It then runs the model on that file. The model gives the bandwidth and phase margin of every band at the local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V (each a slope over ±50 mV, so between two measured points), the cold start with the real sequencer and search at N = 25.334, 25.9 and 26.6, the fractional spur near an integer ratio and the modulator's share of the jitter. `model/README.md` describes the model and its figures.
 
 The start-up run is the bench's longest after the sweep, because once the tank runs its steps stay near 6 ps for more than a microsecond, so it has a lane of its own beside the sweep. An attempt to split it into a bias run and a tank run is described in the failure note "VCO start-up split into a bias run and a tank run".
 

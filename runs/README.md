@@ -5,12 +5,14 @@ Each folder holds the figures of one bench run at one corner, with the date and 
 | Folder | Command |
 |---|---|
 | `vco/CORNER` | `make record-vco CORNER=CORNER` |
-| `loop/CORNER` | `make record-loop CORNER=CORNER` |
+| `loop/CORNER` | `make record-loop CORNER=CORNER`, with the ten transistor cycles at every corner (`SAWQUELL_LOOP_CYCLES=every`), where CI runs them at typical alone; `fast/stopped.md` says where the fast run stopped |
 | `loop-whole/typical` | `make loop-whole`; the run kept there was stopped before its end (`stopped.md`) |
 | `model/CORNER` | `make record-model CORNER=CORNER` |
 | `tb_pump/CORNER` | `make record-block BENCH=tb_pump CORNER=CORNER` |
 | `model/typical_cold`, `model/typical_hot` | `make record-model CORNER=typical TEMP=cold` (or `hot`), typical process and supply at -40 or 125 °C |
 | `crossings/CROSSING/BENCH` | `make crossings` (or `CROSSINGS=... BLOCK_BENCHES=...` for some of them), every block bench at the crossings of `benches/crossings/crossings.toml` |
+
+A `loop` record also keeps the fitted band's tuning (`fit_table.txt`), the moduli counted in the ten transistor cycles (`counts.txt`), the one-band parameter file of the model's phase step (`model_step.params`) and the two phase-step responses that `model_error_pct` compares (`step_compare.txt`: cycle, settling run and model, in ps).
 
 A `model` record also keeps the tuning table, the pump curve and the filter values that went into the parameter file, and the run time of each deck (`run_times.txt`, seconds). The parameter file itself is kept as `tests/cases/model_NAME.params`, where the logic bench reads it.
 
