@@ -6,12 +6,12 @@
 .param c3total=222f cwout=10f c3side={sqrt((c3total-cvco-cwout)/1.5e-15)*1e-6}
 
 * zero and main pole
-xr1 in c1top vss rppd w=1u l=37.86u ; R1 9.8 kOhm, Icp R1 centres the bandwidth on 1.4 MHz
-xc1 c1top vss cap_cmim w=57.17u l=57.17u m=16 ; C1 79 pF in 16 units, zero kept where it was
-xc2 in vss cap_cmim w=29.18u l=29.18u ; C2 1.3 pF, C1/C2 of 61 for margin at the top of the range
+xr1 in c1top vss rppd w=1u l=37.3u ; R1 9.7 kOhm, Icp R1 centres the bandwidth on 1.4 MHz
+xc1 c1top vss cap_cmim w=57.6u l=57.6u m=16 ; C1 80 pF in 16 units, zero kept where it was
+xc2 in vss cap_cmim w=29.4u l=29.4u ; C2 1.3 pF, C1/C2 of 61 for margin at the top of the range
 
 * third pole at 12 x the 1.4 MHz bandwidth
-xr3 in out vss rppd w=1u l=160.8u ; R3 41.6 kOhm, pole at 16.8 MHz with the switch and wire loads
+xr3 in out vss rppd w=1u l=158.4u ; R3 41 kOhm, pole at 16.8 MHz with the switch and wire loads
 xc3 out vss cap_cmim w={c3side} l={c3side} ; 152 fF with cvco of 60 fF
 
 * Precharge to vpre at both ends of R1. The switch on in also carries the

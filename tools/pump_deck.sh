@@ -20,7 +20,7 @@ pump_cycles=28
 pump_warm=4               # cycles before the measured ones, for the node to settle
 pump_fref=150e6
 pump_kvco=100e6           # the K_VCO ceiling, at the VCO
-pump_icp_r1=7.84          # 0.8 mA times 9.8 kOhm, held across the resistor corners
+pump_icp_r1=7.72          # 0.8 mA times 9.65 kOhm, held across the resistor corners
 
 # Divider lag behind the reference; each point starts from this guess and
 # corrects it by short runs at a constant lag until the cycle charge balances

@@ -39,7 +39,7 @@ The technique comes from a fractional-N synthesizer for mobile DTV in 0.18 µm C
 | `mmd_cell_tspc` | three TSPC 2/3 cells | 0.12, 0.056, 0.022 mA |
 | `pfd` | two sg13g2_dfrbp_1 with a NAND and delay-cell reset | 0.10 mA |
 | `charge_pump` | current steering with a cascode after each switch, replica loop, dump held at half the supply, 10% sinking offset | 1.47 mA idle |
-| `loop_filter` | R1 9.8 kΩ, C1 79 pF, C2 1.3 pF, R3 41.6 kΩ, C3 222 fF with the VCO input, precharge switches | none |
+| `loop_filter` | R1 9.65 kΩ, C1 80 pF, C2 1.3 pF, R3 41 kΩ, C3 222 fF with the VCO input, precharge switches | none |
 | `bias_gen` | bandgap on npn13G2 with start-up, V_BG over rppd, vhalf, vfix, vpre | 0.51 mA |
 
 The block currents come from the block benches at typical (`tb_vco`, `tb_div2`, `tb_out_buffer`, `tb_mmd`, `tb_pfd`, `tb_pump`, `tb_bias` in `signoff/sawquell.toml`). The ports are in `doc/blocks.md`.

@@ -17,7 +17,7 @@ Each point's figures are printed with the prefix `at_0v35_` and so on. `charge_g
 | Figure | Meaning |
 |---|---|
 | `charge_gain_ma` | delivered charge per picosecond of up-minus-down width, from the two pattern runs, in fC/ps (mA) |
-| `design_gain_ma` | 0.8 mA × 9.8 kΩ over the corner's R1, the gain the filter was designed for |
+| `design_gain_ma` | 0.8 mA × 9.65 kΩ over the corner's R1, the gain the filter was designed for |
 | `charge_gain_ratio` | the two above, one over the other; row `pump_charge_gain`, 0.93 to 1.11 |
 | `charge_gain_cycle_ma` | slope of each cycle's charge against its own width, mean of the two runs; it includes the charge that the pattern moves between cycles |
 | `node_max_v`, `node_min_v` | highest and lowest pump node over both runs |
