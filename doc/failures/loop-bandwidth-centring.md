@@ -17,6 +17,18 @@ R1 and R3 are 1.18 times higher, and C1 and the total of C3 with the VCO's input
 | Corner | Bandwidth, MHz | Margin | Cold start | Modulator share of the jitter | Run |
 |---|---|---|---|---|---|
 | typical | 1.175 to 1.949 | 60.4° | 21.15 µs | 0.886 ps | `runs/model/typical` |
+| slow | 0.992 to 1.954 | 57.7° | 21.45 µs | 0.730 ps | `runs/model/slow` |
+| fast | 0.9987 to 1.828 | 62.8° | 20.67 µs | 1.010 ps | `runs/model/fast` |
+
+The row is met at typical and missed by 0.8 % at slow and 0.13 % at fast, and `loop_bw_high` and `phase_margin` are met at every corner.
+
+## Second attempt, not kept
+
+At slow the bandwidth spans 1.97 to 1, so the 1.0 to 2.0 MHz window leaves a scale of 1.008 to 1.023 on the filter's impedance for slow to fit, and fast needs at least 1.0013. We ran the model on the three recorded parameter files with R1 and R3 1.015 times higher and C1 and C2 1.015 times lower (the values edited in a copy of each file, then `sawquell_model figures`). It gave 1.191 to 1.974 MHz at typical, 1.006 to 1.979 MHz at slow and 1.012 to 1.853 MHz at fast, with margins of at least 57.2°. So the rows would be met at every corner, but with 0.6 % to spare at slow. The pump's delivered charge at slow moved by 1 % between two runs of the same deck with different starting guesses, and the local gains carry up to 8 % of settling error, so we did not take a change whose margin is smaller than the measurement's. The filter stays at R1 9.65 kΩ.
+
+## What is left
+
+The bandwidth spread is the local gain's spread (failure note "Local K_VCO outside 58 to 88 MHz/V"), and the window cannot hold it at slow with margin until the varactor blocks hold the local gain flatter. The row stays pending with 0.992 MHz at slow as its figure.
 | fast | 0.9987 to 1.828 | 62.8° | 20.67 µs | 1.010 ps | `runs/model/fast` |
 
 The cost is in the modulator's share of the jitter, which rises from 0.65 to 0.89 ps at typical, because the wider loop passes more of the MASH quantisation noise. With the other lines of the jitter budget this still leaves the total near 1.0 ps against the 1.5 ps limit, but it runs against the direction of design-review finding R18, which asked for more filter capacitance. At slow the window stays nearly full, so the row holds there only as long as the local-gain spread does not grow. At fast the lowest bandwidth (band 6 at 0.45 V) is 0.13 % under the limit, so `loop_bw_low` still misses there, and the modulator's share of the jitter is 1.01 ps.
