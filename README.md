@@ -34,12 +34,12 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Reference spur, worst of vtune 0.35, 0.4, 0.8 and 0.85 V | ≤ -40 dBc | -54.5 | -58.7 | -50.5 | `runs/pump/CORNER` (transistors) |
 | Pump charge gain over the design gain, same four points (own row) | 0.93 to 1.11 | 0.977 to 1.005 | 0.889 to 0.985 | 0.958 to 0.975 | `runs/pump/CORNER`; pending |
 | Pump up against down current, pump node 0.25 to 0.95 V (own row) | ≤ 3 % | 0.26 | 0.27 | 0.11 | `runs/tb_pump/CORNER` (transistors) |
-| Loop bandwidth, lowest and highest over 64 bands and five vtune points | 1.0 to 2.0 MHz | 1.175 to 1.949 | 0.854 to 1.680 | 0.9987 to 1.828 | `runs/model/CORNER` (model) |
-| Phase margin, lowest | ≥ 55° | 60.4 | 58.1 | 62.8 | `runs/model/CORNER` |
-| Cold start to 10 ppm, worst of N = 25.334, 25.9 and 26.6 | ≤ 25 µs | 21.15 | 21.55 | 20.67 | `runs/model/CORNER` |
+| Loop bandwidth, lowest and highest over 64 bands and five vtune points | 1.0 to 2.0 MHz | 1.175 to 1.949 | 0.992 to 1.954 | 0.9987 to 1.828 | `runs/model/CORNER` (model); pending at slow and fast |
+| Phase margin, lowest | ≥ 55° | 60.4 | 57.7 | 62.8 | `runs/model/CORNER` |
+| Cold start to 10 ppm, worst of N = 25.334, 25.9 and 26.6 | ≤ 25 µs | 21.15 | 21.45 | 20.67 | `runs/model/CORNER` |
 | Fractional spur near an integer ratio | stretch, ≤ -45 dBc | -74.0 | | | `runs/model/typical` |
-| Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.886 ps | | | `runs/model/typical` |
-| Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.15 | 2.14 | 1.70 | `runs/model/typical` (transistors) |
+| Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.886 ps | 0.730 ps | 1.010 ps | `runs/model/CORNER` |
+| Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.15 | 2.14 | 1.70 | `runs/model/CORNER` (transistors) |
 | Loop locks (`locked`) | = 1 | 1 (ten cycles: 10 of 10 moduli, integrating node +27.9 mV predicted, +25.7 mV measured) | 1 (10 of 10, +22.8 and +16.4 mV) | stops at its probe | `runs/loop/CORNER` (settling run and ten transistor cycles); pending at fast |
 | Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 3.3 | 4.7 | not run | `runs/loop/CORNER`; pending at fast |
 | Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.1 mW | 13.6 mW | | `runs/loop/CORNER` |
@@ -50,7 +50,7 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Monitor thresholds, rising and falling (own rows) | 0.83 to 0.87 and 0.33 to 0.37 V | 0.858 and 0.342 | 0.851 and 0.341 | 0.863 and 0.344 | `runs/monitor/CORNER` (transistors) |
 | Whole transistor loop, 1.5 µs from the preset (`make loop-whole`) | lock rule | stopped before its end, no figure | | | `runs/loop-whole/typical` |
 
-The slow and fast columns of the `vco` rows come from the eleven-voltage records with 2 ns of settling, the typical column from the present bench (eight voltages, 0.6 ns), so the local gains at typical carry up to 8 % of settling error. The typical and fast columns of the model rows come from runs with the rescaled loop filter, the slow column from a record made before it (failure note "Loop bandwidth below 1.0 MHz at the low bands"). The model bench's divider deck now holds its latch states as an initial condition, without which it did not converge at fast (failure note "Model bench divider deck at fast"). The pending list says which rows fail where. At slow and fast the `loop` bench's settling run stops with "timestep too small" since the PTAT bias, the detector's hold input and the cascoded pump came in (failure note "Transistor loop operating point under KLU").
+The slow and fast columns of the `vco` rows come from the eleven-voltage records with 2 ns of settling, the typical column from the present bench (eight voltages, 0.6 ns), so the local gains at typical carry up to 8 % of settling error. The model rows come from runs with the rescaled loop filter (failure note "Loop bandwidth below 1.0 MHz at the low bands"). The model bench's divider deck holds its latch states and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C or at slow and -40 °C (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA, without which it stopped at slow and fast (failure note "Transistor loop operating point under KLU"), and its probe carries the same shunt. The pending list says which rows fail where.
 
 The `vco` bench (`tools/bench_vco`) runs all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, and takes the frequency after 0.6 ns of settling. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. The varactor gates carry a start-up offset that decays in about 1.5 ns: at codes 0, 31 and 63 at typical the slopes after 0.6 ns came within 8 % of those after 5 ns, and within 2.8 % after 2 ns (failure note "VCO bench start and vtune steps settle slowly"). The `vco` and `model` benches share one sweep at each corner of a signoff run: the first bench to reach it runs it, the other waits and reads its waves, and `tools/deck_key` checks that the two decks and the cells they reach are the same. We still settle 0.6 ns, because the 2 ns sweep would be the longest lane of CI, so the local-gain figures carry that 8 %. The drift decks settle 2 ns and run codes 0, 31 and 63 at 0.50, 0.60 and 0.70 V cold and from 0.30 to 0.90 V in 0.1 V steps hot, and the conventional bank is swept at 0.30, 0.60 and 0.90 V at typical only. Both run beside the main sweep, so the bench uses three cores. The records in `runs/vco/` were made on eleven voltages with 2 ns of settling; the eight-voltage sweep with 2 ns gave every figure of `runs/vco/typical` to the last printed digit.
 
