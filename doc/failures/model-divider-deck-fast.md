@@ -28,3 +28,16 @@ The divider deck now gives the same latch states as an `.ic`, which holds the no
 The delay is measured from the last core clock edge before each divider edge, as in the loop bench's probe, and at fast the two agree within 2 ps.
 
 With this change the whole model bench ran at fast (`runs/model/fast`, 54 minutes beside other runs), and its divider deck gave the same 237.5 ps.
+
+## At typical and 125 °C, and at slow and -40 °C
+
+With the latch states as an `.ic` the deck still found no operating point for the records at typical and 125 °C and at slow and -40 °C, which the logic bench's heating cases need. At 125 °C the last iterations swung at the bias generator's PTAT copy (`xbias.npt` between -1.06 and +1.57 V); at -40 °C they crawled at the TSPC cells' and the detector's dynamic nodes near ground during source stepping. Hand runs of the divider deck (build/divhot):
+
+| Change | typical, 125 °C | slow, -40 °C |
+|---|---|---|
+| none | fails | fails |
+| `option rshunt=1e9` | fails | runs |
+| bias generator's nodes held at its own operating point | runs | fails |
+| both | runs, 165.1 ps | runs, 146.1 ps |
+
+The deck now does both: it solves the bias generator alone first (the VCO and divide-by-2 as its loads, `vco_bias_point`), holds its nodes at those voltages through the operating point by `.ic`, and puts a 1 GΩ shunt on every node. At typical the divider delay came out 150.98 ps, against 151.0 ps with the latch states alone.
