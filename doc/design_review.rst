@@ -167,13 +167,18 @@ pending list (``signoff/pending``) under the key given.
      - Rows ``kvco_local_min`` and ``kvco_local_max``: 49.9 to 94.4 MHz/V at typical with 0.6 ns of settling a
        point (``runs/vco/typical``; 57.9 to 90.3 with 2 ns), 57.4 to 94.4 at slow and
        50.3 to 77.2 at fast with 2 ns (``runs/vco/CORNER``). Both rows stay pending
-       with these best figures. The model's bandwidth runs 0.9996 to 1.656 MHz at
-       typical and 0.854 to 1.680 MHz at slow (``runs/model/CORNER``), so
-       ``loop_bw_low`` misses.
+       with these best figures. With the loop filter's impedance raised by 1.18 to
+       centre the bandwidth on that spread, the model's bandwidth runs 1.175 to
+       1.949 MHz at typical, 0.992 to 1.954 MHz at slow and 0.9987 to 1.828 MHz at
+       fast (``runs/model/CORNER``), so ``loop_bw_low`` misses at slow and fast by
+       under 1 % (failure note "Loop bandwidth below 1.0 MHz at the low bands").
    * - R12
      - At a fixed code vtune had to move 0.33 to 0.43 V from -40 to 125 C.
      - high
      - One third of the VCO current is PTAT (94, 102 and 113 uA at -40, 25 and 125 C).
+       Two further attempts, a tail current that holds the swing and a bias share
+       taken through an NMOS at a fixed gate, were run on the drift decks and not
+       kept (``make drift``).
      - Row ``vco_drift``: 0.105 V at typical, 0.67 V at slow and 0.58 V at fast
        (``runs/vco/CORNER``), so it is met at typical only and stays pending
        (failure note "Frequency drift with temperature at a fixed code"). The
@@ -227,14 +232,16 @@ pending list (``signoff/pending``) under the key given.
      - The whole transistor loop run had no recorded result.
      - low
      - One whole run at typical, started early on one core.
-     - ``runs/loop-whole/typical`` keeps the first such run, stopped by hand after
-       2 h 40 min (1 h 55 min of processor time beside other runs) before its end,
-       so it gave no lock figure (``stopped.md`` there). A run on an idle core is
+     - ``runs/loop-whole/typical`` keeps two such runs, each stopped by hand before
+       its end (2 h 40 min and 1 h 36 min of wall time beside other runs), so
+       neither gave a lock figure (``stopped.md`` there). A run on an idle core is
        still to be recorded.
    * - R18
      - The modulator's noise through the loop reaches 0.87 to 1.12 ps at the top of
        the local-gain window and with bcs passives.
      - medium
      - The model prints the modulator's share at every corner over every band.
-     - 0.646 ps at typical, worst band (``runs/model/typical``). The jitter row waits for the device-noise estimate
-       (pending ``sawquell:spec:jitter``).
+     - 0.886 ps at typical, 0.730 ps at slow and 1.010 ps at fast, worst band
+       (``runs/model/CORNER``), up from 0.646 ps at typical since the filter's
+       impedance was raised to centre the bandwidth. The jitter row waits for the
+       device-noise estimate (pending ``sawquell:spec:jitter``).
