@@ -31,8 +31,8 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Local K_VCO at 0.35, 0.45, 0.6, 0.75 and 0.85 V, lowest and highest (own rows) | 55 to 90 MHz/V | 49.9 to 94.4 | 57.4 to 94.4 | 50.3 to 77.2 | `runs/vco/CORNER`; pending |
 | vtune that holds codes 0, 31 and 63 from -40 to 125 °C (own row) | ≤ 0.15 V | 0.105 | 0.670 | 0.576 | `runs/vco/CORNER`; pending |
 | K_VCO max / min with one plain varactor | stretch, printed | 1.513 | | | `runs/vco/typical` |
-| Reference spur, worst of vtune 0.35, 0.4, 0.8 and 0.85 V | ≤ -40 dBc | -54.5 | -58.7 | -50.5 | `runs/pump/CORNER` (transistors) |
-| Pump charge gain over the design gain, same four points (own row) | 0.93 to 1.11 | 0.977 to 1.005 | 0.889 to 0.985 | 0.958 to 0.975 | `runs/pump/CORNER`; pending |
+| Reference spur, worst of vtune 0.35, 0.4, 0.8 and 0.85 V | ≤ -40 dBc | -51.9 (two mismatch samples at 0.4 and 0.8 V: -52.3 at worst) | -58.7 | -50.5 | `runs/pump/CORNER` (transistors); slow and fast with the first loop filter |
+| Pump charge gain over the design gain, same four points (own row) | 0.93 to 1.11 | 0.919 to 0.971 | 0.889 to 0.985 | 0.958 to 0.975 | `runs/pump/CORNER`, slow and fast with the first loop filter; pending |
 | Pump up against down current, pump node 0.25 to 0.95 V (own row) | ≤ 3 % | 0.26 | 0.27 | 0.11 | `runs/tb_pump/CORNER` (transistors) |
 | Loop bandwidth, lowest and highest over 64 bands and five vtune points | 1.0 to 2.0 MHz | 1.175 to 1.949 | 0.992 to 1.954 | 0.9987 to 1.828 | `runs/model/CORNER` (model); pending at slow and fast |
 | Phase margin, lowest | ≥ 55° | 60.4 | 57.7 | 62.8 | `runs/model/CORNER` |

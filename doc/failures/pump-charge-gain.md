@@ -119,3 +119,7 @@ The pump now adds about 0.4 pF to the pump node (0.53 pF against 0.12 pF with th
 The `charge_gain_cycle_ma`, `up_at_peak_ua` and `sink_at_trough_ua` figures no longer mean what their names suggest. `pco` keeps the charge it took at turn-on and gives it back to `out` through the cascode after the pulse, most of it within 1 ns and the rest over the cycle, so the node peaks after the up pulse and each cycle's charge is spread in time. The charge per cycle is the same, so the gain from the two pattern runs is not affected.
 
 An up source with real headroom at slow and 0.85 V needs either a lower sawtooth on the pump node or a cascode that is switched at its gate, which removes the `pco` swing and its kick into `vcp` but needs a stiff `vcp` rail for the gate drivers.
+
+## With the rescaled loop filter
+
+The loop filter's impedance was raised to centre the bandwidth (failure note "Loop bandwidth below 1.0 MHz at the low bands"), and C2 went from 2.1 to 1.3 pF. Under the same pattern the pump node now swings further: at vtune 0.85 V it runs from 0.63 to 1.00 V, and the charge gain there fell to 0.919 of the design gain at typical, against 1.004 with the first filter. The other three points give 0.963 to 0.971 (`runs/pump/typical`). The reference spur rose by about 2.7 dB to -51.9 dBc at worst. Slow and fast have not been rerun with this filter. The two aims pull against each other: a smaller C2 buys phase margin at the top of the bandwidth range and costs headroom at the top of the tuning range.
