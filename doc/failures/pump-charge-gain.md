@@ -122,4 +122,4 @@ An up source with real headroom at slow and 0.85 V needs either a lower sawtooth
 
 ## With the rescaled loop filter
 
-The loop filter's impedance was raised to centre the bandwidth (failure note "Loop bandwidth below 1.0 MHz at the low bands"), and C2 went from 2.1 to 1.3 pF. Under the same pattern the pump node now swings further: at vtune 0.85 V it runs from 0.63 to 1.00 V, and the charge gain there fell to 0.919 of the design gain at typical, against 1.004 with the first filter. The other three points give 0.963 to 0.971 (`runs/pump/typical`). The reference spur rose by about 2.7 dB to -51.9 dBc at worst. Slow and fast have not been rerun with this filter. The two aims pull against each other: a smaller C2 buys phase margin at the top of the bandwidth range and costs headroom at the top of the tuning range.
+The loop filter's impedance was raised to centre the bandwidth (failure note "Loop bandwidth below 1.0 MHz at the low bands"), and C2 went from 2.1 to 1.3 pF. Under the same pattern the pump node now swings further: at vtune 0.85 V it runs from 0.63 to 1.00 V, and the charge gain there fell to 0.919 of the design gain at typical, against 1.004 with the first filter. The other three points give 0.963 to 0.971 (`runs/pump/typical`). The reference spur rose by 2.6 dB to -51.9 dBc at worst. Slow and fast have not been rerun with this filter. The two aims pull against each other: a smaller C2 buys phase margin at the top of the bandwidth range and costs headroom at the top of the tuning range.
