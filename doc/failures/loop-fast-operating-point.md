@@ -44,7 +44,3 @@ In the last iterations the nodes that did not settle were the MMD's second TSPC 
 | the latch states as `.ic`, and `ab` and `mb` of the three TSPC cells as `.ic`, all at the supply or all at 0 V | converges by dynamic gmin stepping |
 
 The run with all 110 MMD nodes needs a solution from another circuit, so it is no method for the bench. The model bench's divider deck, the same top level with the MMD held at 26, now converges at fast with its latch states as `.ic` (failure note "Model bench divider deck at fast"), but the same change alone did not help the probe. Together with the TSPC cells' output-stage nodes it did, in either state, and that is a state the bench can write for itself at any corner. A copy of the bench with both changes in `transistor_deck` (all at 0 V) was started at fast: its probe found the operating point by dynamic gmin stepping and gave a divider delay of 239.0 ps (239.2 ps before the filter change), and its settling run had started when the run was stopped for want of time. The probe decks of the typical and slow records with the same two changes found their operating points by dynamic gmin stepping too (operating point and first 20 ps only). It is not in the bench yet, because the typical and slow records were made without it and no whole bench run has been made with it.
-
-## Fix
-
-The probe now puts a 1 GΩ shunt on every node (`option rshunt=1e9`), which gives the TSPC cells' dynamic nodes a path and is the same aid that let the model bench's divider deck converge at slow and -40 °C. At fast the probe then found its operating point and the whole bench ran: locked at 0.31 ppm, divider delay 239.3 ps, `model_error_pct` 8.7 % (`runs/loop/fast`). At typical the shunt moved the probe's first divider edge by 4 ps and its divider delay by 0.2 ps, and the bench locked with `model_error_pct` 3.3 %. The settling run and the ten cycles go without the shunt, because on C1 it would leak about 40 fC over the ten cycles. No circuit was changed.
