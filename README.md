@@ -40,8 +40,8 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Fractional spur near an integer ratio | stretch, ≤ -45 dBc | -74.0 | | | `runs/model/typical` |
 | Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.886 ps | 0.730 ps | 1.010 ps | `runs/model/CORNER` |
 | Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.15 | 2.14 | 1.70 | `runs/model/CORNER` (transistors) |
-| Loop locks (`locked`) | = 1 | 1 (ten cycles: 10 of 10 moduli, integrating node +27.9 mV predicted, +25.7 mV measured) | 1 (10 of 10, +22.8 and +16.4 mV) | 1 (settling run, 0.31 ppm) | `runs/loop/CORNER` (settling run, and ten transistor cycles at typical and slow) |
-| Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 3.3 | 4.7 | 8.7 | `runs/loop/CORNER` |
+| Loop locks (`locked`) | = 1 | 1 (ten cycles: 10 of 10 moduli, integrating node +27.9 mV predicted, +25.7 mV measured) | 1 (10 of 10, +22.8 and +16.4 mV) | stops at its probe | `runs/loop/CORNER` (settling run and ten transistor cycles); pending at fast |
+| Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 3.3 | 4.7 | not run | `runs/loop/CORNER`; pending at fast |
 | Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.1 mW | 13.6 mW | | `runs/loop/CORNER` |
 | Logic bench failures | 0 | 5: the cases that need the corner files not recorded yet | | | `tools/bench_logic` on `tests/cases/`; pending |
 | Unknown logic outputs after reset | 0 | 0 | | | `tools/bench_logic` |
