@@ -44,3 +44,7 @@ In the last iterations the nodes that did not settle were the MMD's second TSPC 
 | the latch states as `.ic`, and `ab` and `mb` of the three TSPC cells as `.ic`, all at the supply or all at 0 V | converges by dynamic gmin stepping |
 
 The run with all 110 MMD nodes needs a solution from another circuit, so it is no method for the bench. The model bench's divider deck, the same top level with the MMD held at 26, now converges at fast with its latch states as `.ic` (failure note "Model bench divider deck at fast"), but the same change alone did not help the probe. Together with the TSPC cells' output-stage nodes it did, in either state, and that is a state the bench can write for itself at any corner. A copy of the bench with both changes in `transistor_deck` (all at 0 V) was started at fast: its probe found the operating point by dynamic gmin stepping and gave a divider delay of 239.0 ps (239.2 ps before the filter change), and its settling run had started when the run was stopped for want of time. The probe decks of the typical and slow records with the same two changes found their operating points by dynamic gmin stepping too (operating point and first 20 ps only). It is not in the bench yet, because the typical and slow records were made without it and no whole bench run has been made with it.
+
+## A shunt on every node, tried and not kept
+
+The probe was given a 1 GΩ shunt on every node (`option rshunt=1e9`), the aid that lets the model bench's divider deck converge at slow and -40 °C. At fast the probe then found its operating point and the whole bench locked at 0.31 ppm with `model_error_pct` 8.7 % (`signoff sim ... loop --corner fast`, run folder `build/signoff/loop-fast-ci`). But at slow the probe's operating point then failed in all three steppings, and at typical the shunt moved the probe's first divider edge 4 ps earlier, which left the ten cycles' deck no room for its hold before the first reference edge, so the bench stopped there (run folders `build/signoff/loop-slow-ci` and `build/signoff/loop-typical-ci`). The shunt was taken out again, and the probe at fast stays without an operating point.
