@@ -43,7 +43,7 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Loop locks (`locked`) | = 1 | 1 (ten cycles: 10 of 10 moduli, integrating node +27.9 mV predicted, +25.7 mV measured) | 1 (10 of 10, +22.8 and +16.4 mV) | stops at its probe | `runs/loop/CORNER` (settling run and ten transistor cycles); pending at fast |
 | Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 3.3 | 4.7 | not run | `runs/loop/CORNER`; pending at fast |
 | Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.1 mW | 13.6 mW | | `runs/loop/CORNER` |
-| Logic bench failures | 0 | 5: the cases that need the corner files not recorded yet | | | `tools/bench_logic` on `tests/cases/`; pending |
+| Logic bench failures | 0 | 2 of 18: `hot_relock` (at typical the heated loop's vtune stays inside the monitor window, so the band is not stepped) and `hot_relock_slow` (slow at -40 °C not recorded) | | | `tools/bench_logic` on `tests/cases/`; pending |
 | Unknown logic outputs after reset | 0 | 0 | | | `tools/bench_logic` |
 | Counter count error, 8 gates | 0 | 0 | 0 | 0 | `runs/counter/CORNER` (transistors) |
 | Counter over 8 reference cycles with VCO, divide-by-2 and MMD at 16, less 128 N (own row) | ±1 count | +0.063 | +0.059 | -0.248 | by hand after the solver change (failure note on the counter rate bench) |
