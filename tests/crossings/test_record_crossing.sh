@@ -5,16 +5,7 @@ cd "$(dirname "$0")/../.."
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 export RUNS=$work/runs
-failures=0
-
-check() {
-    if eval "$2"; then
-        echo "ok   $1"
-    else
-        echo "FAIL $1"
-        failures=$((failures + 1))
-    fi
-}
+source tests/check.sh
 
 # a run folder as signoff sim leaves it
 make_run() {

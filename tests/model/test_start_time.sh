@@ -5,16 +5,7 @@ cd "$(dirname "$0")/../.."
 model=build/bin/sawquell_model
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
-failures=0
-
-check() {
-    if eval "$2"; then
-        echo "ok   $1"
-    else
-        echo "FAIL $1"
-        failures=$((failures + 1))
-    fi
-}
+source tests/check.sh
 
 # exit status and error text of one command
 run() {  # name command...

@@ -4,16 +4,7 @@ set -uo pipefail
 cd "$(dirname "$0")/../.."
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
-failures=0
-
-check() {
-    if eval "$2"; then
-        echo "ok   $1"
-    else
-        echo "FAIL $1"
-        failures=$((failures + 1))
-    fi
-}
+source tests/check.sh
 
 # two netlists of one run: the same cells, in another order, with another cell list and header comment
 cat > "$work/header.spice" <<'SPICE'

@@ -5,16 +5,7 @@ cd "$(dirname "$0")/../.."
 source tools/model_measure.sh
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
-failures=0
-
-check() {
-    if eval "$2"; then
-        echo "ok   $1"
-    else
-        echo "FAIL $1"
-        failures=$((failures + 1))
-    fi
-}
+source tests/check.sh
 
 # Envelope and current that rise from 1 us as 1 - exp(-t/tau) to half their
 # final values, with the current's final value and the time constants as given
