@@ -81,9 +81,19 @@ cw_q5 q5 0 10f
 cw_carry carry 0 10f
 
 * A state for the divide-by-2 and the first MMD cell, because at the cold fast corner the
-* operating point does not converge from their balanced state.
-.nodeset v(xdiv2.mq)=1.1 v(xdiv2.mqb)=0.6 v(core_p)=1.1 v(core_n)=0.6
+* operating point does not converge from their balanced state; held through the operating
+* point and let go at time zero.
+.ic v(xdiv2.mq)=1.1 v(xdiv2.mqb)=0.6 v(core_p)=1.1 v(core_n)=0.6
 + v(xmmd.xcell0.amp)=1.1 v(xmmd.xcell0.amn)=0.6 v(xmmd.a0p)=1.1 v(xmmd.a0n)=0.6
+* The output stages of the three TSPC cells at 0 V, whose dynamic nodes have no DC path
+* with the clock held; held, like the latch states, through the operating point only.
+.ic v(xmmd.xcell1.ab)=0 v(xmmd.xcell1.mb)=0 v(xmmd.xcell2.ab)=0 v(xmmd.xcell2.mb)=0
++ v(xmmd.xcell3.ab)=0 v(xmmd.xcell3.mb)=0
+* The bias generator's nodes from its own operating point at this corner, held through
+* this one (tools/bench_counter_rate writes them in place of the next line). At slow the
+* solver found no operating point from the generator's zero state, and a hold at values
+* away from the corner's left the generator settling for longer than the whole run.
+* @bias_nodes@
 * The counter's state is read before the gate first opens, so its latches start away from
 * their balanced points.
 .nodeset v(xcount.sb)=0 v(xcount.n1)=0 v(xcount.n2)=0 v(xcount.n3)=0 v(xcount.n4)=0 v(xcount.n5)=0

@@ -9,6 +9,7 @@ Each folder holds the figures of one bench run at one corner, with the date and 
 | `loop-whole/typical` | `make loop-whole`; the run kept there was stopped before its end (`stopped.md`) |
 | `model/CORNER` | `make record-model CORNER=CORNER` |
 | `tb_pump/CORNER` | `make record-block BENCH=tb_pump CORNER=CORNER` |
+| `tb_counter_rate/CORNER` | `make record-block BENCH=tb_counter_rate CORNER=CORNER` (the three kept were run as `signoff sim signoff/sawquell.toml tb_counter_rate --corner CORNER` and recorded with `tools/record`) |
 | `model/typical_cold`, `model/typical_hot` | `make record-model CORNER=typical TEMP=cold` (or `hot`), typical process and supply at -40 or 125 °C |
 | `crossings/CROSSING/BENCH` | `make crossings` (or `CROSSINGS=... BLOCK_BENCHES=...` for some of them), every block bench at the crossings of `benches/crossings/crossings.toml` |
 

@@ -34,3 +34,13 @@ The bench deck needs a start that the solver finds at ss, for example the sparse
 ## Fix
 
 The bench deck now uses ngspice's default sparse solver instead of KLU. At the three corners it gave `rate_error` of +0.063 (typical), +0.059 (slow) and -0.248 counts (fast), with `ftap_count_error` 0, from `signoff sim signoff/sawquell.toml tb_counter_rate --corner CORNER` at the commit that made the change. The crossings were not rerun with it.
+
+## Again at slow, after the loop filter was rescaled
+
+Once the loop filter's resistors and capacitors were raised (R1 9.65 kOhm, C1 80 pF), the bench failed at slow in CI in the same way: dynamic gmin, true gmin and source stepping all failed, and ngspice pointed at `xbias.xq1` again. Only the filter had changed in the cells the deck reaches, so this is the same knife edge. On a copy of the generated slow deck (operating point alone, `build/crdbg`), none of these found it: `option klu`, `option rshunt=1e9`, `gminsteps=50 srcsteps=50`, `itl1=2000 itl6=2000`, `gmin=1e-10`, and a `.nodeset` of the generator's core near its slow values.
+
+An `.ic` on the generator's core at values midway between the corners' (`na` 0.68 V, `vbp` 0.51 V) let the operating point converge, but the bench then counted nothing: the generator sat at those values through the whole 57 ns run (its core moves through a 2 pF capacitor on µA), the VCO bias current was low, the core clock's swing small, and `ftap` gave three edges. Holding the latch states and the TSPC cells' output stages as `.ic` as well did not change that. A hold is only safe at the corner's own values.
+
+## Fix, second
+
+`tb_counter_rate` is now a command bench (`tools/bench_counter_rate`). It solves the bias generator's operating point at the corner with the VCO and divide-by-2 as its loads (the vco bench's bias deck), and writes every generator node into the deck as an `.ic`, held through the operating point only. The deck also holds the divide-by-2 and first MMD cell's latch states and the three TSPC cells' output stages as `.ic`, as the loop bench does. The operating point then converges at slow by source stepping. `signoff sim signoff/sawquell.toml tb_counter_rate --corner CORNER` gave `rate_error` +0.063 at typical, +0.061 at slow and +0.751 at fast counts, with `ftap_count_error` 0 at each (`runs/tb_counter_rate/CORNER`). The fast figure moved from -0.248: the count is an integer against a fractional 128 N, and the gate's phase against `ftap` moved with the new start. The crossings were not rerun.
