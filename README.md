@@ -40,9 +40,9 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Fractional spur near an integer ratio | stretch, ≤ -45 dBc | -74.0 | | | `runs/model/typical` |
 | Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.886 ps | 0.730 ps | 1.010 ps | `runs/model/CORNER` |
 | Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.15 | 2.14 | 1.70 | `runs/model/CORNER` (transistors) |
-| Loop locks (`locked`) | = 1 | 1 (ten cycles: 10 of 10 moduli, integrating node +27.9 mV predicted, +25.7 mV measured) | 1 (10 of 10, +22.8 and +16.4 mV) | stops at its probe | `runs/loop/CORNER` (settling run and ten transistor cycles); pending at fast |
-| Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 3.3 | 4.7 | not run | `runs/loop/CORNER`; pending at fast |
-| Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.1 mW | 13.6 mW | | `runs/loop/CORNER` |
+| Loop locks (`locked`) | = 1 | 1 (+0.57 ppm; ten cycles: 10 of 10 moduli, correction of the right sign) | 1 (-1.68 ppm) | 1 (-0.07 ppm) | `runs/loop/CORNER` (settling run at each corner, the ten transistor cycles at typical) |
+| Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 3.3 | 4.7 | 8.7 | `runs/loop/CORNER` |
+| Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.1 mW | | | `runs/loop/typical` |
 | Logic bench failures | 0 | 2 of 18: `hot_relock` (at typical the heated loop's vtune stays inside the monitor window, so the band is not stepped) and `hot_relock_slow` (slow at -40 °C not recorded) | | | `tools/bench_logic` on `tests/cases/`; pending |
 | Unknown logic outputs after reset | 0 | 0 | | | `tools/bench_logic` |
 | Counter count error, 8 gates | 0 | 0 | 0 | 0 | `runs/counter/CORNER` (transistors) |
@@ -50,7 +50,7 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Monitor thresholds, rising and falling (own rows) | 0.83 to 0.87 and 0.33 to 0.37 V | 0.858 and 0.342 | 0.851 and 0.341 | 0.863 and 0.344 | `runs/monitor/CORNER` (transistors) |
 | Whole transistor loop, 1.5 µs from the preset (`make loop-whole`) | lock rule | stopped before its end, no figure | | | `runs/loop-whole/typical` |
 
-The slow and fast columns of the `vco` rows come from the eleven-voltage records with 2 ns of settling, the typical column from the present bench (eight voltages, 0.6 ns), so the local gains at typical carry up to 8 % of settling error. The model rows come from runs with the rescaled loop filter (failure note "Loop bandwidth below 1.0 MHz at the low bands"). The model bench's divider deck holds its latch states and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C or at slow and -40 °C (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA, without which it stopped at slow and fast (failure note "Transistor loop operating point under KLU"). The pending list says which rows fail where.
+The slow and fast columns of the `vco` rows come from the eleven-voltage records with 2 ns of settling, the typical column from the present bench (eight voltages, 0.6 ns), so the local gains at typical carry up to 8 % of settling error. The model rows come from runs with the rescaled loop filter (failure note "Loop bandwidth below 1.0 MHz at the low bands"). The model bench's divider deck holds its latch states and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C or at slow and -40 °C (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA, without which it stopped at slow and fast (failure note "Transistor loop operating point under KLU"). Its transistor decks hold the latch states of the divide-by-2 and the first MMD cell and the output stages of the three TSPC cells through the operating point, without which the probe found none at fast once the filter was rescaled (failure note "Transistor loop operating point at the fast corner"). The pending list says which rows fail where.
 
 The `vco` bench (`tools/bench_vco`) runs all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, and takes the frequency after 0.6 ns of settling. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. The varactor gates carry a start-up offset that decays in about 1.5 ns: at codes 0, 31 and 63 at typical the slopes after 0.6 ns came within 8 % of those after 5 ns, and within 2.8 % after 2 ns (failure note "VCO bench start and vtune steps settle slowly"). The `vco` and `model` benches share one sweep at each corner of a signoff run: the first bench to reach it runs it, the other waits and reads its waves, and `tools/deck_key` checks that the two decks and the cells they reach are the same. We still settle 0.6 ns, because the 2 ns sweep would be the longest lane of CI, so the local-gain figures carry that 8 %. The drift decks settle 2 ns and run codes 0, 31 and 63 at 0.50, 0.60 and 0.70 V cold and from 0.30 to 0.90 V in 0.1 V steps hot, and the conventional bank is swept at 0.30, 0.60 and 0.90 V at typical only. Both run beside the main sweep, so the bench uses three cores. The records in `runs/vco/` were made on eleven voltages with 2 ns of settling; the eight-voltage sweep with 2 ns gave every figure of `runs/vco/typical` to the last printed digit.
 

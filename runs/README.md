@@ -5,7 +5,7 @@ Each folder holds the figures of one bench run at one corner, with the date and 
 | Folder | Command |
 |---|---|
 | `vco/CORNER` | `make record-vco CORNER=CORNER` |
-| `loop/CORNER` | `make record-loop CORNER=CORNER`, with the ten transistor cycles at every corner (`SAWQUELL_LOOP_CYCLES=every`), where CI runs them at typical alone; `fast/stopped.md` says where the fast run stopped |
+| `loop/CORNER` | `make record-loop CORNER=CORNER` runs the ten transistor cycles at every corner (`SAWQUELL_LOOP_CYCLES=every`), where CI runs them at typical alone. The three kept came from `signoff sim signoff/sawquell.toml loop --corner CORNER`, as under CI, so only typical has the ten cycles (`counts.txt`) |
 | `loop-whole/typical` | `make loop-whole`; the run kept there was stopped before its end (`stopped.md`) |
 | `model/CORNER` | `make record-model CORNER=CORNER` |
 | `tb_pump/CORNER` | `make record-block BENCH=tb_pump CORNER=CORNER` |

@@ -48,3 +48,15 @@ The run with all 110 MMD nodes needs a solution from another circuit, so it is n
 ## A shunt on every node, tried and not kept
 
 The probe was given a 1 GΩ shunt on every node (`option rshunt=1e9`), the aid that lets the model bench's divider deck converge at slow and -40 °C. At fast the probe then found its operating point and the whole bench locked at 0.31 ppm with `model_error_pct` 8.7 % (`signoff sim ... loop --corner fast`, run folder `build/signoff/loop-fast-ci`). But at slow the probe's operating point then failed in all three steppings, and at typical the shunt moved the probe's first divider edge 4 ps earlier, which left the ten cycles' deck no room for its hold before the first reference edge, so the bench stopped there (run folders `build/signoff/loop-slow-ci` and `build/signoff/loop-typical-ci`). The shunt was taken out again, and the probe at fast stays without an operating point.
+
+## Fix, with the raised filter impedance
+
+The transistor decks now hold the divide-by-2's and the first MMD cell's latch states as `.ic` in place of the `.nodeset`, and the output-stage nodes `ab` and `mb` of the three TSPC cells at 0 V, all through the operating point only. With that change the whole `loop` bench was run at each corner (`signoff sim signoff/sawquell.toml loop --corner CORNER`, run folders `build/signoff/lf_CORNER` of the working copy):
+
+| Corner | Probe's divider delay | Settling run | `model_error_pct` | Ten cycles |
+|---|---|---|---|---|
+| fast | 239.0 ps (239.2 ps before the filter change) | locked, -0.072 ppm | 8.68 % | not run (typical alone under CI) |
+| slow | 135.1 ps (134.3 ps in `runs/loop/slow`) | locked, -1.68 ppm | 4.70 % | not run |
+| typical | 145.4 ps (145.6 ps in `runs/loop/typical`) | locked | see `runs/loop/typical` | ran |
+
+So `lock_corners` and `model_agreement` are met at all three corners. At fast `model_error_pct` of 8.7 % is the same figure as the run with the 1 GOhm shunt, against 20 % allowed.
