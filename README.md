@@ -133,7 +133,7 @@ The `logic` bench (`tools/bench_logic`) closes the Verilated logic around the mo
 | `levels/` | `vco`, `mmd` and `sawquell_analog`, the levels above the leaves |
 | `rtl/` | the logic (`sawquell_logic` and its parts), the MASH 1-1-1 and its co-simulation wrapper |
 | `model/` | the loop model and the logic bench around it (its own README) |
-| `benches/blocks/` | short block benches (`tb_*` in `signoff/sawquell.toml`) |
+| `benches/blocks/` | short block benches (`tb_*` in `signoff/sawquell.toml`); `counter_rate.sp` is run by `tools/bench_counter_rate`, which writes the bias generator's operating point into it |
 | `benches/loop/`, `benches/pump/` | behavioural parts and co-simulation for the loop bench, and the pump bench |
 | `tools/` | the bench scripts, the deck writers, the measurement code (`tools/measure`, C++) and the plot scripts |
 | `tests/` | tests of the measurement code, the model, the logic and the modulator; `tests/cases/` holds the recorded parameter files, `tests/faults/` the planted faults |
