@@ -26,6 +26,10 @@ The row is met at typical and missed by 0.8 % at slow and 0.13 % at fast, and `l
 
 At slow the bandwidth spans 1.97 to 1, so the 1.0 to 2.0 MHz window leaves a scale of 1.008 to 1.023 on the filter's impedance for slow to fit, and fast needs at least 1.0013. We ran the model on the three recorded parameter files with R1 and R3 1.015 times higher and C1 and C2 1.015 times lower (the values edited in a copy of each file, then `sawquell_model figures`). It gave 1.191 to 1.974 MHz at typical, 1.006 to 1.979 MHz at slow and 1.012 to 1.853 MHz at fast, with margins of at least 57.2°. So the rows would be met at every corner, but with 0.6 % to spare at slow. The pump's delivered charge at slow moved by 1 % between two runs of the same deck that started the pump node from different design gains, and the local gains carry up to 8 % of settling error, so we did not take a change whose margin is smaller than the measurement's. The filter stays at R1 9.65 kΩ.
 
+## Third attempt: the whole range of one gain scale
+
+`make bw-scan` runs the model on the three recorded parameter files with the pump current scaled from 0.98 to 1.04 in steps of 0.005 (the same loop gain as scaling Icp R1 with the filter's zero and poles kept), and writes `runs/model/bw_scan.md`. The worst margin over the corners to the 1.0 and 2.0 MHz limits is at most +0.63 %, at scales 1.015 to 1.020, and negative below 1.010 and above 1.025. So no setting of the loop gain gives the row more than about 0.7 % of room at slow, where the spread is 1.97 to 1, less than the charge gain and the settling error move between runs (see above). The scan changes no cell; the filter stays at R1 9.65 kΩ.
+
 ## What is left
 
 The bandwidth spread is the local gain's spread (failure note "Local K_VCO outside 58 to 88 MHz/V"), and the window cannot hold it at slow with margin until the varactor blocks hold the local gain flatter. The row stays pending with 0.992 MHz at slow as its figure.
