@@ -73,6 +73,7 @@ The project needs `signoff`, the sign-off command installed on this machine, and
 | `make loop-whole` | the whole transistor loop at typical (hours on one thread), recorded under `runs/loop-whole/` |
 | `make record-model CORNER=slow` | the `model` bench at one corner, recorded under `runs/model/` with its parameter file in `tests/cases/` (`TEMP=cold` or `hot` for typical at -40 or 125 °C) |
 | `make record-block BENCH=tb_pump CORNER=slow` | one block bench at one corner, recorded under `runs/BENCH/CORNER` |
+| `make bw-scan` | the model's bandwidth over a range of loop-gain scales on the recorded parameter files, into `runs/model/bw_scan.md` (seconds) |
 | `make logic-test` | the logic's own tests (synthesis check, behavioural loop, reset) |
 | `make signoff` | `signoff run signoff/sawquell.toml`, every bench at every corner |
 | `.ci/run` | what CI runs on a clean clone |
