@@ -172,6 +172,9 @@ pending list (``signoff/pending``) under the key given.
        1.949 MHz at typical, 0.992 to 1.954 MHz at slow and 0.9987 to 1.828 MHz at
        fast (``runs/model/CORNER``), so ``loop_bw_low`` misses at slow and fast by
        under 1 % (failure note "Loop bandwidth below 1.0 MHz at the low bands").
+       A scan of the loop gain on the recorded tables (``runs/model/bw_scan.md``)
+       leaves at most 0.63 % of room at slow at any gain, so the row waits on a
+       flatter local gain.
    * - R12
      - At a fixed code vtune had to move 0.33 to 0.43 V from -40 to 125 C.
      - high
