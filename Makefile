@@ -180,7 +180,7 @@ plots: build/venv/.ready
 	    --title "loop bench at typical (runs/loop/typical): settling run against the model on its phase step"
 
 signoff: all
-	signoff run -j 14 $(CONFIG)
+	signoff run -j 22 $(CONFIG)
 
 clean:
 	rm -rf build

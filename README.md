@@ -75,7 +75,7 @@ The project needs `signoff`, the sign-off command installed on this machine, and
 | `make record-block BENCH=tb_pump CORNER=slow` | one block bench at one corner, recorded under `runs/BENCH/CORNER` |
 | `make bw-scan` | the model's bandwidth over a range of loop-gain scales on the recorded parameter files, into `runs/model/bw_scan.md` (seconds) |
 | `make logic-test` | the logic's own tests (synthesis check, behavioural loop, reset) |
-| `make signoff` | `signoff run -j 14 signoff/sawquell.toml`, every bench at every corner, from a pool of 14 runs (see `.ci/run`) |
+| `make signoff` | `signoff run -j 22 signoff/sawquell.toml`, every bench at every corner, from a pool of 22 runs (see `.ci/run`) |
 | `.ci/run` | what CI runs on a clean clone |
 
 Benches run with `set num_threads=1` and fixed seeds; `signoff run` starts the benches and corners in parallel.
