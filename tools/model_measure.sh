@@ -243,8 +243,7 @@ DECK
 model_divider_deck() {  # deck
     local bias_nodes
     vco_bias_point divider_bias || return 1
-    bias_nodes=$(awk -F' = ' '$1 ~ /^xbias\.[A-Za-z0-9_.]+$/ { printf "%s v(xdut.%s)=%s", (count++ ? "\n+" : ".ic"), $1, $2 }
-        END { if (!count) exit 1; print "" }' divider_bias.nodes) || { echo "model_divider_deck: no bias generator nodes in divider_bias.nodes" >&2; return 1; }
+    bias_nodes=$(bias_ic_lines xdut. divider_bias.nodes) || return 1
     cat > "$1" <<DECK
 * divider delay, $SIGNOFF_CORNER
 .include $SIGNOFF_HEADER

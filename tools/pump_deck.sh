@@ -219,7 +219,7 @@ pump_balance() {  # vtune name
     awk -v n=$pump_balance_cycles 'BEGIN { for (k = 0; k < n; k++) print 0 }' > "${name}_constant.txt"
     for round in $(seq 1 $pump_balance_rounds); do
         pump_deck "${name}_balance.sp" "$vtune" "$lag" "${name}_constant.txt"
-        run_ngspice "${name}_balance.sp" "${name}_balance.log"
+        ${pump_runner:-run_ngspice} "${name}_balance.sp" "${name}_balance.log"
         "$measure" balance "${name}_balance.txt" --ref "v(ref_i):$half" --current current --period "$period" \
             --skip $((pump_balance_cycles / 2)) --gain "$design" > "${name}_balance_$round.txt"
         correction=$(pump_value lag_correction_ps "${name}_balance_$round.txt")
@@ -264,7 +264,7 @@ pump_charge() {  # vtune [name]
             'BEGIN { printf "%.4f", s * g * d * 1e-12 * r / p }')
         pump_deck "${name}_$side.sp" "$vtune" "$(awk -v l="$lag" -v s=$sign -v d=$pump_step_ps 'BEGIN { print l + s * d }')" \
             "${name}_pattern.txt" "$node_shift"
-        run_ngspice "${name}_$side.sp" "${name}_$side.log"
+        ${pump_runner:-run_ngspice} "${name}_$side.sp" "${name}_$side.log"
         pump_figures "${name}_$side.txt" > "${name}_$side.fig"
     done
     "$measure" gain "${name}_low.fig" "${name}_high.fig" --design "$design"

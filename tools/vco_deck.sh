@@ -168,6 +168,22 @@ vco_table() {  # prefix "codes" "voltages"
     "$measure" tuning "$2" "$3" "${vco_settle_ns}e-9" vd "${waves[@]}"
 }
 
+# The bias generator's node voltages from a vco_bias_point run as .ic lines,
+# each node under PREFIX (the generator's path in the deck, less xbias.)
+bias_ic_lines() {  # prefix nodes_file
+    awk -F' = ' -v prefix="$1" '$1 ~ /^xbias\.[A-Za-z0-9_.]+$/ { printf "%s v(%s%s)=%s\n", (count++ ? "+" : ".ic"), prefix, $1, $2 }
+        END { if (!count) exit 1 }' "$2" || { echo "bias_ic_lines: no bias generator nodes in $2" >&2; return 1; }
+}
+
+# Lowers the priority of the calling (sub)shell and all that it starts. CI
+# runs every bench at every corner at once on fewer cores; the longest chains
+# (the 64-code sweeps, the VCO start-up and the loop's settling and transistor
+# runs) keep the default priority and the rest yields to them. A priority moves
+# no figure, only when a run ends.
+yield_cores() {
+    renice -n 10 -p "$BASHPID" > /dev/null || { echo "yield_cores: renice failed" >&2; return 1; }
+}
+
 # Runs a deck once for all the benches of one signoff run. The first bench to
 # reach a deck runs it in the run's shared folder, keyed by tools/deck_key, and
 # the others wait for it and read its files. The vco and model benches sweep
@@ -191,6 +207,14 @@ run_shared() {  # deck log
     ) 9> "$store.lock" || return 1
     { echo "* run once for this signoff run in $store by the bench in $(cat "$store/done")"; cat "$store/deck.log"; } > "$log"
     echo "$store"
+}
+
+# run_shared, with the deck's output files then copied into the current folder,
+# for decks that write their waves under their own relative names
+run_shared_here() {  # deck log
+    local store
+    store=$(run_shared "$1" "$2") || return 1
+    find "$store" -maxdepth 1 -type f ! -name deck.sp ! -name deck.log ! -name done -exec cp {} . \;
 }
 
 # Runs a deck; fails on an ngspice error or a message that voids the run
