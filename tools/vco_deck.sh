@@ -178,10 +178,12 @@ bias_ic_lines() {  # prefix nodes_file
 # Lowers the priority of the calling (sub)shell and all that it starts. CI
 # runs every bench at every corner at once on fewer cores; the longest chains
 # (the 64-code sweeps, the VCO start-up and the loop's settling and transistor
-# runs) keep the default priority and the rest yields to them. A priority moves
-# no figure, only when a run ends.
+# runs) keep the default priority and the rest yields to them. The lowest
+# priority, 19, because some 35 runs yield at once: at 10 they still took
+# about a third of the machine from the nine on the longest chains. A priority
+# moves no figure, only when a run ends.
 yield_cores() {
-    renice -n 10 -p "$BASHPID" > /dev/null || { echo "yield_cores: renice failed" >&2; return 1; }
+    renice -n 19 -p "$BASHPID" > /dev/null || { echo "yield_cores: renice failed" >&2; return 1; }
 }
 
 # Runs a deck once for all the benches of one signoff run. The first bench to
