@@ -176,12 +176,13 @@ bias_ic_lines() {  # prefix nodes_file
 }
 
 # Lowers the priority of the calling (sub)shell and all that it starts. CI
-# runs every bench at every corner at once on fewer cores; the longest chains
-# (the 64-code sweeps, the VCO start-up and the loop's settling and transistor
-# runs) keep the default priority and the rest yields to them. The lowest
-# priority, 19, because some 35 runs yield at once: at 10 they still took
-# about a third of the machine from the nine on the longest chains. A priority
-# moves no figure, only when a run ends.
+# runs every bench at every corner at once on fewer cores. Only a bench whose
+# figures no other bench waits for may yield: the pump bench and its mismatch
+# samples. The lanes of the vco, model and loop benches all end in a wait that
+# the bench's longest chain goes through, and at a low priority a short lane
+# held that chain up (the loop's model lane behind some 30 pump runs). The
+# lowest priority, 19, because the pump runs are many: at 10 they still took a
+# third of the machine. A priority moves no figure, only when a run ends.
 yield_cores() {
     renice -n 19 -p "$BASHPID" > /dev/null || { echo "yield_cores: renice failed" >&2; return 1; }
 }
