@@ -1,10 +1,11 @@
 # Sourced: pump_charge VTUNE writes and runs a deck of the detector, pump and filter under a modulator phase pattern and prints the delivered charge per picosecond (charge_gain_ma, charge_gain_ratio), the node's extremes and the ripple figures; pump_filter_values prints the corner's R1, C1 and C2.
 #
 # Needs $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_CORNER and $SIGNOFF_VDD, and
-# works in the current folder. pump_balance and pump_charge run their decks with
-# $pump_runner, run_ngspice unless the caller names another (the model bench's
-# charge-gain decks use run_shared_here, because the loop bench writes the same). $root is the project's root and $measure the
-# sqmeasure program; both default to the usual places.
+# works in the current folder. $root is the project's root and $measure the
+# sqmeasure program; both default to the usual places. pump_balance and
+# pump_charge run their decks with $pump_runner, run_ngspice unless the caller
+# names another (the model bench's charge-gain decks use run_shared_here,
+# because the loop bench writes the same decks).
 
 root=${root:-$(pwd)}
 measure=${measure:-$root/build/bin/sqmeasure}
