@@ -56,7 +56,7 @@ The `vco` bench (`tools/bench_vco`) runs all 64 codes at vtune 0.30, 0.40, 0.50,
 
 The `loop` bench takes 35 to 50 minutes a corner beside other runs, the `model` bench about 40 (its 64-code sweep and its start-up run are the longest lanes), the `pump` bench about 25 and each mismatch sample, which runs 0.40 and 0.80 V only, about 5. `runs/README.md` lists the command behind each folder.
 
-Sign-off is bound by processor time, not by the order of its runs. A `signoff sim` of every bench at typical on commit fdce463, with each ngspice process timed, spent these CPU minutes at that corner: the 64-code sweep 37, the VCO start-up from zero supply 39, the loop's settling run 26.5 and its ten transistor cycles about 27, its probe 5.3, the conventional sweep 11.3, the counter-rate run 11.3, the pump bench about 20 and each mismatch sample 5.7, the drift decks 4.3, the model bench's divider deck 3.2 and the charge-gain decks 4.7. That is about 260 minutes at typical and 170 at each other corner, some 600 on 8 cores, or at least 75 minutes of CI. Two things keep CI near that bound. The `model` and `loop` benches write the same short block decks at a corner (pump currents, reset, filter, monitor and the charge-gain decks), and each runs once a signoff run (`run_shared_here` in `tools/vco_deck.sh`), which saves about 6 minutes a corner. And the pump bench and its ten samples, whose figures no other bench waits for, run at the lowest priority (`yield_cores`), so that the sweeps, the start-up runs and the loop's chain keep their cores; a priority changes no figure. Lowering the priority of the other benches' short lanes as well held their long chains up: the loop's transistor cycles wait for its model lane, which then shared the machine with some 30 pump runs. CI is still above the 60 minutes that the budget asks for; the figures above say where the time goes.
+Sign-off is bound by processor time, not by the order of its runs. A `signoff sim` of every bench at typical on commit fdce463, with each ngspice process timed, spent these CPU minutes at that corner: the 64-code sweep 37, the VCO start-up from zero supply 39, the loop's settling run 26.5 and its ten transistor cycles about 27, its probe 5.3, the conventional sweep 11.3, the counter-rate run 11.3, the pump bench about 20 and each mismatch sample 5.7, the drift decks 4.3, the model bench's divider deck 3.2 and the charge-gain decks 4.7. That is about 260 minutes at typical and 170 at each other corner, some 600 on 8 cores, or at least 75 minutes of CI. Two things keep CI near that bound. The `model` and `loop` benches write the same short block decks at a corner (pump currents, reset, filter, monitor and the charge-gain decks), and each runs once a signoff run (`run_shared_here` in `tools/vco_deck.sh`), which saves about 6 minutes a corner. And the pump bench and its ten samples, whose figures no other bench waits for, run at the lowest priority (`yield_cores`), so that the sweeps, the start-up runs and the loop's chain keep their cores; a priority changes no figure. Lowering the priority of the other benches' short lanes as well held their long chains up: the loop's transistor cycles wait for its model lane, which then shared the machine with some 30 pump runs. A `.ci/run` on a clean clone of commit 1d5d755 took 84 minutes (spec check 75 minutes, faults 3), so CI is still above the 60 minutes that the budget asks for; the figures above say where the time goes.
 
 ![Tuning curves at typical](doc/plots/tuning_typical.png)
 
