@@ -65,7 +65,6 @@ test: $(MEASURE_TESTS) $(MODEL_TESTS) build/bin/sawquell_model
 	tests/model/test_start_time.sh
 	tests/rtl/run_mash111.sh
 	tests/crossings/test_record_crossing.sh
-	tests/tools/test_deck_key.sh
 	tests/tools/test_start_settle.sh
 	tests/tools/test_deck_helpers.sh
 	$(MAKE) --no-print-directory logic-test
@@ -95,15 +94,18 @@ logic-test:
 	@result=$$(tests/rtl/run_reset.sh) && echo "$$result" && echo "$$result" | grep -qx 'reset_unknowns = 0'
 
 # Benches at one corner
-vco: all
-	signoff sim $(CONFIG) vco --corner $(CORNER)
+# The 64-code sweep alone, the model bench's longest run. No row reads this
+# bench, so it goes through a configuration written here that includes ours.
+vco: tools
+	printf 'include = "$(CONFIG)"\nname = "sawquell-vco"\n\n[[bench]]\nname = "vco"\ncommand = "tools/bench_vco"\ncell = ["coil", "vco_core", "cap_bank", "varactor_block", "band_decoder", "div2_cml", "bias_gen"]\nminutes = 150\n' > build/vco.toml
+	signoff sim build/vco.toml vco --corner $(CORNER) --out build/signoff/vco-$(CORNER) | tee build/vco-$(CORNER).log
 
 loop: all
 	signoff sim $(CONFIG) loop --corner typical
 
-# The vco bench's drift decks alone, about 5 minutes a corner on one core. No row
+# The model bench's drift decks alone, about 5 minutes a corner on one core. No row
 # reads this bench, so it goes through a configuration written here that
-# includes ours; the vco bench gives the figure that is judged.
+# includes ours; the model bench gives the figure that is judged.
 drift: tools
 	printf 'include = "$(CONFIG)"\nname = "sawquell-drift"\n\n[[bench]]\nname = "drift"\ncommand = "tools/bench_drift"\ncell = ["coil", "vco_core", "cap_bank", "varactor_block", "band_decoder", "div2_cml", "bias_gen"]\nminutes = 30\n' > build/drift.toml
 	signoff sim build/drift.toml drift --corner $(CORNER) --out build/signoff/drift-$(CORNER) | tee build/drift-$(CORNER).log
@@ -120,8 +122,7 @@ loop-whole: all
 
 # Bench runs kept under runs/ with their figures and run times; each corner has
 # its own folder, so corners can run side by side
-record-vco: all
-	signoff sim $(CONFIG) vco --corner $(CORNER) --out build/signoff/vco-$(CORNER) | tee build/vco-$(CORNER).log
+record-vco: vco
 	tools/record vco $(CORNER) build/signoff/vco-$(CORNER)/spec/vco/$(CORNER) build/vco-$(CORNER).log
 
 # The record runs the loop bench's ten transistor cycles at every corner, where CI runs them at typical alone

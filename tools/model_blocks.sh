@@ -13,15 +13,15 @@ timed() {  # name command...
 
 model_pump_currents() {
     model_pump_deck pump_dc.sp
-    run_shared_here pump_dc.sp pump_dc.log
+    run_ngspice pump_dc.sp pump_dc.log
 }
 model_reset_delay() {
     model_reset_deck reset.sp
-    run_shared_here reset.sp reset.log
+    run_ngspice reset.sp reset.log
 }
 model_filter_values() {
     model_filter_deck filter.sp
-    run_shared_here filter.sp filter.log
+    run_ngspice filter.sp filter.log
 }
 model_divider_delay() {
     model_divider_deck divider.sp
@@ -31,12 +31,12 @@ model_divider_delay() {
 }
 model_monitor_thresholds() {
     model_monitor_deck monitor.sp
-    run_shared_here monitor.sp monitor.log
+    run_ngspice monitor.sp monitor.log
 }
 # Delivered charge per picosecond under the modulator pattern, at the middle of the window
 model_charge_gain() {
     pump_filter_values > charge_filter.txt
-    pump_runner=run_shared_here pump_charge 0.60 charge > charge_figures.txt
+    pump_charge 0.60 charge > charge_figures.txt
 }
 model_vco_start() {
     vco_start_deck vco_start.sp
@@ -44,9 +44,7 @@ model_vco_start() {
 }
 
 # The short decks one after another. The loop bench leaves out the divider
-# deck, because its settling run has a divider delay of its own. The model and
-# loop benches write the same decks at a corner, so each runs once a signoff
-# run (run_shared_here) and the second bench reads its waves.
+# deck, because its settling run has a divider delay of its own.
 model_short_decks() {  # [divider]
     timed pump model_pump_currents
     timed reset model_reset_delay

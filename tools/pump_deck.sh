@@ -2,10 +2,7 @@
 #
 # Needs $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_CORNER and $SIGNOFF_VDD, and
 # works in the current folder. $root is the project's root and $measure the
-# sqmeasure program; both default to the usual places. pump_balance and
-# pump_charge run their decks with $pump_runner, run_ngspice unless the caller
-# names another (the model bench's charge-gain decks use run_shared_here,
-# because the loop bench writes the same decks).
+# sqmeasure program; both default to the usual places.
 
 root=${root:-$(pwd)}
 measure=${measure:-$root/build/bin/sqmeasure}
@@ -222,7 +219,7 @@ pump_balance() {  # vtune name
     awk -v n=$pump_balance_cycles 'BEGIN { for (k = 0; k < n; k++) print 0 }' > "${name}_constant.txt"
     for round in $(seq 1 $pump_balance_rounds); do
         pump_deck "${name}_balance.sp" "$vtune" "$lag" "${name}_constant.txt"
-        ${pump_runner:-run_ngspice} "${name}_balance.sp" "${name}_balance.log"
+        run_ngspice "${name}_balance.sp" "${name}_balance.log"
         "$measure" balance "${name}_balance.txt" --ref "v(ref_i):$half" --current current --period "$period" \
             --skip $((pump_balance_cycles / 2)) --gain "$design" > "${name}_balance_$round.txt"
         correction=$(pump_value lag_correction_ps "${name}_balance_$round.txt")
@@ -267,7 +264,7 @@ pump_charge() {  # vtune [name]
             'BEGIN { printf "%.4f", s * g * d * 1e-12 * r / p }')
         pump_deck "${name}_$side.sp" "$vtune" "$(awk -v l="$lag" -v s=$sign -v d=$pump_step_ps 'BEGIN { print l + s * d }')" \
             "${name}_pattern.txt" "$node_shift"
-        ${pump_runner:-run_ngspice} "${name}_$side.sp" "${name}_$side.log"
+        run_ngspice "${name}_$side.sp" "${name}_$side.log"
         pump_figures "${name}_$side.txt" > "${name}_$side.fig"
     done
     "$measure" gain "${name}_low.fig" "${name}_high.fig" --design "$design"

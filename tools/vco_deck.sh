@@ -187,39 +187,6 @@ yield_cores() {
     renice -n 19 -p "$BASHPID" > /dev/null || { echo "yield_cores: renice failed" >&2; return 1; }
 }
 
-# Runs a deck once for all the benches of one signoff run. The first bench to
-# reach a deck runs it in the run's shared folder, keyed by tools/deck_key, and
-# the others wait for it and read its files. The vco and model benches sweep
-# the same 64 codes at each corner, and this keeps them from doing it twice.
-# Prints the folder that holds the deck's output files.
-run_shared() {  # deck log
-    local deck=$1 log=$2 key store
-    key=$("$root/tools/deck_key" "$deck") || return 1
-    store=${SIGNOFF_DIR%/spec/*}
-    [ "$store" != "$SIGNOFF_DIR" ] || store=$SIGNOFF_DIR
-    store=$store/shared/$key
-    mkdir -p "$store"
-    (
-        flock 9
-        if [ ! -f "$store/done" ]; then
-            find "$store" -mindepth 1 -delete
-            cp "$deck" "$store/deck.sp"
-            (cd "$store" && run_ngspice deck.sp deck.log) || exit 1
-            echo "$SIGNOFF_DIR" > "$store/done"
-        fi
-    ) 9> "$store.lock" || return 1
-    { echo "* run once for this signoff run in $store by the bench in $(cat "$store/done")"; cat "$store/deck.log"; } > "$log"
-    echo "$store"
-}
-
-# run_shared, with the deck's output files then copied into the current folder,
-# for decks that write their waves under their own relative names
-run_shared_here() {  # deck log
-    local store
-    store=$(run_shared "$1" "$2") || return 1
-    find "$store" -maxdepth 1 -type f ! -name deck.sp ! -name deck.log ! -name done -exec cp {} . \;
-}
-
 # Runs a deck; fails on an ngspice error or a message that voids the run
 run_ngspice() {  # deck log
     if ! ngspice -b "$1" > "$2" 2>&1; then

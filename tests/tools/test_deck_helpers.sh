@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Known answers for bias_ic_lines and run_shared_here in tools/vco_deck.sh, on made-up files
+# Known answers for bias_ic_lines and run_ngspice in tools/vco_deck.sh, on made-up files
 set -uo pipefail
 cd "$(dirname "$0")/../.."
 root=$(pwd)
@@ -24,29 +24,23 @@ printf 'vdd = 1.2\n' > "$work/none.nodes"
 check "bias_ic_lines fails without generator nodes" '! bias_ic_lines "" "$work/none.nodes" > /dev/null 2>&1'
 check "bias_ic_lines fails on a missing file" '! bias_ic_lines "" "$work/missing.nodes" > /dev/null 2>&1'
 
-# run_shared_here: the second bench reads the first bench's waves, and its own
-# ngspice never runs
-mkdir -p "$work/run/spec/a/typical" "$work/run/spec/b/typical" "$work/bin"
+# run_ngspice: a clean log passes; an error line, a stopped step or a crash fails
+mkdir -p "$work/bin"
 cat > "$work/bin/ngspice" <<'FAKE'
 #!/usr/bin/env bash
-# stands in for ngspice: counts its runs and writes the deck's wave file
-echo run >> "$COUNT_FILE"
-echo "0 1" > waves.txt
-echo "done"
+# stands in for ngspice: prints what FAKE_LOG holds and exits with FAKE_STATUS
+printf '%b' "$FAKE_LOG"
+exit "${FAKE_STATUS:-0}"
 FAKE
 chmod +x "$work/bin/ngspice"
 printf '* made-up deck\nr1 a 0 1k\n.end\n' > "$work/deck.sp"
-export COUNT_FILE=$work/count
-for bench in a b; do
-    (
-        export PATH=$work/bin:$PATH SIGNOFF_DIR=$work/run/spec/$bench/typical
-        cd "$SIGNOFF_DIR" && cp "$work/deck.sp" deck_x.sp && run_shared_here deck_x.sp deck_x.log
-    ) || echo "run_shared_here failed in $bench"
-done
-check "run_shared_here runs the deck once" '[ "$(grep -c . "$work/count")" = 1 ]'
-check "run_shared_here copies the waves to both benches" \
-    '[ -f "$work/run/spec/a/typical/waves.txt" ] && [ -f "$work/run/spec/b/typical/waves.txt" ]'
-check "run_shared_here leaves the store's own files" '[ ! -f "$work/run/spec/b/typical/done" ]'
-check "run_shared_here writes the log" 'grep -q "^done$" "$work/run/spec/b/typical/deck_x.log"'
+fake() {  # log status
+    (cd "$work" && PATH=$work/bin:$PATH FAKE_LOG=$1 FAKE_STATUS=$2 run_ngspice deck.sp deck.log) > /dev/null 2>&1
+}
+check "run_ngspice passes a clean run" 'fake "Note: done\n" 0'
+check "run_ngspice writes the log" 'fake "Note: done\n" 0 && grep -q "^Note: done$" "$work/deck.log"'
+check "run_ngspice fails on an error line" '! fake "Error: no such device\n" 0'
+check "run_ngspice fails on a stopped step" '! fake "doAnalyses: TRAN:  Timestep too small\n" 0'
+check "run_ngspice fails on a crash" '! fake "" 1'
 
 [ $failures = 0 ] || { echo "test_deck_helpers: $failures failed"; exit 1; }
