@@ -60,13 +60,14 @@ build/bin/test_%: $(MEASURE_SOURCES) tests/measure/test_%.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Itools/measure $(MEASURE_LIBRARY) tests/measure/test_$*.cpp -o $@
 
-test: $(MEASURE_TESTS) $(MODEL_TESTS) build/bin/sawquell_model
+test: $(MEASURE_TESTS) $(MODEL_TESTS) build/bin/sawquell_model build/bin/sqmeasure
 	@for program in $(MEASURE_TESTS) $(MODEL_TESTS); do echo "$$program"; $$program || exit 1; done
 	tests/model/test_start_time.sh
 	tests/rtl/run_mash111.sh
 	tests/crossings/test_record_crossing.sh
 	tests/tools/test_start_settle.sh
 	tests/tools/test_deck_helpers.sh
+	tests/tools/test_drift_decks.sh
 	$(MAKE) --no-print-directory logic-test
 	$(MAKE) --no-print-directory mash-test
 

@@ -24,8 +24,10 @@ const char* usage =
     "  sqmeasure tuning \"CODES\" \"VOLTAGES\" T_BEGIN COLUMN WAVE...\n"
     "      a wave for each code and voltage, code by code; frequency from rising crossings after T_BEGIN\n"
     "  sqmeasure vco TABLE [--inner TABLE] [--conventional TABLE]\n"
-    "  sqmeasure drift COLD HOT --hold VOLTS\n"
-    "      vtune that holds each code's cold frequency at VOLTS on the hot curve\n"
+    "  sqmeasure drift COLD HOT... --hold VOLTS\n"
+    "      vtune that holds each code's cold frequency at VOLTS on the hot curve, which the hot tables make up\n"
+    "  sqmeasure drift-bracket COLD HOT... --hold VOLTS\n"
+    "      the two hot voltages around each code's holding vtune, or none\n"
     "  sqmeasure lock WAVE --ratio N --reference HZ --core COL[:LEVEL] --ref COL:LEVEL --div COL:LEVEL\n"
     "                 --vtune COL [--supply COL --vdd VOLTS] [--cycles 40]\n"
     "  sqmeasure divider WAVE --core COL[:LEVEL] --div COL:LEVEL\n"
@@ -318,6 +320,7 @@ int main(int argc, char** argv) {
         if (command == "tuning") return run_tuning(argc, argv);
         if (command == "vco") return run_vco(argc, argv);
         if (command == "drift") return drift_command(argc, argv);
+        if (command == "drift-bracket") return drift_bracket_command(argc, argv);
         if (command == "lock") return run_lock(argc, argv);
         if (command == "divider") return run_divider(argc, argv);
         if (command == "count") return run_count(argc, argv);

@@ -154,7 +154,7 @@ double TuningTable::at(std::size_t code_index, double voltage) const {
     throw MeasureError(message.str());
 }
 
-TuningTable read_tuning_table(std::istream& in, std::size_t fewest_codes) {
+TuningTable read_tuning_table(std::istream& in, std::size_t fewest_codes, std::size_t fewest_voltages) {
     TuningTable table;
     std::string line;
     int line_number = 0;
@@ -166,8 +166,9 @@ TuningTable read_tuning_table(std::istream& in, std::size_t fewest_codes) {
         if (words.empty() || words[0][0] == '#') continue;
 
         if (!have_header) {
-            if (words.size() < 3 || words[0] != "code")
-                throw MeasureError("header must be 'code' then two or more voltages");
+            const std::size_t fewest = std::max<std::size_t>(fewest_voltages, 1);
+            if (words.size() < fewest + 1 || words[0] != "code")
+                throw MeasureError("header must be 'code' then " + std::to_string(fewest) + " or more voltages");
             for (std::size_t i = 1; i < words.size(); ++i)
                 table.voltages.push_back(to_number(words[i], line_number));
             have_header = true;
@@ -195,10 +196,10 @@ TuningTable read_tuning_table(std::istream& in, std::size_t fewest_codes) {
     return table;
 }
 
-TuningTable read_tuning_table_file(const std::string& path, std::size_t fewest_codes) {
+TuningTable read_tuning_table_file(const std::string& path, std::size_t fewest_codes, std::size_t fewest_voltages) {
     std::ifstream in(path);
     if (!in) throw MeasureError("cannot open '" + path + "'");
-    return read_tuning_table(in, fewest_codes);
+    return read_tuning_table(in, fewest_codes, fewest_voltages);
 }
 
 VcoFigures vco_figures(const TuningTable& table, double low, double high, const std::vector<double>& centres,

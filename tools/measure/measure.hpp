@@ -59,9 +59,11 @@ struct TuningTable {
     double at(std::size_t code_index, double voltage) const;
 };
 
-// A table needs two codes or more unless fewest_codes says otherwise
-TuningTable read_tuning_table(std::istream& in, std::size_t fewest_codes = 2);
-TuningTable read_tuning_table_file(const std::string& path, std::size_t fewest_codes = 2);
+// A table needs two codes and two voltages or more unless fewest_codes and
+// fewest_voltages say otherwise
+TuningTable read_tuning_table(std::istream& in, std::size_t fewest_codes = 2, std::size_t fewest_voltages = 2);
+TuningTable read_tuning_table_file(const std::string& path, std::size_t fewest_codes = 2,
+                                   std::size_t fewest_voltages = 2);
 
 struct LocalGain {
     double centre;
