@@ -24,7 +24,7 @@ COSIM := build/cosim/sawquell_mash111_cosim.vvp build/cosim/sawquell_mmd_model.s
 COSIM_SOURCES := rtl/sawquell_mash111.sv rtl/sawquell_mash111_cosim.sv benches/loop/sawquell_mmd_model.v \
                  benches/loop/build_cosim.sh
 
-.PHONY: all tools cosim model test logic-test mash-test loop vco drift loop-whole record-vco record-loop record-block record-model crossings bw-scan plots signoff clean
+.PHONY: all tools cosim model test logic-test mash-test loop vco drift loop-whole record-vco record-drift record-loop record-block record-model crossings bw-scan plots signoff clean
 
 all: tools cosim model
 
@@ -104,7 +104,7 @@ vco: tools
 loop: all
 	signoff sim $(CONFIG) loop --corner typical
 
-# The model bench's drift decks alone, about 5 minutes a corner on one core. No row
+# The model bench's drift decks alone, about 3 minutes a corner on one core. No row
 # reads this bench, so it goes through a configuration written here that
 # includes ours; the model bench gives the figure that is judged.
 drift: tools
@@ -125,6 +125,9 @@ loop-whole: all
 # its own folder, so corners can run side by side
 record-vco: vco
 	tools/record vco $(CORNER) build/signoff/vco-$(CORNER)/spec/vco/$(CORNER) build/vco-$(CORNER).log
+
+record-drift: drift
+	tools/record drift $(CORNER) build/signoff/drift-$(CORNER)/spec/drift/$(CORNER) build/drift-$(CORNER).log
 
 # The record runs the loop bench's ten transistor cycles at every corner, where CI runs them at typical alone
 record-loop: all
