@@ -52,7 +52,7 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 
 The slow and fast columns of the `vco` rows come from the eleven-voltage records with 2 ns of settling, the typical column from the present bench (eight voltages, 0.6 ns), so the local gains at typical carry up to 8 % of settling error. The model rows come from runs with the rescaled loop filter (failure note "Loop bandwidth below 1.0 MHz at the low bands"). The model bench's divider deck holds its latch states and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C or at slow and -40 °C (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA, without which it stopped at slow and fast (failure note "Transistor loop operating point under KLU"). Its transistor decks hold the latch states of the divide-by-2 and the first MMD cell and the output stages of the three TSPC cells through the operating point, without which the probe found none at fast once the filter was rescaled (failure note "Transistor loop operating point at the fast corner"). The pending list says which rows fail where.
 
-The `vco` bench (`tools/bench_vco`) runs all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, and takes the frequency after 0.6 ns of settling. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. The varactor gates carry a start-up offset that decays in about 1.5 ns: at codes 0, 31 and 63 at typical the slopes after 0.6 ns came within 8 % of those after 5 ns, and within 2.8 % after 2 ns (failure note "VCO bench start and vtune steps settle slowly"). The `vco` and `model` benches share one sweep at each corner of a signoff run: the first bench to reach it runs it, the other waits and reads its waves, and `tools/deck_key` checks that the two decks and the cells they reach are the same. We still settle 0.6 ns, because the 2 ns sweep would be the longest lane of CI, so the local-gain figures carry that 8 %. The drift decks settle 2 ns and run codes 0, 31 and 63 at 0.50, 0.60 and 0.70 V cold and from 0.30 to 0.90 V in 0.1 V steps hot, and the conventional bank is swept at 0.30, 0.60 and 0.90 V at typical only. Both run beside the main sweep, so the bench uses three cores. The records in `runs/vco/` were made on eleven voltages with 2 ns of settling; the eight-voltage sweep with 2 ns gave every figure of `runs/vco/typical` to the last printed digit.
+The `vco` bench (`tools/bench_vco`) runs all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, and takes the frequency after 0.6 ns of settling. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. The varactor gates carry a start-up offset that decays in about 1.5 ns: at codes 0, 31 and 63 at typical the slopes after 0.6 ns came within 8 % of those after 5 ns, and within 2.8 % after 2 ns (failure note "VCO bench start and vtune steps settle slowly"). The `vco` and `model` benches share one sweep at each corner of a signoff run: the first bench to reach it runs it, the other waits and reads its waves, and `tools/deck_key` checks that the two decks and the cells they reach are the same. We still settle 0.6 ns, because the 2 ns sweep would be the longest lane of CI, so the local-gain figures carry that 8 %. The drift decks settle 2 ns and run codes 0, 31 and 63 at 0.60 V cold and at 0, 0.3, 0.6, 0.9 and 1.2 V hot. Each code then runs again hot at the two 0.1 V points inside the 0.3 V step where its curve reaches its cold frequency, with one deck for the codes that share a step, so the holding vtune is interpolated between two simulated points 0.1 V apart. Only a rising segment counts, because the loop cannot hold on a falling one, and of several crossings the one nearest 0.6 V is taken. A code whose hot curve does not reach its cold frequency between 0 and 1.2 V leaves `vtune_drift_v` unprinted, so the `vco_drift` row fails as not measured and the model bench's other rows are still judged. At slow no code reaches it (failure note "Drift figures beyond the hot sweep"). A drift run took 2.7 processor minutes at slow and 3.2 at typical (`runs/drift/CORNER`, with each ngspice process timed), where the earlier 0.3 to 0.9 V decks took 4.3 at typical, and typical gave the recorded figures of `runs/vco/typical` to the last printed digit. The conventional bank is swept at 0.30, 0.60 and 0.90 V at typical only. Both run beside the main sweep, so the bench uses three cores. The records in `runs/vco/` were made on eleven voltages with 2 ns of settling; the eight-voltage sweep with 2 ns gave every figure of `runs/vco/typical` to the last printed digit.
 
 The `loop` bench takes 35 to 50 minutes a corner beside other runs, the `model` bench about 40 (its 64-code sweep and its start-up run are the longest lanes), the `pump` bench about 25 and each mismatch sample, which runs 0.40 and 0.80 V only, about 5. `runs/README.md` lists the command behind each folder.
 
@@ -71,7 +71,7 @@ The project needs `signoff`, the sign-off command installed on this machine, and
 | `make loop` | builds everything and runs the main job, the `loop` bench at typical |
 | `make test` | builds and runs the project's own tests |
 | `make vco CORNER=slow` | the `vco` bench at one corner |
-| `make drift CORNER=slow` | the `vco` bench's drift decks alone (`tools/bench_drift`), about 5 minutes a corner, with the VCO current cold and hot |
+| `make drift CORNER=slow` | the `model` bench's drift decks alone (`tools/bench_drift`), about 3 processor minutes a corner, with the VCO current cold and hot |
 | `make loop-whole` | the whole transistor loop at typical (hours on one thread), recorded under `runs/loop-whole/` |
 | `make record-model CORNER=slow` | the `model` bench at one corner, recorded under `runs/model/` with its parameter file in `tests/cases/` (`TEMP=cold` or `hot` for typical at -40 or 125 °C) |
 | `make record-block BENCH=tb_pump CORNER=slow` | one block bench at one corner, recorded under `runs/BENCH/CORNER` |

@@ -5,6 +5,7 @@ Each folder holds the figures of one bench run at one corner, with the date and 
 | Folder | Command |
 |---|---|
 | `vco/CORNER` | `make record-vco CORNER=CORNER` |
+| `drift/CORNER` | `make record-drift CORNER=CORNER`. The two kept were run as `make drift` and recorded with `tools/record` on the same commit, and their drift tables copied as that target now does. `command.log` is the bench's own output, copied by hand because the message of a failed measurement is cut short in `signoff.txt`. `ngspice_times.txt` gives the processor seconds of each ngspice process, from a timing wrapper around ngspice that is not part of the project |
 | `loop/CORNER` | `make record-loop CORNER=CORNER` runs the ten transistor cycles at every corner (`SAWQUELL_LOOP_CYCLES=every`), where CI runs them at typical alone. The three kept came from `signoff sim signoff/sawquell.toml loop --corner CORNER`, as under CI, so only typical has the ten cycles (`counts.txt`) |
 | `loop-whole/typical` | `make loop-whole`; the run kept there was stopped before its end (`stopped.md`) |
 | `model/CORNER` | `make record-model CORNER=CORNER` |
