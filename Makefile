@@ -24,7 +24,7 @@ COSIM := build/cosim/sawquell_mash111_cosim.vvp build/cosim/sawquell_mmd_model.s
 COSIM_SOURCES := rtl/sawquell_mash111.sv rtl/sawquell_mash111_cosim.sv benches/loop/sawquell_mmd_model.v \
                  benches/loop/build_cosim.sh
 
-.PHONY: all tools cosim model test logic-test mash-test loop vco drift loop-whole record-vco record-loop record-block record-model crossings bw-scan plots signoff clean
+.PHONY: all tools cosim model test logic-test mash-test loop vco drift loop-whole record-vco record-drift record-loop record-block record-model crossings bw-scan plots signoff clean
 
 all: tools cosim model
 
@@ -60,13 +60,14 @@ build/bin/test_%: $(MEASURE_SOURCES) tests/measure/test_%.cpp
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -Itools/measure $(MEASURE_LIBRARY) tests/measure/test_$*.cpp -o $@
 
-test: $(MEASURE_TESTS) $(MODEL_TESTS) build/bin/sawquell_model
+test: $(MEASURE_TESTS) $(MODEL_TESTS) build/bin/sawquell_model build/bin/sqmeasure
 	@for program in $(MEASURE_TESTS) $(MODEL_TESTS); do echo "$$program"; $$program || exit 1; done
 	tests/model/test_start_time.sh
 	tests/rtl/run_mash111.sh
 	tests/crossings/test_record_crossing.sh
 	tests/tools/test_start_settle.sh
 	tests/tools/test_deck_helpers.sh
+	tests/tools/test_drift_decks.sh
 	$(MAKE) --no-print-directory logic-test
 	$(MAKE) --no-print-directory mash-test
 
@@ -103,7 +104,7 @@ vco: tools
 loop: all
 	signoff sim $(CONFIG) loop --corner typical
 
-# The model bench's drift decks alone, about 5 minutes a corner on one core. No row
+# The model bench's drift decks alone, about 3 minutes a corner on one core. No row
 # reads this bench, so it goes through a configuration written here that
 # includes ours; the model bench gives the figure that is judged.
 drift: tools
@@ -124,6 +125,9 @@ loop-whole: all
 # its own folder, so corners can run side by side
 record-vco: vco
 	tools/record vco $(CORNER) build/signoff/vco-$(CORNER)/spec/vco/$(CORNER) build/vco-$(CORNER).log
+
+record-drift: drift
+	tools/record drift $(CORNER) build/signoff/drift-$(CORNER)/spec/drift/$(CORNER) build/drift-$(CORNER).log
 
 # The record runs the loop bench's ten transistor cycles at every corner, where CI runs them at typical alone
 record-loop: all
