@@ -1,5 +1,5 @@
 * Bandgap bias generator with current and voltage outputs
-.subckt bias_gen en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp vhalf vfix vpre vdd vss
+.subckt bias_gen en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp ibias_mon vhalf vfix vpre vdd vss
 
 * vfix is fixtap times 0.8 V. Move the tap here when the varactor hold point changes.
 .param fixtap=0.772
@@ -62,6 +62,8 @@ xpd npt npt vdd vdd sg13_lv_pmos w=2u l=2u ; 3.6 uA diode, holds the xpq collect
 xpm nvco npt vdd vdd sg13_lv_pmos w=2.4u l=2u ; PTAT share, 4.3 uA at 25 C
 xvd nvco nvco vss vss sg13_lv_nmos w=2u l=2u ; 10 uA diode
 xvo ibias_vco nvco vss vss sg13_lv_nmos w=20u ng=10 l=2u ; 10 x xvd, sinks 100 uA
+* vtune monitor current, V/R without the PTAT share, so its thresholds hold over the corners
+xomon ibias_mon nbias vss vss sg13_lv_nmos w=2u l=2u ; as xbn, sinks 10 uA
 cw_npt npt vss 2f ; local
 
 * vfix tap on a 0.8 V string

@@ -2,19 +2,20 @@
 
 # Bias generator enabled through a kit buffer, with diode loads on the
 # current outputs whose block is not in the deck. Arguments name the outputs
-# that the deck connects itself (vco, div, buf, mmd, cp).
+# that the deck connects itself (vco, div, buf, mmd, cp, mon).
 bias_generator() {
     local used=" $* " output
     cat <<DECK
 ven_source en_in 0 {vdd}
 xen_buffer en en_in vdd 0 sg13g2_buf_1
-xbias en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp vhalf vfix vpre vdd 0 bias_gen
+xbias en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp ibias_mon vhalf vfix vpre vdd 0 bias_gen
 DECK
     [[ $used == *" vco "* ]] || echo "xload_vco ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=20u ng=4 l=0.5u"
+    [[ $used == *" mon "* ]] || echo "xload_mon ibias_mon ibias_mon vdd vdd sg13_lv_pmos w=2u l=2u"
     for output in div buf mmd cp; do
         [[ $used == *" $output "* ]] || echo "xload_$output ibias_$output ibias_$output 0 0 sg13_lv_nmos w=25u ng=5 l=1u"
     done
-    for output in vco div buf mmd cp; do echo "cw_ibias_$output ibias_$output 0 30f"; done
+    for output in vco div buf mmd cp mon; do echo "cw_ibias_$output ibias_$output 0 30f"; done
     echo "cw_vfix vfix 0 30f"
     echo "cw_vhalf vhalf 0 30f"
     echo "cw_vpre vpre 0 30f"
@@ -264,11 +265,14 @@ vp2 p2 0 0
 vp1 p1 0 {vdd}
 vp0 p0 0 0
 
-xdut ref en pre b5 b4 b3 b2 b1 b0 p3 p2 p1 p0 fdiv ftap clkp clkn vtune vdd 0 sawquell_analog
+vcount count_en 0 0
+xdut ref en pre b5 b4 b3 b2 b1 b0 p3 p2 p1 p0 count_en fdiv q5 q4 q3 q2 q1 q0 carry mon_hi mon_lo clkp clkn vtune vdd 0
++ sawquell_analog
 xfdiv_load fdiv_load fdiv vdd 0 sg13g2_buf_1
 cl_clkp clkp 0 200f
 cl_clkn clkn 0 200f
-cw_ftap ftap 0 5f
+* counter and monitor outputs into the logic's input cells
+$(for out in q5 q4 q3 q2 q1 q0 carry mon_hi mon_lo; do echo "xload_$out load_$out $out vdd 0 sg13g2_buf_1"; done)
 
 .ic v(vtune)=0.6 v(xdut.xfilter.c1top)=0.6 v(xdut.pump_out)=0.6
 * Latch states for the divide-by-2 and the first MMD cell, held through the
@@ -425,7 +429,8 @@ xrtune tune_in vtune 0 rppd w=0.5u l=2u
 xctune vtune 0 cap_cmim w=11.3u l=11.3u
 
 * bias generator, diode loads on the outputs that feed other blocks
-xbias en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp vhalf vfix vpre vddb 0 bias_gen
+xbias en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp ibias_mon vhalf vfix vpre vddb 0 bias_gen
+xload_mon ibias_mon ibias_mon vddb vddb sg13_lv_pmos w=2u l=2u
 xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=25u ng=5 l=1u
 xload_mmd ibias_mmd ibias_mmd 0 0 sg13_lv_nmos w=25u ng=5 l=1u
 xload_cp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=25u ng=5 l=1u
@@ -575,13 +580,7 @@ model_monitor_deck() {  # deck
 .include $stdcells
 
 vdd vdd 0 {vdd}
-$(bias_generator)
-
-* The generator has no output for the monitor yet, so one is made here from
-* its flat 10 uA NMOS diode for the tails. The VCO's diode carries a PTAT
-* share, which at slow and 125 C lifted the upper threshold past 0.9 V.
-xmonitor_sink ibias_monitor xbias.nbias 0 0 sg13_lv_nmos w=2u l=2u
-cw_ibias_monitor ibias_monitor 0 30f
+$(bias_generator mon)
 
 * 5 mV/us ramps, so the monitor's 100 ns input filter lags by about 0.5 mV
 vramp ramp 0 pwl(0 0.78 1u 0.78 25u 0.90 26u 0.42 27u 0.42 51u 0.30)
@@ -589,7 +588,7 @@ xr3 ramp vtune 0 rppd w=1u l=134.2u
 xc3 vtune 0 cap_cmim w=13u l=13u
 cw_vtune vtune 0 10f
 
-xmonitor vtune hi lo ibias_monitor vdd 0 vtune_monitor
+xmonitor vtune hi lo ibias_mon vdd 0 vtune_monitor
 
 * the logic's synchroniser flops as loads
 vclock clock 0 0

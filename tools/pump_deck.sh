@@ -158,7 +158,8 @@ cl_fdiv fdiv 0 5f
 * bias, with the other blocks' bias inputs as its loads
 ven en 0 {vdd}
 xen_buffer en_i en vdd 0 sg13g2_buf_1
-xbias en_i ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp vhalf vfix vpre vdd 0 bias_gen
+xbias en_i ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp ibias_mon vhalf vfix vpre vdd 0 bias_gen
+xload_mon ibias_mon ibias_mon vdd vdd sg13_lv_pmos w=2u l=2u
 xload_div ibias_div ibias_div 0 0 sg13_lv_nmos w=25u ng=5 l=1u
 xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=25u ng=5 l=1u
 xload_mmd ibias_mmd ibias_mmd 0 0 sg13_lv_nmos w=25u ng=5 l=1u

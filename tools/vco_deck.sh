@@ -33,7 +33,8 @@ vco_bias_point() {  # [deck name, default bias_point]
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en ibias_vco_g ibias_div_g ibias_buf ibias_mmd ibias_cp vhalf vfix vpre vdd 0 bias_gen
+xbias en ibias_vco_g ibias_div_g ibias_buf ibias_mmd ibias_cp ibias_mon vhalf vfix vpre vdd 0 bias_gen
+xload_mon ibias_mon ibias_mon vdd vdd sg13_lv_pmos w=2u l=2u
 cw_ibias_buf ibias_buf 0 30f
 cw_ibias_mmd ibias_mmd 0 30f
 cw_ibias_cp ibias_cp 0 30f

@@ -15,7 +15,7 @@ xben en eni vddp 0 sg13g2_buf_1
 vpr pri 0 pwl(0 0 5u 0 5.005u {vdd})
 xbpr pre pri vddp 0 sg13g2_buf_1
 
-* loads: the pump, diode inputs of the other blocks, the filter on vpre
+* loads: the pump, diode inputs of the other blocks and the monitor, the filter on vpre
 vm_div ibias_div ndiv 0
 xldiv ndiv ndiv 0 0 sg13_lv_nmos w=25u ng=5 l=1u
 vm_buf ibias_buf nbuf 0
@@ -24,6 +24,8 @@ vm_mmd ibias_mmd nmmd 0
 xlmmd nmmd nmmd 0 0 sg13_lv_nmos w=25u ng=5 l=1u
 vm_vco nvco ibias_vco 0
 xlvco nvco nvco vddp vddp sg13_lv_pmos w=20u ng=4 l=0.5u
+vm_mon nmon ibias_mon 0
+xlmon nmon nmon vddp vddp sg13_lv_pmos w=2u l=2u
 vz zi 0 0
 xdup up zi vddp 0 sg13g2_buf_8
 xdupb upb zi vddp 0 sg13g2_inv_4
@@ -33,7 +35,7 @@ xpump up upb dn dnb pump ibias_cp vddp 0 charge_pump
 xfilt pump vtune vpre pre 0 loop_filter
 cvco vtune 0 60f
 
-xbias en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp vhalf vfix vpre vddb 0 bias_gen
+xbias en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp ibias_mon vhalf vfix vpre vddb 0 bias_gen
 
 * Trapezoidal steps ring by about 1% on the diode-load currents at -40 C
 * and spoil the 1% settling test, so a little damping is added.
@@ -54,6 +56,7 @@ foreach e 0 1
   meas tran ibuf find i(vm_buf) at=4.9u
   meas tran immd find i(vm_mmd) at=4.9u
   meas tran ivco find i(vm_vco) at=4.9u
+  meas tran imon find i(vm_mon) at=4.9u
   meas tran vcp find v(ibias_cp) at=4.9u
   meas tran vh find v(vhalf) at=4.9u
   meas tran vf find v(vfix) at=4.9u
@@ -69,7 +72,8 @@ foreach e 0 1
   let r6 = abs(v(vhalf)/vh - 1)
   let r7 = abs(v(vfix)/vf - 1)
   let r8 = abs(v(vpre)/vp - 1)
-  let rall = max(max(max(r1, r2), max(r3, r4)), max(max(r5, r6), max(r7, r8)))
+  let r9 = abs(i(vm_mon)/imon - 1)
+  let rall = max(max(max(max(r1, r2), max(r3, r4)), max(max(r5, r6), max(r7, r8))), r9)
   meas tran tset when rall=0.01 cross=last from=0.1u to=4.9u
   let settle = (tset - ten)*1e6
   let worst = max(worst, settle)
@@ -102,6 +106,8 @@ foreach e 0 1
     echo "ibias_mmd_ua = $&x"
     let x = ivco*1e6
     echo "ibias_vco_ua = $&x"
+    let x = imon*1e6
+    echo "ibias_mon_ua = $&x"
     echo "ibias_cp_pin_v = $&vcp"
     echo "vhalf_v = $&vh"
     echo "vfix_v = $&vf"

@@ -29,7 +29,8 @@ xp1_buffer p1 low vdd 0 sg13g2_buf_1
 xp0_buffer p0 low vdd 0 sg13g2_buf_1
 
 * bias, and vtune held at vpre by the filter's precharge as during the band search
-xbias en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp vhalf vfix vpre vdd 0 bias_gen
+xbias en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp ibias_mon vhalf vfix vpre vdd 0 bias_gen
+xload_mon ibias_mon ibias_mon vdd vdd sg13_lv_pmos w=2u l=2u
 xfilter pump vtune vpre pre 0 loop_filter
 cw_pump pump 0 20f
 xpump_load ibias_cp ibias_cp 0 0 sg13_lv_nmos w=25u ng=5 l=1u

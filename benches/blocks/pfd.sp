@@ -45,7 +45,8 @@ xbhold hold holdi vddl 0 sg13g2_buf_1
 xpfd ref div hold up upb dn dnb vddf 0 pfd
 ven eni 0 {vdd}
 xben en eni vddl 0 sg13g2_buf_1
-xbias en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp vhalf vfix vpre vddl 0 bias_gen
+xbias en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp ibias_mon vhalf vfix vpre vddl 0 bias_gen
+xload_mon ibias_mon ibias_mon vddl vddl sg13_lv_pmos w=2u l=2u
 xlvco ibias_vco ibias_vco vddl vddl sg13_lv_pmos w=20u ng=4 l=0.5u
 xpump up upb dn dnb out ibias_cp vddp 0 charge_pump
 cw_up up 0 10f

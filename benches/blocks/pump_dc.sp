@@ -13,7 +13,8 @@ vddl vddl 0 {vdd}
 * bias from the bias generator
 ven eni 0 {vdd}
 xben en eni vddl 0 sg13g2_buf_1
-xbias en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp vhalf vfix vpre vddb 0 bias_gen
+xbias en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp ibias_mon vhalf vfix vpre vddb 0 bias_gen
+xload_mon ibias_mon ibias_mon vddb vddb sg13_lv_pmos w=2u l=2u
 xlvco ibias_vco ibias_vco vddb vddb sg13_lv_pmos w=20u ng=4 l=0.5u
 xldiv ibias_div ibias_div 0 0 sg13_lv_nmos w=25u ng=5 l=1u
 xlbuf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=25u ng=5 l=1u
