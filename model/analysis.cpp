@@ -54,11 +54,8 @@ double loop_delay(const ModelParams& params) {
     return 0.5 / params.fref_hz + params.divider_delay_s + params.reset_delay_s;
 }
 
-double effective_pump_gain(const ModelParams& params) { return params.icp_a * params.charge_gain; }
-
-const std::vector<double>& monitor_window_points() {
-    static const std::vector<double> points{0.35, 0.45, 0.60, 0.75, 0.85};
-    return points;
+double effective_pump_gain(const ModelParams& params, double vtune) {
+    return params.icp_a * params.charge_gain_at(vtune);
 }
 
 double mash_jitter_s(const FilterValues& filter, const LoopSettings& loop, double fref_hz, double f_low_hz,
@@ -82,35 +79,66 @@ double mash_jitter_s(const FilterValues& filter, const LoopSettings& loop, doubl
     return std::sqrt(sum) / core_hz;
 }
 
-LoopSweep sweep_loop(const ModelParams& params, const std::vector<double>& vtune_points) {
+namespace {
+
+WorstSegments worst_of(const std::vector<const Segment*>& segments) {
+    // The first one found on a tie
+    WorstSegments worst{*segments.front(), *segments.front(), *segments.front(), *segments.front()};
+    for (const Segment* segment : segments) {
+        if (segment->loop.bandwidth_hz < worst.bandwidth_min.loop.bandwidth_hz) worst.bandwidth_min = *segment;
+        if (segment->loop.bandwidth_hz > worst.bandwidth_max.loop.bandwidth_hz) worst.bandwidth_max = *segment;
+        if (segment->loop.margin_deg < worst.margin_min.loop.margin_deg) worst.margin_min = *segment;
+        if (segment->mash_jitter_s > worst.jitter_max.mash_jitter_s) worst.jitter_max = *segment;
+    }
+    return worst;
+}
+
+}  // namespace
+
+LoopSweep sweep_loop(const ModelParams& params) {
     require_all_bands(params, "the sweep over every band");
     const FilterValues filter = FilterValues::from(params);
+    const std::vector<double>& voltages = params.tuning.voltages;
+    const double low = params.monitor_low_v, high = params.monitor_high_v;
     LoopSweep sweep;
     for (int band = 0; band < params.tuning.codes(); ++band) {
-        for (double vtune : vtune_points) {
-            BandPoint point;
-            point.band = band;
-            point.vtune = vtune;
-            point.kvco_hz_per_v = params.tuning.local_gain(band, vtune);
-            point.n_vco = params.tuning.frequency(band, vtune) / params.fref_hz;
-            if (point.kvco_hz_per_v <= 0)
-                throw ModelError("band " + std::to_string(band) + " does not tune up at " + std::to_string(vtune) + " V");
-            LoopSettings loop{effective_pump_gain(params), point.kvco_hz_per_v, point.n_vco, loop_delay(params)};
-            point.loop = crossover(filter, loop);
-            point.mash_jitter_s = mash_jitter_s(filter, loop, params.fref_hz, 10e3, 100e6);
-            sweep.points.push_back(point);
+        const Curve curve = params.tuning.band(band);
+        for (std::size_t i = 0; i + 1 < voltages.size(); ++i) {
+            const double from = voltages[i], to = voltages[i + 1];
+            if (to <= low || from >= high) continue;
+
+            Segment segment;
+            segment.band = band;
+            segment.from_v = from;
+            segment.to_v = to;
+            segment.kvco_hz_per_v = (curve.y[i + 1] - curve.y[i]) / (to - from);
+            segment.n_vco = 0.5 * (curve.y[i] + curve.y[i + 1]) / params.fref_hz;
+            segment.charge_gain = params.charge_gain_at(0.5 * (from + to));
+            if (segment.kvco_hz_per_v <= 0)
+                throw ModelError("band " + std::to_string(band) + " does not tune up from " + std::to_string(from) +
+                                 " to " + std::to_string(to) + " V");
+
+            // Frequencies that the segment reaches inside the window
+            const double f_low = curve.value(std::max(from, low)), f_high = curve.value(std::min(to, high));
+            segment.lockable = f_high >= lockable_low_hz && f_low <= lockable_high_hz;
+
+            LoopSettings loop{params.icp_a * segment.charge_gain, segment.kvco_hz_per_v, segment.n_vco,
+                              loop_delay(params)};
+            segment.loop = crossover(filter, loop);
+            segment.mash_jitter_s = mash_jitter_s(filter, loop, params.fref_hz, 10e3, 100e6);
+            sweep.segments.push_back(segment);
         }
     }
-    if (sweep.points.empty()) throw ModelError("no band to sweep");
+    if (sweep.segments.empty()) throw ModelError("no segment of the tuning table lies in the monitor's window");
 
-    // Worst of each, the first one found on a tie
-    sweep.bandwidth_min = sweep.bandwidth_max = sweep.margin_min = sweep.jitter_max = sweep.points.front();
-    for (const auto& point : sweep.points) {
-        if (point.loop.bandwidth_hz < sweep.bandwidth_min.loop.bandwidth_hz) sweep.bandwidth_min = point;
-        if (point.loop.bandwidth_hz > sweep.bandwidth_max.loop.bandwidth_hz) sweep.bandwidth_max = point;
-        if (point.loop.margin_deg < sweep.margin_min.loop.margin_deg) sweep.margin_min = point;
-        if (point.mash_jitter_s > sweep.jitter_max.mash_jitter_s) sweep.jitter_max = point;
+    std::vector<const Segment*> all, lockable;
+    for (const auto& segment : sweep.segments) {
+        all.push_back(&segment);
+        if (segment.lockable) lockable.push_back(&segment);
     }
+    sweep.all = worst_of(all);
+    sweep.any_lockable = !lockable.empty();
+    if (sweep.any_lockable) sweep.lockable = worst_of(lockable);
     return sweep;
 }
 

@@ -32,27 +32,39 @@ Crossover crossover(const FilterValues& filter, const LoopSettings& loop);
 // Sampling (half a reference period), the divider's delay and the detector's reset
 double loop_delay(const ModelParams& params);
 
-// The pump gain of the linear loop, icp times the delivered charge gain
-double effective_pump_gain(const ModelParams& params);
+// The pump gain of the linear loop at vtune, icp times the delivered charge gain there
+double effective_pump_gain(const ModelParams& params, double vtune);
 
-struct BandPoint {
+// The VCO range that the loop must reach, where it can lock
+constexpr double lockable_low_hz = 7.60e9;
+constexpr double lockable_high_hz = 7.98e9;
+
+// One band on one segment of the tuning table, between two adjacent voltages
+struct Segment {
     int band = -1;
-    double vtune = 0;
-    double kvco_hz_per_v = 0;
-    double n_vco = 0;
+    double from_v = 0;
+    double to_v = 0;
+    double kvco_hz_per_v = 0;  // the segment's slope
+    double n_vco = 0;          // its mean frequency over the reference
+    double charge_gain = 0;    // at its centre
+    bool lockable = false;     // reaches lockable_low_hz to lockable_high_hz inside the monitor's window
     Crossover loop{};
     double mash_jitter_s = 0;
 };
 
-struct LoopSweep {
-    std::vector<BandPoint> points;
-    BandPoint bandwidth_min, bandwidth_max, margin_min, jitter_max;
+struct WorstSegments {
+    Segment bandwidth_min, bandwidth_max, margin_min, jitter_max;
 };
 
-// Every band at the local gain (slope over +- 50 mV) at each vtune point
-LoopSweep sweep_loop(const ModelParams& params, const std::vector<double>& vtune_points);
+struct LoopSweep {
+    std::vector<Segment> segments;
+    WorstSegments all;
+    bool any_lockable = false;
+    WorstSegments lockable;  // over the lockable segments, if there is any
+};
 
-const std::vector<double>& monitor_window_points();
+// Every band on every segment that lies in or overlaps the monitor's window
+LoopSweep sweep_loop(const ModelParams& params);
 
 // Jitter at the core clock from the modulator's quantisation through the
 // linear loop, from f_low to f_high: MASH 1-1-1 noise (1 - z^-1)^3 of a

@@ -39,12 +39,27 @@ Loop::Loop(const ModelParams& params, Logic& logic)
     }
 
     // The curves give the shape and the up/down mismatch; together they are
-    // scaled so that their mean at vpre delivers charge_gain x icp.
-    double mean = 0.5 * (pump_up_.value(params.vpre_v) + pump_down_.value(params.vpre_v));
-    if (mean <= 0) throw ModelError("the pump curves carry no current at vpre");
-    pump_scale_ = params.charge_gain * params.icp_a / mean;
+    // scaled so that their mean at vtune delivers the charge gain there times icp.
+    const double first = params.charge_gain.x.front(), last = params.charge_gain.x.back();
+    std::vector<double> corners{first, last};
+    for (const Curve* curve : {&pump_up_, &pump_down_})
+        for (double v : curve->x)
+            if (v > first && v < last) corners.push_back(v);
+    for (double vtune : corners)
+        if (pump_up_.value(vtune) + pump_down_.value(vtune) <= 0)
+            throw ModelError("the pump curves carry no current at " + std::to_string(vtune) + " V");
     offset_scale_ = params.offset_a / pump_down_.value(params.vpre_v);
     apply_outputs();
+}
+
+// The charge gain was measured with the filter resting at a vtune, so the
+// curves are scaled to deliver it there and only their shape acts across the
+// ripple. Outside the measured points the scale is held at its end values.
+double Loop::pump_scale(double resting_v) const {
+    const Curve& gain = params_.charge_gain;
+    double at = std::clamp(resting_v, gain.x.front(), gain.x.back());
+    double mean = 0.5 * (pump_up_.value(at) + pump_down_.value(at));
+    return gain.value(at) * params_.icp_a / mean;
 }
 
 double Loop::next_reference_edge() const {
@@ -65,14 +80,17 @@ void Loop::shift_reference(double seconds) {
 FilterDrive Loop::drive_at(const FilterState& state) const {
     FilterDrive drive;
     if (held_.en) {
+        // The scale follows the integrating node, which is vtune without the
+        // pulses' ripple, and is held over the interval at its starting value
+        const double scale = up_ || dn_ ? pump_scale(state.integrating) : 0.0;
         // The offset sinks through a source like the down source, so it takes the down curve's shape
         CurvePoint down = curve_point(pump_down_, state.pump);
-        double sink = offset_scale_ + (dn_ ? pump_scale_ : 0.0);
+        double sink = offset_scale_ + (dn_ ? scale : 0.0);
         double current = -sink * down.current, conductance = -sink * down.slope;
         if (up_) {
             CurvePoint up = curve_point(pump_up_, state.pump);
-            current += pump_scale_ * up.current;
-            conductance += pump_scale_ * up.slope;
+            current += scale * up.current;
+            conductance += scale * up.slope;
         }
         drive.current = current;
         drive.conductance = conductance;

@@ -90,6 +90,7 @@ private:
 
     // Pump, precharge and VCO settings held between events
     FilterDrive drive_at(const FilterState& state) const;
+    double pump_scale(double resting_v) const;
     double vco_frequency(double vtune) const;
     double vco_gain(double vtune) const;
     Analog advance_piece(const Analog& from, double dt) const;
@@ -113,7 +114,6 @@ private:
     std::function<void(const ReferenceSample&)> observer_;
     Curve pump_up_;
     Curve pump_down_;
-    double pump_scale_;
     double offset_scale_;
 
     double time_ = 0;

@@ -64,25 +64,44 @@ void print(const std::string& name, double value) { std::printf("%s = %.6g\n", n
 const std::uint32_t cold_words[] = {ratio_word_lowest, ratio_word(25.9), ratio_word_highest};
 const double cold_run_us = 60;
 
+// Value, band and segment of one worst
+void print_worst(const std::string& name, const std::string& unit, double value, const Segment& segment) {
+    print(name + "_" + unit, value);
+    print(name + "_band", segment.band);
+    print(name + "_from_v", segment.from_v);
+    print(name + "_to_v", segment.to_v);
+}
+
+void print_crossovers(const std::string& infix, const WorstSegments& worst) {
+    print_worst("bw" + infix + "_min", "mhz", worst.bandwidth_min.loop.bandwidth_hz / 1e6, worst.bandwidth_min);
+    print_worst("bw" + infix + "_max", "mhz", worst.bandwidth_max.loop.bandwidth_hz / 1e6, worst.bandwidth_max);
+    print_worst("pm" + infix + "_min", "deg", worst.margin_min.loop.margin_deg, worst.margin_min);
+}
+
 int run_loop(const ModelParams& params) {
-    LoopSweep sweep = sweep_loop(params, monitor_window_points());
-    std::printf("# model: linear loop over 64 bands at the local gain at 0.35, 0.45, 0.60, 0.75 and 0.85 V,\n"
-                "# icp x charge gain %.4g A, loop delay %.3g ns\n",
-                effective_pump_gain(params), loop_delay(params) * 1e9);
-    print("bw_min_mhz", sweep.bandwidth_min.loop.bandwidth_hz / 1e6);
-    print("bw_min_band", sweep.bandwidth_min.band);
-    print("bw_min_vtune_v", sweep.bandwidth_min.vtune);
-    print("bw_max_mhz", sweep.bandwidth_max.loop.bandwidth_hz / 1e6);
-    print("bw_max_band", sweep.bandwidth_max.band);
-    print("bw_max_vtune_v", sweep.bandwidth_max.vtune);
-    print("pm_min_deg", sweep.margin_min.loop.margin_deg);
-    print("pm_min_band", sweep.margin_min.band);
-    print("pm_min_vtune_v", sweep.margin_min.vtune);
+    LoopSweep sweep = sweep_loop(params);
+    const Curve& gain = params.charge_gain;
+    std::printf("# model: linear loop over 64 bands on every segment of the tuning table that reaches into the\n"
+                "# monitor's window (%.4g to %.4g V), each at its slope, its mean frequency and the charge gain\n"
+                "# at its centre (%.4g, %.4g and %.4g at %.4g, %.4g and %.4g V, straight between, held outside),\n"
+                "# icp %.4g A, loop delay %.3g ns\n",
+                params.monitor_low_v, params.monitor_high_v, gain.y[0], gain.y[1], gain.y[2], gain.x[0], gain.x[1],
+                gain.x[2], params.icp_a, loop_delay(params) * 1e9);
+    print_crossovers("", sweep.all);
     std::printf("# model, estimate: modulator quantisation through the linear loop, 10 kHz to 100 MHz,\n"
-                "# worst band and point; no device noise\n");
-    print("jitter_mash_ps", sweep.jitter_max.mash_jitter_s * 1e12);
-    print("jitter_mash_band", sweep.jitter_max.band);
-    print("jitter_mash_vtune_v", sweep.jitter_max.vtune);
+                "# worst band and segment; no device noise\n");
+    print_worst("jitter_mash", "ps", sweep.all.jitter_max.mash_jitter_s * 1e12, sweep.all.jitter_max);
+
+    // Information only, for the segments where the loop can lock
+    if (!sweep.any_lockable) {
+        std::printf("# model, information: no segment reaches %.2f to %.2f GHz inside the monitor's window\n",
+                    lockable_low_hz / 1e9, lockable_high_hz / 1e9);
+        return 0;
+    }
+    std::printf("# model, information: the same over the segments whose frequency inside the monitor's window\n"
+                "# reaches %.2f to %.2f GHz, where the loop can lock\n",
+                lockable_low_hz / 1e9, lockable_high_hz / 1e9);
+    print_crossovers("_lockable", sweep.lockable);
     return 0;
 }
 

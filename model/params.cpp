@@ -28,6 +28,11 @@ double Curve::slope(double at) const {
     return (y[i + 1] - y[i]) / (x[i + 1] - x[i]);
 }
 
+double Curve::held_value(double at) const {
+    if (x.empty()) throw ModelError("an empty curve has no value");
+    return value(std::clamp(at, x.front(), x.back()));
+}
+
 bool TuningTable::holds(int code) const {
     return code >= 0 && code < codes() && !frequency_hz[static_cast<std::size_t>(code)].empty();
 }
@@ -38,11 +43,6 @@ Curve TuningTable::band(int code) const {
 }
 
 double TuningTable::frequency(int code, double vtune) const { return band(code).value(vtune); }
-
-double TuningTable::local_gain(int code, double vtune, double half_width) const {
-    Curve curve = band(code);
-    return (curve.value(vtune + half_width) - curve.value(vtune - half_width)) / (2 * half_width);
-}
 
 const std::vector<double>& required_tuning_voltages() {
     static const std::vector<double> voltages{0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80, 0.90};
@@ -124,6 +124,24 @@ Curve read_curve(Reader& reader, const Line& header, int points) {
         if (!curve.x.empty() && voltage <= curve.x.back()) fail(line, "node voltages must rise");
         curve.x.push_back(voltage);
         curve.y.push_back(current);
+    }
+    return curve;
+}
+
+// "curve charge_gain 3" and a line of vtune and gain for each point
+Curve read_charge_gain(Reader& reader, const Line& header, int points) {
+    if (points != charge_gain_points)
+        fail(header, "the charge gain takes " + std::to_string(charge_gain_points) +
+                         " points (both monitor thresholds and 0.6 V), not " + std::to_string(points));
+    Curve curve;
+    for (int i = 0; i < points; ++i) {
+        Line line = data_line(reader, header, 2);
+        double vtune = number(line, line.words[0]);
+        double gain = number(line, line.words[1]);
+        if (gain <= 0) fail(line, "a charge gain must be positive");
+        if (!curve.x.empty() && vtune <= curve.x.back()) fail(line, "charge gain voltages must rise");
+        curve.x.push_back(vtune);
+        curve.y.push_back(gain);
     }
     return curve;
 }
@@ -210,7 +228,6 @@ ModelParams read_params(std::istream& in) {
         {"temp_c", &params.temp_c},
         {"icp_a", &params.icp_a},
         {"offset_a", &params.offset_a},
-        {"charge_gain", &params.charge_gain},
         {"r1_ohm", &params.r1_ohm},
         {"c1_f", &params.c1_f},
         {"c2_f", &params.c2_f},
@@ -241,15 +258,18 @@ ModelParams read_params(std::istream& in) {
             params.source = line.rest;
         } else if (key == "curve") {
             if (line.words.size() != 3) fail(line, "curve takes a name and a point count");
-            Curve* curve = nullptr;
-            if (line.words[1] == "pump_up") curve = &params.pump_up;
-            else if (line.words[1] == "pump_down") curve = &params.pump_down;
-            else fail(line, "unknown curve '" + line.words[1] + "'");
-            *curve = read_curve(reader, line, count(line, line.words[2]));
+            const std::string& name = line.words[1];
+            int points = count(line, line.words[2]);
+            if (name == "pump_up") params.pump_up = read_curve(reader, line, points);
+            else if (name == "pump_down") params.pump_down = read_curve(reader, line, points);
+            else if (name == "charge_gain") params.charge_gain = read_charge_gain(reader, line, points);
+            else fail(line, "unknown curve '" + name + "'");
         } else if (key == "tuning" || key == "tuning_band") {
             if (seen.count("tuning") && seen.count("tuning_band"))
                 fail(line, "a file holds tuning or tuning_band, not both");
             params.tuning = key == "tuning" ? read_tuning(reader, line) : read_tuning_band(reader, line);
+        } else if (key == "charge_gain") {
+            fail(line, "the charge gain is a curve against vtune: 'curve charge_gain 3' and a vtune and a gain a line");
         } else {
             auto it = numbers.find(key);
             if (it == numbers.end()) fail(line, "unknown key '" + key + "'");
@@ -260,7 +280,7 @@ ModelParams read_params(std::istream& in) {
 
     // Required items. The start-up time may be left out, and every use that
     // starts the VCO with en then refuses the file.
-    std::vector<std::string> required{"corner", "source", "curve pump_up", "curve pump_down"};
+    std::vector<std::string> required{"corner", "source", "curve pump_up", "curve pump_down", "curve charge_gain"};
     for (const auto& entry : numbers)
         if (entry.first != "vco_start_s") required.push_back(entry.first);
     for (const auto& item : required)
@@ -271,18 +291,24 @@ ModelParams read_params(std::istream& in) {
     // Values that must be positive
     std::map<std::string, double> positive{
         {"fref_hz", params.fref_hz},       {"vdd_v", params.vdd_v},
-        {"icp_a", params.icp_a},           {"charge_gain", params.charge_gain},
-        {"r1_ohm", params.r1_ohm},         {"c1_f", params.c1_f},
-        {"c2_f", params.c2_f},             {"r3_ohm", params.r3_ohm},
-        {"c3_f", params.c3_f},             {"reset_delay_s", params.reset_delay_s},
-        {"vpre_v", params.vpre_v},         {"precharge_ohm", params.precharge_ohm},
-        {"monitor_low_v", params.monitor_low_v},
+        {"icp_a", params.icp_a},           {"r1_ohm", params.r1_ohm},
+        {"c1_f", params.c1_f},             {"c2_f", params.c2_f},
+        {"r3_ohm", params.r3_ohm},         {"c3_f", params.c3_f},
+        {"reset_delay_s", params.reset_delay_s}, {"vpre_v", params.vpre_v},
+        {"precharge_ohm", params.precharge_ohm}, {"monitor_low_v", params.monitor_low_v},
     };
     for (const auto& entry : positive)
         if (entry.second <= 0) throw ModelError(entry.first + " must be positive");
     if (params.offset_a < 0) throw ModelError("offset_a is a sinking current, given as a positive number");
     if (params.divider_delay_s < 0 || params.vco_start_s < 0) throw ModelError("delays cannot be negative");
     if (params.monitor_high_v <= params.monitor_low_v) throw ModelError("monitor_high_v must exceed monitor_low_v");
+
+    // The charge gain is measured at the thresholds of this file and at 0.6 V
+    const std::vector<double> charge_at{params.monitor_low_v, 0.6, params.monitor_high_v};
+    for (std::size_t i = 0; i < charge_at.size(); ++i)
+        if (std::fabs(params.charge_gain.x[i] - charge_at[i]) > 1e-3)
+            throw ModelError("the charge gain's points must be at monitor_low_v, 0.6 V and monitor_high_v, "
+                             "point " + std::to_string(i + 1) + " is at " + std::to_string(params.charge_gain.x[i]) + " V");
     return params;
 }
 

@@ -21,6 +21,8 @@ struct Curve {
     std::size_t segment(double at) const;
     double value(double at) const;
     double slope(double at) const;
+    // Straight between the points and held at the end values outside them
+    double held_value(double at) const;
 };
 
 // A file for the phase step alone may hold one band (only_band), whose row is
@@ -34,8 +36,6 @@ struct TuningTable {
     bool holds(int code) const;
     Curve band(int code) const;
     double frequency(int code, double vtune) const;
-    // Mean slope over vtune +- half_width, Hz/V
-    double local_gain(int code, double vtune, double half_width = 0.05) const;
 };
 
 struct ModelParams {
@@ -46,7 +46,7 @@ struct ModelParams {
     double temp_c = 0;
     double icp_a = 0;
     double offset_a = 0;
-    double charge_gain = 0;
+    Curve charge_gain;  // delivered charge gain over icp_a against vtune
     double r1_ohm = 0;
     double c1_f = 0;
     double c2_f = 0;
@@ -63,7 +63,12 @@ struct ModelParams {
     Curve pump_up;    // current in A against the pump node voltage
     Curve pump_down;
     TuningTable tuning;
+
+    double charge_gain_at(double vtune) const { return charge_gain.held_value(vtune); }
 };
+
+// Points of the charge gain's curve: the two monitor thresholds and 0.6 V
+constexpr int charge_gain_points = 3;
 
 // The voltages that every tuning table must hold
 const std::vector<double>& required_tuning_voltages();

@@ -33,10 +33,26 @@ model_monitor_thresholds() {
     model_monitor_deck monitor.sp
     run_ngspice monitor.sp monitor.log
 }
-# Delivered charge per picosecond under the modulator pattern, at the middle of the window
+# Points of the charge gain, "name vtune": the two monitor thresholds, from
+# the monitor deck, which must have run first, and 0.6 V
+model_charge_points() {
+    local low high
+    low=$(awk '$1 == "monitor_point" && $2 == "low_trip" { print $3 }' monitor.log)
+    high=$(awk '$1 == "monitor_point" && $2 == "high_trip" { print $3 }' monitor.log)
+    model_is_number "$low" && model_is_number "$high" || { echo "model_blocks: no monitor thresholds for the charge gain" >&2; return 1; }
+    echo "bottom $low"
+    echo "middle 0.60"
+    echo "top $high"
+}
+# Delivered charge per picosecond under the modulator pattern at each point
 model_charge_gain() {
-    pump_filter_values > charge_filter.txt
-    pump_charge 0.60 charge > charge_figures.txt
+    local name vtune
+    model_charge_points > charge_points.txt || return 1
+    pump_filter_values > charge_filter.txt || return 1
+    # The list comes in on its own descriptor, so that nothing in the runs reads it
+    while read -r name vtune <&3; do
+        pump_charge "$vtune" "charge_$name" > "charge_${name}_figures.txt" || return 1
+    done 3< charge_points.txt
 }
 model_vco_start() {
     vco_start_deck vco_start.sp
@@ -72,12 +88,34 @@ pump_at() {  # voltage column (2 idle, 3 up, 4 down)
 }
 filter_value() { awk -v n="$1" '$1 == n { print $3 }' filter_figures.txt; }
 
+# The charge gain over icp_a at each point of charge_points.txt, as
+# charge_curve.txt ("vtune gain", for the parameter file) and charge_gains.txt
+# ("name vtune gain ratio", for the figures). The points must still be those
+# of monitor.log.
+model_charge_curve() {
+    local name vtune charge_ma ratio gain
+    [ "$(model_charge_points)" = "$(cat charge_points.txt)" ] \
+        || { echo "model_blocks: the charge gain was not measured at this run's monitor thresholds" >&2; return 1; }
+    : > charge_curve.txt
+    : > charge_gains.txt
+    while read -r name vtune <&3; do
+        charge_ma=$(awk '$1 == "charge_gain_ma" { print $3 }' "charge_${name}_figures.txt")
+        ratio=$(awk '$1 == "charge_gain_ratio" { print $3 }' "charge_${name}_figures.txt")
+        model_is_number "$charge_ma" && model_is_number "$ratio" \
+            || { echo "model_blocks: no charge gain at $vtune V" >&2; return 1; }
+        gain=$(awk -v g="$charge_ma" -v i="$model_icp" 'BEGIN { printf "%.6g", g * 1e-3 / i }')
+        echo "$vtune $gain" >> charge_curve.txt
+        echo "$name $vtune $gain $ratio" >> charge_gains.txt
+    done 3< charge_points.txt
+    [ "$(wc -l < charge_curve.txt)" = 3 ] || { echo "model_blocks: the charge gain needs three points" >&2; return 1; }
+}
+
 # Checks the decks' logs and writes params_figures.txt, the items of the
-# parameter file. With no arguments these are the model bench's, with the
-# divider deck and the start-up. The phase step's file ("step") takes its
-# divider delay of $2 seconds from the run named in $3 and has no start-up
-# time, which only a cold start needs. Sets the model_* values that the
-# figures print.
+# parameter file, and charge_curve.txt, its charge gain. With no arguments
+# these are the model bench's, with the divider deck and the start-up. The
+# phase step's file ("step") takes its divider delay of $2 seconds from the
+# run named in $3 and has no start-up time, which only a cold start needs.
+# Sets the model_* values that the figures print.
 model_param_figures() {  # [step divider_s divider_source]
     local step=0
     if [ $# -gt 0 ]; then
@@ -129,12 +167,7 @@ model_param_figures() {  # [step divider_s divider_source]
     model_monitor_low=$(awk '$1 == "monitor_point" && $2 == "low_trip" { print $3 }' monitor.log)
     model_is_number "$model_monitor_high" && model_is_number "$model_monitor_low" \
         || { echo "model_blocks: no monitor thresholds" >&2; return 1; }
-    local charge_ma
-    charge_ma=$(awk '$1 == "charge_gain_ma" { print $3 }' charge_figures.txt)
-    model_charge_ratio=$(awk '$1 == "charge_gain_ratio" { print $3 }' charge_figures.txt)
-    model_is_number "$charge_ma" && model_is_number "$model_charge_ratio" \
-        || { echo "model_blocks: no charge gain" >&2; return 1; }
-    model_charge=$(awk -v g="$charge_ma" -v i="$model_icp" 'BEGIN { printf "%.6g", g * 1e-3 / i }')
+    model_charge_curve || return 1
 
     {
         echo "fref_hz $model_fref  # design reference"
@@ -143,7 +176,6 @@ model_param_figures() {  # [step divider_s divider_source]
         echo "icp_a $model_icp  # design pump current"
         echo "# The pump curves are the switched up and down currents, and this offset comes on top of them."
         echo "offset_a $model_offset  # pump_dc.sp, sinking at 0.6 V"
-        echo "charge_gain $model_charge  # charge.sp, vtune 0.6 V under the modulator pattern, over icp_a"
         echo "r1_ohm $(filter_value r1_ohm)  # filter.sp"
         echo "c1_f $(filter_value c1_f)  # filter.sp"
         echo "c2_f $(filter_value c2_f)  # filter.sp, with the pump node's switch and wire"

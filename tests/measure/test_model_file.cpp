@@ -85,7 +85,6 @@ const char* figures_text =
     "temp_c -40\n"
     "icp_a 8.0e-4  # design\n"
     "offset_a 8.07e-5  # pump_dc.sp at 0.6 V\n"
-    "charge_gain 0.97\n"
     "r1_ohm 8220\n"
     "c1_f 9.39e-11\n"
     "c2_f 2.38e-12\n"
@@ -99,6 +98,12 @@ const char* figures_text =
     "# thresholds not measured\n"
     "monitor_low_v 0.35\n"
     "monitor_high_v 0.85\n";
+
+const char* charge_text =
+    "# vtune gain\n"
+    "0.35 0.962\n"
+    "0.60 0.97\n"
+    "0.85 0.919\n";
 
 const char* pump_text =
     "0.15 7.149e-4 7.193e-4\n"
@@ -121,12 +126,14 @@ std::string tuning_text(int codes, const std::string& voltages) {
 
 const std::string contract_voltages = "0.30 0.35 0.40 0.50 0.55 0.60 0.65 0.70 0.80 0.85 0.90";
 
-ModelParams make_params(const std::string& figures, const std::string& pump, const std::string& tuning) {
+ModelParams make_params(const std::string& figures, const std::string& pump, const std::string& tuning,
+                        const std::string& charge = charge_text) {
     ModelParams params;
     params.corner = "typical";
     params.source = "tools/bench_model at test";
-    std::istringstream f(figures), p(pump), t(tuning);
+    std::istringstream f(figures), p(pump), t(tuning), c(charge);
     params.items = read_param_items(f);
+    params.charge_gain = read_charge_gain(c);
     params.pump = read_pump_curves(p);
     params.tuning = read_tuning_table(t, 1);
     return params;
@@ -148,7 +155,8 @@ std::vector<std::string> lines_of(const std::string& text) {
 void test_params_file() {
     auto text = written(make_params(figures_text, pump_text, tuning_text(64, contract_voltages)));
     auto lines = lines_of(text);
-    check(lines.size() == 2 + 19 + 2 * 4 + 1 + 64, "line count: header, items, comment, curves, table");
+    check(lines.size() == 2 + 17 + 1 + 5 + 2 * 4 + 1 + 64,
+          "line count: header, items, comment, charge gain, pump curves, table");
     check(lines[0] == "corner typical", "corner line first");
     check(lines[1] == "source tools/bench_model at test", "source line second");
     check(lines[2] == "fref_hz 1.5e+08", "reference frequency");
@@ -156,6 +164,10 @@ void test_params_file() {
     check(lines[5] == "icp_a 0.0008  # design", "note after the value");
     check(text.find("# thresholds not measured\nmonitor_low_v 0.35\n") != std::string::npos,
           "comment line above its item");
+    check(text.find("# delivered charge gain over icp_a at the monitor thresholds and 0.6 V\n"
+                    "curve charge_gain 3\n0.35 0.962\n0.60 0.97\n0.85 0.919\ncurve pump_up 3\n") != std::string::npos,
+          "charge gain after the items, in its order, before the pump curves");
+    check(text.find("\ncharge_gain ") == std::string::npos, "no single charge gain");
     check(text.find("curve pump_up 3\n0.15 7.149000e-04\n0.60 8.053000e-04\n1.05 8.198000e-04\n") !=
               std::string::npos,
           "up curve, up column");
@@ -190,10 +202,31 @@ std::string replaced(const std::string& text, const std::string& from, const std
 void test_params_refusals() {
     std::string tuning = tuning_text(64, contract_voltages);
 
-    auto missing_gain = written(make_params(without(figures_text, "charge_gain 0.97\n"), pump_text, tuning));
-    check(missing_gain.find("\ncharge_gain ") == std::string::npos &&
-              missing_gain.find("# charge_gain is not measured") != std::string::npos,
-          "missing charge gain is left out with a comment, never filled in");
+    // The charge gain: missing, of the wrong count, garbled, or at other voltages
+    throws([&] { written(make_params(figures_text, pump_text, tuning, "# vtune gain\n")); }, "no charge gain");
+    throws([&] { written(make_params(figures_text, pump_text, tuning, "0.60 0.97\n")); }, "charge gain at 0.6 V alone");
+    throws([&] { written(make_params(figures_text, pump_text, tuning, without(charge_text, "0.85 0.919\n"))); },
+           "charge gain of two points");
+    throws([&] { written(make_params(figures_text, pump_text, tuning, std::string(charge_text) + "0.90 0.9\n")); },
+           "charge gain of four points");
+    throws([&] { make_params(figures_text, pump_text, tuning, replaced(charge_text, "0.97", "0.97x")); },
+           "garbled charge gain");
+    throws([&] { make_params(figures_text, pump_text, tuning, replaced(charge_text, " 0.97", "")); },
+           "charge gain line short");
+    throws([&] { make_params(figures_text, pump_text, tuning, replaced(charge_text, "0.60 ", "0.30 ")); },
+           "charge gain voltages not rising");
+    throws([&] { written(make_params(figures_text, pump_text, tuning, replaced(charge_text, "0.97", "-0.97"))); },
+           "negative charge gain");
+    throws([&] { written(make_params(figures_text, pump_text, tuning, replaced(charge_text, "0.60 ", "0.65 "))); },
+           "middle point away from 0.6 V");
+    throws([&] { written(make_params(figures_text, pump_text, tuning, replaced(charge_text, "0.85 ", "0.80 "))); },
+           "upper point away from the upper threshold");
+    throws([&] { written(make_params(replaced(figures_text, "monitor_low_v 0.35", "monitor_low_v 0.34"), pump_text,
+                                     tuning)); },
+           "lower threshold away from the lower point");
+    throws([&] { written(make_params(std::string(figures_text) + "charge_gain 0.97\n", pump_text, tuning)); },
+           "one charge gain for all vtune as an item");
+    throws([] { read_charge_gain_file("tests/measure/no_such_file.txt"); }, "missing charge gain file");
 
     throws([&] { written(make_params(without(figures_text, "r1_ohm 8220\n"), pump_text, tuning)); }, "missing R1");
     throws([&] { written(make_params(without(figures_text, "monitor_high_v 0.85\n"), pump_text, tuning)); },
@@ -240,7 +273,8 @@ void test_band_tuning() {
     params.one_band = true;
     auto text = written(params);
     auto lines = lines_of(text);
-    check(lines.size() == 2 + 19 + 2 * 4 + 3, "one-band file: header, items, curves, comment, table header and line");
+    check(lines.size() == 2 + 17 + 1 + 5 + 2 * 4 + 3,
+          "one-band file: header, items, comment, charge gain, pump curves, comment, table header and line");
     check(text.find("# one band, for the phase step alone\ntuning_band 7 " + fit_voltages + "\n26 7.371000000e+09 ") !=
               std::string::npos,
           "one-band header and its line, first frequency");

@@ -52,8 +52,9 @@ struct Corner {
     double kvco = 75e6;
     double icp = 8e-4;
     double offset = 8e-5;
-    double charge_gain = 1.0;
+    double charge_gain[3] = {1.0, 1.0, 1.0};  // at 0.35 V, 0.6 V and 0.85 V, the monitor thresholds and the middle
     double vco_start = 2.9e-6;
+    double pump_tilt = 0;  // relative rise of both pump currents a volt from 0.6 V
 };
 
 inline std::string params_text(const Corner& corner = {}) {
@@ -63,14 +64,16 @@ inline std::string params_text(const Corner& corner = {}) {
             "source written by the model tests\n"
             "fref_hz 150e6\nvdd_v 1.2\ntemp_c 25\n"
          << "icp_a " << corner.icp << "\noffset_a " << corner.offset << "  # sinking\n"
-         << "charge_gain " << corner.charge_gain << "\n"
          << "r1_ohm 8200\nc1_f 94e-12\nc2_f 2.1e-12\nr3_ohm 34800\nc3_f 2.62e-13\n"
             "reset_delay_s 5.0e-10\ndivider_delay_s 1.5e-10\n"
          << "vco_start_s " << corner.vco_start << "\n"
          << "vpre_v 0.6\nprecharge_ohm 200\nmonitor_low_v 0.35\nmonitor_high_v 0.85\n";
+    text << "curve charge_gain 3\n0.35 " << corner.charge_gain[0] << "\n0.6 " << corner.charge_gain[1] << "\n0.85 "
+         << corner.charge_gain[2] << "\n";
     for (const char* name : {"pump_up", "pump_down"}) {
         text << "curve " << name << " 7\n";
-        for (double v : {0.25, 0.35, 0.5, 0.6, 0.75, 0.85, 0.95}) text << v << " " << corner.icp << "\n";
+        for (double v : {0.25, 0.35, 0.5, 0.6, 0.75, 0.85, 0.95})
+            text << v << " " << corner.icp * (1 + corner.pump_tilt * (v - 0.6)) << "\n";
     }
     const double voltages[] = {0.30, 0.35, 0.40, 0.50, 0.55, 0.60, 0.65, 0.70, 0.80, 0.85, 0.90};
     text << "tuning 64 11";

@@ -45,13 +45,13 @@ struct Step {
 };
 
 // Lock at N = 26 on band 0 (7.8 GHz at 0.6 V), then move the reference by phase_s
-Step step_response(const ModelParams& params, double phase_s, int cycles) {
+Step step_response(const ModelParams& params, double phase_s, int cycles, double vtune = 0.6) {
     StandIn logic;
     logic.out.en = true;
     logic.out.p = 10;
     Loop loop(params, logic);
     logic.loop = &loop;
-    FilterState preset{0.6, 0.6, 0.6, 0};
+    FilterState preset{vtune, vtune, vtune, 0};
     loop.set_filter(preset);
     std::vector<ReferenceSample> samples;
     loop.on_reference([&](const ReferenceSample& sample) { samples.push_back(sample); });
@@ -89,7 +89,7 @@ std::vector<double> linear_step(const ModelParams& params, double kvco, double n
     const int oversample = 8, n = 1 << 16;
     const double dt = 1 / params.fref_hz / oversample;
     const FilterValues filter = FilterValues::from(params);
-    const LoopSettings loop{effective_pump_gain(params), kvco, n_vco, loop_delay(params)};
+    const LoopSettings loop{effective_pump_gain(params, 0.6), kvco, n_vco, loop_delay(params)};
     std::vector<std::complex<double>> closed(n);
     for (int m = 0; m < n; ++m) {
         int index = m <= n / 2 ? m : m - n;
@@ -160,7 +160,7 @@ int main() {
     std::printf("     step against the linear loop: %.2f %% of the peak\n", agreement * 100);
     check(agreement < 0.03, "small phase step follows the linear loop");
     Corner strong = corner;
-    strong.charge_gain = 2;
+    for (double& gain : strong.charge_gain) gain = 2;
     Step doubled = step_response(test::params(strong), -20e-12, cycles);
     double apart = rms_difference_over_peak(doubled.error_s, linear);
     std::printf("     twice the pump gain against the linear loop: %.2f %% of the peak\n", apart * 100);
@@ -168,6 +168,42 @@ int main() {
     double settled = 0;
     for (std::size_t k = small.error_s.size() - 40; k < small.error_s.size(); ++k) settled += small.error_s[k] / 40;
     check(std::fabs(settled) < 1e-12, "phase error returns to lock");
+
+    // The pump delivers the charge gain where the loop sits: the up pulse carries
+    // the offset's charge, offset / (gain icp) of a period, with the gain taken
+    // from its curve at the lock's vtune. The pump curves rise 20 % a volt,
+    // which the scale must take out there, while the offset follows the down
+    // curve from vpre. The last case moves the curve's points to 0.45, 0.6 and
+    // 0.7 V, so that a lock at 0.75 V, past them, keeps the pump node on the
+    // measured part of the pump curves. There the scale is held at its value at
+    // 0.7 V, so the gain is the last point's times the pump curves' rise past it.
+    {
+        struct Case {
+            double gains[3];
+            double upper;  // last point of the gain's curve
+            double vtune;
+            double gain;
+            const char* what;
+        };
+        const Case cases[] = {
+            {{1.0, 0.8, 1.0}, 0.85, 0.6, 0.8, "at 0.6 V"},
+            {{0.8, 1.0, 1.0}, 0.85, 0.475, 0.9, "halfway to a low lower threshold"},
+            {{1.0, 1.0, 0.8}, 0.85, 0.475, 1.0, "halfway to the lower threshold, the upper one low"},
+            {{1.0, 1.0, 0.8}, 0.70, 0.75, 0.8 * 1.03 / 1.02, "past the last point, held"},
+        };
+        for (const Case& c : cases) {
+            Corner tilted;
+            for (int i = 0; i < 3; ++i) tilted.charge_gain[i] = c.gains[i];
+            tilted.pump_tilt = 0.2;
+            tilted.f_centre = 7.8e9 - 75e6 * (c.vtune - 0.6);
+            ModelParams moved = test::params(tilted);
+            if (c.upper != 0.85) moved.charge_gain.x = {0.45, 0.6, c.upper};
+            Step locked = step_response(moved, -20e-12, 50, c.vtune);
+            double offset = 8e-5 * (1 + 0.2 * (c.vtune - 0.6));
+            near(locked.lead_s, offset / (c.gain * 8e-4) / 150e6, 2e-12,
+                 std::string("lead of the charge gain ") + c.what);
+        }
+    }
 
     // The phase-step run through the logic, band forced, at an integer and a
     // fractional ratio. The filter keeps its locked state, so the step alone acts.

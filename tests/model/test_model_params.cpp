@@ -29,6 +29,15 @@ std::string replace_line(const std::string& text, const std::string& key, const 
     return out;
 }
 
+// The text without the block that starts with header and its data lines
+std::string without_block(const std::string& text, const std::string& header, int lines) {
+    std::size_t at = text.find(header);
+    if (at == std::string::npos) throw std::runtime_error("no block " + header);
+    std::size_t end = at;
+    for (int i = 0; i <= lines; ++i) end = text.find('\n', end) + 1;
+    return text.substr(0, at) + text.substr(end);
+}
+
 }  // namespace
 
 int main() {
@@ -45,13 +54,52 @@ int main() {
     check(p.tuning.codes() == 64 && p.tuning.voltages.size() == 11, "tuning size");
     near(p.tuning.frequency(10, 0.6), 7.8e9 * 1.02, 1, "tuning value at a listed voltage");
     near(p.tuning.frequency(10, 0.45), 7.8e9 * 1.02 - 75e6 * 0.15, 1, "tuning value between voltages");
-    near(p.tuning.local_gain(63, 0.85), 75e6, 1e-3, "local gain");
+    near(p.tuning.band(63).slope(0.85), 75e6, 1e-3, "slope of a band");
 
     // Every required item missing in turn
-    for (const char* key : {"corner", "source", "fref_hz", "vdd_v", "temp_c", "icp_a", "offset_a", "charge_gain",
-                            "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "reset_delay_s", "divider_delay_s",
-                            "vpre_v", "precharge_ohm", "monitor_low_v", "monitor_high_v"})
+    for (const char* key : {"corner", "source", "fref_hz", "vdd_v", "temp_c", "icp_a", "offset_a", "r1_ohm", "c1_f",
+                            "c2_f", "r3_ohm", "c3_f", "reset_delay_s", "divider_delay_s", "vpre_v", "precharge_ohm",
+                            "monitor_low_v", "monitor_high_v"})
         throws([&] { parse(replace_line(good, std::string(key) + " ", "")); }, std::string("missing ") + key);
+
+    // Charge gain against vtune, straight between its three points and held outside them,
+    // with unequal ends in both orders
+    for (int order = 0; order < 2; ++order) {
+        Corner uneven;
+        uneven.charge_gain[0] = order ? 0.90 : 0.95;
+        uneven.charge_gain[1] = 1.0;
+        uneven.charge_gain[2] = order ? 0.95 : 0.90;
+        ModelParams curve = test::params(uneven);
+        const double bottom = uneven.charge_gain[0], top = uneven.charge_gain[2];
+        std::string tag = order ? " (reversed)" : "";
+        near(curve.charge_gain_at(0.35), bottom, 1e-12, "charge gain at the lower threshold" + tag);
+        near(curve.charge_gain_at(0.6), 1.0, 1e-12, "charge gain at 0.6 V" + tag);
+        near(curve.charge_gain_at(0.85), top, 1e-12, "charge gain at the upper threshold" + tag);
+        near(curve.charge_gain_at(0.475), (bottom + 1.0) / 2, 1e-12, "charge gain halfway below 0.6 V" + tag);
+        near(curve.charge_gain_at(0.8), 1.0 + 0.8 * (top - 1.0), 1e-12, "charge gain near the upper threshold" + tag);
+        near(curve.charge_gain_at(0.2), bottom, 1e-12, "charge gain held below the lower threshold" + tag);
+        near(curve.charge_gain_at(1.1), top, 1e-12, "charge gain held above the upper threshold" + tag);
+    }
+
+    // The charge gain's curve: missing, of the wrong count, garbled, or at other voltages
+    throws([&] { parse(without_block(good, "curve charge_gain", 3)); }, "missing charge gain");
+    throws([&] { parse(replace_line(good, "curve charge_gain", "curve charge_gain 2")); },
+           "charge gain announcing two points");
+    throws([&] { parse(replace_line(replace_line(good, "curve charge_gain", "curve charge_gain 2"), "0.85 1", "")); },
+           "charge gain of two points");
+    throws([&] { parse(replace_line(good, "curve charge_gain", "curve charge_gain 4")); },
+           "charge gain announcing four points");
+    throws([&] { parse(replace_line(good, "0.6 1", "0.6 1.0x")); }, "garbled charge gain");
+    throws([&] { parse(replace_line(good, "0.6 1", "0.6")); }, "charge gain without its value");
+    throws([&] { parse(replace_line(good, "0.6 1", "0.6 -1")); }, "negative charge gain");
+    throws([&] { parse(replace_line(good, "0.6 1", "0.6 0")); }, "zero charge gain");
+    throws([&] { parse(replace_line(good, "0.6 1", "0.9 1")); }, "charge gain voltages out of order");
+    throws([&] { parse(replace_line(good, "0.6 1", "0.65 1")); }, "middle point away from 0.6 V");
+    throws([&] { parse(replace_line(good, "0.35 1", "0.40 1")); }, "lower point away from the threshold");
+    throws([&] { parse(replace_line(good, "monitor_high_v", "monitor_high_v 0.86")); },
+           "upper threshold away from the upper point");
+    throws([&] { parse(replace_line(good, "curve charge_gain", "charge_gain 0.97")); }, "one charge gain for all vtune");
+    throws([&] { parse(good + "curve charge_gain 3\n0.35 1\n0.6 1\n0.85 1\n"); }, "charge gain given twice");
 
     // The start-up time may be left out, and is then refused where the VCO starts with en
     check(p.has_vco_start, "start-up time read");

@@ -39,7 +39,8 @@ const char* usage =
     "  sqmeasure balance WAVE --ref COL:LEVEL --current COL --period S --skip N --gain A\n"
     "  sqmeasure gain LOW_FIGURES HIGH_FIGURES --design A\n"
     "  sqmeasure filter --out-hz HZ --out \"RE,IM ...\" --in-hz HZ --in RE,IM --ratio RE,IM\n"
-    "  sqmeasure params --corner NAME --source TEXT --figures FILE --pump FILE (--tuning TABLE | --band-tuning TABLE)\n"
+    "  sqmeasure params --corner NAME --source TEXT --figures FILE --charge FILE --pump FILE\n"
+    "                   (--tuning TABLE | --band-tuning TABLE)\n"
     "  sqmeasure agreement WAVE --ratio N --reference HZ --core COL:LEVEL --ref COL:LEVEL --model STEP_FILE\n"
     "                      [--out FILE]\n"
     "      phase-step response of the run against the model's, rms difference over the run's peak\n";

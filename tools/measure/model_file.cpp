@@ -52,10 +52,10 @@ struct KeyRule {
 // The interface's order
 const KeyRule key_rules[] = {
     {"fref_hz", false},         {"vdd_v", false},        {"temp_c", true},         {"icp_a", false},
-    {"offset_a", false},        {"charge_gain", false},  {"r1_ohm", false},        {"c1_f", false},
-    {"c2_f", false},            {"r3_ohm", false},       {"c3_f", false},          {"reset_delay_s", false},
-    {"divider_delay_s", false}, {"vco_start_s", false},  {"vpre_v", false},        {"precharge_ohm", false},
-    {"monitor_low_v", false},   {"monitor_high_v", false},
+    {"offset_a", false},        {"r1_ohm", false},       {"c1_f", false},          {"c2_f", false},
+    {"r3_ohm", false},          {"c3_f", false},         {"reset_delay_s", false}, {"divider_delay_s", false},
+    {"vco_start_s", false},     {"vpre_v", false},       {"precharge_ohm", false}, {"monitor_low_v", false},
+    {"monitor_high_v", false},
 };
 
 const double tuning_voltages[] = {0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80, 0.90};
@@ -77,6 +77,20 @@ void check_curve(const std::vector<CurvePoint>& curve, const std::string& name) 
 void write_curve(std::ostream& out, const std::vector<CurvePoint>& curve, const std::string& name) {
     out << "curve " << name << " " << curve.size() << "\n";
     for (const auto& point : curve) out << voltage_text(point.voltage) << " " << format("%.6e", point.current) << "\n";
+}
+
+// At the two thresholds and 0.6 V, the model's reader allowing 1 mV
+void check_charge_gain(const std::vector<GainPoint>& points, double low, double high) {
+    if (points.size() != 3)
+        throw MeasureError("the charge gain needs 3 points, has " + std::to_string(points.size()));
+    const double at[] = {low, 0.6, high};
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        if (!(points[i].gain > 0) || !std::isfinite(points[i].gain))
+            throw MeasureError("charge gain not positive at " + format("%.4f V", points[i].vtune));
+        if (!(std::fabs(points[i].vtune - at[i]) <= 1e-3))
+            throw MeasureError("charge gain point " + std::to_string(i + 1) + " at " + format("%.4f V", points[i].vtune) +
+                               ", not at " + format("%.4f V", at[i]));
+    }
 }
 
 void check_tuning(const TuningTable& table) {
@@ -222,6 +236,34 @@ PumpCurves read_pump_curves_file(const std::string& path) {
     return read_pump_curves(in);
 }
 
+std::vector<GainPoint> read_charge_gain(std::istream& in) {
+    std::vector<GainPoint> points;
+    std::string line;
+    int line_number = 0;
+    while (std::getline(in, line)) {
+        ++line_number;
+        std::string text = trim(line);
+        if (text.empty() || text[0] == '#') continue;
+        std::string where = "charge gain line " + std::to_string(line_number);
+        std::istringstream words(text);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;) fields.push_back(word);
+        if (fields.size() != 2) throw MeasureError(where + ": expected 'vtune gain'");
+        double vtune = parse_number(fields[0], where);
+        double gain = parse_number(fields[1], where);
+        if (!points.empty() && !(vtune > points.back().vtune)) throw MeasureError(where + ": vtune must rise");
+        points.push_back({vtune, gain});
+    }
+    if (points.empty()) throw MeasureError("no charge gain");
+    return points;
+}
+
+std::vector<GainPoint> read_charge_gain_file(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw MeasureError("cannot open '" + path + "'");
+    return read_charge_gain(in);
+}
+
 void write_model_params(std::ostream& out, const ModelParams& params) {
     if (params.corner.empty() || params.corner.find_first_of(" \t\n#") != std::string::npos)
         throw MeasureError("corner must be one word");
@@ -240,8 +282,7 @@ void write_model_params(std::ostream& out, const ModelParams& params) {
         auto it = given.find(rule.key);
         if (it == given.end()) {
             const std::string key = rule.key;
-            if (key != "charge_gain" && !(key == "vco_start_s" && params.one_band))
-                throw MeasureError("missing key '" + key + "'");
+            if (!(key == "vco_start_s" && params.one_band)) throw MeasureError("missing key '" + key + "'");
             continue;
         }
         if (!rule.may_be_negative && !(it->second->value > 0))
@@ -249,6 +290,7 @@ void write_model_params(std::ostream& out, const ModelParams& params) {
     }
     if (given.at("monitor_low_v")->value >= given.at("monitor_high_v")->value)
         throw MeasureError("monitor thresholds out of order");
+    check_charge_gain(params.charge_gain, given.at("monitor_low_v")->value, given.at("monitor_high_v")->value);
     check_curve(params.pump.up, "pump_up");
     check_curve(params.pump.down, "pump_down");
     if (params.one_band) check_band_tuning(params.tuning);
@@ -259,10 +301,7 @@ void write_model_params(std::ostream& out, const ModelParams& params) {
     for (const auto& rule : key_rules) {
         auto it = given.find(rule.key);
         if (it == given.end()) {
-            if (std::string(rule.key) == "charge_gain")
-                out << "# charge_gain is not measured yet, so a model reader must refuse this file\n";
-            else
-                out << "# vco_start_s is not measured for the phase step, so cold starts refuse this file\n";
+            out << "# vco_start_s is not measured for the phase step, so cold starts refuse this file\n";
             continue;
         }
         const ParamItem& item = *it->second;
@@ -271,6 +310,9 @@ void write_model_params(std::ostream& out, const ModelParams& params) {
         if (!item.note.empty()) out << "  # " << item.note;
         out << "\n";
     }
+    out << "# delivered charge gain over icp_a at the monitor thresholds and 0.6 V\n";
+    out << "curve charge_gain " << params.charge_gain.size() << "\n";
+    for (const auto& point : params.charge_gain) out << voltage_text(point.vtune) << " " << format("%.6g", point.gain) << "\n";
     write_curve(out, params.pump.up, "pump_up");
     write_curve(out, params.pump.down, "pump_down");
 
@@ -337,6 +379,7 @@ int params_command(int argc, char** argv) {
     params.corner = required(options, "corner");
     params.source = required(options, "source");
     params.items = read_param_items_file(required(options, "figures"));
+    params.charge_gain = read_charge_gain_file(required(options, "charge"));
     params.pump = read_pump_curves_file(required(options, "pump"));
     if (options.count("tuning") == options.count("band-tuning"))
         throw MeasureError("give --tuning for 64 codes or --band-tuning for one band");

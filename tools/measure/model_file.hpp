@@ -55,19 +55,29 @@ struct PumpCurves {
 PumpCurves read_pump_curves(std::istream& in);
 PumpCurves read_pump_curves_file(const std::string& path);
 
+// Delivered charge gain over icp_a at one vtune
+struct GainPoint {
+    double vtune;
+    double gain;
+};
+
+// "vtune gain" lines: the lower monitor threshold, 0.6 V and the upper threshold
+std::vector<GainPoint> read_charge_gain(std::istream& in);
+std::vector<GainPoint> read_charge_gain_file(const std::string& path);
+
 struct ModelParams {
     std::string corner;
     std::string source;
     std::vector<ParamItem> items;
+    std::vector<GainPoint> charge_gain;
     PumpCurves pump;
     TuningTable tuning;
     bool one_band = false;  // the tuning of one band, which serves the phase step alone
 };
 
 // Writes the file in the order of the interface. Every key must be known and
-// given once, and every required key present; charge_gain alone may be
-// missing, and then a comment says so and the model's reader refuses the file.
-// A one-band table needs one code and two voltages or more, and is written as
+// given once, every required key present, and the charge gain given at the
+// two monitor thresholds and 0.6 V. A one-band table needs one code and two voltages or more, and is written as
 // tuning_band. Such a file serves the phase step alone and may leave out
 // vco_start_s, which a comment then notes.
 void write_model_params(std::ostream& out, const ModelParams& params);

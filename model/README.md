@@ -22,10 +22,12 @@ where Gpre is 1/`precharge_ohm` while `pre` is high and zero otherwise. vpre is 
 
 ```
 Ipump(v) = k (up Iup(v) - dn Idn(v)) - offset_a Idn(v) / Idn(vpre)
-k = charge_gain icp_a / ((Iup(vpre) + Idn(vpre)) / 2)
+k = g(v1) icp_a / ((Iup(v1) + Idn(v1)) / 2)
 ```
 
-with Iup and Idn the measured curves against the pump node. The curves carry the shape and the up/down mismatch, and k scales them so that a picosecond of up-minus-down width delivers `charge_gain` times `icp_a` of charge at vpre (R14). The offset current sinks all the time (R13), through a source shaped like the down source. The down curve is run to zero current at ground and the up curve at the supply, so a pump node driven to a rail stops there.
+with Iup and Idn the measured curves against the pump node, v1 the integrating node and g the delivered charge gain (`curve charge_gain`) at that voltage. The curves carry the shape and the up/down mismatch, and k scales them so that a picosecond of up-minus-down width delivers g times `icp_a` of charge with the filter resting at v1, which is how the pump bench measures g. The curves' own slope then acts only across the ripple and the drop on R1, and is not counted a second time. We take g at the integrating node rather than at vtune because the two agree in lock (no DC current flows in R1 or R3), while vtune carries the pulses' ripple (about 20 mV peak to peak in the tests' corner, against 0.3 mV on the integrating node) and would be read at the same phase of it before every pulse. k is held over each interval at its starting value. The offset current sinks all the time, through a source shaped like the down source. The down curve is run to zero current at ground and the up curve at the supply, so a pump node driven to a rail stops there.
+
+g is measured at the corner's two monitor thresholds and at 0.6 V. Between them it is interpolated linearly, and outside them it is held at the value of the nearer threshold, because the pump bench has nothing beyond them and the loop is not held there: past a threshold the monitor steps the band. In the loop k is held there as a whole, so the pump curves' own change past the threshold still acts (0.12 % from 0.855 to 0.90 V on the pump curve of `runs/model/typical`).
 
 **Counter and monitor.** While `count_en` is high the fast counter counts ftap edges, one for every four VCO cycles, and holds its state while the gate is shut. `count_q` is the count modulo 64 and `count_carry` the complement of its bit 5. `mon_hi` and `mon_lo` compare vtune with `monitor_high_v` and `monitor_low_v` while the bias is on. The logic sees both at every edge of the reference.
 
@@ -51,13 +53,28 @@ The logic's outputs are read after every clock edge, and a change of `en`, `pre`
 
 | Figure | How it is made |
 |---|---|
-| `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg` | open-loop gain L(s) = icp charge_gain Z(s) K / (N_VCO s) e^(-sT) for each of the 64 bands at the local gain at 0.35, 0.45, 0.60, 0.75 and 0.85 V (slope over ±50 mV), with N_VCO the band's frequency there over the reference; unity-gain frequency and 180° plus its phase there. T is half a reference period, the divider delay and the reset delay. The band and point of each worst are printed beside it. No pump trim |
-| `jitter_mash_ps` | the modulator's share of the jitter at the core clock, 10 kHz to 100 MHz: the summed quantisation error of the MASH, (1 - z^-1)^2 on uniform noise of 1/12, through L/(1 + L) of the same sweep, worst band and point. No device noise |
+| `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg` | open-loop gain L(s) = icp g Z(s) K / (N_VCO s) e^(-sT) for each of the 64 bands on each segment of the tuning table (see below); unity-gain frequency and 180° plus its phase there. T is half a reference period, the divider delay and the reset delay. Each worst is printed with its band and segment (`bw_min_band`, `bw_min_from_v`, `bw_min_to_v` and so on). No pump trim |
+| `jitter_mash_ps` | the modulator's share of the jitter at the core clock, 10 kHz to 100 MHz: the summed quantisation error of the MASH, (1 - z^-1)^2 on uniform noise of 1/12, through L/(1 + L) on the same segments, worst band and segment. No device noise |
+| `bw_lockable_min_mhz`, `bw_lockable_max_mhz`, `pm_lockable_min_deg` | information, read by no row: the same three figures over the lockable segments alone, each with its band and segment |
 | `jitter_mash_run_ps` | the same share from the phase of a locked run at N = 25.9 (65,536 reference cycles), 10 kHz to 75 MHz, a check on the linear estimate |
 | `cold_start_us` | worst of the cold starts at N = 25.334, 25.9 and 26.6, each printed as well |
 | `frac_spur_dbc` | largest sideband at 1 to 8 times 146 kHz in the core clock's phase over 65,536 reference cycles locked at N = 26 + 2^-10 (Hann window) |
 
 The phase of a run is the core clock's phase at each reference edge less N cycles a reference cycle.
+
+### Segments
+
+The loop can sit anywhere between the monitor's thresholds, so the linear figures are taken on every segment between two adjacent voltages of the tuning table that lies in or overlaps `monitor_low_v` to `monitor_high_v`. With the model bench's voltages (0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V) and thresholds near 0.34 and 0.86 V these are all seven segments of every band, 448 in all. Each segment is taken as a loop of its own, with these values:
+
+| Value | Taken as |
+|---|---|
+| K | the segment's slope, the difference of its two frequencies over 50 or 100 mV |
+| N_VCO | the mean of its two frequencies over the reference |
+| g | the charge gain at its centre, interpolated as in the pump above |
+
+A segment with a slope of zero or below stops the model with an error.
+
+A segment is lockable when the band's frequency over the part of the segment inside the window reaches into 7.60 to 7.98 GHz, the VCO range that the loop must cover. A segment that straddles 7.60 or 7.98 GHz counts, with its whole slope and its mean frequency, because the loop can lock on the part inside the range. Its part outside the window does not count, because the monitor steps the band before the loop settles there. If no segment is lockable, a comment line says so and the lockable figures are left out.
 
 ## Cold start and the 10 ppm rule
 
@@ -101,21 +118,22 @@ The `loop` bench runs this on a parameter file whose tuning is the one band that
 | `sawquell_model loop --params FILE` | the linear figures only |
 | `sawquell_model cold --params FILE --ratio N` | one cold start with its band, search voltage and status word |
 
-The tests check the filter's step response against its closed form, the linear loop against the textbook's second-order crossover and margin, the worst band picked from an unequal pair in both orders, garbled and incomplete parameter files, a small phase step against the linear loop's response (within 1% of the peak, where twice the pump gain is 8% off), and the same step on a one-band file against the whole table.
+The tests check the filter's step response against its closed form, the linear loop against the textbook's second-order crossover and margin, the worst band picked from an unequal pair in both orders, a table steepest on 0.50 to 0.55 V whose bandwidth and band must be reported from that segment, the charge gain interpolated between unequal points and held past them, the lockable segments with one that straddles 7.98 GHz and one that reaches it only below the window, garbled and incomplete parameter files, the lock offset at three vtunes against the charge gain there, a small phase step against the linear loop's response (within 1% of the peak, where twice the pump gain is 8% off), and the same step on a one-band file against the whole table.
 
 ## Parameter file
 
-One item a line, `#` starts a comment, SI units. The reader refuses an unknown key, a key given twice, a missing key, a number it cannot read in full and a data block of the wrong length. `vco_start_s` alone may be left out, as the `loop` bench does in its phase-step file: the step then starts the VCO as `en` rises, which only moves the lock that the step starts from, while `figures`, `cold`, the logic bench and every other start with `en` refuse the file.
+One item a line, `#` starts a comment, SI units. The reader refuses an unknown key, a key given twice, a missing key, a number it cannot read in full, a data block of the wrong length and a charge gain of other than three points. A single `charge_gain` number, which older files hold, is refused with a message that asks for the curve. `vco_start_s` alone may be left out, as the `loop` bench does in its phase-step file: the step then starts the VCO as `en` rises, which only moves the lock that the step starts from, while `figures`, `cold`, the logic bench and every other start with `en` refuse the file.
 
 | Key | Meaning |
 |---|---|
 | `corner`, `source` | corner name, and the runs and commit that made the file |
 | `fref_hz`, `vdd_v`, `temp_c` | reference, supply and temperature |
-| `icp_a`, `offset_a`, `charge_gain` | design pump current, offset current (sinking, positive) and delivered charge gain |
+| `icp_a`, `offset_a` | design pump current and offset current (sinking, positive) |
 | `r1_ohm`, `c1_f`, `c2_f`, `r3_ohm`, `c3_f` | filter, C3 with the VCO's tuning input |
 | `reset_delay_s`, `divider_delay_s`, `vco_start_s` | detector reset, core clock edge to fdiv, enable to a settled VCO |
 | `vpre_v`, `precharge_ohm` | precharge voltage and switch resistance |
 | `monitor_low_v`, `monitor_high_v` | vtune monitor thresholds |
+| `curve charge_gain 3` | 3 lines of vtune and delivered charge gain over `icp_a`, at `monitor_low_v`, 0.6 V and `monitor_high_v` (each within 1 mV), the gains positive |
 | `curve pump_up N`, `curve pump_down N` | N lines of node voltage and current, both positive |
-| `tuning 64 M V1 .. VM` | 64 lines of code and M frequencies; the voltages must include 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90, so that each local gain of the five window points (0.35, 0.45, 0.6, 0.75 and 0.85 V, slope over ±50 mV) spans two measured points |
+| `tuning 64 M V1 .. VM` | 64 lines of code and M frequencies; the voltages must include 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90, the model bench's sweep, whose segments the linear figures use |
 | `tuning_band M V1 .. VM` | in place of `tuning`, for the phase step alone: one line of a code and M frequencies, M of two or more |
