@@ -68,7 +68,7 @@ The loop can sit anywhere between the monitor's thresholds, so the linear figure
 
 | Value | Taken as |
 |---|---|
-| K | the segment's slope, the difference of its two frequencies over 50 or 100 mV |
+| K | the segment's slope, the difference of its two frequencies over its width (50 or 100 mV here) |
 | N_VCO | the mean of its two frequencies over the reference |
 | g | the charge gain at its centre, interpolated as in the pump above |
 
