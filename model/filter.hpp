@@ -7,9 +7,10 @@ namespace sawquell {
 
 struct FilterValues {
     double r1, c1, c2, r3, c3;
+    double monitor_s = 0;  // the vtune monitor's own input low-pass, which does not load vtune
 
     static FilterValues from(const ModelParams& params) {
-        return {params.r1_ohm, params.c1_f, params.c2_f, params.r3_ohm, params.c3_f};
+        return {params.r1_ohm, params.c1_f, params.c2_f, params.r3_ohm, params.c3_f, params.monitor_filter_s};
     }
     double total_capacitance() const { return c1 + c2 + c3; }
 };
@@ -20,6 +21,7 @@ struct FilterState {
     double pump = 0;         // pump node, C2
     double vtune = 0;        // C3, the VCO's tuning input
     double vtune_integral = 0;  // V s
+    double monitor = 0;         // vtune as the monitor's comparators see it
 };
 
 // What drives the filter over an interval. The pump is a Norton source,

@@ -79,6 +79,17 @@ int nearest_band(const TuningTable& table, double vtune, double target_hz) {
     return best;
 }
 
+// vtune at which a band runs at f_hz, on its table continued straight past the ends
+double lock_point(const TuningTable& table, int code, double f_hz) {
+    double low = -1, high = 2.5;
+    for (int i = 0; i < 200; ++i) {
+        double middle = 0.5 * (low + high);
+        if (table.frequency(code, middle) < f_hz) low = middle;
+        else high = middle;
+    }
+    return 0.5 * (low + high);
+}
+
 // A cold start that must lock: sequence, flags, nearest band, 10 ppm and the count register
 void expect_lock(Case& c, Session& session, const ColdStart& start, const ModelParams& params) {
     Status status(start.status);
@@ -142,7 +153,8 @@ int run_logic_bench(const std::map<std::string, std::string>& options) {
     // Cold start at both ends of the range and at the design point, every corner
     const std::vector<std::pair<std::string, std::uint32_t>> ratios{
         {"25p334", ratio_word_lowest}, {"25p9", ratio_word(25.9)}, {"26p6", ratio_word_highest}};
-    int design_band = -1;
+    std::map<std::string, int> design_bands;
+    std::map<std::string, double> search_vtunes;
     for (const auto& corner : corners) {
         for (const auto& ratio : ratios) {
             Case c("cold_" + corner.first + "_" + ratio.first);
@@ -154,7 +166,10 @@ int run_logic_bench(const std::map<std::string, std::string>& options) {
             Session session(*corner.second);
             ColdStart start = start_with(session, ratio.second);
             expect_lock(c, session, start, *corner.second);
-            if (corner.first == "typical" && ratio.first == "25p9") design_band = start.search_band;
+            if (ratio.first == "25p9") {
+                design_bands[corner.first] = start.search_band;
+                search_vtunes[corner.first] = start.search_vtune;
+            }
             finish(c);
         }
     }
@@ -191,7 +206,180 @@ int run_logic_bench(const std::map<std::string, std::string>& options) {
         session.loop().add_divider_delay(1e-9);
         ColdStart start = start_with(session, ratio_word(25.9));
         expect_lock(c, session, start, typical);
-        c.expect(start.search_band == design_band, "search chose another band than without the delay");
+        c.expect(start.search_band == design_bands["typical"], "search chose another band than without the delay");
+        finish(c);
+    }
+
+    // The logic's clocks 0.5 ns and 1 ns late, as through a clock tree: the divider
+    // edge then comes before the logic's reference edge in many cycles of lock, and the
+    // loop must still lock. A detector that sampled the pulses on the logic's
+    // clock ended in cal_fail from about 0.6 ns on in the model.
+    for (const auto& delay : {std::make_pair(std::string("0p5ns"), 0.5e-9), std::make_pair(std::string("1ns"), 1e-9)}) {
+        for (const auto& corner : corners) {
+            Case c("clock_delay_" + delay.first + "_" + corner.first);
+            if (!corner.second) {
+                c.expect(false, "no parameter file recorded at " + corner.first);
+                finish(c);
+                continue;
+            }
+            Session session(*corner.second);
+            session.loop().set_clock_delay(delay.second);
+            ColdStart start = start_with(session, ratio_word(25.9));
+            expect_lock(c, session, start, *corner.second);
+            c.expect(start.search_band == design_bands[corner.first], "search chose another band than without the delay");
+            finish(c);
+        }
+    }
+
+    // Cases that move what the band search reads: the count enable 1 ns late at
+    // the counter, and a target half a count above the midpoint of the two bands around
+    // 25.9 at the search voltage, as it is and with one count added to every decision.
+    {
+        Case c("count_enable_late_1ns");
+        Session session(typical);
+        session.loop().set_count_enable_delay(1e-9);
+        ColdStart start = start_with(session, ratio_word(25.9));
+        expect_lock(c, session, start, typical);
+        c.expect(start.search_band == design_bands["typical"], "search chose another band than without the delay");
+        finish(c);
+    }
+    const double search_vtune = search_vtunes["typical"];
+    const double design_target = 2 * 25.9 * typical.fref_hz;
+    int lower = nearest_band(typical.tuning, search_vtune, design_target);
+    if (typical.tuning.frequency(lower, search_vtune) > design_target) --lower;
+    const double middle =
+        0.5 * (typical.tuning.frequency(lower, search_vtune) + typical.tuning.frequency(lower + 1, search_vtune));
+    // one count is fref / 64 of VCO frequency over the 256-cycle gate
+    const double midpoint_ratio = (middle + 0.5 * typical.fref_hz / 64) / (2 * typical.fref_hz);
+    {
+        const double ratio = midpoint_ratio;
+        for (int extra : {0, 1}) {
+            Case c(extra ? "midpoint_extra_count" : "midpoint");
+            Session session(typical);
+            session.loop().set_extra_gate_counts(extra);
+            ColdStart start = start_with(session, ratio_word(ratio));
+            c.note(format("N %.6f", ratio) + ", bands " + std::to_string(lower) + " and " + std::to_string(lower + 1));
+            expect_lock(c, session, start, typical);
+            c.expect(start.search_band == lower || start.search_band == lower + 1,
+                     "search chose band " + std::to_string(start.search_band) + ", not one of the two");
+            finish(c);
+        }
+    }
+
+    // A pump that dies as the loop closes leaves vtune at the search voltage. The
+    // frequency error of the chosen band then walks the phase through the lock window,
+    // lock comes and goes, and the lock wait must end in cal_fail. At the midpoint
+    // target the error is about half a band step, so each pass outside the window is
+    // shorter than the time-out, which must still run on across the locks.
+    for (const auto& target : {std::make_pair(std::string("dead_pump"), 25.9),
+                               std::make_pair(std::string("dead_pump_midpoint"), midpoint_ratio)}) {
+        Case c(target.first);
+        Session session(typical);
+        session.loop().kill_pump_at_close();
+        ColdStart start = cold_start(session, ratio_word(target.second), 120e-6);
+        Status status(start.status);
+        const double f_target = 2 * start.ratio * typical.fref_hz;
+        double error = typical.tuning.frequency(start.band, start.vtune_end) / f_target - 1;
+        int locks = 0;
+        for (std::size_t k = 1; k < session.cycles().size(); ++k)
+            if (session.cycles()[k].locked && !session.cycles()[k - 1].locked) ++locks;
+        c.note("band " + std::to_string(start.band) + format(", vtune %.3f V", start.vtune_end) +
+               format(", %+.0f ppm", error * 1e6) + ", " + std::to_string(locks) + " locks");
+        c.expect(start.cal_fail && status.cal_fail, "cal_fail not raised in 120 us");
+        c.expect(!start.locked && !status.locked, "locked reported");
+        c.expect(status.state == state_fail, "sequencer not in its failure state");
+        finish(c);
+    }
+
+    // Band steps on a locked loop. The table is scaled so that the locked band's
+    // lock point lies past a monitor trip, by a factor derived from the table: the next
+    // band lands in the middle of the window where the band's own lock point is then
+    // 20 mV or more past the trip, and otherwise the lock point is put 20 mV past it.
+    // One step must follow, and the loop must relock where the table says. A larger
+    // shift puts the next band's lock point 20 mV past the trip as well, and two steps
+    // must follow.
+    struct Shift {
+        const char* name;
+        int direction;  // +1: vtune above the upper trip, the band steps up
+        int steps;
+    };
+    for (const Shift& shift : {Shift{"band_step_up", 1, 1}, Shift{"band_step_down", -1, 1},
+                               Shift{"band_step_two_up", 1, 2}}) {
+        Case c(shift.name);
+        Session session(typical);
+        ColdStart start = start_with(session, ratio_word(25.9));
+        c.expect(start.locked && start.settling.settled, "no lock before the shift");
+        const int band = start.band;
+        const int landing_band = band + shift.direction * shift.steps;
+        const TuningTable& table = typical.tuning;
+        const double target = 2 * start.ratio * typical.fref_hz;
+        const double middle = 0.5 * (typical.monitor_low_release_v + typical.monitor_high_release_v);
+        const double trip = shift.direction > 0 ? typical.monitor_high_v : typical.monitor_low_v;
+        // the lock point past the trip that puts the landing band mid-window, if far enough past
+        double past = lock_point(table, band, table.frequency(landing_band, middle));
+        if (shift.steps == 2) past = lock_point(table, band, table.frequency(band + shift.direction, trip + 0.02 * shift.direction));
+        if (shift.direction * (past - trip) < 0.02) past = trip + 0.02 * shift.direction;
+        const double factor = target / table.frequency(band, past);
+        const double landing = lock_point(table, landing_band, table.frequency(band, past));
+        c.note("band " + std::to_string(band) + format(" at %.3f V", session.loop().filter().vtune) +
+               format(", table x %.5f", factor) + format(", lock point %.3f V", past) + ", expected band " +
+               std::to_string(landing_band) + format(" at %.3f V", landing));
+        c.expect(landing > typical.monitor_low_release_v + 0.03 && landing < typical.monitor_high_release_v - 0.03,
+                 "the table gives no landing inside the window");
+        session.loop().set_tuning(scaled(table, factor));
+        session.run_until(session.loop().now() + 80e-6);
+        Status after(session.read(reg::status));
+        double vtune = session.loop().filter().vtune;
+        c.note("band " + std::to_string(after.band) + format(" at %.3f V", vtune));
+        c.expect(after.stepped, "the monitor did not step the band");
+        c.expect(after.band == landing_band, "ended on band " + std::to_string(after.band));
+        c.expect(after.locked && !after.cal_fail && after.state == state_locked, "not relocked");
+        c.expect(std::fabs(vtune - landing) < 0.02, "relocked away from the table's lock point");
+        finish(c);
+    }
+
+    // At slow the bands around N = 26.497 (7.949 GHz) are nearly equally near at the
+    // search voltage, and the lower one locks near the upper trip: the search
+    // must take one of the two and lock inside the window, and band 31 forced by the
+    // override must hold lock there
+    {
+        Case c("cold_slow_26p497");
+        const std::optional<ModelParams>& slow = corners[1].second;
+        if (!slow) {
+            c.expect(false, "no parameter file recorded at slow");
+        } else {
+            Session session(*slow);
+            ColdStart start = start_with(session, ratio_word(26.497));
+            const double target = 2 * start.ratio * slow->fref_hz;
+            int lower = nearest_band(slow->tuning, start.search_vtune, target);
+            if (slow->tuning.frequency(lower, start.search_vtune) > target) --lower;
+            c.note("bands " + std::to_string(lower) + " and " + std::to_string(lower + 1) + " around the target");
+            expect_lock(c, session, start, *slow);
+            c.expect(start.search_band == lower || start.search_band == lower + 1,
+                     "search chose band " + std::to_string(start.search_band) + ", not one of the two");
+        }
+        finish(c);
+    }
+    {
+        Case c("override_slow_26p497_band31");
+        const std::optional<ModelParams>& slow = corners[1].second;
+        if (!slow) {
+            c.expect(false, "no parameter file recorded at slow");
+        } else {
+            Session session(*slow);
+            session.write(reg::band, 31);
+            session.write(reg::ratio, ratio_word(26.497));
+            session.write(reg::ctrl, 3);
+            session.run_until(reset_release_s + run_s);
+            Status status(session.read(reg::status));
+            double vtune = session.loop().filter().vtune;
+            Settling held = settling(session.cycles(), static_cast<double>(ratio_word(26.497)) / (1 << 24), slow->fref_hz);
+            c.note(format("vtune %.3f V", vtune) + format(", 10 ppm at %.2f us", held.time_s * 1e6));
+            c.expect(status.band == 31, "not on band 31");
+            c.expect(status.locked && !status.cal_fail && status.state == state_locked, "not locked");
+            c.expect(held.settled, "frequency not held within 10 ppm");
+            c.expect(vtune > slow->monitor_low_v && vtune < slow->monitor_high_v, "vtune outside the monitor's window");
+        }
         finish(c);
     }
 

@@ -57,6 +57,16 @@ double Loop::next_reference_rise() const {
     return reference_origin_ + static_cast<double>(reference_index_ + (reference_high_ ? 1 : 0)) / params_.fref_hz;
 }
 
+void Loop::set_clock_delay(double seconds) {
+    if (seconds < 0 || !logic_edges_.empty()) throw ModelError("the clock delay must be set before the run, and not negative");
+    clock_delay_ = seconds;
+}
+
+void Loop::set_count_enable_delay(double seconds) {
+    if (seconds < 0 || !gate_changes_.empty()) throw ModelError("the count enable delay must be set before the run, and not negative");
+    count_enable_delay_ = seconds;
+}
+
 void Loop::shift_reference(double seconds) {
     reference_origin_ += seconds;
     if (next_reference_edge() < time_) throw ModelError("the reference was moved before the present");
@@ -64,7 +74,7 @@ void Loop::shift_reference(double seconds) {
 
 FilterDrive Loop::drive_at(const FilterState& state) const {
     FilterDrive drive;
-    if (held_.en) {
+    if (held_.en && !pump_dead_) {
         // The offset sinks through a source like the down source, so it takes the down curve's shape
         CurvePoint down = curve_point(pump_down_, state.pump);
         double sink = offset_scale_ + (dn_ ? pump_scale_ : 0.0);
@@ -126,7 +136,8 @@ double Loop::first_crossing(const Analog& from, const Analog& to, double dt) con
         const auto& x = bands_[static_cast<std::size_t>(held_.band)].x;
         tracks[count++] = {x.data() + 1, x.data() + x.size() - 1, &FilterState::vtune};
     }
-    for (const Curve* curve : {held_.en && up_ ? &pump_up_ : nullptr, held_.en ? &pump_down_ : nullptr})
+    const bool pumping = held_.en && !pump_dead_;
+    for (const Curve* curve : {pumping && up_ ? &pump_up_ : nullptr, pumping ? &pump_down_ : nullptr})
         if (curve) tracks[count++] = {curve->x.data() + 1, curve->x.data() + curve->x.size() - 1, &FilterState::pump};
 
     double first = never;
@@ -185,23 +196,33 @@ void Loop::commit(const Analog& state, double t) {
     time_ = t;
 }
 
-LogicInputs Loop::inputs() const {
+LogicInputs Loop::inputs() {
     LogicInputs in;
     int count = counter_value();
     in.count_q = ((count % 64) + 64) % 64;
     in.count_carry = !(in.count_q & 32);
+    // Each monitor output rises at its trip and falls at its release threshold. The
+    // comparators see vtune through the monitor's own low-pass, which takes out the
+    // reference-rate sawtooth that is larger than the hysteresis.
     if (held_.en) {
-        in.mon_hi = filter_.vtune > params_.monitor_high_v;
-        in.mon_lo = filter_.vtune < params_.monitor_low_v;
+        const double v = filter_.monitor;
+        if (v > params_.monitor_high_v) mon_hi_ = true;
+        else if (v < params_.monitor_high_release_v) mon_hi_ = false;
+        if (v < params_.monitor_low_v) mon_lo_ = true;
+        else if (v > params_.monitor_low_release_v) mon_lo_ = false;
+    } else {
+        mon_hi_ = mon_lo_ = false;
     }
-    in.pfd_up = up_;
-    in.pfd_dn = dn_;
+    in.mon_hi = mon_hi_;
+    in.mon_lo = mon_lo_;
+    in.up_wide = up_wide_;
+    in.dn_wide = dn_wide_;
     return in;
 }
 
 int Loop::counter_value() const {
     long edges = counted_;
-    if (held_.count_en) edges += static_cast<long>(std::floor(phase_ / 4)) + ftap_base_ - gate_anchor_;
+    if (gate_open_) edges += static_cast<long>(std::floor(phase_ / 4)) + ftap_base_ - gate_anchor_;
     return static_cast<int>(edges % 64);
 }
 
@@ -239,17 +260,50 @@ void Loop::apply_outputs() {
             divider_rise_ = never;
         }
     }
-    // pre holds both detector flip-flops cleared
+    // pre holds both detector flip-flops and both lock window flags cleared
     if (out.pre) {
         up_ = dn_ = false;
         reset_end_ = never;
+        up_wide_ = dn_wide_ = false;
+        up_checks_.clear();
+        dn_checks_.clear();
     }
+    if (pump_dies_at_close_ && held_.pre && !out.pre) pump_dead_ = true;
     if (out.count_en != held_.count_en) {
-        long ftap = static_cast<long>(std::floor(phase_ / 4)) + ftap_base_;
-        if (out.count_en) gate_anchor_ = ftap;
-        else counted_ += ftap - gate_anchor_;
+        if (count_enable_delay_ > 0) gate_changes_.emplace_back(time_ + count_enable_delay_, out.count_en);
+        else set_gate(out.count_en);
     }
     held_ = out;
+}
+
+void Loop::set_gate(bool open) {
+    if (open == gate_open_) return;
+    long ftap = static_cast<long>(std::floor(phase_ / 4)) + ftap_base_;
+    if (open) {
+        gate_anchor_ = ftap;
+        counted_ += extra_gate_counts_;
+    } else {
+        counted_ += ftap - gate_anchor_;
+    }
+    gate_open_ = open;
+}
+
+double Loop::next_window_check() const {
+    double next = never;
+    if (!up_checks_.empty()) next = up_checks_.front();
+    if (!dn_checks_.empty()) next = std::min(next, dn_checks_.front());
+    return next;
+}
+
+// The delayed pulse clocks its flag's flip-flop, whose D is the pulse itself
+void Loop::window_check() {
+    if (!up_checks_.empty() && up_checks_.front() <= time_) {
+        up_wide_ = up_;
+        up_checks_.pop_front();
+    } else if (!dn_checks_.empty() && dn_checks_.front() <= time_) {
+        dn_wide_ = dn_;
+        dn_checks_.pop_front();
+    }
 }
 
 void Loop::start_vco() {
@@ -272,51 +326,51 @@ void Loop::terminal_count() {
 }
 
 void Loop::reference_edge(bool rising) {
+    if (rising && observer_) {
+        ReferenceSample sample;
+        sample.index = reference_index_;
+        sample.time = time_;
+        sample.running = running_;
+        sample.core_cycles = phase_ / 2;
+        sample.filter = filter_;
+        sample.pfd_up = up_;
+        sample.pfd_dn = dn_;
+        sample.logic = held_;
+        observer_(sample);
+    }
+    // Without a clock delay the logic sees the detector as it was before the edge
+    if (clock_delay_ > 0) logic_edges_.push_back({time_ + clock_delay_, true, rising});
+    else clock_reference(rising);
     if (rising) {
-        if (observer_) {
-            ReferenceSample sample;
-            sample.index = reference_index_;
-            sample.time = time_;
-            sample.running = running_;
-            sample.core_cycles = phase_ / 2;
-            sample.filter = filter_;
-            sample.pfd_up = up_;
-            sample.pfd_dn = dn_;
-            sample.logic = held_;
-            observer_(sample);
-        }
-        logic_.set_inputs(inputs());
-        logic_.reference_clock(true);
         if (reset_end_ == never && !held_.pre) {
+            if (!up_) up_checks_.push_back(time_ + params_.lock_window_s);
             up_ = true;
             if (dn_) reset_end_ = time_ + params_.reset_delay_s;
         }
         reference_high_ = true;
     } else {
-        logic_.set_inputs(inputs());
-        logic_.reference_clock(false);
         reference_high_ = false;
         ++reference_index_;
     }
     apply_outputs();
 }
 
-void Loop::divider_edge(bool rising) {
+void Loop::clock_reference(bool level) {
     logic_.set_inputs(inputs());
-    logic_.divider_clock(rising);
+    logic_.reference_clock(level);
+}
+
+void Loop::divider_edge(bool rising) {
+    if (clock_delay_ > 0) logic_edges_.push_back({time_ + clock_delay_, false, rising});
+    else clock_divider(rising);
     if (rising) {
         divider_rise_ = never;
         ++divider_edges_;
         if (reset_end_ == never && !held_.pre) {
+            if (!dn_) dn_checks_.push_back(time_ + params_.lock_window_s);
             dn_ = true;
             if (up_) reset_end_ = time_ + params_.reset_delay_s;
         }
-        // The MMD takes the modulus that the modulator sets at this edge for
-        // the cycle that began at the terminal count just before it.
-        int p = logic_.outputs().p;
-        if (p < 0 || p > 15) throw ModelError("the logic set p outside 0 to 15");
-        next_count_ = last_count_ + 16 + p;
-        if (2 * next_count_ <= phase_) throw ModelError("the divider delay exceeds the shortest division cycle");
         // fdiv stays high for eight core cycles
         divider_fall_ = time_ + 16 / vco_frequency(filter_.vtune);
     } else {
@@ -325,10 +379,27 @@ void Loop::divider_edge(bool rising) {
     apply_outputs();
 }
 
+// The MMD takes the modulus that the modulator sets at its fdiv edge for the cycle
+// that began at the terminal count just before it. With a clock delay it takes p
+// at the delayed edge.
+void Loop::clock_divider(bool level) {
+    logic_.set_inputs(inputs());
+    logic_.divider_clock(level);
+    if (!level) return;
+    int p = logic_.outputs().p;
+    if (p < 0 || p > 15) throw ModelError("the logic set p outside 0 to 15");
+    next_count_ = last_count_ + 16 + p;
+    if (running_ && 2 * next_count_ <= phase_) throw ModelError("the divider delay exceeds the shortest division cycle");
+}
+
 void Loop::run_until(double t_end) {
     for (;;) {
         const double t_reference = next_reference_edge();
-        const double t_fixed = std::min({t_reference, reset_end_, divider_rise_, divider_fall_, vco_start_, t_end});
+        const double t_logic_edge = logic_edges_.empty() ? never : logic_edges_.front().time;
+        const double t_gate = gate_changes_.empty() ? never : gate_changes_.front().first;
+        const double t_window = next_window_check();
+        const double t_fixed = std::min({t_reference, reset_end_, divider_rise_, divider_fall_, vco_start_, t_end,
+                                         t_logic_edge, t_gate, t_window});
         const double t_own = logic_.next_own_event();
         double t_event = std::min(t_fixed, t_own);
         if (t_event < time_) throw ModelError("an event was left behind");
@@ -361,9 +432,19 @@ void Loop::run_until(double t_end) {
             LogicOutputs out = logic_.outputs();
             if (out.en != held_.en || out.pre != held_.pre || out.band != held_.band || out.count_en != held_.count_en)
                 apply_outputs();
-        } else if (reset_end_ <= time_) {
+        } else if (t_window <= time_) window_check();
+        else if (reset_end_ <= time_) {
             up_ = dn_ = false;
             reset_end_ = never;
+        } else if (t_logic_edge <= time_) {
+            LogicEdge edge = logic_edges_.front();
+            logic_edges_.pop_front();
+            if (edge.reference) clock_reference(edge.level);
+            else clock_divider(edge.level);
+            apply_outputs();
+        } else if (t_gate <= time_) {
+            set_gate(gate_changes_.front().second);
+            gate_changes_.pop_front();
         } else if (divider_fall_ <= time_) divider_edge(false);
         else if (divider_rise_ <= time_) divider_edge(true);
         else if (vco_start_ <= time_) start_vco();

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <array>
+#include <deque>
 #include <functional>
 #include <limits>
 #include <memory>
@@ -19,8 +20,8 @@ struct LogicInputs {
     bool count_carry = true;
     bool mon_hi = false;
     bool mon_lo = false;
-    bool pfd_up = false;
-    bool pfd_dn = false;
+    bool up_wide = false;  // lock window flags
+    bool dn_wide = false;
 };
 
 struct LogicOutputs {
@@ -67,16 +68,30 @@ public:
     double now() const { return time_; }
 
     // Bench controls between runs
-    void set_filter(const FilterState& state) { filter_ = state; }
+    // The monitor's input starts at the new vtune
+    void set_filter(const FilterState& state) {
+        filter_ = state;
+        filter_.monitor = state.vtune;
+    }
     void shift_reference(double seconds);
     void set_tuning(const TuningTable& table);
     void add_divider_delay(double seconds) { params_.divider_delay_s += seconds; }
+    // Every ref_clk and fdiv edge reaches the logic this much later, as through a clock tree
+    void set_clock_delay(double seconds);
+    // count_en reaches the fast counter this much later
+    void set_count_enable_delay(double seconds);
+    // The counter counts this many edges more each time its gate opens
+    void set_extra_gate_counts(int counts) { extra_gate_counts_ = counts; }
+    // The pump delivers no current from the loop's close on
+    void kill_pump_at_close() { pump_dies_at_close_ = true; }
     void on_reference(std::function<void(const ReferenceSample&)> observer) { observer_ = std::move(observer); }
 
     const FilterState& filter() const { return filter_; }
     bool running() const { return running_; }
     double core_cycles() const { return phase_ / 2; }
     bool detector_idle() const { return !up_ && !dn_; }
+    bool up_wide() const { return up_wide_; }
+    bool dn_wide() const { return dn_wide_; }
     long divider_edges() const { return divider_edges_; }
     double next_reference_edge() const;
     double next_reference_rise() const;
@@ -100,10 +115,16 @@ private:
     void commit(const Analog& state, double t);
     void reference_edge(bool rising);
     void divider_edge(bool rising);
+    void clock_reference(bool level);
+    void clock_divider(bool level);
     void terminal_count();
     void start_vco();
     void apply_outputs();
-    LogicInputs inputs() const;
+    void set_gate(bool open);
+    void window_check();
+    double next_window_check() const;
+    // Updates the monitor's outputs, which have hysteresis
+    LogicInputs inputs();
     int counter_value() const;
 
     ModelParams params_;
@@ -143,10 +164,37 @@ private:
     bool dn_ = false;
     double reset_end_ = never;
 
+    // Lock window: each pulse's rise plus lock_window_s, when its flag takes the pulse's level
+    std::deque<double> up_checks_;
+    std::deque<double> dn_checks_;
+    bool up_wide_ = false;
+    bool dn_wide_ = false;
+
+    // Monitor outputs
+    bool mon_hi_ = false;
+    bool mon_lo_ = false;
+
+    // Logic clock edges still on their way through the clock delay
+    struct LogicEdge {
+        double time;
+        bool reference;
+        bool level;
+    };
+    double clock_delay_ = 0;
+    std::deque<LogicEdge> logic_edges_;
+
+    // Pump that dies as the loop closes
+    bool pump_dies_at_close_ = false;
+    bool pump_dead_ = false;
+
     // Fast counter: edges counted before the gate opened, and the ftap edge count at its opening
     long counted_ = 0;
     long gate_anchor_ = 0;
     long ftap_base_ = 0;  // ftap edges of earlier VCO runs
+    bool gate_open_ = false;
+    int extra_gate_counts_ = 0;
+    double count_enable_delay_ = 0;
+    std::deque<std::pair<double, bool>> gate_changes_;  // time and level of count_en at the counter
 };
 
 }  // namespace sawquell

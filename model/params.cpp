@@ -223,6 +223,10 @@ ModelParams read_params(std::istream& in) {
         {"precharge_ohm", &params.precharge_ohm},
         {"monitor_low_v", &params.monitor_low_v},
         {"monitor_high_v", &params.monitor_high_v},
+        {"monitor_low_release_v", &params.monitor_low_release_v},
+        {"monitor_high_release_v", &params.monitor_high_release_v},
+        {"monitor_filter_s", &params.monitor_filter_s},
+        {"lock_window_s", &params.lock_window_s},
     };
     std::set<std::string> seen;
     Reader reader(in);
@@ -277,12 +281,20 @@ ModelParams read_params(std::istream& in) {
         {"c3_f", params.c3_f},             {"reset_delay_s", params.reset_delay_s},
         {"vpre_v", params.vpre_v},         {"precharge_ohm", params.precharge_ohm},
         {"monitor_low_v", params.monitor_low_v},
+        {"monitor_filter_s", params.monitor_filter_s},
+        {"lock_window_s", params.lock_window_s},
     };
     for (const auto& entry : positive)
         if (entry.second <= 0) throw ModelError(entry.first + " must be positive");
     if (params.offset_a < 0) throw ModelError("offset_a is a sinking current, given as a positive number");
     if (params.divider_delay_s < 0 || params.vco_start_s < 0) throw ModelError("delays cannot be negative");
     if (params.monitor_high_v <= params.monitor_low_v) throw ModelError("monitor_high_v must exceed monitor_low_v");
+    // Each output falls back on the window's side of its trip
+    if (params.monitor_low_release_v < params.monitor_low_v || params.monitor_high_release_v > params.monitor_high_v ||
+        params.monitor_high_release_v <= params.monitor_low_release_v)
+        throw ModelError("the monitor's release thresholds must lie between its trips");
+    if (params.lock_window_s <= params.reset_delay_s)
+        throw ModelError("lock_window_s must exceed the detector's reset delay");
     return params;
 }
 

@@ -60,6 +60,10 @@ struct ModelParams {
     double precharge_ohm = 0;
     double monitor_low_v = 0;
     double monitor_high_v = 0;
+    double monitor_low_release_v = 0;
+    double monitor_high_release_v = 0;
+    double monitor_filter_s = 0;  // time constant of the monitor's input low-pass
+    double lock_window_s = 0;  // detector pulse width that sets a lock window flag
     Curve pump_up;    // current in A against the pump node voltage
     Curve pump_down;
     TuningTable tuning;

@@ -36,8 +36,8 @@ void VerilatedLogic::set_inputs(const LogicInputs& inputs) {
     top_->count_carry = inputs.count_carry;
     top_->mon_hi = inputs.mon_hi;
     top_->mon_lo = inputs.mon_lo;
-    top_->pfd_up = inputs.pfd_up;
-    top_->pfd_dn = inputs.pfd_dn;
+    top_->up_wide = inputs.up_wide;
+    top_->dn_wide = inputs.dn_wide;
     top_->eval();
 }
 

@@ -1,7 +1,10 @@
-// Lock detector on the phase detector outputs. pfd_up is sampled on the falling edge
-// of ref_clk and pfd_dn on the rising edge; a reference cycle is in_window the window
-// when both samples are low. Lock is declared after LockCycles cycles in a row in_window
-// the window and dropped after UnlockCycles cycles in a row outside it.
+// Lock detector on the lock window's flags. The window cell beside the phase detector
+// raises up_wide (dn_wide) when the last up (down) pulse outlasted its delay chain, that
+// is when the pulses differed by more than about 1.3 to 2.5 ns, and each pulse sets its
+// flag again. The flags carry no timing of ref_clk, so the clock tree's delay does not
+// move the window. A reference cycle is inside the window when both synchronised flags
+// are low. Lock is declared after LockCycles cycles in a row inside the window and
+// dropped after UnlockCycles cycles in a row outside it.
 module sawquell_lock_detect #(
     parameter int LockCycles = 64,
     parameter int UnlockCycles = 4
@@ -9,39 +12,24 @@ module sawquell_lock_detect #(
     input  logic ref_clk,
     input  logic rst_n,
     input  logic clear,
-    input  logic pfd_up,
-    input  logic pfd_dn,
+    input  logic up_wide,
+    input  logic dn_wide,
     output logic locked
 );
 
     localparam int CountWidth = $clog2(LockCycles + 1);
 
-    logic                  up_sample, up_resolved;
-    logic                  down_sample, down_resolved;
+    logic                  up_seen, down_seen;
     logic                  in_window;
     logic [CountWidth-1:0] run_length;
 
-    // Window samples
-    // Each sample has a second flop to resolve metastability, because a pulse edge can
-    // land on the sampling edge. The up sample gets half a reference cycle for it.
-    always_ff @(negedge ref_clk or negedge rst_n) begin
-        if (!rst_n) up_sample <= 1'b0;
-        else        up_sample <= pfd_up;
-    end
+    // Window flags
+    // The flags change 2 to 4 ns after a pulse starts, at any phase of ref_clk.
+    sawquell_sync #(.Width(2)) window_sync (
+        .clk(ref_clk), .rst_n(rst_n), .d({up_wide, dn_wide}), .q({up_seen, down_seen})
+    );
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            up_resolved   <= 1'b0;
-            down_sample   <= 1'b0;
-            down_resolved <= 1'b0;
-        end else begin
-            up_resolved   <= up_sample;
-            down_sample   <= pfd_dn;
-            down_resolved <= down_sample;
-        end
-    end
-
-    assign in_window = !up_resolved && !down_resolved;
+    assign in_window = !up_seen && !down_seen;
 
     // Lock and loss-of-lock counts
     always_ff @(posedge ref_clk or negedge rst_n) begin

@@ -30,8 +30,8 @@ module sawquell_logic (
 
     input  logic        mon_hi,
     input  logic        mon_lo,
-    input  logic        pfd_up,
-    input  logic        pfd_dn,
+    input  logic        up_wide,
+    input  logic        dn_wide,
 
     output logic        locked,
     output logic        cal_fail
@@ -113,7 +113,7 @@ module sawquell_logic (
     // Lock detector
     sawquell_lock_detect lock_detect (
         .ref_clk(ref_clk), .rst_n(ref_rst_n), .clear(lock_clear),
-        .pfd_up(pfd_up), .pfd_dn(pfd_dn), .locked(lock_detected)
+        .up_wide(up_wide), .dn_wide(dn_wide), .locked(lock_detected)
     );
 
     // Status into the pclk domain

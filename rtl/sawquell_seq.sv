@@ -3,6 +3,8 @@
 // 16, then closes the loop and waits for lock. Once the loop is closed, a vtune monitor
 // trip that lasts MonitorCycles steps the band one code toward the trip and relocks; a
 // trip at the end code or a lock time-out ends in the failure state, held until enable falls.
+// The time-out counts the cycles spent without lock since the loop closed (or since a
+// step from lock), so a loss of lock does not start it again.
 module sawquell_seq #(
     parameter int BiasCycles = 525,          // 3.5 us
     parameter int PrechargeCycles = 150,     // 1 us
@@ -199,7 +201,8 @@ module sawquell_seq #(
 
                     Locked: begin
                         if (!lock_detected) begin
-                            timer   <= '0;
+                            // The time-out goes on from where the wait left it, so a
+                            // loop that keeps dropping lock still ends in Fail
                             locked  <= 1'b0;
                             current <= LockWait;
                         end else if (tripped) begin

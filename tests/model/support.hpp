@@ -67,7 +67,9 @@ inline std::string params_text(const Corner& corner = {}) {
          << "r1_ohm 8200\nc1_f 94e-12\nc2_f 2.1e-12\nr3_ohm 34800\nc3_f 2.62e-13\n"
             "reset_delay_s 5.0e-10\ndivider_delay_s 1.5e-10\n"
          << "vco_start_s " << corner.vco_start << "\n"
-         << "vpre_v 0.6\nprecharge_ohm 200\nmonitor_low_v 0.35\nmonitor_high_v 0.85\n";
+         << "vpre_v 0.6\nprecharge_ohm 200\nmonitor_low_v 0.35\nmonitor_high_v 0.85\n"
+         << "monitor_low_release_v 0.365\nmonitor_high_release_v 0.835\nmonitor_filter_s 1e-7\n"
+         << "lock_window_s 2.3e-9\n";
     for (const char* name : {"pump_up", "pump_down"}) {
         text << "curve " << name << " 7\n";
         for (double v : {0.25, 0.35, 0.5, 0.6, 0.75, 0.85, 0.95}) text << v << " " << corner.icp << "\n";

@@ -1,5 +1,7 @@
 // The filter's exact stepping against the closed form of its step response
+#include <algorithm>
 #include <complex>
+#include <cstdio>
 
 #include "filter.hpp"
 #include "support.hpp"
@@ -110,6 +112,38 @@ int main() {
     near(settled.pump, 0.6 - (8e-5 - through_r1) * 200, 1e-6, "precharged pump node less the offset drop");
     near(settled.vtune, 0.6 - (8e-5 - through_r1) * 200, 1e-6, "precharged vtune");
     near(settled.integrating, 0.6 - through_r1 * 200, 1e-6, "precharged integrating node");
+
+    // The monitor's input follows vtune through its own low-pass and loads nothing:
+    // with every node at 1 V it rises from 0 as 1 - exp(-t / tau)
+    FilterValues watched = filter;
+    watched.monitor_s = 100e-9;
+    FilterState held{1, 1, 1, 0, 0};
+    for (double t : {30e-9, 100e-9, 400e-9}) {
+        FilterState after = propagate(watched, FilterDrive{}, held, t);
+        std::string at = " at " + std::to_string(t * 1e9) + " ns";
+        near(after.monitor, 1 - std::exp(-t / 100e-9), 1e-9, "monitor input" + at);
+        near(after.vtune, 1, 1e-12, "vtune not loaded by the monitor" + at);
+    }
+    // a sawtooth of 60 mV at the reference rate comes through about a hundred times smaller
+    FilterState swing{0.6, 0.6, 0.6, 0, 0.6};
+    double lowest = 1, highest = 0;
+    for (int cycle = 0; cycle < 300; ++cycle) {
+        swing.vtune = swing.pump = swing.integrating = 0.63;
+        swing = propagate(watched, FilterDrive{}, swing, 1e-12);
+        for (int k = 0; k < 20; ++k) {
+            double v = 0.63 - 0.06 * (k + 1) / 20;
+            swing.vtune = swing.pump = swing.integrating = v;
+            swing = propagate(watched, FilterDrive{}, swing, 6.6667e-9 / 20);
+            if (cycle >= 250) {
+                lowest = std::min(lowest, swing.monitor);
+                highest = std::max(highest, swing.monitor);
+            }
+        }
+    }
+    std::printf("     sawtooth at the monitor's comparators: %.2f mV\n", (highest - lowest) * 1e3);
+    check(highest - lowest < 1.5e-3 && highest - lowest > 0.3e-3, "reference-rate sawtooth about a hundred times smaller");
+    FilterValues unwatched = filter;
+    near(propagate(unwatched, FilterDrive{}, held, 30e-9).monitor, 1, 1e-12, "no low-pass: the monitor sees vtune");
 
     throws([&] { propagate(filter, drive, FilterState{}, -1e-9); }, "negative time step");
     return summary();

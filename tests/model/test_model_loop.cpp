@@ -338,6 +338,141 @@ int main() {
         check(pulsing, "detector pulses again once pre falls");
     }
 
+    // Lock window: a flag takes its pulse's level lock_window_s after the pulse rises.
+    // The loop locks at band 0 and N = 26 with the reference 0.67 ns ahead, so the up
+    // pulse is the reset delay and that lead wide. Once the reference is low again it
+    // moves earlier, so that the next up pulse is 50 ps narrower or wider than the window.
+    for (double margin : {-50e-12, 50e-12}) {
+        StandIn logic;
+        logic.out.en = true;
+        logic.out.p = 10;
+        Loop loop(params, logic);
+        logic.loop = &loop;
+        loop.set_filter({0.6, 0.6, 0.6, 0});
+        loop.run_until(30e-6);
+        check(!loop.up_wide() && !loop.dn_wide(), "both flags low in lock");
+        loop.run_until(loop.next_reference_rise() + 4e-9);
+        double width = params.reset_delay_s + 0.1 / 150e6;
+        loop.shift_reference(-(params.lock_window_s + margin - width));
+        double rise = loop.next_reference_rise();
+        loop.run_until(rise + params.lock_window_s - 1e-12);
+        check(!loop.up_wide(), "up flag low before the window has passed");
+        loop.run_until(rise + params.lock_window_s + 1e-12);
+        std::string tag = margin > 0 ? "wider" : "narrower";
+        check(loop.up_wide() == (margin > 0), "up flag after a pulse 50 ps " + tag + " than the window");
+        loop.run_until(loop.now() + 3.5e-9);
+        check(logic.last.up_wide == (margin > 0), "the logic sees the up flag, " + tag);
+        check(!loop.dn_wide(), "down flag stays low, " + tag);
+        if (margin > 0) {
+            // the reference back where it was: the next pulse is narrow again and clears
+            // the flag, and a reference 3 ns late sets the down flag
+            loop.run_until(loop.next_reference_rise() + 4e-9);
+            loop.shift_reference(params.lock_window_s + margin - width);
+            loop.run_until(loop.next_reference_rise() + 4e-9);
+            check(!loop.up_wide(), "up flag cleared by the next narrow pulse");
+            loop.shift_reference(3e-9);
+            loop.run_until(loop.now() + 8e-9);
+            check(loop.dn_wide() && !loop.up_wide(), "down flag set by a reference 3 ns late");
+            logic.out.pre = true;
+            loop.run_until(loop.now() + 1e-9);
+            check(!loop.dn_wide() && !loop.up_wide(), "pre clears both flags");
+        }
+    }
+
+    // Clock delay: the logic sees every reference and divider edge 0.5 ns late, and the
+    // loop still locks with the same lead
+    {
+        StandIn logic;
+        logic.out.en = true;
+        logic.out.p = 10;
+        Loop loop(params, logic);
+        logic.loop = &loop;
+        loop.set_clock_delay(0.5e-9);
+        loop.set_filter({0.6, 0.6, 0.6, 0});
+        std::vector<ReferenceSample> samples;
+        loop.on_reference([&](const ReferenceSample& sample) { samples.push_back(sample); });
+        loop.run_until(30e-6);
+        near(logic.reference_rises.front(), 0.5e-9, 1e-15, "first reference edge at the logic 0.5 ns late");
+        near(logic.reference_rises[100] - samples[100].time, 0.5e-9, 1e-15, "every reference edge 0.5 ns late");
+        check(!loop.up_wide() && !loop.dn_wide(), "locked with both flags low");
+        throws([&] { loop.set_clock_delay(1e-9); }, "clock delay changed during a run");
+    }
+
+    // Counter hooks on the quiet loop: one count more at each gate opening, and the
+    // gate 1 ns late at the counter
+    {
+        auto gate_count = [&](int extra, double late) {
+            StandIn logic;
+            logic.out.en = true;
+            logic.out.band = 10;
+            logic.gate_open = 20;
+            logic.gate_close = 20 + 256;
+            Loop loop(test::params(quiet), logic);
+            logic.loop = &loop;
+            loop.set_extra_gate_counts(extra);
+            if (late > 0) loop.set_count_enable_delay(late);
+            loop.set_filter({0.6, 0.6, 0.6, 0});
+            loop.run_until(300 / 150e6);
+            std::size_t open = logic.gate_open - 1, close = logic.gate_close - 1;
+            int carries = 0;
+            for (std::size_t i = open + 1; i <= close + 4; ++i)
+                if (logic.at_rise[i].count_carry && !logic.at_rise[i - 1].count_carry) ++carries;
+            return 64 * carries + logic.at_rise[close + 4].count_q - logic.at_rise[open].count_q;
+        };
+        int plain = gate_count(0, 0);
+        check(gate_count(1, 0) == plain + 1, "one count added at the gate's opening");
+        check(gate_count(3, 0) == plain + 3, "three counts added");
+        int late = gate_count(0, 1e-9);
+        check(std::abs(late - plain) <= 1, "a gate 1 ns late counts within one edge");
+    }
+
+    // Dead pump: from the loop's close the filter keeps its charge, which only spreads
+    // over the three capacitors, while the same loop with its pump moves it
+    for (bool dies : {true, false}) {
+        StandIn logic;
+        logic.out.en = true;
+        logic.out.pre = true;
+        Loop loop(params, logic);
+        logic.loop = &loop;
+        if (dies) loop.kill_pump_at_close();
+        loop.set_filter({0.6, 0.6, 0.6, 0});
+        loop.run_until(4e-6);
+        check(std::fabs(loop.filter().vtune - 0.6) > 1e-3, "pump still acts while pre is high");
+        auto charge = [&](const FilterState& f) {
+            return params.c1_f * f.integrating + params.c2_f * f.pump + params.c3_f * f.vtune;
+        };
+        logic.out.pre = false;
+        loop.run_until(4.01e-6);
+        double closed = charge(loop.filter());
+        loop.run_until(9e-6);
+        double moved = charge(loop.filter()) - closed;
+        if (dies) near(moved, 0, 1e-20, "no charge delivered once the pump has died");
+        else check(std::fabs(moved) > 1e-15, "charge delivered by a working pump");
+    }
+
+    // Monitor with hysteresis: hi rises above 0.85 V and falls below 0.835 V, lo rises
+    // below 0.35 V and falls above 0.365 V
+    {
+        StandIn logic;
+        logic.out.en = true;
+        Loop loop(test::params(quiet), logic);
+        logic.loop = &loop;
+        struct Point {
+            double vtune;
+            bool hi, lo;
+        };
+        const Point points[] = {{0.845, false, false}, {0.855, true, false}, {0.845, true, false},
+                                {0.834, false, false}, {0.355, false, false}, {0.345, false, true},
+                                {0.36, false, true},   {0.37, false, false}};
+        for (const Point& point : points) {
+            loop.set_filter({point.vtune, point.vtune, point.vtune, 0});
+            loop.run_until(loop.now() + 10e-9);
+            std::string at = " at " + std::to_string(point.vtune) + " V";
+            check(logic.last.mon_hi == point.hi, "upper monitor" + at);
+            check(logic.last.mon_lo == point.lo, "lower monitor" + at);
+        }
+    }
+
     // The 10 ppm rule
     const double ratio = 26;
     std::vector<double> profile(3500, 0.0);

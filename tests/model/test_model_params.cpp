@@ -50,7 +50,8 @@ int main() {
     // Every required item missing in turn
     for (const char* key : {"corner", "source", "fref_hz", "vdd_v", "temp_c", "icp_a", "offset_a", "charge_gain",
                             "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "reset_delay_s", "divider_delay_s",
-                            "vpre_v", "precharge_ohm", "monitor_low_v", "monitor_high_v"})
+                            "vpre_v", "precharge_ohm", "monitor_low_v", "monitor_high_v", "monitor_low_release_v",
+                            "monitor_high_release_v", "monitor_filter_s", "lock_window_s"})
         throws([&] { parse(replace_line(good, std::string(key) + " ", "")); }, std::string("missing ") + key);
 
     // The start-up time may be left out, and is then refused where the VCO starts with en
@@ -73,6 +74,22 @@ int main() {
     throws([&] { parse(good + "pump_gain 1\n"); }, "unknown key");
     throws([&] { parse(good + "icp_a 8e-4\n"); }, "key given twice");
     throws([&] { parse(replace_line(good, "monitor_high_v", "monitor_high_v 0.3")); }, "thresholds swapped");
+    near(p.monitor_low_release_v, 0.365, 1e-12, "lower release threshold");
+    near(p.monitor_high_release_v, 0.835, 1e-12, "upper release threshold");
+    near(p.lock_window_s, 2.3e-9, 1e-21, "lock window");
+    near(p.monitor_filter_s, 1e-7, 1e-19, "monitor filter");
+    throws([&] { parse(replace_line(good, "monitor_filter_s", "monitor_filter_s 0")); }, "monitor filter of zero");
+    throws([&] { parse(replace_line(good, "monitor_high_release_v", "monitor_high_release_v 0.86")); },
+           "upper release above its trip");
+    throws([&] { parse(replace_line(good, "monitor_low_release_v", "monitor_low_release_v 0.34")); },
+           "lower release below its trip");
+    throws([&] {
+        parse(replace_line(replace_line(good, "monitor_low_release_v", "monitor_low_release_v 0.835"),
+                           "monitor_high_release_v", "monitor_high_release_v 0.365"));
+    }, "release thresholds swapped");
+    throws([&] { parse(replace_line(good, "lock_window_s", "lock_window_s 2.3e-10")); },
+           "lock window inside the reset delay (a factor of ten lost)");
+    throws([&] { parse(replace_line(good, "lock_window_s", "lock_window_s 2.3ns")); }, "garbled lock window");
     throws([&] { parse(replace_line(good, "curve pump_up", "curve pump_up 8")); }, "curve announces more lines");
     throws([&] { parse(replace_line(good, "curve pump_down", "curve pump_middle 7")); }, "unknown curve");
     throws([&] { parse(replace_line(good, "0.35 0.0008", "0.35 -0.0008")); }, "negative pump current");

@@ -6,6 +6,8 @@ model=build/bin/sawquell_model
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 source tests/check.sh
+# the recorded typical file, or the one in SAWQUELL_MODEL_CASES as tools/bench_logic reads it
+typical=${SAWQUELL_MODEL_CASES:-tests/cases}/model_typical.params
 
 # exit status and error text of one command
 run() {  # name command...
@@ -15,9 +17,9 @@ run() {  # name command...
     echo $? > "$work/$name.status"
 }
 
-grep -v '^vco_start_s ' tests/cases/model_typical.params > "$work/no_start.params"
+grep -v '^vco_start_s ' "$typical" > "$work/no_start.params"
 check "the start-up line is gone, nothing else" \
-    '[ $(wc -l < "$work/no_start.params") = $(( $(wc -l < tests/cases/model_typical.params) - 1 )) ]'
+    '[ $(wc -l < "$work/no_start.params") = $(( $(wc -l < "$typical") - 1 )) ]'
 
 # figures and cold start the VCO with en, so they refuse the file before any run
 run figures figures --params "$work/no_start.params"
@@ -31,7 +33,7 @@ run loop loop --params "$work/no_start.params"
 check "loop runs on the file" '[ "$(cat "$work/loop.status")" = 0 ] && grep -q "^bw_min_mhz = " "$work/loop.out"'
 
 # A garbled start-up time is refused as before
-sed 's/^vco_start_s .*/vco_start_s 2.1us/' tests/cases/model_typical.params > "$work/garbled.params"
+sed 's/^vco_start_s .*/vco_start_s 2.1us/' "$typical" > "$work/garbled.params"
 run garbled cold --params "$work/garbled.params" --ratio 25.9
 check "garbled start-up time refused" '[ "$(cat "$work/garbled.status")" = 1 ] && ! grep -q "no vco_start_s" "$work/garbled.err"'
 

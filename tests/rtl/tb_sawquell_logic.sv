@@ -22,8 +22,8 @@ module tb_sawquell_logic;
     logic        count_carry;
     logic        mon_hi = 1'b0;
     logic        mon_lo = 1'b0;
-    logic        pfd_up = 1'b0;
-    logic        pfd_dn = 1'b0;
+    logic        up_wide = 1'b0;
+    logic        dn_wide = 1'b0;
 
     logic [31:0] prdata;
     logic        pready;
@@ -146,20 +146,27 @@ module tb_sawquell_logic;
         end
     end
 
-    // Detector pulses: short in the window, long enough for the falling-edge sample outside
+    // Lock window flags: the late side's flag follows the window about 2 ns after each
+    // reference edge, and hold (pre) clears both
     always @(posedge ref_clk) begin
-        if (en) begin
-            if (in_window) begin
-                #100  pfd_up = 1'b1;
-                #800  pfd_dn = 1'b1;
-                #500  pfd_up = 1'b0;
-                      pfd_dn = 1'b0;
-            end else begin
-                #100  pfd_up = 1'b1;
-                #4400 pfd_up = 1'b0;
-            end
+        #2000;
+        up_wide = en && !pre && !in_window;
+        dn_wide = 1'b0;
+    end
+
+    // Lock that comes and goes, in periods of 300 reference cycles
+    bit flicker = 1'b0;
+    int flicker_cycle = 0;
+    int locks_seen = 0;
+    always @(posedge ref_clk) begin
+        if (flicker) begin
+            kick <= flicker_cycle >= 100;
+            flicker_cycle <= flicker_cycle == 299 ? 0 : flicker_cycle + 1;
+        end else begin
+            flicker_cycle <= 0;
         end
     end
+    always @(posedge locked) locks_seen++;
 
     // p must be 0 whenever the MMD is held for the band search
     int held_errors = 0;
@@ -415,6 +422,20 @@ module tb_sawquell_logic;
         wait_for(WatchFail, 1'b1, 1600, cycles);
         check(cycles >= 1495 && cycles <= 1505, $sformatf("lock time-out after 1500 cycles (%0d)", cycles));
         kick = 1'b0;
+
+        // Lock that comes and goes: 100 cycles inside the window and 200 outside. Each
+        // lock lasts about 40 cycles, and the time-out counts only the cycles without
+        // lock since the close, about 260 of every 300, so Fail comes after about 1730.
+        start(25.9, 1'b0, 6'd0);
+        locks_seen = 0;
+        flicker = 1'b1;
+        wait_for(WatchFail, 1'b1, 3000, cycles);
+        flicker = 1'b0;
+        @(posedge ref_clk);
+        kick = 1'b0;
+        $display("time-out through %0d locks after %0d cycles", locks_seen, cycles);
+        check(cycles >= 1600 && cycles <= 1900 && locks_seen >= 4,
+              $sformatf("time-out through %0d locks after %0d cycles", locks_seen, cycles));
 
         // Bottom code above the target at 0.6 V: code 0 is counted
         vco_base_hz = 2.0 * 25.335 * ReferenceHz + 0.2 * vco_step_hz;

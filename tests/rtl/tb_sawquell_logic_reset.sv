@@ -19,8 +19,8 @@ module tb_sawquell_logic_reset;
     logic        count_carry = 1'b1;
     logic        mon_hi = 1'b0;
     logic        mon_lo = 1'b0;
-    logic        pfd_up = 1'b0;
-    logic        pfd_dn = 1'b0;
+    logic        up_wide = 1'b0;
+    logic        dn_wide = 1'b0;
 
     logic [31:0] prdata;
     logic        pready;

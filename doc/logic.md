@@ -34,7 +34,7 @@ The logic takes Sawquell from power-up to lock and keeps it locked as the temper
 | `count_q` | in | 6 | fast counter state, read only while the gate is closed |
 | `count_carry` | in | 1 | complement of `count_q[5]`, rises when the counter wraps |
 | `mon_hi`, `mon_lo` | in | 1 each | vtune above 0.85 V, below 0.35 V (asynchronous) |
-| `pfd_up`, `pfd_dn` | in | 1 each | detector outputs |
+| `up_wide`, `dn_wide` | in | 1 each | lock window flags: the last up (down) pulse of the detector outlasted the window's delay chain (asynchronous) |
 | `locked` | out | 1 | lock indication |
 | `cal_fail` | out | 1 | calibration failure |
 
@@ -71,13 +71,15 @@ The sequencer's state is in STATUS[19:16].
 | 1 | Bias | 1 | 0 | held | 525 cycles (3.5 µs) have passed (to Precharge) |
 | 2 | Precharge | 1 | 1 | held | 150 cycles (1 µs) have passed (to Search, or with the override to LockWait) |
 | 3 | Search | 1 | 1 | held | the band search is done (to LockWait) |
-| 4 | LockWait | 1 | 0 | running | lock is detected (to Locked), the monitor trips (band step, stays), the monitor trips at the end code or 1500 cycles (10 µs) pass without lock (to Fail) |
+| 4 | LockWait | 1 | 0 | running | lock is detected (to Locked), the monitor trips (band step, stays), the monitor trips at the end code or 1500 cycles (10 µs) without lock have passed since the loop closed (to Fail) |
 | 5 | Locked | 1 | 0 | running | lock is lost (to LockWait), the monitor trips (band step, to LockWait), or it trips at the end code (to Fail) |
 | 6 | Fail | 1 | 0 | running | only enable falling (to Idle) |
 
 Enable falling sends every state to Idle. The bias wait covers the worst measured VCO start-up of 2.86 µs (slow, -40 °C). The loop closes when `pre` falls and the MMD is released in the same reference cycle, and cal_done is set from then until the next start. In Locked, `locked` is high. In Fail, `cal_fail` is high and the loop stays closed with the analog part enabled, so the failing state can be inspected.
 
 A cold start at N = 25.9 takes 525 + 150 cycles to the search, about 1760 cycles of search and then the loop's own settling, so the loop closes about 16.2 µs after enable and `locked` follows the settling by 64 cycles (0.43 µs).
+
+The lock wait's time-out counts the reference cycles spent without lock since the loop closed. A loss of lock sends Locked back to LockWait with the count where it stood, so a loop whose lock keeps coming and going still ends in Fail. A pump that gives no current is an example: vtune stays at the search voltage, the band's frequency error (up to half a band step) walks the phase through the lock window, and each pass inside it may last long enough to declare lock. Only a band step from Locked starts the count again, because the new band must settle from the step.
 
 With the override set, the search is skipped. The band comes from BAND, the monitor never steps it, and a lock time-out still ends in Fail.
 
@@ -110,15 +112,17 @@ COUNT holds the count of the last decision, which is not always the count of the
 
 ## Lock detection
 
-`pfd_up` is sampled on the falling edge of `ref_clk` and `pfd_dn` on its rising edge. A reference cycle is inside the window when both samples are low. In lock the reference leads the divider by about 0.93 ns and the modulator moves the divider edge by up to about 0.5 ns, so the up pulse ends well before the falling edge and the down pulse has ended by the next rising edge. An up sample catches a reference that leads by more than about half a cycle, and a down sample catches a divider edge that comes before the reference.
+The lock window is a leaf cell beside the detector (`lock_window`, described in the block document), not a part of the logic. Each detector output runs through a chain of seven kit delay cells into the clock of a flip-flop whose D is the output itself, so the flop holds whether its last pulse was still high at the end of the chain. In lock both pulses last the detector's reset delay, and the leading one lasts longer by the phase difference, so a flag is set when the two differ by more than the window, 1.33 to 1.35 ns at fast, 1.80 to 1.84 ns at typical and 2.59 to 2.64 ns at slow (schematic, `runs/tb_lock_window/CORNER`). A pulse that never ends, as with a divider that has stopped, sets its flag too. `pre` clears both flags with the detector.
+
+The flags are timed by the pulses alone, so neither the reference clock's insertion delay nor its duty cycle moves the window. The logic brings `up_wide` and `dn_wide` through a two-stage synchroniser, and a reference cycle is inside the window when both are low. In lock the up pulse is the longer by 0.2 to 1.2 ns, depending on the corner and the modulator's pattern.
 
 | Rule | Value |
 |---|---|
 | Lock declared | after 64 reference cycles in a row inside the window |
 | Lock lost | after 4 reference cycles in a row outside the window |
-| Latency | three cycles from a sample to `locked` (sample, resolving flip-flop, sequencer) |
+| Latency | three cycles from the flag to `locked` (two synchroniser stages, sequencer) |
 
-The detector is cleared outside LockWait and Locked and on every band step, so a new band must earn its own 64 cycles.
+A flag changes 2 to 4 ns after its pulse starts, so the cycle in which the synchroniser takes it may be one earlier or later than the pulse's own. The detector is cleared outside LockWait and Locked and on every band step, so a new band must earn its own 64 cycles.
 
 ## Monitor and band steps
 
@@ -147,16 +151,16 @@ The MASH 1-1-1 is described in its source. Here it is held in reset while the MM
 | `count_carry` | ftap | ref_clk | two-stage synchroniser and edge detector (carry period 29 ns or more, over four reference cycles) |
 | `count_q` | ftap | ref_clk | quasi-static, read only after the gate has been closed for 4 cycles or more |
 | `mon_hi`, `mon_lo` | analog | ref_clk | two-stage synchroniser |
-| `pfd_up`, `pfd_dn` | analog | ref_clk | sample flip-flop and a resolving flip-flop, the up sample gets half a cycle |
+| `up_wide`, `dn_wide` | lock window | ref_clk | two-stage synchroniser |
 
-For the flow this means false paths from the shadow registers and from the modulator's ratio, from `count_q`, and into the first stage of every synchroniser, and a maximum delay of one pclk period from the status holding register. The `pfd_up` sample is the only flip-flop on the falling edge of `ref_clk`.
+For the flow this means false paths from the shadow registers and from the modulator's ratio, from `count_q`, and into the first stage of every synchroniser, and a maximum delay of one pclk period from the status holding register. No flip-flop uses the falling edge of `ref_clk`.
 
 ## Tests
 
 | Command | What it checks |
 |---|---|
 | `tests/rtl/synth_check.sh` | Yosys (`read_slang`, `synth`) with `check -assert`, no latch and no process left |
-| `tests/rtl/run_logic.sh` | Icarus testbench around a behavioural VCO, fast counter, MMD, detector and monitor: register range and flags, cold start timing, nearest band both ways, both bank ends, failure by monitor and by time-out, band steps up and down (also before lock), loss of lock, restart during a search, override |
+| `tests/rtl/run_logic.sh` | Icarus testbench around a behavioural VCO, fast counter, MMD, lock window and monitor: register range and flags, cold start timing, nearest band both ways, both bank ends, failure by monitor and by time-out, the time-out through a lock that comes and goes, band steps up and down (also before lock), loss of lock, restart during a search, override |
 | `tests/rtl/run_reset.sh` | Icarus reset test, prints `reset_unknowns = N`, the number of output bits that were ever unknown after reset |
 | `tests/rtl/run_mash111.sh` | the modulator against a reference model |
 | `make mash-test` | the Verilated modulator's spectrum against (1 − z^-1)^3 shaped noise |

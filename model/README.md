@@ -27,18 +27,25 @@ k = charge_gain icp_a / ((Iup(vpre) + Idn(vpre)) / 2)
 
 with Iup and Idn the measured curves against the pump node. The curves carry the shape and the up/down mismatch, and k scales them so that a picosecond of up-minus-down width delivers `charge_gain` times `icp_a` of charge at vpre (R14). The offset current sinks all the time (R13), through a source shaped like the down source. The down curve is run to zero current at ground and the up curve at the supply, so a pump node driven to a rail stops there.
 
-**Counter and monitor.** While `count_en` is high the fast counter counts ftap edges, one for every four VCO cycles, and holds its state while the gate is shut. `count_q` is the count modulo 64 and `count_carry` the complement of its bit 5. `mon_hi` and `mon_lo` compare vtune with `monitor_high_v` and `monitor_low_v` while the bias is on. The logic sees both at every edge of the reference.
+**Lock window.** The `lock_window` cell's flags are emulated from the pulses. `lock_window_s` after a pulse rises, its flag takes the pulse's level, as the cell's flip-flop does when the delayed pulse clocks it, so a flag is set when its pulse is wider than `lock_window_s`. `pre` clears both flags with the detector. The logic sees `up_wide` and `dn_wide` as they stand at each of its clock edges.
+
+**Counter and monitor.** While `count_en` is high the fast counter counts ftap edges, one for every four VCO cycles, and holds its state while the gate is shut. `count_q` is the count modulo 64 and `count_carry` the complement of its bit 5. The monitor's comparators see vtune through the monitor's own low-pass (`monitor_filter_s`), a fifth state of the filter that loads nothing. It takes out the reference-rate sawtooth on vtune, which is larger than the monitor's hysteresis. While the bias is on, `mon_hi` rises when that voltage passes `monitor_high_v` and falls below `monitor_high_release_v`, and `mon_lo` rises below `monitor_low_v` and falls above `monitor_low_release_v`. The logic sees both at each of its clock edges.
+
+**Case hooks.** The logic bench can give the loop faults and delays that the logic must survive, all in the model: a delay of every `ref_clk` and `fdiv` edge on its way to the logic, as through a clock tree (the MMD then takes p at the delayed `fdiv` edge); `count_en` reaching the counter late; extra counts each time the counter's gate opens; and a pump that gives no current from the loop's close.
 
 ## Events
 
 | Event | What happens |
 |---|---|
-| reference rises | the loop's state is recorded; the logic is clocked with the detector's outputs from before the edge; up is set |
-| reference falls | the logic is clocked (the lock detector samples `pfd_up` here) |
+| reference rises | the loop's state is recorded; the logic is clocked with the inputs from before the edge; up is set and its lock window check scheduled |
+| reference falls | the logic is clocked |
 | terminal count | found by Newton's method on the VCO phase; fdiv is scheduled after the divider delay |
-| fdiv rises | the logic is clocked, down is set, and p sets the length of the running MMD cycle |
+| fdiv rises | the logic is clocked, down is set and its lock window check scheduled, and p sets the length of the running MMD cycle |
 | fdiv falls | the logic is clocked |
 | detector reset ends | up and down clear |
+| lock window check | the pulse's flag takes the pulse's level |
+| delayed logic edge | with a clock delay, the logic is clocked here instead of at the reference or fdiv edge, and at a rising fdiv edge p sets the MMD cycle |
+| count enable at the counter | with a count enable delay, the counter's gate opens or closes here |
 | VCO start | the VCO, divide-by-2 and MMD start from phase zero |
 | straight piece ends | vtune or the pump node crosses a breakpoint of its curve; the interval is split |
 | pclk edge | the register bus moves; the analog side sees it only through the logic's outputs |
@@ -87,6 +94,15 @@ The `loop` bench runs this on a parameter file whose tuning is the one band that
 | `ratio_refused_25p2`, `ratio_refused_26p7` | ratio_err set, RATIO unchanged, cleared by CLEAR, lock at 25.9 |
 | `ratio_accepted_25p8` | no ratio_err, RATIO taken, lock at 25.8 |
 | `divider_delay_1ns` | lock with 1 ns more divider delay, on the same band as without it |
+| `clock_delay_0p5ns_CORNER`, `clock_delay_1ns_CORNER` | every logic clock edge 0.5 ns (1 ns) late, at each corner: lock as a cold start must, on the same band as without it |
+| `dead_pump`, `dead_pump_midpoint` | the pump gives no current from the loop's close, at N = 25.9 and at the target of `midpoint`: cal_fail output and flag, no lock, failure state, within 120 µs |
+| `count_enable_late_1ns` | `count_en` 1 ns late at the counter: lock, on the same band as without it |
+| `midpoint` | target half a count above the midpoint of the two bands around 25.9 at the search voltage: lock as a cold start must, on one of the two |
+| `midpoint_extra_count` | the same with one count added to every decision of the search |
+| `band_step_up`, `band_step_down` | lock at 25.9, then the table scaled by a factor derived from it so that the lock point lies 20 mV or more past a monitor trip and the next band lands inside the window: one step, relock within 20 mV of the table's lock point |
+| `band_step_two_up` | the same with the next band's lock point also 20 mV past the trip: two steps and relock |
+| `cold_slow_26p497` | cold start at slow at N = 26.497, where the two bands around the target are equally near at the search voltage and the lower locks near the upper trip: lock on one of the two |
+| `override_slow_26p497_band31` | band 31 forced with the override at the same target: lock and 10 ppm with vtune inside the window |
 | `hot_relock` | lock on the typical table at -40 °C, then the one at 125 °C: the monitor steps the band and the loop holds 10 ppm again |
 | `hot_relock_slow` | the same at slow process and 1.14 V, from -40 °C to the slow corner's 125 °C |
 | `edge_top`, `edge_bottom` | table scaled so that code 63 reaches 26.6 at 0.70 V (code 0 reaches 25.334 at 0.40 V): lock at the end code |
@@ -101,7 +117,7 @@ The `loop` bench runs this on a parameter file whose tuning is the one band that
 | `sawquell_model loop --params FILE` | the linear figures only |
 | `sawquell_model cold --params FILE --ratio N` | one cold start with its band, search voltage and status word |
 
-The tests check the filter's step response against its closed form, the linear loop against the textbook's second-order crossover and margin, the worst band picked from an unequal pair in both orders, garbled and incomplete parameter files, a small phase step against the linear loop's response (within 1% of the peak, where twice the pump gain is 8% off), and the same step on a one-band file against the whole table.
+The tests check the filter's step response against its closed form, the linear loop against the textbook's second-order crossover and margin, the worst band picked from an unequal pair in both orders, garbled and incomplete parameter files, a small phase step against the linear loop's response (within 1% of the peak, where twice the pump gain is 8% off), and the same step on a one-band file against the whole table. They also check the lock window's flags on pulses 50 ps narrower and wider than `lock_window_s`, the clock delay, the counter hooks, the dead pump's charge, the monitor's hysteresis and its low-pass on a sawtooth.
 
 ## Parameter file
 
@@ -115,7 +131,10 @@ One item a line, `#` starts a comment, SI units. The reader refuses an unknown k
 | `r1_ohm`, `c1_f`, `c2_f`, `r3_ohm`, `c3_f` | filter, C3 with the VCO's tuning input |
 | `reset_delay_s`, `divider_delay_s`, `vco_start_s` | detector reset, core clock edge to fdiv, enable to a settled VCO |
 | `vpre_v`, `precharge_ohm` | precharge voltage and switch resistance |
-| `monitor_low_v`, `monitor_high_v` | vtune monitor thresholds |
+| `monitor_low_v`, `monitor_high_v` | vtune monitor thresholds, where each output rises |
+| `monitor_low_release_v`, `monitor_high_release_v` | where each monitor output falls again |
+| `monitor_filter_s` | time constant of the monitor's input low-pass |
+| `lock_window_s` | detector pulse width above which the lock window sets its flag |
 | `curve pump_up N`, `curve pump_down N` | N lines of node voltage and current, both positive |
 | `tuning 64 M V1 .. VM` | 64 lines of code and M frequencies; the voltages must include 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90, so that each local gain of the five window points (0.35, 0.45, 0.6, 0.75 and 0.85 V, slope over ±50 mV) spans two measured points |
 | `tuning_band M V1 .. VM` | in place of `tuning`, for the phase step alone: one line of a code and M frequencies, M of two or more |
