@@ -33,6 +33,10 @@ model_monitor_thresholds() {
     model_monitor_deck monitor.sp
     run_ngspice monitor.sp monitor.log
 }
+model_lock_window() {
+    model_lock_window_deck lock_window.sp
+    run_ngspice lock_window.sp lock_window.log
+}
 # Delivered charge per picosecond under the modulator pattern, at the middle of the window
 model_charge_gain() {
     pump_filter_values > charge_filter.txt
@@ -50,6 +54,7 @@ model_short_decks() {  # [divider]
     timed reset model_reset_delay
     timed filter model_filter_values
     timed monitor model_monitor_thresholds
+    timed lock_window model_lock_window
     [ "${1:-}" != divider ] || timed divider model_divider_delay
     timed charge model_charge_gain
 }
@@ -127,8 +132,15 @@ model_param_figures() {  # [step divider_s divider_source]
 
     model_monitor_high=$(awk '$1 == "monitor_point" && $2 == "high_trip" { print $3 }' monitor.log)
     model_monitor_low=$(awk '$1 == "monitor_point" && $2 == "low_trip" { print $3 }' monitor.log)
+    model_monitor_high_release=$(awk '$1 == "monitor_point" && $2 == "high_release" { print $3 }' monitor.log)
+    model_monitor_low_release=$(awk '$1 == "monitor_point" && $2 == "low_release" { print $3 }' monitor.log)
+    model_monitor_filter=$(awk '$1 == "monitor_point" && $2 == "filter_s" { print $3 }' monitor.log)
     model_is_number "$model_monitor_high" && model_is_number "$model_monitor_low" \
+        && model_is_number "$model_monitor_high_release" && model_is_number "$model_monitor_low_release" \
+        && model_is_number "$model_monitor_filter" \
         || { echo "model_blocks: no monitor thresholds" >&2; return 1; }
+    model_lock_window_s=$(model_field lock_window.log lock_window_point 3) \
+        || { echo "model_blocks: no lock window threshold" >&2; return 1; }
     local charge_ma
     charge_ma=$(awk '$1 == "charge_gain_ma" { print $3 }' charge_figures.txt)
     model_charge_ratio=$(awk '$1 == "charge_gain_ratio" { print $3 }' charge_figures.txt)
@@ -156,6 +168,10 @@ model_param_figures() {  # [step divider_s divider_source]
         echo "precharge_ohm $model_precharge  # filter.sp, vpre to the pump node with pre high"
         echo "monitor_low_v $model_monitor_low  # monitor.sp, lo rises on a falling ramp"
         echo "monitor_high_v $model_monitor_high  # monitor.sp, hi rises on a rising ramp"
+        echo "monitor_low_release_v $model_monitor_low_release  # monitor.sp, lo falls on a rising ramp"
+        echo "monitor_high_release_v $model_monitor_high_release  # monitor.sp, hi falls on a falling ramp"
+        echo "monitor_filter_s $model_monitor_filter  # monitor.sp, input low-pass from its 3 dB frequency"
+        echo "lock_window_s $model_lock_window_s  # lock_window.sp, up pulse width that sets the window's flag"
     } > params_figures.txt
 }
 

@@ -159,6 +159,89 @@ end
 DECK
 }
 
+# Lock window: the detector's up pulse width at which the window's up flag sets.
+# The divider edge comes after the reference by an offset found by bisection
+# from 0.8 to 3.8 ns (seven runs, to 23 ps), and the width is that of the up
+# pulse at the cell, scaled to the middle of the last bracket. Prints
+# "lock_window_point OFFSET WIDTH" in seconds.
+model_lock_window_deck() {  # deck
+    cat > "$1" <<DECK
+* lock window threshold, $SIGNOFF_CORNER
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $stdcells
+
+vdd vdd 0 {vdd}
+
+* reference and divider with 50 ps edges into kit buffers; the divider's edge is altered
+vref_source ref_in 0 pwl(0 0 1.2n 0 1.25n {vdd} 3.2n {vdd} 3.25n 0)
+vdiv_source div_in 0 pwl(0 0 3.2n 0 3.25n {vdd} 5.2n {vdd} 5.25n 0)
+xref_buffer ref ref_in vdd 0 sg13g2_buf_2
+xdiv_buffer div div_in vdd 0 sg13g2_buf_2
+cw_ref ref 0 5f
+cw_div div 0 5f
+
+* hold clears the detector and the flags for the first 0.5 ns
+vhold_source hold_in 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+xhold_buffer hold hold_in vdd 0 sg13g2_buf_1
+
+* detector loaded by the pump's switch gates, window loaded by the logic's synchronisers
+xpfd ref div hold up upb dn dnb vdd 0 pfd
+xload_up vdd up vdd vdd sg13_lv_pmos w=64u ng=16 l=0.13u
+xload_upb vdd upb vdd vdd sg13_lv_pmos w=64u ng=16 l=0.13u
+xload_dn 0 dn 0 0 sg13_lv_nmos w=40u ng=16 l=0.13u
+xload_dnb 0 dnb 0 0 sg13_lv_nmos w=40u ng=16 l=0.13u
+cw_up up 0 10f
+cw_upb upb 0 10f
+cw_dn dn 0 10f
+cw_dnb dnb 0 10f
+xwindow up dn hold up_wide dn_wide vdd 0 lock_window
+vclock clock 0 0
+xsync_up up_q up_qn clock up_wide vdd vdd 0 sg13g2_dfrbp_1
+xsync_dn dn_q dn_qn clock dn_wide vdd vdd 0 sg13g2_dfrbp_1
+cw_up_wide up_wide 0 10f
+cw_dn_wide dn_wide 0 10f
+
+.options method=trap
+
+.control
+set num_threads=1
+let half = $SIGNOFF_VDD / 2
+set half_text = "\$&half"
+set low = 0.8e-9
+set high = 3.8e-9
+repeat 7
+  let offset = (\$low + \$high)/2
+  set offset_text = "\$&offset"
+  let late = 1.2e-9 + offset
+  let late_top = late + 50e-12
+  let late_fall = late + 2e-9
+  let late_end = late + 2.05e-9
+  alter @vdiv_source[pwl] = [ 0 0 \$&late 0 \$&late_top $SIGNOFF_VDD \$&late_fall $SIGNOFF_VDD \$&late_end 0 ]
+  tran 1p 7.1n 0 20p
+  let flag = -1
+  let width = -1
+  meas tran flag find v(up_wide) at=7n
+  meas tran width trig v(up) val=\$&half rise=1 targ v(up) val=\$&half fall=1
+  if flag lt -0.5 or width le 0
+    echo "error: no up pulse or flag at offset \$offset_text"
+  end
+  set width_text = "\$&width"
+  set width_offset = "\$offset_text"
+  if flag gt \$half_text
+    set high = "\$offset_text"
+  else
+    set low = "\$offset_text"
+  end
+end
+let threshold = (\$low + \$high)/2
+let window = \$width_text - \$width_offset + threshold
+echo "lock_window_point \$&threshold \$&window"
+.endc
+.end
+DECK
+}
+
 # Loop filter in lock (pre low) with the VCO's tuning input on vtune, by small
 # signal at the operating point. Prints "filter_out CODE F RE IM": the
 # admittance at vtune with the pump node held, one line a band quarter;
@@ -565,8 +648,11 @@ run_ngspice_paused() {  # deck log
 }
 
 # vtune monitor thresholds on slow ramps of vtune through the filter's R3 and
-# C3: up through the upper threshold, then down through the lower one. Prints
-# "monitor_point NAME V" for high_trip (hi rises) and low_trip (lo rises).
+# C3: up through the upper threshold and back, then down through the lower one
+# and back. Prints "monitor_point NAME V" for high_trip (hi rises), high_release
+# (hi falls), low_trip (lo rises) and low_release (lo falls), and "monitor_point
+# filter_s T", the time constant of the monitor's input low-pass from its 3 dB
+# frequency.
 model_monitor_deck() {  # deck
     cat > "$1" <<DECK
 * vtune monitor thresholds, $SIGNOFF_CORNER
@@ -584,7 +670,7 @@ xmonitor_sink ibias_monitor xbias.nbias 0 0 sg13_lv_nmos w=2u l=2u
 cw_ibias_monitor ibias_monitor 0 30f
 
 * 5 mV/us ramps, so the monitor's 100 ns input filter lags by about 0.5 mV
-vramp ramp 0 pwl(0 0.78 1u 0.78 25u 0.90 26u 0.42 27u 0.42 51u 0.30)
+vramp ramp 0 pwl(0 0.78 1u 0.78 25u 0.90 49u 0.78 50u 0.42 51u 0.42 75u 0.30 99u 0.42)
 xr3 ramp vtune 0 rppd w=1u l=134.2u
 xc3 vtune 0 cap_cmim w=13u l=13u
 cw_vtune vtune 0 10f
@@ -600,17 +686,36 @@ cw_lo lo 0 10f
 
 .control
 set num_threads=1
-tran 10n 51u 0 20n
+tran 10n 99u 0 20n
 let half = $SIGNOFF_VDD / 2
 let high_trip = -1
+let high_release = -1
 let low_trip = -1
+let low_release = -1
 meas tran high_trip find v(vtune) when v(hi)=\$&half rise=1
+meas tran high_release find v(vtune) when v(hi)=\$&half fall=1
 meas tran low_trip find v(vtune) when v(lo)=\$&half rise=1
-if high_trip gt 0 and low_trip gt 0
+meas tran low_release find v(vtune) when v(lo)=\$&half fall=1
+if high_trip gt 0 and high_release gt 0 and low_trip gt 0 and low_release gt 0
   echo "monitor_point high_trip \$&high_trip"
+  echo "monitor_point high_release \$&high_release"
   echo "monitor_point low_trip \$&low_trip"
+  echo "monitor_point low_release \$&low_release"
 else
-  echo "error: a monitor output did not rise"
+  echo "error: a monitor output did not rise and fall"
+end
+
+* input low-pass, from vtune to the comparators' input at the ramp's start
+alter @vramp[acmag] = 1
+ac dec 40 100k 1g
+let through = abs(v(xmonitor.vtf) / v(vtune))
+let corner = -1
+meas ac corner when through=0.70711 fall=1
+if corner gt 0
+  let filter_s = 1 / (2 * pi * corner)
+  echo "monitor_point filter_s \$&filter_s"
+else
+  echo "error: no 3 dB point of the monitor's input filter"
 end
 .endc
 .end

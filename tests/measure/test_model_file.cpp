@@ -98,7 +98,11 @@ const char* figures_text =
     "precharge_ohm 72.6\n"
     "# thresholds not measured\n"
     "monitor_low_v 0.35\n"
-    "monitor_high_v 0.85\n";
+    "monitor_high_v 0.85\n"
+    "monitor_low_release_v 0.366\n"
+    "monitor_high_release_v 0.836\n"
+    "monitor_filter_s 1.02e-7\n"
+    "lock_window_s 2.31e-9  # lock_window.sp\n";
 
 const char* pump_text =
     "0.15 7.149e-4 7.193e-4\n"
@@ -148,7 +152,7 @@ std::vector<std::string> lines_of(const std::string& text) {
 void test_params_file() {
     auto text = written(make_params(figures_text, pump_text, tuning_text(64, contract_voltages)));
     auto lines = lines_of(text);
-    check(lines.size() == 2 + 19 + 2 * 4 + 1 + 64, "line count: header, items, comment, curves, table");
+    check(lines.size() == 2 + 23 + 2 * 4 + 1 + 64, "line count: header, items, comment, curves, table");
     check(lines[0] == "corner typical", "corner line first");
     check(lines[1] == "source tools/bench_model at test", "source line second");
     check(lines[2] == "fref_hz 1.5e+08", "reference frequency");
@@ -156,6 +160,9 @@ void test_params_file() {
     check(lines[5] == "icp_a 0.0008  # design", "note after the value");
     check(text.find("# thresholds not measured\nmonitor_low_v 0.35\n") != std::string::npos,
           "comment line above its item");
+    check(text.find("\nmonitor_high_v 0.85\nmonitor_low_release_v 0.366\nmonitor_high_release_v 0.836\n"
+                    "monitor_filter_s 1.02e-07\nlock_window_s 2.31e-09  # lock_window.sp\ncurve pump_up") != std::string::npos,
+          "release thresholds and the lock window after the trips, before the curves");
     check(text.find("curve pump_up 3\n0.15 7.149000e-04\n0.60 8.053000e-04\n1.05 8.198000e-04\n") !=
               std::string::npos,
           "up curve, up column");
@@ -213,6 +220,31 @@ void test_params_refusals() {
            "monitor thresholds swapped");
     throws([&] { make_params(std::string(figures_text) + "# stray\n", pump_text, tuning); },
            "comment that belongs to no item");
+    throws([&] { written(make_params(without(figures_text, "monitor_high_release_v 0.836\n"), pump_text, tuning)); },
+           "missing upper release threshold");
+    throws([&] { written(make_params(without(figures_text, "lock_window_s 2.31e-9  # lock_window.sp\n"), pump_text,
+                                     tuning)); },
+           "missing lock window");
+    throws([&] { written(make_params(without(figures_text, "monitor_filter_s 1.02e-7\n"), pump_text, tuning)); },
+           "missing monitor filter");
+    throws([&] { written(make_params(replaced(figures_text, "monitor_high_release_v 0.836", "monitor_high_release_v 0.864"),
+                                     pump_text, tuning)); },
+           "upper release above its trip");
+    throws([&] { written(make_params(replaced(figures_text, "monitor_low_release_v 0.366", "monitor_low_release_v 0.334"),
+                                     pump_text, tuning)); },
+           "lower release below its trip");
+    // release thresholds given in each other's place
+    throws([&] {
+        written(make_params(replaced(replaced(figures_text, "monitor_low_release_v 0.366", "monitor_low_release_v 0.836"),
+                                     "monitor_high_release_v 0.836", "monitor_high_release_v 0.366"),
+                            pump_text, tuning));
+    }, "release thresholds swapped");
+    throws([&] { written(make_params(replaced(figures_text, "lock_window_s 2.31e-9", "lock_window_s 2.31e-10"),
+                                     pump_text, tuning)); },
+           "lock window below the reset delay (a factor of ten lost)");
+    throws([&] { written(make_params(replaced(figures_text, "lock_window_s 2.31e-9", "lock_window_s -2.31e-9"),
+                                     pump_text, tuning)); },
+           "negative lock window");
 
     throws([&] { make_params(figures_text, replaced(pump_text, "7.193e-4", "-7.193e-4"), tuning); },
            "down current of the wrong sign");
@@ -240,7 +272,7 @@ void test_band_tuning() {
     params.one_band = true;
     auto text = written(params);
     auto lines = lines_of(text);
-    check(lines.size() == 2 + 19 + 2 * 4 + 3, "one-band file: header, items, curves, comment, table header and line");
+    check(lines.size() == 2 + 23 + 2 * 4 + 3, "one-band file: header, items, curves, comment, table header and line");
     check(text.find("# one band, for the phase step alone\ntuning_band 7 " + fit_voltages + "\n26 7.371000000e+09 ") !=
               std::string::npos,
           "one-band header and its line, first frequency");

@@ -56,6 +56,8 @@ const KeyRule key_rules[] = {
     {"c2_f", false},            {"r3_ohm", false},       {"c3_f", false},          {"reset_delay_s", false},
     {"divider_delay_s", false}, {"vco_start_s", false},  {"vpre_v", false},        {"precharge_ohm", false},
     {"monitor_low_v", false},   {"monitor_high_v", false},
+    {"monitor_low_release_v", false}, {"monitor_high_release_v", false}, {"monitor_filter_s", false},
+    {"lock_window_s", false},
 };
 
 const double tuning_voltages[] = {0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80, 0.90};
@@ -249,6 +251,12 @@ void write_model_params(std::ostream& out, const ModelParams& params) {
     }
     if (given.at("monitor_low_v")->value >= given.at("monitor_high_v")->value)
         throw MeasureError("monitor thresholds out of order");
+    if (given.at("monitor_low_release_v")->value < given.at("monitor_low_v")->value ||
+        given.at("monitor_high_release_v")->value > given.at("monitor_high_v")->value ||
+        given.at("monitor_high_release_v")->value <= given.at("monitor_low_release_v")->value)
+        throw MeasureError("monitor release thresholds not between the trips");
+    if (given.at("lock_window_s")->value <= given.at("reset_delay_s")->value)
+        throw MeasureError("lock window no wider than the detector's reset");
     check_curve(params.pump.up, "pump_up");
     check_curve(params.pump.down, "pump_down");
     if (params.one_band) check_band_tuning(params.tuning);
