@@ -11,7 +11,7 @@
 xhold_n hold_n hold vdd vss sg13g2_inv_1 ; drives the two reset pins
 
 * up chain
-* Seven of the longest kit delay cells set the threshold at 1.35 ns of up-down
+* Seven of the longest kit delay cells set the threshold at 1.33 ns of up-down
 * difference at fast, above the largest in lock (1.18 ns), and at 2.64 ns at slow,
 * below half a reference period. Six gave 1.09 ns at fast.
 xup1 up1 up vdd vss sg13g2_dlygate4sd3_1 ; light load on the detector output

@@ -43,11 +43,12 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Loop locks (`locked`) | = 1 | 1 (+0.57 ppm; ten cycles: 10 of 10 moduli, correction of the right sign) | 1 (-1.68 ppm) | 1 (-0.07 ppm) | `runs/loop/CORNER` (settling run at each corner, the ten transistor cycles at typical) |
 | Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 3.3 | 4.7 | 8.7 | `runs/loop/CORNER` |
 | Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.1 mW | | | `runs/loop/typical` |
-| Logic bench failures | 0 | 2 of 18: `hot_relock` (at typical the heated loop's vtune stays inside the monitor window, so the band is not stepped) and `hot_relock_slow` (slow at -40 °C not recorded) | | | `tools/bench_logic` on `tests/cases/`; pending |
+| Logic bench failures | 0 | no figure: the recorded parameter files lack the monitor's release thresholds and filter and the lock window, which the model now reads. On copies with those four values from hand runs of the model bench's decks, 2 of 38: `hot_relock` (at typical the heated loop's vtune stays inside the monitor window, so the band is not stepped) and `hot_relock_slow` (slow at -40 °C not recorded) | | | `tools/bench_logic` on `tests/cases/`; pending |
 | Unknown logic outputs after reset | 0 | 0 | | | `tools/bench_logic` |
 | Counter count error, 8 gates | 0 | 0 | 0 | 0 | `runs/counter/CORNER` (transistors) |
 | Counter over 8 reference cycles with VCO, divide-by-2 and MMD at 16, less 128 N (own row) | ±1 count | +0.063 | +0.061 | +0.751 | `runs/tb_counter_rate/CORNER`, with the bias generator held at its own operating point (failure note on the counter rate bench) |
 | Monitor thresholds, rising and falling (own rows) | 0.83 to 0.87 and 0.33 to 0.37 V | 0.858 and 0.342 | 0.851 and 0.341 | 0.863 and 0.344 | `runs/monitor/CORNER` (transistors) |
+| Lock window, smallest and largest phase difference that sets a flag (own rows) | ≥ 1.25 ns and ≤ 3 ns | 1.80 and 1.84 | 2.59 and 2.64 | 1.33 and 1.35 | `runs/tb_lock_window/CORNER` (transistors) |
 | Whole transistor loop, 1.5 µs from the preset (`make loop-whole`) | lock rule | stopped before its end, no figure | | | `runs/loop-whole/typical` |
 
 The slow and fast columns of the `vco` rows come from the eleven-voltage records with 2 ns of settling, the typical column from the present bench (eight voltages, 0.6 ns), so the local gains at typical carry up to 8 % of settling error. The model rows come from runs with the rescaled loop filter (failure note "Loop bandwidth below 1.0 MHz at the low bands"). The model bench's divider deck holds its latch states and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C or at slow and -40 °C (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA, without which it stopped at slow and fast (failure note "Transistor loop operating point under KLU"). Its transistor decks hold the latch states of the divide-by-2 and the first MMD cell and the output stages of the three TSPC cells through the operating point, without which the probe found none at fast once the filter was rescaled (failure note "Transistor loop operating point at the fast corner"). The pending list says which rows fail where.
@@ -122,7 +123,7 @@ The phase error is read on the core clock rather than on the divider output, bec
 
 ## The model bench
 
-The `model` bench (`tools/bench_model`, decks in `tools/model_measure.sh`, their figures in `tools/model_blocks.sh`) measures at its corner what the model needs and writes one parameter file: the tuning table of all 64 codes at 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V (0.6 ns of settling a point as on the `vco` bench, so local gains within about 8 %, one ngspice process), the pump's up and down currents against the pump node from 0.15 to 1.05 V with its offset, the delivered charge per picosecond under the modulator pattern at 0.6 V, the filter's values, the detector's reset delay, the divider delay, the monitor's thresholds and the start-up time of the bias generator and the VCO from zero supply (code 0, the supply ramping in 1 µs with `en`). It then runs the model on that file. The model gives the bandwidth and phase margin of every band at the local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V (each a slope over ±50 mV, so between two measured points), the cold start with the real sequencer and search at N = 25.334, 25.9 and 26.6, the fractional spur near an integer ratio and the modulator's share of the jitter. `model/README.md` describes the model and its figures.
+The `model` bench (`tools/bench_model`, decks in `tools/model_measure.sh`, their figures in `tools/model_blocks.sh`) measures at its corner what the model needs and writes one parameter file: the tuning table of all 64 codes at 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V (0.6 ns of settling a point as on the `vco` bench, so local gains within about 8 %, one ngspice process), the pump's up and down currents against the pump node from 0.15 to 1.05 V with its offset, the delivered charge per picosecond under the modulator pattern at 0.6 V, the filter's values, the detector's reset delay, the divider delay, the monitor's trip and release thresholds and the time constant of its input filter, the lock window's threshold and the start-up time of the bias generator and the VCO from zero supply (code 0, the supply ramping in 1 µs with `en`). It then runs the model on that file. The model gives the bandwidth and phase margin of every band at the local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V (each a slope over ±50 mV, so between two measured points), the cold start with the real sequencer and search at N = 25.334, 25.9 and 26.6, the fractional spur near an integer ratio and the modulator's share of the jitter. `model/README.md` describes the model and its figures.
 
 The start-up run is the bench's longest after the sweep, because once the tank runs its steps stay near 6 ps for more than a microsecond, so it has a lane of its own beside the sweep. An attempt to split it into a bias run and a tank run is described in the failure note "VCO start-up split into a bias run and a tank run".
 

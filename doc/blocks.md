@@ -22,6 +22,7 @@ Port order is part of the interface. Ports are listed as they appear on the `.su
 | `bias_gen` | `en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp vhalf vfix vpre vdd vss` | |
 | `fast_counter` | `clk en q5 q4 q3 q2 q1 q0 carry vdd vss` | `clk` is `ftap`, `en` and the outputs are logic levels, every output through a kit `buf_1` |
 | `vtune_monitor` | `vtune hi lo ibias vdd vss` | `ibias` is the gate of a PMOS master, the bias generator sinks 10 uA of V_BG/R from it |
+| `lock_window` | `up dn hold up_wide dn_wide vdd vss` | kit cells only; `up`, `dn` and `hold` as at the detector, the flags to the logic |
 
 | Level | Ports |
 |---|---|
@@ -57,6 +58,28 @@ The monitor compares vtune with two thresholds, each a copy of the 10 uA bias cu
 | `lo` | falls through 0.341 to 0.344 V | rises through 0.357 to 0.360 V |
 
 The ranges are those of `tb_monitor` at the three corners. Run by hand at the four crossings, `hi` rose at 0.847 to 0.864 V and fell at 0.836 to 0.849 V, and `lo` rose at 0.339 to 0.345 V and fell at 0.356 to 0.361 V. The thresholds move with the current, so the bias generator's output must sink 10 uA within about 1% of V_BG/R with its pin at 0.43 to 0.58 V. A plain 2 um by 2 um sink unit with its own diode is not enough: it sinks 1.3% less at slow and 3.1% more at fast, which moves the upper threshold to 0.889 V at fast. The monitor takes about 60 uA at typical from its own supply.
+
+## Lock window
+
+The lock window tells the logic whether the detector's last up and down pulses differed by more than a fixed time, without using the logic's clock. Each output of the detector runs through seven `sg13g2_dlygate4sd3_1` cells into the clock of an `sg13g2_dfrbp_1` whose D is the same output, so the flop holds whether the pulse was still high at the end of the chain. Both pulses of a cycle last at least the detector's reset delay, so the flag of the leading side is set when its pulse is longer than the other by more than the chain's delay less that reset delay. Every pulse clocks its flop again, and a pulse that never ends leaves its flag set. `hold` clears both flops through a kit inverter.
+
+| Port | Use |
+|---|---|
+| `up`, `dn` | the detector's outputs, each also driving the pump's switches |
+| `hold` | the detector's hold (`pre` through its kit buffer), clears both flags |
+| `up_wide`, `dn_wide` | high when the last up (down) pulse outlasted the chain, changing 2 to 4 ns after that pulse starts, asynchronous to every clock |
+
+`tb_lock_window` drives the detector through kit buffers, with the pump's switch gates as its load and the logic's synchroniser flops on the flags, and finds by bisection the phase difference at the detector's inputs at which each flag sets.
+
+| Corner | Up leads | Down leads | Detector reset |
+|---|---|---|---|
+| typical | 1.84 ns | 1.80 ns | 0.54 ns |
+| slow | 2.64 ns | 2.59 ns | 0.77 ns |
+| fast | 1.35 ns | 1.33 ns | 0.39 ns |
+
+These are the thresholds of the schematic, from `runs/tb_lock_window/CORNER`, each to within 12 ps. In lock the pulses differ by at most 1.07 ns at slow and 1.18 ns at fast, and half a reference period is 3.33 ns, so the rows ask for at least 1.25 ns and at most 3 ns. With six delay cells the threshold at fast was 1.09 ns (failure note "Lock window of six delay cells at fast"). The same bench checks that a difference of 1.18 ns either way leaves both flags low and clears a flag set before, that 4 ns sets the late side's flag, and that `hold` clears it. The model bench measures the up pulse's width at which the flag sets (`lock_window_s`), with the same bisection.
+
+The cell is not yet in `sawquell_analog`. It needs `up` and `dn` from the detector, `hold` from `pre_i`, the supplies, and two new outputs of the level, `up_wide` and `dn_wide`, for the logic.
 
 ## Conventions
 

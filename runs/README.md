@@ -10,6 +10,7 @@ Each folder holds the figures of one bench run at one corner, with the date and 
 | `model/CORNER` | `make record-model CORNER=CORNER` |
 | `model/bw_scan.md` | `make bw-scan`, the model on the three recorded parameter files over a range of pump-current scales |
 | `tb_pump/CORNER` | `make record-block BENCH=tb_pump CORNER=CORNER` |
+| `tb_lock_window/CORNER` | `make record-block BENCH=tb_lock_window CORNER=CORNER` |
 | `tb_counter_rate/CORNER` | `make record-block BENCH=tb_counter_rate CORNER=CORNER` (the three kept were run as `signoff sim signoff/sawquell.toml tb_counter_rate --corner CORNER` and recorded with `tools/record`) |
 | `model/typical_cold`, `model/typical_hot` | `make record-model CORNER=typical TEMP=cold` (or `hot`), typical process and supply at -40 or 125 °C |
 | `crossings/CROSSING/BENCH` | `make crossings` (or `CROSSINGS=... BLOCK_BENCHES=...` for some of them), every block bench at the crossings of `benches/crossings/crossings.toml` |
