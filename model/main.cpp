@@ -18,7 +18,7 @@ const char* usage =
     "usage:\n"
     "  sawquell_model figures --params FILE\n"
     "  sawquell_model loop --params FILE\n"
-    "  sawquell_model cold --params FILE --ratio N [--run-us 60]\n"
+    "  sawquell_model cold --params FILE --ratio N [--run-us 60] [--clock-delay-ps PS]\n"
     "  sawquell_model step --params FILE --ratio N --band CODE [--vtune V [--integrating V]]\n"
     "                      --phase-ps PS --cycles C --out FILE\n"
     "  sawquell_model bench --typical FILE --slow FILE --fast FILE --hot FILE --cold FILE --slow-cold FILE\n";
@@ -142,6 +142,7 @@ int run_cold(const ModelParams& params, const std::map<std::string, std::string>
     double ratio = number(require(opts, "ratio"));
     double run_us = opts.count("run-us") ? number(opts.at("run-us")) : 60;
     Session session(params);
+    if (opts.count("clock-delay-ps")) session.loop().set_clock_delay(number(opts.at("clock-delay-ps")) * 1e-12);
     ColdStart start = cold_start(session, inward_word(ratio), run_us * 1e-6);
     std::printf("# model: cold start at N = %g\n", ratio);
     print("settled", start.settling.settled);

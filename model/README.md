@@ -115,7 +115,7 @@ The `loop` bench runs this on a parameter file whose tuning is the one band that
 | `make model` | Verilates the logic into `build/verilated` and builds `build/bin/sawquell_model` |
 | `make test` | the model's tests (`tests/model`) with the rest of the project's |
 | `sawquell_model loop --params FILE` | the linear figures only |
-| `sawquell_model cold --params FILE --ratio N` | one cold start with its band, search voltage and status word |
+| `sawquell_model cold --params FILE --ratio N` | one cold start with its band, search voltage and status word; `--clock-delay-ps` delays every logic clock edge |
 
 The tests check the filter's step response against its closed form, the linear loop against the textbook's second-order crossover and margin, the worst band picked from an unequal pair in both orders, garbled and incomplete parameter files, a small phase step against the linear loop's response (within 1% of the peak, where twice the pump gain is 8% off), and the same step on a one-band file against the whole table. They also check the lock window's flags on pulses 50 ps narrower and wider than `lock_window_s`, the clock delay, the counter hooks, the dead pump's charge, the monitor's hysteresis and its low-pass on a sawtooth.
 
