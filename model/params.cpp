@@ -240,6 +240,10 @@ ModelParams read_params(std::istream& in) {
         {"precharge_ohm", &params.precharge_ohm},
         {"monitor_low_v", &params.monitor_low_v},
         {"monitor_high_v", &params.monitor_high_v},
+        {"monitor_low_release_v", &params.monitor_low_release_v},
+        {"monitor_high_release_v", &params.monitor_high_release_v},
+        {"monitor_filter_s", &params.monitor_filter_s},
+        {"lock_window_s", &params.lock_window_s},
     };
     std::set<std::string> seen;
     Reader reader(in);
@@ -296,6 +300,8 @@ ModelParams read_params(std::istream& in) {
         {"r3_ohm", params.r3_ohm},         {"c3_f", params.c3_f},
         {"reset_delay_s", params.reset_delay_s}, {"vpre_v", params.vpre_v},
         {"precharge_ohm", params.precharge_ohm}, {"monitor_low_v", params.monitor_low_v},
+        {"monitor_filter_s", params.monitor_filter_s},
+        {"lock_window_s", params.lock_window_s},
     };
     for (const auto& entry : positive)
         if (entry.second <= 0) throw ModelError(entry.first + " must be positive");
@@ -309,6 +315,13 @@ ModelParams read_params(std::istream& in) {
         if (std::fabs(params.charge_gain.x[i] - charge_at[i]) > 1e-3)
             throw ModelError("the charge gain's points must be at monitor_low_v, 0.6 V and monitor_high_v, "
                              "point " + std::to_string(i + 1) + " is at " + std::to_string(params.charge_gain.x[i]) + " V");
+
+    // Each output falls back on the window's side of its trip
+    if (params.monitor_low_release_v < params.monitor_low_v || params.monitor_high_release_v > params.monitor_high_v ||
+        params.monitor_high_release_v <= params.monitor_low_release_v)
+        throw ModelError("the monitor's release thresholds must lie between its trips");
+    if (params.lock_window_s <= params.reset_delay_s)
+        throw ModelError("lock_window_s must exceed the detector's reset delay");
     return params;
 }
 
