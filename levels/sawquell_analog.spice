@@ -1,6 +1,6 @@
 * Sawquell analog top level
 .subckt sawquell_analog ref en pre b5 b4 b3 b2 b1 b0 p3 p2 p1 p0 count_en fdiv q5 q4 q3 q2 q1 q0 carry mon_hi mon_lo
-+ clkp clkn vtune vdd vss
++ up_wide dn_wide clkp clkn vtune vdd vss
 
 * inputs from the logic and the reference, each through a kit buffer
 xref_buffer ref_i ref vdd vss sg13g2_buf_2
@@ -38,6 +38,7 @@ xmonitor vtune mon_hi mon_lo ibias_mon vdd vss vtune_monitor
 xpfd ref_i fdiv_i pre_i up upb dn dnb vdd vss pfd
 xpump up upb dn dnb pump_out ibias_cp vdd vss charge_pump
 xfilter pump_out vtune vpre pre_i vss loop_filter
+xwindow up dn pre_i up_wide dn_wide vdd vss lock_window
 
 * wire loads: bias lines run about 300 um across the macro, the core clock
 * pair about 100 um to the buffer and the MMD, detector nets about 50 um

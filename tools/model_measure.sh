@@ -349,13 +349,13 @@ vp1 p1 0 {vdd}
 vp0 p0 0 0
 
 vcount count_en 0 0
-xdut ref en pre b5 b4 b3 b2 b1 b0 p3 p2 p1 p0 count_en fdiv q5 q4 q3 q2 q1 q0 carry mon_hi mon_lo clkp clkn vtune vdd 0
-+ sawquell_analog
+xdut ref en pre b5 b4 b3 b2 b1 b0 p3 p2 p1 p0 count_en fdiv q5 q4 q3 q2 q1 q0 carry mon_hi mon_lo up_wide dn_wide clkp clkn
++ vtune vdd 0 sawquell_analog
 xfdiv_load fdiv_load fdiv vdd 0 sg13g2_buf_1
 cl_clkp clkp 0 200f
 cl_clkn clkn 0 200f
-* counter and monitor outputs into the logic's input cells
-$(for out in q5 q4 q3 q2 q1 q0 carry mon_hi mon_lo; do echo "xload_$out load_$out $out vdd 0 sg13g2_buf_1"; done)
+* counter, monitor and lock window outputs into the logic's input cells
+$(for out in q5 q4 q3 q2 q1 q0 carry mon_hi mon_lo up_wide dn_wide; do echo "xload_$out load_$out $out vdd 0 sg13g2_buf_1"; done)
 
 .ic v(vtune)=0.6 v(xdut.xfilter.c1top)=0.6 v(xdut.pump_out)=0.6
 * Latch states for the divide-by-2 and the first MMD cell, held through the
