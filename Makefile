@@ -67,6 +67,7 @@ test: $(MEASURE_TESTS) $(MODEL_TESTS) build/bin/sawquell_model
 	tests/crossings/test_record_crossing.sh
 	tests/tools/test_start_settle.sh
 	tests/tools/test_deck_helpers.sh
+	tests/tools/test_pump_helpers.sh
 	$(MAKE) --no-print-directory logic-test
 	$(MAKE) --no-print-directory mash-test
 

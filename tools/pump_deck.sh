@@ -1,4 +1,4 @@
-# Sourced: pump_charge VTUNE writes and runs a deck of the detector, pump and filter under a modulator phase pattern and prints the delivered charge per picosecond (charge_gain_ma, charge_gain_ratio), the node's extremes and the ripple figures; pump_filter_values prints the corner's R1, C1 and C2.
+# Sourced: pump_charge VTUNE writes and runs a deck of the detector, pump and filter under a modulator phase pattern and prints the delivered charge per picosecond (charge_gain_ma, charge_gain_ratio), the node's extremes and the ripple figures; pump_spur VTUNE prints the ripple figures under a steady lag; pump_filter_values prints the corner's R1, C1 and C2.
 #
 # Needs $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_CORNER and $SIGNOFF_VDD, and
 # works in the current folder. $root is the project's root and $measure the
@@ -22,17 +22,40 @@ pump_fref=150e6
 pump_kvco=100e6           # the K_VCO ceiling, at the VCO
 pump_icp_r1=7.72          # 0.8 mA times 9.65 kOhm, held across the resistor corners
 
-# Divider lag behind the reference; each point starts from this guess and
-# corrects it by short runs at a constant lag until the cycle charge balances
-# within pump_balance_ps. The pattern then runs at the balanced lag less and
-# more pump_step_ps, and the gain is taken between the two runs. The cascoded
-# pump balances near 0.55 to 0.6 ns at every corner, and from a guess 0.2 ns
-# away three rounds were not enough at slow and 0.85 V.
+# Divider lag behind the reference. Each point starts from its corner's
+# balanced lag (pump_start_lag) and corrects it by short runs at a constant lag
+# until the cycle charge balances within pump_balance_ps, which from there
+# takes one round. The further rounds are for the mismatch samples, other
+# temperatures and corners without a table, which start from pump_lag_ps; from
+# a guess 0.2 ns away three rounds were not enough at slow and 0.85 V. The
+# pattern then runs at the balanced lag less and more pump_step_ps, and the
+# gain is taken between the two runs.
 pump_lag_ps=${pump_lag_ps:-600}
 pump_balance_cycles=6
 pump_balance_rounds=3
 pump_balance_ps=25
 pump_step_ps=20
+
+# Balanced lags in ps at vtune 0.35, 0.40, 0.80 and 0.85 V with the present
+# loop filter (lag_ps of the records named). Between these points the start is
+# interpolated, and outside them held.
+pump_lag_volts="0.35 0.40 0.80 0.85"
+pump_start_lag() {  # vtune
+    local lags
+    [[ $1 =~ ^[0-9]*\.?[0-9]+$ ]] || { echo "pump_start_lag: '$1' is no tuning voltage" >&2; return 1; }
+    case $SIGNOFF_CORNER in
+        typical) lags="604.2 604.0 609.7 609.7" ;;  # runs/pump/typical
+        slow) lags="557.8 555.7 564.2 570.5" ;;  # runs/pump/slow
+        fast) lags="679.1 679.8 682.6 682.4" ;;  # runs/pump/fast
+        *) echo "$pump_lag_ps"; return ;;
+    esac
+    awk -v v="$1" -v volts="$pump_lag_volts" -v lags="$lags" 'BEGIN {
+        n = split(volts, x); split(lags, y)
+        if (v + 0 <= x[1] + 0) { print y[1]; exit }
+        for (k = 2; k <= n; k++)
+            if (v + 0 <= x[k] + 0) { printf "%.1f\n", y[k - 1] + (y[k] - y[k - 1]) * (v - x[k - 1]) / (x[k] - x[k - 1]); exit }
+        print y[n] }'
+}
 
 pump_value() { awk -v name="$1" '$1 == name { print $3 }' "$2"; }
 
@@ -215,7 +238,8 @@ pump_balance() {  # vtune name
     period=$(awk -v f=$pump_fref 'BEGIN { printf "%.6e", 1 / f }')
     half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
     design=$(awk -v p=$pump_icp_r1 -v r="$filter_r1" 'BEGIN { printf "%.6e", p / r }')
-    lag=$pump_lag_ps
+    lag=$(pump_start_lag "$vtune") || return 1
+    echo "lag_start_ps = $lag"
     awk -v n=$pump_balance_cycles 'BEGIN { for (k = 0; k < n; k++) print 0 }' > "${name}_constant.txt"
     for round in $(seq 1 $pump_balance_rounds); do
         pump_deck "${name}_balance.sp" "$vtune" "$lag" "${name}_constant.txt"
@@ -228,24 +252,47 @@ pump_balance() {  # vtune name
     done
     awk -v c="$correction" -v b=$pump_balance_ps 'BEGIN { exit !(c < b && c > -b) }' ||
         { echo "pump_balance: the lag at $vtune V did not settle in $pump_balance_rounds rounds" >&2; return 1; }
+    echo "balance_rounds = $round"
     echo "lag_ps = $lag"
 }
 
-# Reference spur alone: the pattern at the balanced lag, for mismatch samples
+# Shift of the pump node across R1 that a lasting lag of sign times
+# pump_step_ps leaves in steady state, with design from pump_balance
+pump_node_shift() {  # sign
+    awk -v s="$1" -v g="$design" -v r="$filter_r1" -v d=$pump_step_ps -v p="$period" \
+        'BEGIN { printf "%.4f", s * g * d * 1e-12 * r / p }'
+}
+
+# Reference spur alone, for the mismatch samples: a steady lag in place of the
+# modulator's pattern. The line at the reference frequency is the pulse that
+# repeats every cycle, the offset charge with the pump's mismatch, and a few
+# cycles of a steady lag give it in about a third of the pattern run's time.
+# A steady run at the balance would read low, for two reasons. The pump gives
+# less charge on long pulses, so under the pattern the mean charge at that lag
+# is negative and the loop locks 16 to 19 ps later (the two gain runs' mean
+# charge crosses zero there at typical), and the line grows with the lag. So
+# the steady run sits pump_step_ps above the balance, where the nominal spur is
+# taken as well. Equal pulses add in phase, and at the same lag the steady line
+# came out 0.4 to 0.5 dB above the pattern's (runs/pump/ab-cuts).
+pump_steady_warm=2
+pump_steady_cycles=9    # measured; the first edge's cycle starts before the run
 pump_spur() {  # vtune [name]
     local vtune=$1 name=${2:-pump_$1} period half design lag
     pump_balance "$vtune" "$name" || return 1
-    pump_pattern "${name}_pattern.txt"
-    pump_deck "${name}_spur.sp" "$vtune" "$lag" "${name}_pattern.txt"
+    awk -v n=$((1 + pump_steady_warm + pump_steady_cycles)) 'BEGIN { for (k = 0; k < n; k++) print 0 }' \
+        > "${name}_steady.txt"
+    pump_deck "${name}_spur.sp" "$vtune" "$(awk -v l="$lag" -v d=$pump_step_ps 'BEGIN { print l + d }')" \
+        "${name}_steady.txt" "$(pump_node_shift 1)"
     run_ngspice "${name}_spur.sp" "${name}_spur.log"
-    pump_figures "${name}_spur.txt"
+    pump_figures "${name}_spur.txt" $pump_steady_warm steady
 }
 
-# Figures of one pattern run, with half, period from pump_balance
-pump_figures() {  # waves
+# Figures of one run, with half and period from pump_balance
+pump_figures() {  # waves [skip pattern]
     "$measure" pump "$1" --ref "v(ref_i):$half" --div "v(div_i):$half" --up "v(up):$half" \
         --dn "v(dn):$half" --current current --node "v(pump_out)" --vtune "v(vtune)" \
-        --integrating "v(xfilter.c1top)" --period "$period" --skip $pump_warm --kvco $pump_kvco
+        --integrating "v(xfilter.c1top)" --period "$period" --skip "${2:-$pump_warm}" --kvco $pump_kvco \
+        --pattern "${3:-modulator}"
 }
 
 # Runs the deck at one vtune and prints its figures, the gain taken between
@@ -260,8 +307,7 @@ pump_charge() {  # vtune [name]
     local side sign node_shift
     for side in low high; do
         sign=$([ $side = low ] && echo -1 || echo 1)
-        node_shift=$(awk -v s=$sign -v g="$design" -v r="$filter_r1" -v d=$pump_step_ps -v p="$period" \
-            'BEGIN { printf "%.4f", s * g * d * 1e-12 * r / p }')
+        node_shift=$(pump_node_shift $sign)
         pump_deck "${name}_$side.sp" "$vtune" "$(awk -v l="$lag" -v s=$sign -v d=$pump_step_ps 'BEGIN { print l + s * d }')" \
             "${name}_pattern.txt" "$node_shift"
         run_ngspice "${name}_$side.sp" "${name}_$side.log"

@@ -140,6 +140,17 @@ void test_pump_gain() {
     check(charges[1] > charges[0] && charges[2] < charges[0], "longer lag, more charge");
     throws([&] { cycle_charges(run.time, run.current, run.reference, 0); }, "no period");
 
+    // A steady lag: the same pulse every cycle, no widths to fit
+    auto steady = ideal_pump(0.8e-3, 0.9e-3, 80e-6, std::vector<double>(10, 600e-12));
+    auto steady_cycles = cycles_of(steady);
+    near(edge_spread(steady_cycles), 0, 0.5e-12, "a steady lag does not spread");
+    near(edge_spread(cycles), 800e-12, 0.5e-12, "the pattern's lags spread from 300 to 1100 ps");
+    auto held = pump_figures(steady_cycles, false);
+    near(held.charge_mean, 0.8e-3 * 1100e-12 - 0.9e-3 * 500e-12 - 80e-6 / 150e6, 2e-15, "steady cycle charge");
+    near(held.width_mean, 600e-12, 0.5e-12, "steady width difference");
+    check(std::isnan(held.gain) && std::isnan(held.residual), "no gain from a steady run");
+    near(pump_figures(cycles, false).charge_mean, figures.charge_mean, 1e-21, "the mean does not need the fit");
+
     // Garbled runs fail
     auto missing = run;
     missing.up_rising.erase(missing.up_rising.begin() + 4);
@@ -148,6 +159,8 @@ void test_pump_gain() {
     extra.divider.insert(extra.divider.begin() + 2, extra.divider[2] + 1e-9);
     throws([&] { cycles_of(extra); }, "a cycle with two divider edges");
     throws([&] { pump_figures({}); }, "no cycles");
+    throws([&] { pump_figures({}, false); }, "no cycles, steady");
+    throws([&] { edge_spread({}); }, "no cycles to spread");
     throws([] { fit_line({1, 1, 1}, {1, 2, 3}); }, "a line through one x");
 }
 

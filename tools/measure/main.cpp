@@ -35,7 +35,7 @@ const char* usage =
     "  sqmeasure correction WAVE --ref COL:LEVEL --div COL:LEVEL --node COL --offset S --icp A --r1 OHM --c1 F --c2 F\n"
     "  sqmeasure pattern --fraction F --cycles N --seed S --period S\n"
     "  sqmeasure pump WAVE --ref COL:LEVEL --div COL:LEVEL --up COL:LEVEL --dn COL:LEVEL --current COL --node COL\n"
-    "                 --vtune COL --integrating COL --period S --skip N --kvco HZ_PER_V\n"
+    "                 --vtune COL --integrating COL --period S --skip N --kvco HZ_PER_V [--pattern steady]\n"
     "  sqmeasure balance WAVE --ref COL:LEVEL --current COL --period S --skip N --gain A\n"
     "  sqmeasure gain LOW_FIGURES HIGH_FIGURES --design A\n"
     "  sqmeasure filter --out-hz HZ --out \"RE,IM ...\" --in-hz HZ --in RE,IM --ratio RE,IM\n"

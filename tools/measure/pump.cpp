@@ -123,7 +123,8 @@ std::vector<PumpCycle> pump_cycles(const std::vector<double>& time, const std::v
     return cycles;
 }
 
-PumpFigures pump_figures(const std::vector<PumpCycle>& cycles) {
+PumpFigures pump_figures(const std::vector<PumpCycle>& cycles, bool fit) {
+    if (cycles.empty()) throw MeasureError("no cycles");
     std::vector<double> width, edge, charge;
     PumpFigures figures{};
     figures.node_max = -1e300;
@@ -143,21 +144,35 @@ PumpFigures pump_figures(const std::vector<PumpCycle>& cycles) {
             figures.current_at_trough = c.current_at_min;
         }
     }
-    Line by_width = fit_line(width, charge);
-    figures.gain = by_width.gain;
-    figures.gain_edge = fit_line(edge, charge).gain;
-    double sum = 0;
-    for (std::size_t k = 0; k < width.size(); ++k) {
-        double r = charge[k] - by_width.intercept - by_width.gain * width[k];
-        sum += r * r;
-    }
     const double count = static_cast<double>(width.size());
-    figures.residual = std::sqrt(sum / count);
+    if (fit) {
+        Line by_width = fit_line(width, charge);
+        figures.gain = by_width.gain;
+        figures.gain_edge = fit_line(edge, charge).gain;
+        double sum = 0;
+        for (std::size_t k = 0; k < width.size(); ++k) {
+            double r = charge[k] - by_width.intercept - by_width.gain * width[k];
+            sum += r * r;
+        }
+        figures.residual = std::sqrt(sum / count);
+    } else {
+        figures.gain = figures.gain_edge = figures.residual = std::nan("");
+    }
     figures.charge_mean /= count;
     figures.width_mean /= count;
     figures.width_min = smallest(width).value;
     figures.width_max = largest(width).value;
     return figures;
+}
+
+double edge_spread(const std::vector<PumpCycle>& cycles) {
+    if (cycles.empty()) throw MeasureError("no cycles");
+    double low = cycles.front().edge_difference, high = low;
+    for (const auto& c : cycles) {
+        low = std::min(low, c.edge_difference);
+        high = std::max(high, c.edge_difference);
+    }
+    return high - low;
 }
 
 std::vector<double> cycle_charges(const std::vector<double>& time, const std::vector<double>& current,
@@ -406,6 +421,9 @@ int pump_command(int argc, char** argv) {
     double skip = value_of(option(options, "skip"));
     double kvco = value_of(option(options, "kvco"));
     if (skip < 0 || skip != std::floor(skip)) throw MeasureError("skip must be a whole number");
+    std::string pattern = options.count("pattern") ? options.at("pattern") : "modulator";
+    if (pattern != "modulator" && pattern != "steady") throw MeasureError("--pattern is modulator or steady");
+    const bool steady = pattern == "steady";
 
     auto reference = edges_of(wave, option(options, "ref"), Edge::rising);
     auto divider = edges_of(wave, option(options, "div"), Edge::rising);
@@ -421,6 +439,11 @@ int pump_command(int argc, char** argv) {
     if (cycles.size() < skip + 8) throw MeasureError("fewer than eight cycles after the skipped ones");
     cycles.erase(cycles.begin(), cycles.begin() + static_cast<long>(skip));
 
+    // A steady run must hold its lag, or the line it gives is not the steady one
+    if (steady && edge_spread(cycles) > 5e-12)
+        throw MeasureError("the divider lag of a steady run moves by " + std::to_string(edge_spread(cycles) * 1e12) +
+                           " ps");
+
     // Ripple over the whole cycles kept
     double t_begin = cycles.front().reference - period / 2, t_end = cycles.back().reference + period / 2;
     double ripple = tone_amplitude(wave.time, vtune, 1 / period, t_begin, t_end);
@@ -428,16 +451,20 @@ int pump_command(int argc, char** argv) {
     double drift = sample_at(wave.time, integrating, cycles.back().reference) -
                    sample_at(wave.time, integrating, cycles.front().reference);
 
-    PumpFigures figures = pump_figures(cycles);
+    PumpFigures figures = pump_figures(cycles, !steady);
 
     show("pump_cycles", static_cast<double>(cycles.size()));
-    show("charge_gain_cycle_ma", figures.gain * 1e3);
-    show("charge_gain_edge_ma", figures.gain_edge * 1e3);
+    if (!steady) {
+        show("charge_gain_cycle_ma", figures.gain * 1e3);
+        show("charge_gain_edge_ma", figures.gain_edge * 1e3);
+    }
     show("charge_mean_fc", figures.charge_mean * 1e15);
     show("width_difference_mean_ps", figures.width_mean * 1e12);
-    show("charge_fit_residual_fc", figures.residual * 1e15);
-    show("width_difference_min_ps", figures.width_min * 1e12);
-    show("width_difference_max_ps", figures.width_max * 1e12);
+    if (!steady) {
+        show("charge_fit_residual_fc", figures.residual * 1e15);
+        show("width_difference_min_ps", figures.width_min * 1e12);
+        show("width_difference_max_ps", figures.width_max * 1e12);
+    }
     show("node_max_v", figures.node_max);
     show("node_min_v", figures.node_min);
     show("up_at_peak_ua", figures.current_at_peak * 1e6);

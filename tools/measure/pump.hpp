@@ -53,6 +53,8 @@ Line fit_line(const std::vector<double>& x, const std::vector<double>& y);
 // Figures over a run of cycles. The cycle gain is the slope of the cycle
 // charge against the width difference, in amperes. The currents at the peak
 // and the trough are those of the cycles with the highest and lowest node.
+// A steady run has no spread of widths to fit, so fit = false leaves the
+// gains and the residual out (NaN).
 struct PumpFigures {
     double gain;
     double gain_edge;          // slope against the input edge difference
@@ -64,7 +66,10 @@ struct PumpFigures {
     double current_at_trough;
 };
 
-PumpFigures pump_figures(const std::vector<PumpCycle>& cycles);
+PumpFigures pump_figures(const std::vector<PumpCycle>& cycles, bool fit = true);
+
+// Largest less smallest divider edge difference over the cycles, in s
+double edge_spread(const std::vector<PumpCycle>& cycles);
 
 // Amplitude of the component at frequency of a sampled signal over
 // [t_begin, t_end], after the least-squares line through the samples in that
