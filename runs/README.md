@@ -20,7 +20,7 @@ A `model` record also keeps the tuning table, the pump curve and the filter valu
 
 A run with `--corner` applies that corner to every row of the bench, so the records at slow and fast also list `kvco_ratio_conventional` as not measured. That row is stated at typical only and is not run at the other corners under `signoff run`.
 
-The `pump` record at typical comes from `signoff sim signoff/sawquell.toml pump --corner typical --samples 2`, the nominal run and two mismatch samples, with the rescaled loop filter. The records at slow and fast are older and were made with the first filter: slow from the output folder of a whole `signoff run` that was stopped after the bench had ended, fast from `signoff sim signoff/sawquell.toml pump --corner fast --samples 0`; in these two `signoff.txt` holds the end of the bench's own output. All ten mismatch samples have not been recorded.
+The `pump` records at all three corners come from `signoff sim signoff/sawquell.toml pump --corner CORNER --samples 2 -j 1 --out build/signoff/pump-CORNER` with `SAWQUELL_PUMP_JOBS=2`, recorded with `tools/record pump CORNER build/signoff/pump-CORNER/spec/pump/CORNER build/pump-CORNER.log`: the nominal run and two mismatch samples, with the rescaled loop filter. `figures.txt` holds the nominal run, and `signoff.txt` the samples' summary and the rows. All ten mismatch samples have not been recorded. `pump/ab-cuts` compares the bench before and after its start from the corner's balanced lag and its steady sample run, at typical.
 The block benches at the crossings are recorded by `tools/record_crossing` whether they pass or not. The second line of `figures.txt` gives the result, and `crossings/summary.md` tables them all. A pass means that `signoff sim` exited 0 and the deck printed figures. Only `tb_monitor`, `tb_counter` and `tb_counter_rate` have rows, so for the other benches a pass says only that the deck ran, and their figures must be read against the blocks' own targets. The crossings are:
 
 | Crossing | Process | Supply | Temperature | res, cap | hbt | coil_q |
