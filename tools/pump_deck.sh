@@ -37,16 +37,18 @@ pump_balance_ps=25
 pump_step_ps=20
 
 # Balanced lags in ps at vtune 0.35, 0.40, 0.80 and 0.85 V with the present
-# loop filter (lag_ps of the records named). Between these points the start is
-# interpolated, and outside them held.
+# loop filter: typical from its record on commit 873edf7, slow and fast from
+# one balance run a point started at the first filter's lags
+# (runs/pump/ab-cuts). The records in runs/pump/CORNER landed within 3.2 ps of
+# them. Between these points the start is interpolated, and outside them held.
 pump_lag_volts="0.35 0.40 0.80 0.85"
 pump_start_lag() {  # vtune
     local lags
     [[ $1 =~ ^[0-9]*\.?[0-9]+$ ]] || { echo "pump_start_lag: '$1' is no tuning voltage" >&2; return 1; }
     case $SIGNOFF_CORNER in
-        typical) lags="604.2 604.0 609.7 609.7" ;;  # runs/pump/typical
-        slow) lags="557.8 555.7 564.2 570.5" ;;  # runs/pump/slow
-        fast) lags="679.1 679.8 682.6 682.4" ;;  # runs/pump/fast
+        typical) lags="604.2 604.0 609.7 609.7" ;;
+        slow) lags="557.8 555.7 564.2 570.5" ;;
+        fast) lags="679.1 679.8 682.6 682.4" ;;
         *) echo "$pump_lag_ps"; return ;;
     esac
     awk -v v="$1" -v volts="$pump_lag_volts" -v lags="$lags" 'BEGIN {
@@ -266,14 +268,15 @@ pump_node_shift() {  # sign
 # Reference spur alone, for the mismatch samples: a steady lag in place of the
 # modulator's pattern. The line at the reference frequency is the pulse that
 # repeats every cycle, the offset charge with the pump's mismatch, and a few
-# cycles of a steady lag give it in about a third of the pattern run's time.
-# A steady run at the balance would read low, for two reasons. The pump gives
-# less charge on long pulses, so under the pattern the mean charge at that lag
-# is negative and the loop locks 16 to 19 ps later (the two gain runs' mean
-# charge crosses zero there at typical), and the line grows with the lag. So
-# the steady run sits pump_step_ps above the balance, where the nominal spur is
-# taken as well. Equal pulses add in phase, and at the same lag the steady line
-# came out 0.4 to 0.5 dB above the pattern's (runs/pump/ab-cuts).
+# cycles of a steady lag give it in under half the pattern run's time. A
+# steady run at the balance would read low, though. Under the pattern the mean
+# charge at the balanced lag is negative (the pump gives less charge on its
+# longest pulses, and the six-cycle balance lands a few ps short), so a loop
+# under the modulator locks 15 to 19 ps later at typical, where the two gain
+# runs' mean charge crosses zero, and the line grows with the lag. The steady
+# run therefore sits pump_step_ps above the balance, like the later gain run
+# that gives the nominal spur. At the same lag the steady line came out 0.3 to
+# 0.5 dB above the pattern's (runs/pump/ab-cuts).
 pump_steady_warm=2
 pump_steady_cycles=9    # measured; the first edge's cycle starts before the run
 pump_spur() {  # vtune [name]
