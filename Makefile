@@ -69,6 +69,7 @@ test: $(MEASURE_TESTS) $(MODEL_TESTS) build/bin/sawquell_model build/bin/sqmeasu
 	tests/tools/test_deck_helpers.sh
 	tests/tools/test_drift_decks.sh
 	tests/tools/test_charge_points.sh
+	tests/tools/test_pump_helpers.sh
 	$(MAKE) --no-print-directory logic-test
 	$(MAKE) --no-print-directory mash-test
 
