@@ -24,7 +24,7 @@ COSIM := build/cosim/sawquell_mash111_cosim.vvp build/cosim/sawquell_mmd_model.s
 COSIM_SOURCES := rtl/sawquell_mash111.sv rtl/sawquell_mash111_cosim.sv benches/loop/sawquell_mmd_model.v \
                  benches/loop/build_cosim.sh
 
-.PHONY: all tools cosim model test logic-test mash-test loop vco drift loop-whole record-vco record-loop record-block record-model crossings bw-scan plots signoff clean
+.PHONY: all tools cosim model test logic-test mash-test loop vco drift start loop-whole record-vco record-loop record-block record-model crossings bw-scan plots signoff clean
 
 all: tools cosim model
 
@@ -102,6 +102,14 @@ vco: tools
 
 loop: all
 	signoff sim $(CONFIG) loop --corner typical
+
+# The model bench's start-up run alone, about 20 processor minutes a corner on
+# one core. No row reads this bench, so it goes through a configuration written
+# here that includes ours.
+start:
+	@mkdir -p build
+	printf 'include = "$(CONFIG)"\nname = "sawquell-start"\n\n[[bench]]\nname = "start"\ncommand = "tools/bench_start"\ncell = ["coil", "vco_core", "cap_bank", "varactor_block", "band_decoder", "div2_cml", "bias_gen"]\nminutes = 90\n' > build/start.toml
+	signoff sim build/start.toml start --corner $(CORNER) --out build/signoff/start-$(CORNER) | tee build/start-$(CORNER).log
 
 # The model bench's drift decks alone, about 5 minutes a corner on one core. No row
 # reads this bench, so it goes through a configuration written here that

@@ -307,18 +307,27 @@ wrdata divider.txt core v(xdut.fdiv_i)
 DECK
 }
 
-# Control lines that run the start-up transient on to its settled state, checked
-# every 50 ns from tcheck to tmax (ngspice vectors set by the deck, with tseed).
-# The amplitude band is 5 % of the envelope's mean over the last 20 ns. The
-# current band is 1 % of its final value, extrapolated from three 20 ns means
-# 150 ns apart as a decaying exponential, because the bias generator still
-# creeps by about 0.03 % in 100 ns at 3 us. The run is settled once both
-# signals have stayed in their bands for 150 ns, with the envelope steady
-# within 0.5 % and the current's steps shrinking by 0.8 or less. Leaves tamp
-# and tcur (last exits from the bands), tnow, tend, envf, isupf and
-# isup_final, and sets broken on a failure.
-start_settle_lines() {
-    cat <<'LINES'
+# Control lines that stop the start-up transient as soon as the rest of its
+# settling can be bounded, checked every 50 ns from tcheck to tmax (ngspice
+# vectors set by the deck, with tseed). The argument is an expression for the
+# slowest node's distance from its final value.
+#
+# At each check we take three 20 ns means 150 ns apart of the envelope, the
+# supply current and that distance. What is left of each signal is taken to
+# decay as exponentials of one sign, none slower than tau, the longest time
+# constant that the three signals' means show. The part left after the last
+# mean is then at most its last step times r / (1 - r), with r =
+# exp(-150 ns / tau), and it shrinks at least as fast as exp(-t / tau). The
+# run stops once that bound keeps the envelope within 5 % of its final value.
+# The envelope's exit is the last time it was outside the range that lies
+# within 5 % of every final value the bound allows. The current's exit is
+# where the bound falls to 1 % of the lowest final value, or it is found on
+# the wave in the same way when the bound is already there. Both exits can
+# only be late. Leaves tamp and tcur (the exits), tnow, tend, tau, envf and
+# isupf (the last means), env_final and isup_final (extrapolated with each
+# signal's own ratio), and sets broken on a failure.
+start_settle_lines() {  # distance
+    sed "s|@distance@|$1|" <<'LINES'
 let settled = 0
 while settled eq 0
   let tnow = time[length(time) - 1]
@@ -327,48 +336,145 @@ while settled eq 0
   let tmid_start = tmid - 20e-9
   let tfirst = tnow - 300e-9
   let tfirst_start = tfirst - 20e-9
+  let node_distance = 0 * time - 1e9
+  let node_distance = @distance@
   let envf = -1
+  let envm = -1
   let envb = -1
   let isupf = -1
   let isupm = -1
   let isupb = -1
+  let distf = -1e9
+  let distm = -1e9
   meas tran envf avg v(envelope) from=$&tend to=$&tnow
-  meas tran envb avg v(envelope) from=$&tmid_start to=$&tmid
+  meas tran envm avg v(envelope) from=$&tmid_start to=$&tmid
+  meas tran envb avg v(envelope) from=$&tfirst_start to=$&tfirst
   meas tran isupf avg v(isupply) from=$&tend to=$&tnow
   meas tran isupm avg v(isupply) from=$&tmid_start to=$&tmid
   meas tran isupb avg v(isupply) from=$&tfirst_start to=$&tfirst
-  if envf le 0 or envb le 0 or isupf le 0 or isupm le 0 or isupb le 0
+  meas tran distf avg node_distance from=$&tend to=$&tnow
+  meas tran distm avg node_distance from=$&tmid_start to=$&tmid
+  if envf le 0 or envm le 0 or envb le 0 or isupf le 0 or isupm le 0 or isupb le 0 or distf le -1e8 or distm le -1e8
     echo "error: settling checks not measured at $&tnow s"
     let broken = 1
     let settled = 1
   else
-    let ratio = -1
-    if abs(isupf - isupm) le 1e-5 * isupf
-      let ratio = 0
+    * step ratios, 0 for a signal that no longer moves
+    let isup_step = isupf - isupm
+    let isup_ratio = -1
+    if abs(isup_step) le 1e-5 * isupf
+      let isup_ratio = 0
     else
       if isupm ne isupb
-        let ratio = (isupf - isupm) / (isupm - isupb)
+        let isup_ratio = isup_step / (isupm - isupb)
       end
     end
-    let isup_final = isupf
-    if ratio gt 0 and ratio lt 1
-      let isup_final = isupf + (isupf - isupm) * ratio / (1 - ratio)
+    let env_step = envf - envm
+    let env_ratio = -1
+    if abs(env_step) le 1e-5 * envf
+      let env_ratio = 0
+    else
+      if envm ne envb
+        let env_ratio = env_step / (envm - envb)
+      end
     end
-    let held = 0
+    let dist_ratio = -1
+    if distm ne 0
+      let dist_ratio = distf / distm
+    end
+    let isup_final = isupf
+    if isup_ratio gt 0 and isup_ratio lt 1
+      let isup_final = isupf + isup_step * isup_ratio / (1 - isup_ratio)
+    end
+    let env_final = envf
+    if env_ratio gt 0 and env_ratio lt 1
+      let env_final = envf + env_step * env_ratio / (1 - env_ratio)
+    end
+
     let tamp = -1
     let tcur = -1
-    * A band is searched only when the last mean lies well inside it, because
-    * a search that finds no crossing prints an error.
-    if ratio ge 0 and ratio le 0.8 and abs(envf / envb - 1) le 5e-3 and abs(isupf / isup_final - 1) le 5e-3
-      let renv = abs(v(envelope) / envf - 1)
-      let rsup = abs(v(isupply) / isup_final - 1)
-      meas tran tamp when renv=0.05 cross=last from=$&tseed to=$&tend
-      meas tran tcur when rsup=0.01 cross=last from=$&tseed to=$&tend
-      let held = tend - max(tamp, tcur)
+    let tau = -1
+    if isup_ratio ge 0 and isup_ratio le 0.8 and env_ratio ge 0 and env_ratio lt 1 and dist_ratio gt 0 and dist_ratio lt 1
+      * longest time constant
+      let tau = -150e-9 / ln(dist_ratio)
+      if isup_ratio gt 0
+        let tau_signal = -150e-9 / ln(isup_ratio)
+        if tau_signal gt tau
+          let tau = tau_signal
+        end
+      end
+      if env_ratio gt 0
+        let tau_signal = -150e-9 / ln(env_ratio)
+        if tau_signal gt tau
+          let tau = tau_signal
+        end
+      end
+
+      * ranges of the final values, and the ripple about the trend of the last mean
+      let thalf = tnow - 10e-9
+      let isup_early = -1
+      let isup_late = -1
+      let env_early = -1
+      let env_late = -1
+      meas tran isup_early avg v(isupply) from=$&tend to=$&thalf
+      meas tran isup_late avg v(isupply) from=$&thalf to=$&tnow
+      meas tran env_early avg v(envelope) from=$&tend to=$&thalf
+      meas tran env_late avg v(envelope) from=$&thalf to=$&tnow
+      let wobble = abs(v(isupply) - isupf - (isup_late - isup_early) * (time - thalf) / 10e-9)
+      let isup_wobble = -1
+      meas tran isup_wobble max wobble from=$&tend to=$&tnow
+      let wobble = abs(v(envelope) - envf - (env_late - env_early) * (time - thalf) / 10e-9)
+      let env_wobble = -1
+      meas tran env_wobble max wobble from=$&tend to=$&tnow
+      let ratio_bound = exp(-150e-9 / tau)
+      let isup_left = abs(isup_step) * ratio_bound / (1 - ratio_bound)
+      let env_left = abs(env_step) * ratio_bound / (1 - ratio_bound)
+      let isup_low = isupf
+      let isup_high = isupf
+      if isup_step gt 0
+        let isup_high = isupf + isup_left
+      else
+        let isup_low = isupf - isup_left
+      end
+      let env_low = envf
+      let env_high = envf
+      if env_step gt 0
+        let env_high = envf + env_left
+      else
+        let env_low = envf - env_left
+      end
+
+      let isup_wobble = isup_wobble * isup_high / isupf
+      let env_wobble = env_wobble * env_high / envf
+      if isup_early le 0 or isup_late le 0 or env_early le 0 or env_late le 0 or isup_wobble lt 0 or env_wobble lt 0
+        echo "error: ripple not measured at $&tnow s"
+        let broken = 1
+        let settled = 1
+      end
+
+      * exits, once the envelope cannot leave its band again
+      if settled eq 0 and env_left + env_wobble le 0.05 * env_low
+        let below = 0.95 * env_high - v(envelope)
+        let above = v(envelope) - 1.05 * env_low
+        let outside = (below + above + abs(below - above)) / 2
+        meas tran tamp when outside=0 cross=last from=$&tseed to=$&tnow
+        if isup_wobble ge 0.01 * isup_low
+          echo "error: the current's ripple fills its band"
+          let broken = 1
+        else
+          if isup_left + isup_wobble le 0.01 * isup_low
+            let below = 0.99 * isup_high - v(isupply)
+            let above = v(isupply) - 1.01 * isup_low
+            let outside = (below + above + abs(below - above)) / 2
+            meas tran tcur when outside=0 cross=last from=$&tseed to=$&tnow
+          else
+            let tcur = tnow + tau * ln(isup_left / (0.01 * isup_low - isup_wobble))
+          end
+        end
+        let settled = 1
+      end
     end
-    if tamp gt 0 and tcur gt 0 and held ge 150e-9
-      let settled = 1
-    else
+    if settled eq 0
       let tcheck = tcheck + 50e-9
       if tcheck gt tmax
         echo "error: the VCO has not settled by $&tmax s"
@@ -389,8 +495,8 @@ LINES
 # VCO start-up from zero supply with the bias generator. The supplies ramp
 # from zero in 1 us and en rises with them through a kit buffer, or with an
 # edge at en_at seconds; band code 0 starts slowest. The run stops once the
-# VCO is settled (start_settle_lines), checked from 1.5 us to 6 us after en
-# starts. Prints "start_figure NAME VALUE" lines, times from en.
+# rest of the settling is bounded (start_settle_lines), checked from 1.5 us to
+# 6 us after en starts. Prints "start_figure NAME VALUE" lines, times from en.
 vco_start_deck() {  # deck [en_at]
     local en_at=${2:-0} en_source tseed
     if awk -v t="$en_at" 'BEGIN { exit !(t > 0) }'; then
@@ -463,16 +569,15 @@ csupply isupply 0 2p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(envelope) v(isupply) i(vmeter_vco) i(vmeter_div)
+save v(outp) v(outn) v(envelope) v(isupply) i(vmeter_vco) i(vmeter_div) v(xvco.xcore.tailgate) v(ibias_vco)
 
 * Once the tank oscillates the error control keeps steps near 6 ps, and a run
 * at 2.5 ps gave start times within 12 ns and an amplitude within 0.3% of
-* these. Those steps take most of the run, so it stops as soon as both bands
-* have held for 150 ns. At typical that ended the run at 2.4 us instead of
-* 3.0 us and took a third less time, and the start-up time came out 0.6 %
-* later (2.160 us against 2.147 us when the current had to stay within 0.1 %
-* over 300 ns). The amplitude and current figures are taken at the earlier end
-* and came out 0.2 % and 0.4 % lower.
+* these. Those steps take most of the run. The current then waits mostly for
+* the tail gate, which follows the mirror diode through xrf with a time
+* constant near 290 ns, so the run stops once the envelope has settled and
+* the rest of the current's settling is bounded from the tail gate's distance
+* to the diode and the signals' own steps.
 let tseed = $tseed
 let ten = $en_at
 let tmax = ten + 6e-6
@@ -481,7 +586,7 @@ let broken = 0
 stop when time > \$&tcheck
 tran 200p \$&tmax 0 200p
 
-$(start_settle_lines)
+$(start_settle_lines 'v(xvco.xcore.tailgate) - v(ibias_vco)')
 
 * final amplitude and bias currents
 let vd = v(outp) - v(outn)
@@ -497,7 +602,7 @@ if vhi lt vlo or ibv lt 0 or ibd lt 0
   echo "error: final values not measured"
   let broken = 1
 end
-let amplitude = (vhi - vlo)/2
+let amplitude = (vhi - vlo)/2 * env_final / envf
 let stopped = 0
 if amplitude lt 0.2
   let stopped = 1
@@ -532,8 +637,10 @@ echo "start_figure growth_us \$&x"
 let x = tnow*1e6
 echo "start_figure run_end_us \$&x"
 echo "start_figure amplitude_v \$&amplitude"
-let x = isupf*1e3
+let x = isup_final*1e3
 echo "start_figure current_ma \$&x"
+let x = tau*1e9
+echo "start_figure settle_tau_ns \$&x"
 let x = ibv*1e6
 echo "start_figure ibias_vco_ua \$&x"
 let x = ibd*1e6
