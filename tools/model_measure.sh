@@ -318,14 +318,18 @@ DECK
 # constant that the three signals' means show. The part left after the last
 # mean is then at most its last step times r / (1 - r), with r =
 # exp(-150 ns / tau), and it shrinks at least as fast as exp(-t / tau). The
-# run stops once that bound keeps the envelope within 5 % of its final value.
-# The envelope's exit is the last time it was outside the range that lies
-# within 5 % of every final value the bound allows. The current's exit is
-# where the bound falls to 1 % of the lowest final value, or it is found on
-# the wave in the same way when the bound is already there. Both exits can
-# only be late. Leaves tamp and tcur (the exits), tnow, tend, tau, envf and
-# isupf (the last means), env_final and isup_final (extrapolated with each
-# signal's own ratio), and sets broken on a failure.
+# envelope may also still move by as large a part as the current, because its
+# own steps can fade before its share of the current's rise has come. The
+# ripple about the trend of the last mean is added to both.
+#
+# The run stops once the envelope's own steps keep it within 5 % of its final
+# value. A signal whose bound is already inside its band (5 % for the
+# envelope, 1 % for the current) exits at the last time it was outside the
+# range that lies within the band of every final value the bound allows, and
+# otherwise where the bound falls to its band. Both exits can only be late.
+# Leaves tamp and tcur (the exits), tnow, tend, tau, envf and isupf (the last
+# means), env_final and isup_final (extrapolated with each signal's own
+# ratio), and sets broken on a failure.
 start_settle_lines() {  # distance
     sed "s|@distance@|$1|" <<'LINES'
 let settled = 0
@@ -428,13 +432,19 @@ while settled eq 0
       meas tran env_wobble max wobble from=$&tend to=$&tnow
       let ratio_bound = exp(-150e-9 / tau)
       let isup_left = abs(isup_step) * ratio_bound / (1 - ratio_bound)
-      let env_left = abs(env_step) * ratio_bound / (1 - ratio_bound)
+      let env_own_left = abs(env_step) * ratio_bound / (1 - ratio_bound)
+      let env_left = env_own_left
       let isup_low = isupf
       let isup_high = isupf
       if isup_step gt 0
         let isup_high = isupf + isup_left
       else
         let isup_low = isupf - isup_left
+      end
+      * The envelope's own steps can fade before its share of the current's slow
+      * rise has come, so it may also move by as large a part as the current.
+      if envf * isup_left / isup_low gt env_left
+        let env_left = envf * isup_left / isup_low
       end
       let env_low = envf
       let env_high = envf
@@ -452,12 +462,16 @@ while settled eq 0
         let settled = 1
       end
 
-      * exits, once the envelope cannot leave its band again
-      if settled eq 0 and env_left + env_wobble le 0.05 * env_low
-        let below = 0.95 * env_high - v(envelope)
-        let above = v(envelope) - 1.05 * env_low
-        let outside = (below + above + abs(below - above)) / 2
-        meas tran tamp when outside=0 cross=last from=$&tseed to=$&tnow
+      * exits, once the envelope's own steps keep it in its band
+      if settled eq 0 and env_own_left + env_wobble le 0.05 * env_low
+        if env_left + env_wobble le 0.05 * env_low
+          let below = 0.95 * env_high - v(envelope)
+          let above = v(envelope) - 1.05 * env_low
+          let outside = (below + above + abs(below - above)) / 2
+          meas tran tamp when outside=0 cross=last from=$&tseed to=$&tnow
+        else
+          let tamp = tnow + tau * ln(env_left / (0.05 * env_low - env_wobble))
+        end
         if isup_wobble ge 0.01 * isup_low
           echo "error: the current's ripple fills its band"
           let broken = 1

@@ -71,16 +71,15 @@ check "current extrapolated to 2.4 mA" 'near "$(value current_slower isup_final)
 check "envelope extrapolated to 0.5 V" 'near "$(value current_slower env_final)" 0.5 1e-3'
 check "no failure" '[ "$(value current_slower broken)" = 0 ]'
 
-# The envelope settles with 100 ns but is bounded with the current's 270 ns,
-# so its exit is where it crosses 0.95 of the highest final value allowed
+# The envelope settles with 100 ns, but it may still move by the current's
+# share, 8.9 % at the stop, so its exit is where that share falls to 5 %
 envelope_exit=$(awk -v t="$(value current_slower tnow)" 'BEGIN {
-    tau = 100e-9; bound = 270e-9; k = tau / 20e-9 * (exp(20e-9 / tau) - 1)
-    step = 0.25 * k * exp(-(t - 1e-6) / tau) * (exp(150e-9 / tau) - 1)
-    high = 0.5 - 0.25 * k * exp(-(t - 1e-6) / tau) + step / (exp(150e-9 / bound) - 1)
-    print 1e-6 - tau * log(2 * (1 - 0.95 * high / 0.5))
+    tau = 270e-9; k = tau / 20e-9 * (exp(20e-9 / tau) - 1)
+    left = 0.5 * k * exp(-(t - 1e-6) / tau)
+    print t + tau * log(20 * left / (1 - left))
 }')
-check "envelope exit later than the exact 1.2303 us, where 0.95 of the bound is crossed" \
-    'near "$(value current_slower tamp)" "$envelope_exit" 2e-3 && between "$(value current_slower tamp)" 1.23026e-6 1.3e-6'
+check "envelope exit where the current's share falls to 5 %, after the exact 1.2303 us" \
+    'near "$(value current_slower tamp)" "$envelope_exit" 2e-3 && between "$(value current_slower tamp)" 1.23026e-6 1.7e-6'
 
 # A current that falls to its final value from 1.5 times it: the lowest final
 # value allowed is then the exact one, so the bound lies above the exact exit
@@ -121,6 +120,20 @@ check "ripple: the bound lies after the exact exit of the rippled current" \
     'between "$(value ripple tcur)" "$ripple_exit" "$(awk -v t="$ripple_exit" "BEGIN { print t + 0.3e-6 }")"'
 check "ripple: later than without it" \
     'awk -v a="$(value ripple tcur)" -v b="$(value current_slower tcur)" "BEGIN { exit !(a > b) }"'
+
+# An envelope whose own steps hide its slow part: 4 % of it settles with
+# 800 ns, slower than any time constant the means show. At the stop its steps
+# are those of the fast part, and a bound on them alone would put its exit
+# before the exact one at 1.197 us (found on a 0.1 ns grid). The current's
+# share, 10.7 % at the stop, covers it, and the exit is where that falls to 5 %.
+hidden="time < 1e-6 ? 0 : 0.5 * (1 - 0.5 * exp(-(time - 1e-6) / 60e-9) - 0.04 * exp(-(time - 1e-6) / 800e-9))"
+run_case hidden 0 300e-9 2.4e-3 300e-9 "" "$hidden"
+hidden_exit=$(awk 'BEGIN { for (t = 4e-6; t > 1e-6; t -= 1e-10) {
+    if (0.5 * exp(-(t - 1e-6) / 60e-9) + 0.04 * exp(-(t - 1e-6) / 800e-9) > 0.05) { print t; exit } } }')
+check "hidden slow part: exact exit at 1.197 us" 'near "$hidden_exit" 1.197e-6 2e-3'
+check "hidden slow part: exit where the current's share falls to 5 %" 'near "$(value hidden tamp)" \
+    "$(awk -v t="$(value hidden tnow)" "BEGIN { tau = 300e-9; k = tau / 20e-9 * (exp(20e-9 / tau) - 1)
+        left = 0.5 * k * exp(-(t - 1e-6) / tau); print t + tau * log(20 * left / (1 - left)) }")" 2e-3'
 
 # The envelope ramps to a flat top at 2 us, so the run waits for it; the
 # current has settled long before and its exit is found on the wave. A ramp
