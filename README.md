@@ -71,6 +71,7 @@ The project needs `signoff`, the sign-off command installed on this machine, and
 | `make loop` | builds everything and runs the main job, the `loop` bench at typical |
 | `make test` | builds and runs the project's own tests |
 | `make vco CORNER=slow` | the `vco` bench at one corner |
+| `make start CORNER=slow` | the `model` bench's start-up run alone (`tools/bench_start`), about 20 processor minutes a corner, with its figures and processor time |
 | `make drift CORNER=slow` | the `vco` bench's drift decks alone (`tools/bench_drift`), about 5 minutes a corner, with the VCO current cold and hot |
 | `make loop-whole` | the whole transistor loop at typical (hours on one thread), recorded under `runs/loop-whole/` |
 | `make record-model CORNER=slow` | the `model` bench at one corner, recorded under `runs/model/` with its parameter file in `tests/cases/` (`TEMP=cold` or `hot` for typical at -40 or 125 °C) |
@@ -124,7 +125,9 @@ The phase error is read on the core clock rather than on the divider output, bec
 
 The `model` bench (`tools/bench_model`, decks in `tools/model_measure.sh`, their figures in `tools/model_blocks.sh`) measures at its corner what the model needs and writes one parameter file: the tuning table of all 64 codes at 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V (0.6 ns of settling a point as on the `vco` bench, so local gains within about 8 %, one ngspice process), the pump's up and down currents against the pump node from 0.15 to 1.05 V with its offset, the delivered charge per picosecond under the modulator pattern at 0.6 V, the filter's values, the detector's reset delay, the divider delay, the monitor's thresholds and the start-up time of the bias generator and the VCO from zero supply (code 0, the supply ramping in 1 µs with `en`). It then runs the model on that file. The model gives the bandwidth and phase margin of every band at the local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V (each a slope over ±50 mV, so between two measured points), the cold start with the real sequencer and search at N = 25.334, 25.9 and 26.6, the fractional spur near an integer ratio and the modulator's share of the jitter. `model/README.md` describes the model and its figures.
 
-The start-up run is the bench's longest after the sweep, because once the tank runs its steps stay near 6 ps for more than a microsecond, so it has a lane of its own beside the sweep. An attempt to split it into a bias run and a tank run is described in the failure note "VCO start-up split into a bias run and a tank run".
+The start-up run is the bench's longest after the sweep, because once the tank runs its steps stay near 6 ps, so it has a lane of its own beside the sweep and stops simulating the tank as soon as the rest of the settling can be bounded. By the time the envelope has settled, the supply current waits for the VCO's tail gate, which follows the mirror diode through its 50 kΩ filter with a time constant near 290 ns. Every 50 ns from 1.5 µs the deck takes three 20 ns means, 150 ns apart, of the envelope, the supply current and the tail gate's distance from the diode. What is left of each signal is taken to decay as exponentials of one sign, none slower than the longest time constant that these means show, which bounds both its final value and the rest of its approach. The envelope may also still move by as large a part as the current, and the ripple about the last mean's trend is added to both. The run stops once the envelope's own steps keep it within 5 % of its final value. A start time is then the last time its signal was outside the range that lies within its band (5 % for the envelope, 1 % for the current) for every final value the bound allows, or the time at which the bound falls to that band, so it can only be late. The tail gate is needed for this: in the full run at typical the current's own means show 245 to 250 ns from 1.6 to 1.8 µs, against the tail gate's 285 to 295 ns, and a bound on them alone would give 2.08 to 2.10 µs, before the full run's 2.160 µs. The amplitude and current figures are extrapolated from the last means with each signal's own step ratio. An earlier attempt to split the run into a bias run and a tank run is described in the failure note "VCO start-up split into a bias run and a tank run".
+
+`runs/model/ab-start` holds the A/B runs of the start-up deck alone (`make start`, transistors). At typical the full run went on to 2.40 µs and gave 2.160 µs in 40.7 processor minutes. The bounded run stopped at 1.65 µs and gave 2.231 µs, 71 ns (3.3 %) late, in 17.6 minutes, with the amplitude (1.0539 V) and the current (2.6526 mA) within 0.02 % of the full run's. The bound is tightest at fast, where it stopped at 1.50 µs and gave 1.764 µs against the 1.702 µs of the full run in `runs/model/fast` (62 ns late) in 18.6 minutes. At slow it gave 2.314 µs against 2.142 µs (172 ns late) in 15.6 minutes, and there the amplitude comes out 2.4 % low (failure note "VCO start-up bound early on the envelope at slow"). The model's cold start moves with these times by -0.10, -0.14 and -0.70 µs at worst of its three ratios, because the time at which the VCO starts sets its phase against the reference: at typical, start times from 2.10 to 2.30 µs in 10 ns steps give 20.5 to 21.8 µs with no trend.
 
 The `logic` bench (`tools/bench_logic`) closes the Verilated logic around the model on the parameter files recorded at typical, slow and fast and at typical process at -40 and 125 °C (`tests/cases/model_*.params`, written by `make record-model`), and then runs the Icarus reset test. Its cases are listed in `model/README.md`. A case that fails stays in as written and is named in `tests/cases/logic_misses` with its reason; the row counts it as a failure and stays on the pending list. `tools/bench_logic --strict` also exits 1 when any case fails that the list does not name, which is how the planted logic fault (the ratio check on the integer and fraction fields apart, `tests/faults/logic_ratio_fields.patch`) is caught.
 
