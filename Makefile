@@ -70,6 +70,7 @@ test: $(MEASURE_TESTS) $(MODEL_TESTS) build/bin/sawquell_model build/bin/sqmeasu
 	tests/tools/test_drift_decks.sh
 	tests/tools/test_charge_points.sh
 	tests/tools/test_pump_helpers.sh
+	tests/tools/test_time_breakdown.sh
 	$(MAKE) --no-print-directory logic-test
 	$(MAKE) --no-print-directory mash-test
 
@@ -198,7 +199,9 @@ plots: build/venv/.ready
 	    --title "loop bench at typical (runs/loop/typical): settling run against the model on its phase step"
 
 signoff: all
-	signoff run -j 22 $(CONFIG)
+	rm -f build/ngspice_times.log
+	SAWQUELL_NGSPICE_TIMES=$(CURDIR)/build/ngspice_times.log PATH=$(CURDIR)/tools/ngspice_timed:$$PATH signoff run -j 22 $(CONFIG)
+	tools/time_breakdown build/ngspice_times.log
 
 clean:
 	rm -rf build
