@@ -24,7 +24,7 @@ COSIM := build/cosim/sawquell_mash111_cosim.vvp build/cosim/sawquell_mmd_model.s
 COSIM_SOURCES := rtl/sawquell_mash111.sv rtl/sawquell_mash111_cosim.sv benches/loop/sawquell_mmd_model.v \
                  benches/loop/build_cosim.sh
 
-.PHONY: all tools cosim model test logic-test mash-test loop vco drift loop-whole record-vco record-loop record-block record-model crossings bw-scan plots signoff clean
+.PHONY: all tools cosim model test logic-test mash-test loop vco drift vco-settling loop-whole record-vco record-loop record-block record-model crossings bw-scan plots signoff clean
 
 all: tools cosim model
 
@@ -109,6 +109,16 @@ loop: all
 drift: tools
 	printf 'include = "$(CONFIG)"\nname = "sawquell-drift"\n\n[[bench]]\nname = "drift"\ncommand = "tools/bench_drift"\ncell = ["coil", "vco_core", "cap_bank", "varactor_block", "band_decoder", "div2_cml", "bias_gen"]\nminutes = 30\n' > build/drift.toml
 	signoff sim build/drift.toml drift --corner $(CORNER) --out build/signoff/drift-$(CORNER) | tee build/drift-$(CORNER).log
+
+# The sweep's tables at codes 0, 31 and 63 against runs settled for hundreds of
+# ns (tools/bench_vco_settling), recorded under runs/vco-settling/. No row reads
+# this bench, so it goes through a configuration written here that includes ours.
+vco-settling: tools
+	printf 'include = "$(CONFIG)"\nname = "sawquell-vco-settling"\n\n[[bench]]\nname = "vco_settling"\ncommand = "tools/bench_vco_settling"\ncell = ["coil", "vco_core", "cap_bank", "varactor_block", "band_decoder", "div2_cml", "bias_gen"]\nminutes = 120\n' > build/vco-settling.toml
+	signoff sim build/vco-settling.toml vco_settling --corner $(CORNER) --out build/signoff/vco-settling-$(CORNER) \
+	    | tee build/vco-settling-$(CORNER).log
+	tools/record vco-settling $(CORNER) build/signoff/vco-settling-$(CORNER)/spec/vco_settling/$(CORNER) \
+	    build/vco-settling-$(CORNER).log
 
 # Whole transistor loop at typical, hours on one thread; its figures are recorded.
 # The run is longer than the loop bench's time-out, so it goes through a

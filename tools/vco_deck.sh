@@ -3,19 +3,22 @@
 stdcells="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # The tank starts from its operating point by a 50 ps kick, and each code and
-# vtune gets its own transient. A staircase on vtune would need 3 ns after each
-# step, because the varactor gates return through their bias resistors.
-vco_settle_ns=0.6
-vco_stop_ns=1.75
-vco_step_ps=2.2    # 50 steps a cycle up to 9 GHz
+# vtune gets its own transient. The slow bias nodes are held at their operating
+# point while the tank starts and let go before the window (vco_holds), so the
+# window sees the settled VCO; the tail gate alone would need 1.5 us. At codes
+# 0, 31 and 63 these times keep the tables within 35 ppm and 0.4 % of local
+# gain of runs settled for hundreds of ns (make vco-settling).
+vco_hold_ns=1.0          # bank, varactor gates, divider input: let go from here
+vco_release_ns=1.3       # to here
+vco_tail_hold_ns=1.5     # tail gate: let go from here
+vco_tail_release_ns=1.8  # to here
+vco_settle_ns=1.9        # window, three cycles or more
+vco_stop_ns=2.3
+vco_step_ps=2.2          # 50 steps a cycle up to 9 GHz
 
-# The varactor gates carry a rectified offset from the start, which decays
-# through their bias resistors in about 1.5 ns. It hardly moves a frequency,
-# but it does move a slope over 0.1 V. Against 5 ns of settling, codes 0, 31
-# and 63 at typical gave local gains up to 8% off after 0.6 ns and up to 2.8%
-# off after 2 ns, so the vco bench, which judges local slopes, settles for 2 ns.
-vco_settle_long_ns=2.0
-vco_stop_long_ns=2.85
+# The drift decks once settled longer than the sweep; now both are settled alike
+vco_settle_long_ns=$vco_settle_ns
+vco_stop_long_ns=$vco_stop_ns
 
 # Bias of the VCO and its divider load: the bias generator's operating point at
 # this corner, with those blocks as its loads. The sweeps then take these
@@ -72,13 +75,63 @@ DECK
     done
 }
 
-# VCO with the divide-by-2 as its load and the bias of vco_bias_point; writes
-# PREFIX_CODE_VTUNE.txt with the differential tank voltage for each code and
-# vtune given
-vco_deck() {  # variant deck prefix "codes" "voltages"
-    local variant=$1 deck=$2 prefix=$3 codes=$4 voltages=$5
-    cat > "$deck" <<DECK
-* vco sweep, $variant, $SIGNOFF_CORNER
+# Bench-only holds. A hold takes its node's value at the operating point and
+# pulls the node there with a conductance g times the voltage on WEIGHT. A
+# pair is held in its common mode only, which leaves the tank's swing unloaded.
+vco_hold_cells() {
+    cat <<CELLS
+.subckt node_hold node weight g=1m
+cmemory memory 0 1
+bsample memory 0 i = (time > 0 ? 0 : 1) * (v(memory) - v(node))
+bhold node 0 i = {g} * v(weight) * (v(node) - v(memory))
+.ends node_hold
+.subckt pair_hold p n weight g=1m
+cmemory memory 0 1
+bsample memory 0 i = (time > 0 ? 0 : 1) * (v(memory) - 0.5 * (v(p) + v(n)))
+bhold_p p 0 i = {g} * v(weight) * (0.5 * (v(p) + v(n)) - v(memory))
+bhold_n n 0 i = {g} * v(weight) * (0.5 * (v(p) + v(n)) - v(memory))
+.ends pair_hold
+CELLS
+}
+
+# Holds of vco_deck on every slow bias node, each back within about 50 ps, let
+# go along a half cosine before the window, so the window sees the design
+# circuit alone. Every held node returns through a resistor to a bias that
+# carries no DC current, so its settled mean is its operating point. The tail
+# gate is let go last, once the tank's common mode has settled, because its
+# gate-drain capacitance passes any later step of the tail node on to the gate.
+vco_holds() {
+    awk -v a="$vco_hold_ns" -v b="$vco_release_ns" -v c="$vco_tail_hold_ns" -v d="$vco_tail_release_ns" \
+        -v e="$vco_settle_ns" -v f="$vco_stop_ns" 'BEGIN { exit !(0.1 < a && a < b && b <= c && c < d && d <= e && e < f) }' ||
+        { echo "vco_holds: holds must end before the window" >&2; return 1; }
+    local block bit gate control
+    echo "* bench-only holds, let go before the window"
+    vco_hold_cells
+    cat <<HOLDS
+bweight weight 0 v = time < ${vco_hold_ns}n ? 1 : (time < ${vco_release_ns}n ?
++ 0.5 * (1 + cos(3.14159265358979 * (time - ${vco_hold_ns}n) / (${vco_release_ns}n - ${vco_hold_ns}n))) : 0)
+bweight_tail weight_tail 0 v = time < ${vco_tail_hold_ns}n ? 1 : (time < ${vco_tail_release_ns}n ?
++ 0.5 * (1 + cos(3.14159265358979 * (time - ${vco_tail_hold_ns}n) / (${vco_tail_release_ns}n - ${vco_tail_hold_ns}n))) : 0)
+xhold_tail xvco.xcore.tailgate weight_tail node_hold g=0.1
+xhold_clock xdiv.ckp xdiv.ckn weight pair_hold g=1.85m
+HOLDS
+    for block in 0 1 2 3; do
+        gate=0.1m control=0.5m
+        if [ $block = 3 ]; then gate=1.25m control=5m; fi
+        echo "xhold_control$block xvco.xblock$block.ctrl weight node_hold g=$control"
+        echo "xhold_g1_$block xvco.xblock$block.g1p xvco.xblock$block.g1n weight pair_hold g=$gate"
+        echo "xhold_g2_$block xvco.xblock$block.g2p xvco.xblock$block.g2n weight pair_hold g=$gate"
+        echo "xhold_g3_$block xvco.xblock$block.g3p xvco.xblock$block.g3n weight pair_hold g=$gate"
+    done
+    for bit in 0 1 2 3 4 5; do
+        echo "xhold_bit$bit xvco.xbank.p$bit xvco.xbank.n$bit weight pair_hold g=$(awk -v k=$bit 'BEGIN { printf "%gm", 0.18 * 2 ^ k }')"
+    done
+}
+
+# VCO with the divide-by-2 as its load, the bias of vco_bias_point and the kick
+# that starts the tank; vtune_source gives VTUNE
+vco_circuit() {  # variant vtune
+    cat <<CIRCUIT
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $stdcells
@@ -113,10 +166,10 @@ xrb1 b1_in b1 0 rppd w=0.5u l=4u
 xrb0 b0_in b0 0 rppd w=0.5u l=4u
 
 * vtune through about the filter's output resistance
-vtune_source vtune_in 0 0.6
+vtune_source vtune_in 0 $2
 xrtune vtune_in vtune 0 rppd w=0.5u l=1u
 
-xvco outp outn vtune vfix vhalf b5 b4 b3 b2 b1 b0 ibias_vco en vdd 0 $variant
+xvco outp outn vtune vfix vhalf b5 b4 b3 b2 b1 b0 ibias_vco en vdd 0 $1
 
 * divide-by-2 load, its outputs loaded as by the clock buffer and the MMD
 xdiv outp outn divp divn ibias_div vdd 0 div2_cml
@@ -127,6 +180,19 @@ cw_divn divn 0 20f
 xkick outp kick 0 0 sg13_lv_nmos w=16u l=0.13u
 xkick_twin outn 0 0 0 sg13_lv_nmos w=16u l=0.13u
 vkick kick 0 pwl(0 0 10p {vdd} 40p {vdd} 50p 0)
+CIRCUIT
+}
+
+# The sweep: writes PREFIX_CODE_VTUNE.txt with the differential tank voltage
+# for each code and vtune given
+vco_deck() {  # variant deck prefix "codes" "voltages"
+    local variant=$1 deck=$2 prefix=$3 codes=$4 voltages=$5 holds
+    holds=$(vco_holds) || return 1
+    cat > "$deck" <<DECK
+* vco sweep, $variant, $SIGNOFF_CORNER
+$(vco_circuit "$variant" 0.6)
+
+$holds
 
 .options klu
 .control

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Known answers for bias_ic_lines and run_ngspice in tools/vco_deck.sh, on made-up files
+# Known answers for bias_ic_lines, run_ngspice and vco_holds in tools/vco_deck.sh, on made-up files
 set -uo pipefail
 cd "$(dirname "$0")/../.."
 root=$(pwd)
@@ -42,5 +42,22 @@ check "run_ngspice writes the log" 'fake "Note: done\n" 0 && grep -q "^Note: don
 check "run_ngspice fails on an error line" '! fake "Error: no such device\n" 0'
 check "run_ngspice fails on a stopped step" '! fake "doAnalyses: TRAN:  Timestep too small\n" 0'
 check "run_ngspice fails on a crash" '! fake "" 1'
+
+# vco_holds: the tail gate, the divider input, four blocks and six bits, each
+# let go before the window
+holds=$(vco_holds)
+check "vco_holds, tail gate" '[ "$(echo "$holds" | grep -c "^xhold_tail xvco.xcore.tailgate weight_tail")" = 1 ]'
+check "vco_holds, divider input" 'echo "$holds" | grep -q "^xhold_clock xdiv.ckp xdiv.ckn weight pair_hold"'
+check "vco_holds, three gate pairs and a control node a block" '[ "$(echo "$holds" | grep -c "^xhold_[gc].*xblock")" = 16 ]'
+check "vco_holds, six bits" '[ "$(echo "$holds" | grep -c "^xhold_bit")" = 6 ]'
+check "vco_holds, bit 5 32 times bit 0" \
+    'echo "$holds" | grep -q "^xhold_bit0 .* g=0.18m$" && echo "$holds" | grep -q "^xhold_bit5 .* g=5.76m$"'
+check "vco_hold_cells, two subcircuits and no hold" \
+    '[ "$(vco_hold_cells | grep -c "^.subckt")" = 2 ] && ! vco_hold_cells | grep -q "^xhold"'
+check "vco_holds fails when the tail gate is let go in the window" \
+    '! (vco_tail_release_ns=2.1; vco_holds > /dev/null 2>&1)'
+check "vco_holds fails when the window ends before it starts" '! (vco_stop_ns=1.9; vco_holds > /dev/null 2>&1)'
+check "vco_deck writes no deck when a hold reaches the window" \
+    '! (vco_tail_release_ns=2.2; cd "$work" && vco_deck vco held.sp held "0" "0.6" > /dev/null 2>&1) && [ ! -e "$work/held.sp" ]'
 
 [ $failures = 0 ] || { echo "test_deck_helpers: $failures failed"; exit 1; }

@@ -12,6 +12,7 @@
 #include "measure.hpp"
 #include "model_file.hpp"
 #include "pump.hpp"
+#include "settling.hpp"
 #include "step.hpp"
 #include "vco.hpp"
 
@@ -23,6 +24,10 @@ const char* usage =
     "usage:\n"
     "  sqmeasure tuning \"CODES\" \"VOLTAGES\" T_BEGIN COLUMN WAVE...\n"
     "      a wave for each code and voltage, code by code; frequency from rising crossings after T_BEGIN\n"
+    "  sqmeasure windows \"CODES\" \"VOLTAGES\" \"ENDS\" WIDTH COLUMN WAVE... [--repeat END --drift FILE]\n"
+    "      a wave for each code, a window for each voltage ending at its END; --repeat measures the first again\n"
+    "  sqmeasure settling TABLE SETTLED --ppm LIMIT --gain-pct LIMIT [--drift FILE] [--out FILE]\n"
+    "      frequency and local gain of a tuning table against a settled reference\n"
     "  sqmeasure vco TABLE [--inner TABLE] [--conventional TABLE]\n"
     "  sqmeasure drift COLD HOT --hold VOLTS\n"
     "      vtune that holds each code's cold frequency at VOLTS on the hot curve\n"
@@ -121,7 +126,7 @@ int run_tuning(int argc, char** argv) {
         std::printf("%d", static_cast<int>(code));
         for (std::size_t j = 0; j < voltages.size(); ++j) {
             Waveform wave = read_waveform_file(argv[wave_index++]);
-            auto edges = crossings(wave.time, wave.column(column), 0.0, Edge::rising, 0.05, t_begin);
+            auto edges = smooth_crossings(wave.time, wave.column(column), 0.0, Edge::rising, 0.05, t_begin);
             std::printf(" %.9e", mean_frequency(edges));
         }
         std::printf("\n");
@@ -318,6 +323,8 @@ int main(int argc, char** argv) {
         if (command == "tuning") return run_tuning(argc, argv);
         if (command == "vco") return run_vco(argc, argv);
         if (command == "drift") return drift_command(argc, argv);
+        if (command == "windows") return windows_command(argc, argv);
+        if (command == "settling") return settling_command(argc, argv);
         if (command == "lock") return run_lock(argc, argv);
         if (command == "divider") return run_divider(argc, argv);
         if (command == "count") return run_count(argc, argv);

@@ -79,16 +79,24 @@ Waveform read_waveform_file(const std::string& path) {
     return read_waveform(in);
 }
 
-std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
-                              double level, Edge edge, double hysteresis, double t_begin, double t_end) {
+namespace {
+
+// A crossing found on the samples: its interpolated time and the sample just after it
+struct Crossing {
+    double time;
+    std::size_t after;
+};
+
+std::vector<Crossing> find_crossings(const std::vector<double>& time, const std::vector<double>& value, double level,
+                                     Edge edge, double hysteresis, double t_begin, double t_end) {
     if (time.size() != value.size()) throw MeasureError("time and value differ in length");
     if (hysteresis < 0) throw MeasureError("negative hysteresis");
 
     // Work on a rising edge of s = +-(v - level)
     const double sign = edge == Edge::rising ? 1.0 : -1.0;
-    std::vector<double> edges;
+    std::vector<Crossing> found;
     bool armed = false;
-    double candidate = 0;
+    Crossing candidate{0, 0};
     bool have_candidate = false;
 
     for (std::size_t i = 0; i < time.size(); ++i) {
@@ -100,15 +108,66 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
         if (armed && i > 0 && !have_candidate) {
             double s_prev = sign * (value[i - 1] - level);
             if (s_prev < 0 && s >= 0) {
-                candidate = time[i - 1] + (time[i] - time[i - 1]) * (-s_prev) / (s - s_prev);
+                candidate = {time[i - 1] + (time[i] - time[i - 1]) * (-s_prev) / (s - s_prev), i};
                 have_candidate = true;
             }
         }
         if (armed && have_candidate && s > hysteresis) {
-            if (candidate >= t_begin && candidate <= t_end) edges.push_back(candidate);
+            if (candidate.time >= t_begin && candidate.time <= t_end) found.push_back(candidate);
             armed = false;
             have_candidate = false;
         }
+    }
+    return found;
+}
+
+// Root of the cubic through samples first..first+3 between time[bracket - 1] and
+// time[bracket], which lie among them, by bisection, so it cannot leave that pair
+double cubic_root(const std::vector<double>& time, const std::vector<double>& value, double level, std::size_t first,
+                  std::size_t bracket) {
+    auto cubic = [&](double t) {
+        double sum = 0;
+        for (std::size_t j = first; j < first + 4; ++j) {
+            double term = value[j] - level;
+            for (std::size_t k = first; k < first + 4; ++k)
+                if (k != j) term *= (t - time[k]) / (time[j] - time[k]);
+            sum += term;
+        }
+        return sum;
+    };
+    double low = time[bracket - 1], high = time[bracket];
+    double at_low = cubic(low);
+    for (int step = 0; step < 60; ++step) {
+        double middle = 0.5 * (low + high);
+        double at_middle = cubic(middle);
+        if ((at_middle < 0) == (at_low < 0)) {
+            low = middle;
+            at_low = at_middle;
+        } else {
+            high = middle;
+        }
+    }
+    return 0.5 * (low + high);
+}
+
+}  // namespace
+
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
+                              double level, Edge edge, double hysteresis, double t_begin, double t_end) {
+    std::vector<double> edges;
+    for (const auto& crossing : find_crossings(time, value, level, edge, hysteresis, t_begin, t_end))
+        edges.push_back(crossing.time);
+    return edges;
+}
+
+std::vector<double> smooth_crossings(const std::vector<double>& time, const std::vector<double>& value,
+                                     double level, Edge edge, double hysteresis, double t_begin, double t_end) {
+    std::vector<double> edges;
+    for (const auto& crossing : find_crossings(time, value, level, edge, hysteresis, t_begin, t_end)) {
+        // Two samples either side where there are, else the four nearest the ends
+        if (time.size() < 4) throw MeasureError("a cubic needs four samples");
+        std::size_t first = std::min(crossing.after < 2 ? 0 : crossing.after - 2, time.size() - 4);
+        edges.push_back(cubic_root(time, value, level, first, crossing.after));
     }
     return edges;
 }

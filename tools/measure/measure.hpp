@@ -34,6 +34,13 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
                               double level, Edge edge, double hysteresis = 0.0,
                               double t_begin = -1e300, double t_end = 1e300);
 
+// As crossings, each time refined on the cubic through the two samples either
+// side (the four nearest at the ends of the wave). On a waveform of 50 samples a cycle the linear estimate wanders by
+// tens of ppm of a period from edge to edge, which a few cycles cannot average.
+std::vector<double> smooth_crossings(const std::vector<double>& time, const std::vector<double>& value,
+                                     double level, Edge edge, double hysteresis = 0.0,
+                                     double t_begin = -1e300, double t_end = 1e300);
+
 // Mean frequency of a run of edges: cycles over the time they span
 double mean_frequency(const std::vector<double>& edges);
 
