@@ -180,6 +180,10 @@ cw_divn divn 0 20f
 xkick outp kick 0 0 sg13_lv_nmos w=16u l=0.13u
 xkick_twin outn 0 0 0 sg13_lv_nmos w=16u l=0.13u
 vkick kick 0 pwl(0 0 10p {vdd} 40p {vdd} 50p 0)
+
+* a kick of the divider too: from its balanced operating point it starts late
+* (2.1 ns at slow), and the tank runs some 50 ppm apart until it does
+ikick_divider divp divn pwl(0 0 10p 100u 40p 100u 50p 0)
 CIRCUIT
 }
 
