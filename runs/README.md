@@ -8,6 +8,7 @@ Each folder holds the figures of one bench run at one corner, with the date and 
 | `loop/CORNER` | `make record-loop CORNER=CORNER` runs the ten transistor cycles at every corner (`SAWQUELL_LOOP_CYCLES=every`), where CI runs them at typical alone. The three kept came from `signoff sim signoff/sawquell.toml loop --corner CORNER`, as under CI, so only typical has the ten cycles (`counts.txt`) |
 | `loop-whole/typical` | `make loop-whole`; the run kept there was stopped before its end (`stopped.md`) |
 | `model/CORNER` | `make record-model CORNER=CORNER` |
+| `vco-settling/CORNER` | `make vco-settling CORNER=CORNER`: the sweep's tables at codes 0, 31 and 63 (`sweep_table.txt`) against one settled reference run a code (`reference_table.txt`, its drift in `reference_drift.txt`), compared point by point and segment by segment in `settling_compare.md`; `cpu_times.txt` gives each deck's processor seconds |
 | `model/bw_scan.md` | `make bw-scan`, the model on the three recorded parameter files over a range of pump-current scales |
 | `tb_pump/CORNER` | `make record-block BENCH=tb_pump CORNER=CORNER` |
 | `tb_counter_rate/CORNER` | `make record-block BENCH=tb_counter_rate CORNER=CORNER` (the three kept were run as `signoff sim signoff/sawquell.toml tb_counter_rate --corner CORNER` and recorded with `tools/record`) |
