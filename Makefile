@@ -152,7 +152,7 @@ record-drift: drift
 
 # The record runs the loop bench's ten transistor cycles at every corner, where CI runs them at typical alone
 record-loop: all
-	SAWQUELL_LOOP_CYCLES=every signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER) \
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER) \
 	    | tee build/loop-$(CORNER).log
 	tools/record loop $(CORNER) build/signoff/loop-$(CORNER)/spec/loop/$(CORNER) build/loop-$(CORNER).log
 

@@ -363,6 +363,14 @@ $(for out in q5 q4 q3 q2 q1 q0 carry mon_hi mon_lo up_wide dn_wide; do echo "xlo
 * latches fell back to their balanced state, and the operating point failed.
 .ic v(xdut.xdiv2.mq)=1.1 v(xdut.xdiv2.mqb)=0.6 v(xdut.core_p)=1.1 v(xdut.core_n)=0.6
 + v(xdut.xmmd.xcell0.amp)=1.1 v(xdut.xmmd.xcell0.amn)=0.6 v(xdut.xmmd.a0p)=1.1 v(xdut.xmmd.a0n)=0.6
+* The output stages of the three TSPC cells at 0 V and the detector's
+* flip-flops cleared, as in the loop bench's transistor decks. Once the top
+* level carried the counter, the monitor and the lock window, the solve failed
+* at slow without them.
+.ic v(xdut.xmmd.xcell1.ab)=0 v(xdut.xmmd.xcell1.mb)=0 v(xdut.xmmd.xcell2.ab)=0 v(xdut.xmmd.xcell2.mb)=0
++ v(xdut.xmmd.xcell3.ab)=0 v(xdut.xmmd.xcell3.mb)=0
+.ic v(xdut.xpfd.xup.net6)=$SIGNOFF_VDD v(xdut.xpfd.xup.net4)=0 v(xdut.xpfd.xup.net5)=0 v(xdut.xpfd.xup.net2)=$SIGNOFF_VDD v(xdut.xpfd.qup)=0
+.ic v(xdut.xpfd.xdn.net6)=$SIGNOFF_VDD v(xdut.xpfd.xdn.net4)=0 v(xdut.xpfd.xdn.net5)=0 v(xdut.xpfd.xdn.net2)=$SIGNOFF_VDD v(xdut.xpfd.qdn)=0
 * The bias generator's nodes from its own operating point, held through this
 * one. At typical and 125 C the solve lost the PTAT copy's collector and
 * failed without them.

@@ -267,6 +267,20 @@ void test_correction() {
           "falling node against late divider is the wrong sign");
     auto early = judge_correction(reference, divider, time, falling, 867e-12, 0.8e-3, filter);
     check(early.right_sign == 1 && early.phase_error_sum_ps < 0, "divider early against a larger offset");
+
+    // An extra edge before the hold ends, 300 ps before its divider edge, is
+    // left out with --from, and the node is measured from the first edge after
+    std::vector<double> with_clearing{0.2e-9}, divider_clearing{0.5e-9};
+    for (int k = 0; k < 11; ++k) {
+        with_clearing.push_back(reference[k] + 1e-9);
+        divider_clearing.push_back(divider[k] + 1e-9);
+    }
+    auto held = judge_correction(with_clearing, divider_clearing, time, node, offset, 0.8e-3, filter, 1.5e-9);
+    check(held.cycles == 10, "the clearing edge before the hold's end is left out");
+    near(held.phase_error_sum_ps, 1000, 1e-6, "ten cycles of 100 ps after the hold");
+    near(held.measured_mv, 1e5 * 10 * period * 1e3, 1e-6, "node measured from the first edge after the hold");
+    auto all = judge_correction(with_clearing, divider_clearing, time, node, offset, 0.8e-3, filter);
+    check(all.cycles == 11, "without --from the clearing edge counts");
     throws([&] { judge_correction(reference, {}, time, node, 0, 0.8e-3, filter); }, "no divider edges");
     throws([&] { judge_correction(reference, divider, time, node, 0, 0, filter); }, "no pump current");
     throws([&] { judge_correction(reference, divider, time, node, 0, 0.8e-3, Filter{8.2e3, 0, 2.1e-12}); },

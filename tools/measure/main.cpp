@@ -39,7 +39,7 @@ const char* usage =
     "  sqmeasure count WAVE --core COL[:LEVEL] --div COL:LEVEL --p P3,P2,P1,P0 --vdd VOLTS [--skip 1]\n"
     "  sqmeasure sample WAVE COL TIME...\n"
     "  sqmeasure oscillator WAVE --core COL:LEVEL --centre HZ --deviation HZ --modulation HZ --delay S\n"
-    "  sqmeasure correction WAVE --ref COL:LEVEL --div COL:LEVEL --node COL --offset S --icp A --r1 OHM --c1 F --c2 F\n"
+    "  sqmeasure correction WAVE --ref COL:LEVEL --div COL:LEVEL --node COL --offset S --icp A --r1 OHM --c1 F --c2 F [--from S]\n"
     "  sqmeasure pattern --fraction F --cycles N --seed S --period S\n"
     "  sqmeasure pump WAVE --ref COL:LEVEL --div COL:LEVEL --up COL:LEVEL --dn COL:LEVEL --current COL --node COL\n"
     "                 --vtune COL --integrating COL --period S --skip N --kvco HZ_PER_V [--pattern steady]\n"

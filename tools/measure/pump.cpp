@@ -313,10 +313,14 @@ PairFigures pair_figures(const RunFigures& low, const RunFigures& high) {
 
 Correction judge_correction(const std::vector<double>& all_reference_edges, const std::vector<double>& divider_edges,
                             const std::vector<double>& time, const std::vector<double>& node, double offset_s,
-                            double icp, const Filter& filter) {
+                            double icp, const Filter& filter, double from_s) {
     if (all_reference_edges.size() < 2) throw MeasureError("fewer than two reference edges");
-    const double reference_hz = 1.0 / (all_reference_edges[1] - all_reference_edges[0]);
-    const auto reference_edges = paired_reference_edges(all_reference_edges, divider_edges, reference_hz);
+    // The period from the last two edges: a deck may put an extra edge first
+    const std::size_t n = all_reference_edges.size();
+    const double reference_hz = 1.0 / (all_reference_edges[n - 1] - all_reference_edges[n - 2]);
+    std::vector<double> reference_edges;
+    for (double r : paired_reference_edges(all_reference_edges, divider_edges, reference_hz))
+        if (r >= from_s) reference_edges.push_back(r);
     if (reference_edges.size() < 3) throw MeasureError("fewer than three reference edges");
     if (icp <= 0) throw MeasureError("pump current must be positive");
     const double t_end = reference_edges.back();
@@ -530,7 +534,8 @@ int correction_command(int argc, char** argv) {
     auto divider = edges_of(wave, option(options, "div"), Edge::rising);
     Filter filter{value_of(option(options, "r1")), value_of(option(options, "c1")), value_of(option(options, "c2"))};
     auto result = judge_correction(reference, divider, wave.time, wave.column(option(options, "node")),
-                                   value_of(option(options, "offset")), value_of(option(options, "icp")), filter);
+                                   value_of(option(options, "offset")), value_of(option(options, "icp")), filter,
+                                   options.count("from") ? value_of(option(options, "from")) : 0.0);
     show("correction_cycles", result.cycles);
     show("phase_error_sum_ps", result.phase_error_sum_ps);
     show("correction_lumped_mv", result.lumped_mv);

@@ -105,13 +105,15 @@ struct Correction {
     double phase_error_sum_ps;  // sum of (divider - reference - offset) over the pulses counted
     double lumped_mv;           // Icp times that sum over C1 + C2, all charge settled
     double predicted_mv;        // the filter's response at the last reference edge
-    double measured_mv;         // node change from the first to the last reference edge
+    double measured_mv;         // node change from the first to the last reference edge counted
     int right_sign;
 };
 
+// Only reference edges at or after from_s count: a deck that holds the filter
+// nodes until from_s gives edges before it whose charge the hold takes away.
 Correction judge_correction(const std::vector<double>& reference_edges, const std::vector<double>& divider_edges,
                             const std::vector<double>& time, const std::vector<double>& node, double offset_s,
-                            double icp, const Filter& filter);
+                            double icp, const Filter& filter, double from_s = 0);
 
 // Figures of two pattern runs that straddle the balanced lag. The gain is the
 // change of the mean cycle charge over the change of the mean width
