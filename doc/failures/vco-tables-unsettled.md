@@ -32,10 +32,12 @@ The first check at slow turned up one more late start. The divide-by-2 begins at
 
 | Corner | Worst frequency error (ppm) | Worst local gain error (%) | Worst of the five gain points (%) | Reference drift (ppm) | Run |
 |---|---|---|---|---|---|
-| typical | | | | | `runs/vco-settling/typical` |
-| slow | | | | | `runs/vco-settling/slow` |
-| fast | | | | | `runs/vco-settling/fast` |
+| typical | 31.3 (code 0, 0.70 V) | 0.26 (code 63, 0.65 to 0.70 V) | 0.19 | -0.72 | `runs/vco-settling/typical` |
+| slow | 16.2 (code 0, 0.70 V) | 0.21 (code 63, 0.55 to 0.65 V) | 0.21 | -0.62 | `runs/vco-settling/slow` |
+| fast | 61.5 (code 0, 0.90 V) | 0.91 (code 63, 0.50 to 0.55 V) | 0.40 | -1.03 | `runs/vco-settling/fast` |
+
+The reference is not a plain 1 µs run: its tail gate's mean is held at the operating point, and each later voltage gets 20 ns. The plain 1.03 µs run above shows every slow node back at its operating point by then, and the 2.2 ps step's own pull on a free tail gate would add a solver artefact of about 0.7 mV (some 190 ppm) to a plain run, so the held reference is the closer one to the circuit.
 
 ## Cost
 
-A sweep point now runs 2.3 ns instead of 1.75 ns, and the holds add about 5 % a step.
+A sweep point now runs 2.3 ns instead of 1.75 ns, and the holds add about 5 % a step: about 2.4 processor seconds a point, 20.5 minutes for the 64-code sweep at a corner on an idle machine (`runs/vco-settling/ab-timeline`). Two shorter timelines, window from 1.4 ns and from 1.1 ns, missed 100 ppm at typical and fast and were not kept (same folder).
