@@ -53,7 +53,7 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 
 The slow and fast columns of the `vco` rows come from the eleven-voltage records with 2 ns of settling, the typical column from the present bench (eight voltages, 0.6 ns), so the local gains at typical carry up to 8 % of settling error. The model rows come from runs with the rescaled loop filter (failure note "Loop bandwidth below 1.0 MHz at the low bands"). The model bench's divider deck holds its latch states and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C or at slow and -40 °C (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA, without which it stopped at slow and fast (failure note "Transistor loop operating point under KLU"). Its transistor decks hold the latch states of the divide-by-2 and the first MMD cell and the output stages of the three TSPC cells through the operating point, without which the probe found none at fast once the filter was rescaled (failure note "Transistor loop operating point at the fast corner"). The pending list says which rows fail where.
 
-The `vco` bench (`tools/bench_vco`) runs all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, and takes the frequency after 0.6 ns of settling. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. The varactor gates carry a start-up offset that decays in about 1.5 ns: at codes 0, 31 and 63 at typical the slopes after 0.6 ns came within 8 % of those after 5 ns, and within 2.8 % after 2 ns (failure note "VCO bench start and vtune steps settle slowly"). The `vco` and `model` benches share one sweep at each corner of a signoff run: the first bench to reach it runs it, the other waits and reads its waves, and `tools/deck_key` checks that the two decks and the cells they reach are the same. We still settle 0.6 ns, because the 2 ns sweep would be the longest lane of CI, so the local-gain figures carry that 8 %. The drift decks settle 2 ns and run codes 0, 31 and 63 at 0.60 V cold and at 0, 0.3, 0.6, 0.9 and 1.2 V hot. Each code then runs again hot at the two 0.1 V points inside the 0.3 V step where its curve reaches its cold frequency, with one deck for the codes that share a step, so the holding vtune is interpolated between two simulated points 0.1 V apart. Only a rising segment counts, because the loop cannot hold on a falling one, and of several crossings the one nearest 0.6 V is taken. A code whose hot curve does not reach its cold frequency between 0 and 1.2 V leaves `vtune_drift_v` unprinted, so the `vco_drift` row fails as not measured and the model bench's other rows are still judged. At slow no code reaches it (failure note "Drift figures beyond the hot sweep"). A drift run took 2.7 processor minutes at slow and 3.2 at typical (`runs/drift/CORNER`, with each ngspice process timed), where the earlier 0.3 to 0.9 V decks took 4.3 at typical, and typical gave the recorded figures of `runs/vco/typical` to the last printed digit. The conventional bank is swept at 0.30, 0.60 and 0.90 V at typical only. Both run beside the main sweep, so the bench uses three cores. The records in `runs/vco/` were made on eleven voltages with 2 ns of settling; the eight-voltage sweep with 2 ns gave every figure of `runs/vco/typical` to the last printed digit.
+The `model` bench (`tools/bench_model`) owns the 64-code sweep: all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, in four decks of 16 codes side by side. Its table gives the VCO rows (edges, overlap, K_VCO ratio and ceiling, local gains, inner edges) and the model's tuning, and no other bench reads it. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. Every point starts from the operating point with a kick, and the slow bias nodes (the tail gate, the varactor gates and control nodes, the bank's switch nodes and the divider's clock inputs) are held at their operating-point values while the tank starts and let go before the window, so the window (1.9 to 2.3 ns) sees the settled VCO on the design circuit alone (`vco_holds` in `tools/vco_deck.sh`, failure note "VCO tuning tables described a VCO that had not settled"). Without the holds the tail gate alone needs about 1.5 µs, and the tables read a VCO up to 1970 ppm slower than the one in the loop. `make vco-settling CORNER=...` checks the tables at codes 0, 31 and 63 against one reference run a code held for 150 ns and 20 ns a voltage (with the tail gate's mean held, see the note): the worst frequency error is 31.3, 16.2 and 61.5 ppm and the worst local-gain error 0.26, 0.21 and 0.91 % at typical, slow and fast (`runs/vco-settling/CORNER`), against 100 ppm and 2 %. Two shorter hold timelines missed 100 ppm and were not kept (`runs/vco-settling/ab-timeline`). The loop bench's band search and fit, the drift decks and the conventional sweep use the same deck. The drift decks run codes 0, 31 and 63 at 0.60 V at -40 °C and at 0 to 1.2 V in 0.3 V steps at 125 °C, then again hot at the 0.1 V points inside the step where each code's curve reaches its cold frequency; a code whose hot curve misses its cold frequency over 0 to 1.2 V leaves `vtune_drift_v` unprinted, so the `vco_drift` row fails as not measured and is never extrapolated (`tests/tools/test_drift_decks.sh` has such a case). The conventional bank is swept at 0.30 and 0.90 V at typical only, the two points that its mean slope needs (with 0.60 V as well it gave the same `kvco_ratio_conventional`, 1.51335, on the earlier table). `make vco CORNER=...` runs the sweep alone through a configuration of its own; no `vco` bench is in `signoff/sawquell.toml`.
 
 The `loop` bench takes 35 to 50 minutes a corner beside other runs, the `model` bench about 40 (its 64-code sweep and its start-up run are the longest lanes), the `pump` bench about 25 and each mismatch sample, which runs 0.40 and 0.80 V only, about 5. `runs/README.md` lists the command behind each folder.
 
@@ -71,7 +71,8 @@ The project needs `signoff`, the sign-off command installed on this machine, and
 |---|---|
 | `make loop` | builds everything and runs the main job, the `loop` bench at typical |
 | `make test` | builds and runs the project's own tests |
-| `make vco CORNER=slow` | the `vco` bench at one corner |
+| `make vco CORNER=slow` | the 64-code sweep alone at one corner (no row reads it) |
+| `make vco-settling CORNER=slow` | the tables at codes 0, 31 and 63 against runs settled for hundreds of ns, recorded under `runs/vco-settling/` |
 | `make start CORNER=slow` | the `model` bench's start-up run alone (`tools/bench_start`), about 20 processor minutes a corner, with its figures and processor time |
 | `make drift CORNER=slow` | the `model` bench's drift decks alone (`tools/bench_drift`), about 3 processor minutes a corner, with the VCO current cold and hot |
 | `make loop-whole` | the whole transistor loop at typical (hours on one thread), recorded under `runs/loop-whole/` |
@@ -90,19 +91,10 @@ The `loop` bench (`tools/bench_loop`) runs at N = 25.9, a 3.885 GHz core clock, 
 
 1. **Fit.** On the transistor VCO with its divide-by-2 load, a binary search at vtune 0.6 V picks the band nearest the target, and that band's frequency is measured from 0.3 to 0.9 V. A short run of the whole transistor loop with the reference held off gives the first divider edge and the delay from the core clock to the divider output.
 2. **Settling run.** The transistor detector, pump, filter and bias generator close the loop around a behavioural oscillator and dividers (an XSPICE `d_osc` on the fitted tuning curve and a Verilated MMD with the fitted delay). It starts with vtune 5 mV above the fitted lock point and the reference about 300 ps earlier than its position in lock, runs for 3 µs, and is judged by the lock rule. The reference is placed 950 ps plus 300 ps before the first divider edge, because in lock the reference sits about 950 ps before the first divider edge of a warm-started modulator (the detector's offset with the pump's offset current, plus the modulator's divider phase at that edge). The run prints the phase error that it really started with (`settle_phase_start_ps`, negative when the reference is early), and the lock offset of the corner that it found (`lock_offset_ps`).
-3. **Ten reference cycles on transistors.** The whole transistor loop starts from the settled filter voltages, with the reference 300 ps earlier than the corner's lock offset. The tank is started by a short kick from its operating point, as on the `vco` bench. It must divide by exactly the modulus that the modulator sets in every cycle, and the filter's integrating node must move with the sign that the measured phase errors call for. The supply power is taken over these cycles. `cycles_freq_error_ppm` is the mean core-clock frequency over the last eight of these cycles while the loop is still correcting the 300 ps, not a lock figure.
+3. **Ten reference cycles on transistors.** The whole transistor loop starts from the settled filter voltages, with the reference 300 ps earlier than the corner's lock offset. The tank is started by a short kick from its operating point, as in the sweep. It must divide by exactly the modulus that the modulator sets in every cycle, and the filter's integrating node must move with the sign that the measured phase errors call for. The supply power is taken over these cycles. `cycles_freq_error_ppm` is the mean core-clock frequency over the last eight of these cycles while the loop is still correcting the 300 ps, not a lock figure.
 4. **Model on the same step.** From the start of the bench, a second lane runs the `model` bench's short block decks at the corner in the run's `model` folder (pump currents, detector reset, filter, monitor thresholds and charge gain, about 6 minutes) and writes the model's parameter file from them as the `model` bench does, with three exceptions. Its tuning is the fitted band alone (`fit_table.txt`, written as `tuning_band`), because the 64-code sweep is the `model` bench's longest run (58 minutes in `runs/model/typical`). Its divider delay is the probe's, the one that the settling run's oscillator is fitted with. It has no start-up time, because the VCO start-up from zero supply (about 50 minutes) plays no part in the step. The model then runs its phase step (`sawquell_model step`, `model/README.md`) on that band at N = 25.9, with vtune, the pump node and the integrating node set to the settling run's start voltage and the reference moved by `settle_phase_start_ps`.
 
-The bench runs the model before the ten transistor cycles, and those cycles do not run at every corner under CI. They take about 20 minutes a corner, and of the rows they serve only `power` is judged, at typical alone. `make record-loop` sets `SAWQUELL_LOOP_CYCLES=every`, so the records in `runs/loop/` hold every step at every corner.
-
-| Step | CI (`signoff run`) | `make record-loop CORNER=...` |
-|---|---|---|
-| Fit and probe | every corner | every corner |
-| Settling run | every corner | every corner |
-| Model lane and phase step | every corner | every corner |
-| Ten transistor cycles | typical | every corner |
-
-Where the ten cycles run, `locked` is 1 when the settling run meets the lock rule and the transistor run shows the right count and a correction of the right sign. Elsewhere it is the settling run's `settle_locked`, and the bench says so above the figure. The whole run (`SAWQUELL_LOOP=whole`) is judged by the lock rule alone.
+The bench runs the model before the ten transistor cycles, and the cycles run at every corner, under CI as in `make record-loop`. `locked` is 1 when the settling run meets the lock rule and the transistor run shows the right count and a correction of the right sign. The correction counts only the reference edges after the hold on the filter nodes ends; the clearing edge that a deck may place inside the hold once gave a ratio of 4.3 at typical (failure note "Ten-cycle correction counted the clearing edge"). The bench prints `correction_ratio`, the integrating node's move over the move that an ideal pump of the design gain predicts from the cycles' own phase errors, beside `correction_ok`. The whole run (`SAWQUELL_LOOP=whole`) is judged by the lock rule alone.
 
 `model_error_pct` compares the two responses to that step, cycle by cycle (`sqmeasure agreement`):
 
@@ -124,7 +116,7 @@ The phase error is read on the core clock rather than on the divider output, bec
 
 ## The model bench
 
-The `model` bench (`tools/bench_model`, decks in `tools/model_measure.sh`, their figures in `tools/model_blocks.sh`) measures at its corner what the model needs and writes one parameter file: the tuning table of all 64 codes at 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V (0.6 ns of settling a point as on the `vco` bench, so local gains within about 8 %, one ngspice process), the pump's up and down currents against the pump node from 0.15 to 1.05 V with its offset, the delivered charge per picosecond under the modulator pattern at 0.6 V, the filter's values, the detector's reset delay, the divider delay, the monitor's trip and release thresholds and the time constant of its input filter, the lock window's threshold and the start-up time of the bias generator and the VCO from zero supply (code 0, the supply ramping in 1 µs with `en`). It then runs the model on that file. The model gives the bandwidth and phase margin of every band at the local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V (each a slope over ±50 mV, so between two measured points), the cold start with the real sequencer and search at N = 25.334, 25.9 and 26.6, the fractional spur near an integer ratio and the modulator's share of the jitter. `model/README.md` describes the model and its figures.
+The `model` bench (`tools/bench_model`, decks in `tools/model_measure.sh`, their figures in `tools/model_blocks.sh`) measures at its corner what the model needs and writes one parameter file: the tuning table above, the pump's up and down currents against the pump node from 0.15 to 1.05 V with its offset, the delivered charge per picosecond under the modulator pattern at the corner's two measured monitor thresholds and at 0.6 V, the filter's values, the detector's reset delay, the divider delay, the monitor's trip and release thresholds and the time constant of its input filter, the lock window's threshold and the start-up time of the bias generator and the VCO from zero supply (code 0, the supply ramping in 1 µs with `en`). It then runs the model on that file. The model gives the bandwidth and phase margin of every band on every measured segment of its table inside the monitor's window (seven segments, each with its own local gain and the charge gain interpolated at its vtune), and, as information, the same figures over the segments whose frequency lies in 7.60 to 7.98 GHz, where the loop can lock (`bw_lockable_*`, `pm_lockable_min_deg`), the cold start with the real sequencer and search at N = 25.334, 25.9 and 26.6, the fractional spur near an integer ratio and the modulator's share of the jitter. `model/README.md` describes the model and its figures.
 
 The start-up run is the bench's longest after the sweep, because once the tank runs its steps stay near 6 ps, so it has a lane of its own beside the sweep and stops simulating the tank as soon as the rest of the settling can be bounded. By the time the envelope has settled, the supply current waits for the VCO's tail gate, which follows the mirror diode through its 50 kΩ filter with a time constant near 290 ns. Every 50 ns from 1.5 µs the deck takes three 20 ns means, 150 ns apart, of the envelope, the supply current and the tail gate's distance from the diode. What is left of each signal is taken to decay as exponentials of one sign, none slower than the longest time constant that these means show, which bounds both its final value and the rest of its approach. The envelope may also still move by as large a part as the current, and the ripple about the last mean's trend is added to both. The run stops once the envelope's own steps keep it within 5 % of its final value. A start time is then the last time its signal was outside the range that lies within its band (5 % for the envelope, 1 % for the current) for every final value the bound allows, or the time at which the bound falls to that band, so it can only be late. The tail gate is needed for this: in the full run at typical the current's own means show 245 to 250 ns from 1.6 to 1.8 µs, against the tail gate's 285 to 295 ns, and a bound on them alone would give 2.08 to 2.10 µs, before the full run's 2.160 µs. The amplitude and current figures are extrapolated from the last means with each signal's own step ratio. An earlier attempt to split the run into a bias run and a tank run is described in the failure note "VCO start-up split into a bias run and a tank run".
 

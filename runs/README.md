@@ -6,10 +6,11 @@ Each folder holds the figures of one bench run at one corner, with the date and 
 |---|---|
 | `vco/CORNER` | `make record-vco CORNER=CORNER` |
 | `drift/CORNER` | `make record-drift CORNER=CORNER`. The two kept were run as `make drift` and recorded with `tools/record` on the same commit, and their drift tables copied as that target now does. `command.log` is the bench's own output, copied by hand because the message of a failed measurement is cut short in `signoff.txt`. `ngspice_times.txt` gives the processor seconds of each ngspice process, from a timing wrapper around ngspice that is not part of the project |
-| `loop/CORNER` | `make record-loop CORNER=CORNER` runs the ten transistor cycles at every corner (`SAWQUELL_LOOP_CYCLES=every`), where CI runs them at typical alone. The three kept came from `signoff sim signoff/sawquell.toml loop --corner CORNER`, as under CI, so only typical has the ten cycles (`counts.txt`) |
+| `loop/CORNER` | `make record-loop CORNER=CORNER`: the loop bench with its ten transistor cycles, as under CI |
 | `loop-whole/typical` | `make loop-whole`; the run kept there was stopped before its end (`stopped.md`) |
 | `model/CORNER` | `make record-model CORNER=CORNER` |
 | `model/ab-start` | the start-up run alone, full against bounded: `make start CORNER=CORNER` for the bounded runs, the full run at typical by hand (its `README.md`) |
+| `vco-settling/ab-timeline` | two shorter hold timelines of the sweep at every corner against the settled references, by `bench_timeline` there (its `README.md`) |
 | `vco-settling/CORNER` | `make vco-settling CORNER=CORNER`: the sweep's tables at codes 0, 31 and 63 (`sweep_table.txt`) against one settled reference run a code (`reference_table.txt`, its drift in `reference_drift.txt`), compared point by point and segment by segment in `settling_compare.md`; `cpu_times.txt` gives each deck's processor seconds |
 | `model/bw_scan.md` | `make bw-scan`, the model on the three recorded parameter files over a range of pump-current scales |
 | `tb_pump/CORNER` | `make record-block BENCH=tb_pump CORNER=CORNER` |
