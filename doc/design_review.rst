@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 requirements and the plan and who worked concrete failing cases through it. A second
 review of the plan and the specification added four cases (C1 to C4 below), and a
-review of the first loop added R11 to R18. Each row
+review of the first loop added R11 to R18, and a review of the logic, the model and the
+corners added R19 to R29. Each row
 gives the failing case, its severity, what we changed, and the test or run that covers
 it today. Where that test does not exist yet the row says so, and the item is on the
 pending list (``signoff/pending``) under the key given.
@@ -252,3 +253,126 @@ pending list (``signoff/pending``) under the key given.
        (``runs/model/CORNER``), up from 0.646 ps at typical since the filter's
        impedance was raised to centre the bandwidth. The jitter row waits for the
        device-noise estimate (pending ``sawquell:spec:jitter``).
+   * - R19
+     - The model judged bandwidth and margin at five ±50 mV spans a band, never on
+       the 0.50 to 0.55 V and 0.65 to 0.70 V segments, and with the charge gain of
+       0.6 V at every vtune; the tables under CI also carried settling error large
+       enough to set both bandwidth rows.
+     - high
+     - The tables are settled first (R29). The model evaluates every measured
+       segment of all 64 bands inside the monitor's window (seven segments), each
+       with its own local gain and the charge gain interpolated from the ``model``
+       bench's three charge decks (the corner's two measured monitor thresholds and
+       0.6 V). All 64 bands stay in ``loop_bw_low``, ``loop_bw_high`` and
+       ``phase_margin``; the segments whose frequency lies in 7.60 to 7.98 GHz are
+       printed as information (``bw_lockable_*``, ``pm_lockable_min_deg``).
+     - ``tests/model/test_model_analysis.cpp`` has a made-up table steepest on
+       0.50 to 0.55 V (and one steep on 0.65 to 0.70 V) and must report that
+       segment. ``runs/model/CORNER``: at typical 1.244 to 1.822 MHz and 61.5°
+       (lockable 1.312 to 1.822 MHz), at fast 1.159 to 1.730 MHz and 63.4°; slow in
+       ``runs/model/slow`` @@SLOWBW@@. The spread is under 2:1 at every corner, so
+       Icp R1 was not centred again.
+   * - R20
+     - Benches shared results through a store keyed by a hash of the deck.
+     - high
+     - No store. The ``model`` bench runs the 64-code sweep, the conventional
+       sweep, the drift decks and its short block decks, and prints the VCO rows;
+       the ``loop`` bench runs its own short decks in its own folder. No ``vco``
+       bench is in the configuration (``make vco`` runs the sweep alone).
+     - ``signoff run`` under CI; ``tools/bench_model`` and ``tools/bench_loop``
+       read only files in their own run folders.
+   * - R21
+     - The sign-off spent about 570 processor minutes and CI came within minutes
+       of its limit.
+     - high
+     - Cuts, each with an A/B run at one corner: the pump bench starts from its
+       corner's balance lag and the mismatch samples run a short steady pattern
+       (``runs/pump/ab-cuts``), the start-up run stops simulating the tank where a
+       bound allows (``runs/model/ab-start``), the conventional sweep drops 0.6 V
+       (same ``kvco_ratio_conventional`` to the last digit on the recorded table).
+       The settling run's divider-edge oscillator was built in a helper's branch
+       and measured (settling run 26.9 to 20.7 processor minutes at typical, every
+       figure within its noise) but that branch was lost before it was merged, so
+       it is not in. Two shorter timelines for the sweep missed 100 ppm and were not
+       kept (``runs/vco-settling/ab-timeline``). Every ngspice run is timed under
+       CI (``tools/ngspice_timed``) and the breakdown is printed.
+     - CI's printed breakdown; the README's section on processor time.
+   * - R22
+     - Drift figures at slow and fast were extrapolated beyond the hot sweep.
+     - medium
+     - The hot decks cover 0 to 1.2 V and then the two 0.1 V points around each
+       code's holding vtune; a hot curve that misses its cold frequency leaves the
+       figure unprinted, so the row fails as not measured.
+     - ``tests/tools/test_drift_decks.sh`` (a code beyond the sweep fails the
+       measurement); ``vco_drift`` at every corner (``runs/model/CORNER``: 0.213 V at
+       fast, @@SLOWDRIFT@@ at slow), pending.
+   * - R23
+     - The lock detector sampled the down pulse on the reference edge, so the
+       logic's clock skew decided lock.
+     - high
+     - ``lock_window``: seven kit delay cells and a kit flip-flop a side time the
+       difference of up and down and latch it with the pulses themselves; a cycle
+       is out of window above 1.84 ns at typical (2.64 at slow, 1.35 at fast). The
+       logic reads the two flags, and its lock wait's time-out counts unlocked
+       cycles since the loop closed. The model can delay the logic's clock and
+       reads the measured window.
+     - ``tb_lock_window`` (``runs/tb_lock_window/CORNER``); logic bench cases
+       ``clock_delay_*`` (0.5 ns, must lock) and ``dead_pump`` (must end in
+       ``cal_fail``).
+   * - R24
+     - ``divider_delay_1ns`` could not fail, and the monitor's band step was
+       reached only by a listed miss.
+     - medium
+     - Cases added as written: the count enable 1 ns late, one count added to a
+       decision, a target half a count from the midpoint of two bands (with and
+       without the extra count), the model's monitor with the measured release
+       thresholds, band steps whose shift is derived from the table (one step in
+       both directions and a two-step case), and a cold start at N = 26.497 at
+       slow. The case of a step that lands between the release and the trip
+       threshold, which needs a second step, was not added.
+     - logic bench (``tools/bench_logic``); failing cases are listed in
+       ``tests/cases/logic_misses``.
+   * - R25
+     - The ten cycles' correction moved the integrating node 4.28 times the
+       prediction at typical.
+     - medium
+     - The correction counts only the reference edges after the hold on the filter
+       nodes ends (``sqmeasure correction --from``); the clearing edge inside the
+       hold had been counted with -951 ps of error that never reached the filter
+       (failure note "Ten-cycle correction counted the clearing edge"). The ratio is
+       printed beside the sign.
+     - ``tests/measure/test_pump.cpp`` (a clearing edge before the hold's end);
+       ``correction_ratio`` in ``runs/loop/CORNER``: @@RATIOS@@.
+   * - R26
+     - No circuit fault was shown to move a model row.
+     - medium
+     - The pump fault stays caught on its short bench (``tb_pump``), and a
+       ``model`` run at typical on a copy with the fault applied is recorded.
+     - ``runs/faults/pump_up_fingers``: @@FAULT@@.
+   * - R27
+     - Records and the README disagreed with the code and with each other.
+     - low
+     - The model, loop and VCO-settling records were made again on committed code,
+       and the README's table was rewritten from them.
+     - the first line of each ``figures.txt``.
+   * - R28
+     - ``lock_corners`` at slow and fast rested on the behavioural settling run.
+     - high
+     - The ten transistor cycles run at every corner under CI, and ``locked`` is 1
+       only where the settling run meets the lock rule and the cycles show the right
+       count and a correction of the right sign.
+     - ``lock_corners`` (``runs/loop/CORNER``): @@LOCKED@@.
+   * - R29
+     - Every tuning table described the VCO a few ns after it started, about
+       1500 ppm slower than the settled VCO in the loop.
+     - high
+     - The sweep holds the slow bias nodes at their operating point while the tank
+       starts and lets them go before the window (failure note "VCO tuning tables
+       described a VCO that had not settled"). The whole transistor run of at least
+       2.5 µs (``make loop-whole``, now its default) could not be recorded: it needs
+       about five hours of one core, longer than a working session, and the two
+       started were stopped.
+     - ``runs/vco-settling/CORNER``: 31.3, 16.2 and 61.5 ppm and 0.26, 0.21 and
+       0.91 % of local gain at worst at typical, slow and fast, against 100 ppm and
+       2 %. ``runs/loop-whole/typical`` still holds only the stopped runs; pending
+       ``loop_whole``.
