@@ -248,14 +248,16 @@ bias_ic_lines() {  # prefix nodes_file
 
 # Lowers the priority of the calling (sub)shell and all that it starts. CI
 # runs every bench at every corner at once on fewer cores. Only a bench whose
-# figures no other bench waits for may yield: the pump bench and its mismatch
-# samples. The lanes of the vco, model and loop benches all end in a wait that
-# the bench's longest chain goes through, and at a low priority a short lane
-# held that chain up (the loop's model lane behind some 30 pump runs). The
-# lowest priority, 19, because the pump runs are many: at 10 they still took a
-# third of the machine. A priority moves no figure, only when a run ends.
-yield_cores() {
-    renice -n 19 -p "$BASHPID" > /dev/null || { echo "yield_cores: renice failed" >&2; return 1; }
+# figures no other bench waits for may yield, and it yields as a whole, since
+# each bench's lanes end in a wait that its longest chain goes through: a
+# low-priority short lane once held the loop's chain up (its model lane behind
+# some 30 pump runs). The pump bench and its mismatch samples take the lowest
+# priority, 19, because they are many: at 10 they still took a third of the
+# machine. The model bench takes 10, below the loop bench, whose chain of probe,
+# settling run and ten transistor cycles is the longest of the sign-off, and
+# above the pump runs. A priority moves no figure, only when a run ends.
+yield_cores() {  # [niceness, default 19]
+    renice -n "${1:-19}" -p "$BASHPID" > /dev/null || { echo "yield_cores: renice failed" >&2; return 1; }
 }
 
 # Runs a deck; fails on an ngspice error or a message that voids the run
