@@ -135,7 +135,7 @@ vco-settling: tools
 # Whole transistor loop at typical, hours on one thread; its figures are recorded.
 # The run is longer than the loop bench's time-out, so it goes through a
 # configuration written here that includes ours and multiplies the time-outs.
-WHOLE_US ?= 1.5
+WHOLE_US ?= 2.5
 loop-whole: all
 	printf 'include = "$(CONFIG)"\nname = "sawquell-whole"\npatience = 12\n' > build/whole.toml
 	SAWQUELL_LOOP=whole SAWQUELL_LOOP_US=$(WHOLE_US) signoff sim build/whole.toml loop --corner typical \
@@ -150,7 +150,7 @@ record-vco: vco
 record-drift: drift
 	tools/record drift $(CORNER) build/signoff/drift-$(CORNER)/spec/drift/$(CORNER) build/drift-$(CORNER).log
 
-# The record runs the loop bench's ten transistor cycles at every corner, where CI runs them at typical alone
+# The loop bench at one corner, recorded under runs/loop/CORNER
 record-loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop-$(CORNER) \
 	    | tee build/loop-$(CORNER).log

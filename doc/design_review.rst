@@ -269,8 +269,8 @@ pending list (``signoff/pending``) under the key given.
      - ``tests/model/test_model_analysis.cpp`` has a made-up table steepest on
        0.50 to 0.55 V (and one steep on 0.65 to 0.70 V) and must report that
        segment. ``runs/model/CORNER``: at typical 1.244 to 1.822 MHz and 61.5°
-       (lockable 1.312 to 1.822 MHz), at fast 1.159 to 1.730 MHz and 63.4°; slow in
-       ``runs/model/slow`` @@SLOWBW@@. The spread is under 2:1 at every corner, so
+       (lockable 1.312 to 1.822 MHz), at fast 1.159 to 1.730 MHz and 63.4°; at slow
+       1.155 to 1.886 MHz and 58.4°. The spread is under 2:1 at every corner, so
        Icp R1 was not centred again.
    * - R20
      - Benches shared results through a store keyed by a hash of the deck.
@@ -305,7 +305,8 @@ pending list (``signoff/pending``) under the key given.
        figure unprinted, so the row fails as not measured.
      - ``tests/tools/test_drift_decks.sh`` (a code beyond the sweep fails the
        measurement); ``vco_drift`` at every corner (``runs/model/CORNER``: 0.213 V at
-       fast, @@SLOWDRIFT@@ at slow), pending.
+       fast; at typical and slow code 0's hot curve misses its cold frequency,
+       so no figure), pending.
    * - R23
      - The lock detector sampled the down pulse on the reference edge, so the
        logic's clock skew decided lock.
@@ -342,13 +343,16 @@ pending list (``signoff/pending``) under the key given.
        (failure note "Ten-cycle correction counted the clearing edge"). The ratio is
        printed beside the sign.
      - ``tests/measure/test_pump.cpp`` (a clearing edge before the hold's end);
-       ``correction_ratio`` in ``runs/loop/CORNER``: @@RATIOS@@.
+       ``correction_ratio`` in ``runs/loop/CORNER``: 0.83 at typical, 0.93 at slow and 0.92 at fast (predicted 17.4, 4.85 and 20.7 mV, measured 14.5, 4.50 and 19.0).
    * - R26
      - No circuit fault was shown to move a model row.
      - medium
      - The pump fault stays caught on its short bench (``tb_pump``), and a
        ``model`` run at typical on a copy with the fault applied is recorded.
-     - ``runs/faults/pump_up_fingers``: @@FAULT@@.
+     - ``runs/faults/pump_up_fingers``: the charge gain falls 7 to 8 %, the
+       bandwidth 6.7 % at its lowest (1.244 to 1.161 MHz) and 7.4 % at its highest,
+       the margin rises 1.1°; no row fails, so the fault stays caught by
+       ``tb_pump``.
    * - R27
      - Records and the README disagreed with the code and with each other.
      - low
@@ -361,7 +365,7 @@ pending list (``signoff/pending``) under the key given.
      - The ten transistor cycles run at every corner under CI, and ``locked`` is 1
        only where the settling run meets the lock rule and the cycles show the right
        count and a correction of the right sign.
-     - ``lock_corners`` (``runs/loop/CORNER``): @@LOCKED@@.
+     - ``lock_corners`` (``runs/loop/CORNER``): 1 at every corner, each with 10 of 10 moduli and a correction of the right sign, the settling runs within 0.54, 1.40 and 0.47 ppm at typical, slow and fast.
    * - R29
      - Every tuning table described the VCO a few ns after it started, about
        1500 ppm slower than the settled VCO in the loop.

@@ -21,37 +21,40 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| VCO lowest frequency, 64 codes, 0.3 to 0.9 V | ≤ 7.60 GHz | 7.356 | 7.371 | 7.293 | `runs/vco/CORNER` (transistors) |
-| VCO highest frequency | ≥ 7.98 GHz | 8.480 | 8.662 | 8.234 | `runs/vco/CORNER` |
-| Lowest frequency at vtune 0.5 V (own row) | ≤ 7.60 GHz | 7.368 | 7.385 | 7.305 | `runs/vco/CORNER` |
-| Highest frequency at vtune 0.7 V (own row) | ≥ 7.98 GHz | 8.467 | 8.648 | 8.220 | `runs/vco/CORNER` |
-| Smallest band overlap | ≥ 10 % | 29.5 | 25.8 | 34.3 | `runs/vco/CORNER` |
-| K_VCO max / min, mean slope 0.3 to 0.9 V | ≤ 1.5 | 1.134 | 1.178 | 1.120 | `runs/vco/CORNER` |
-| Largest and smallest K_VCO, mean slope | ≤ 100 MHz/V | 75.6 and 66.7 | 83.6 and 71.0 | 67.6 and 60.3 | `runs/vco/CORNER` |
-| Local K_VCO at 0.35, 0.45, 0.6, 0.75 and 0.85 V, lowest and highest (own rows) | 55 to 90 MHz/V | 49.9 to 94.4 | 57.4 to 94.4 | 50.3 to 77.2 | `runs/vco/CORNER`; pending |
-| vtune that holds codes 0, 31 and 63 from -40 to 125 °C (own row) | ≤ 0.15 V | 0.105 | 0.670 | 0.576 | `runs/vco/CORNER`; pending |
-| K_VCO max / min with one plain varactor | stretch, printed | 1.513 | | | `runs/vco/typical` |
-| Reference spur, worst of vtune 0.35, 0.4, 0.8 and 0.85 V | ≤ -40 dBc | -51.9 (two mismatch samples at 0.4 and 0.8 V: -52.3 at worst) | -58.7 | -50.5 | `runs/pump/CORNER` (transistors); slow and fast with the first loop filter |
-| Pump charge gain over the design gain, same four points (own row) | 0.93 to 1.11 | 0.919 to 0.971 | 0.889 to 0.985 | 0.958 to 0.975 | `runs/pump/CORNER`, slow and fast with the first loop filter; pending |
+| VCO lowest frequency, 64 codes, 0.3 to 0.9 V | ≤ 7.60 GHz | 7.370 | 7.380 | 7.311 | `runs/model/CORNER` (transistors, settled tables) |
+| VCO highest frequency | ≥ 7.98 GHz | 8.491 | 8.668 | 8.243 | `runs/model/CORNER` |
+| Lowest frequency at vtune 0.5 V (own row) | ≤ 7.60 GHz | 7.383 | 7.394 | 7.323 | `runs/model/CORNER` |
+| Highest frequency at vtune 0.7 V (own row) | ≥ 7.98 GHz | 8.477 | 8.654 | 8.230 | `runs/model/CORNER` |
+| Smallest band overlap | ≥ 10 % | 30.9 | 26.4 | 36.1 | `runs/model/CORNER` |
+| K_VCO max / min, mean slope 0.3 to 0.9 V | ≤ 1.5 | 1.108 | 1.169 | 1.131 | `runs/model/CORNER` |
+| Largest and smallest K_VCO, mean slope | ≤ 100 MHz/V | 76.0 and 68.6 | 83.7 and 71.6 | 68.2 and 60.3 | `runs/model/CORNER` |
+| Local K_VCO at 0.35, 0.45, 0.6, 0.75 and 0.85 V, lowest and highest (own rows) | 55 to 90 MHz/V | 60.4 to 88.8 | 59.9 to 93.5 | 52.1 to 76.6 | `runs/model/CORNER`; pending at slow and fast |
+| vtune that holds codes 0, 31 and 63 from -40 to 125 °C (own row) | ≤ 0.15 V | no figure: code 0's hot curve misses its cold frequency over 0 to 1.2 V | no figure, as typical | 0.213 | `runs/model/CORNER`; pending |
+| K_VCO max / min with one plain varactor | stretch, printed | 1.486 | | | `runs/model/typical` |
+| Tables against runs settled for hundreds of ns, codes 0, 31 and 63 (own check) | ≤ 100 ppm, ≤ 2 % of local gain | 31.3 ppm, 0.26 % | 16.2 ppm, 0.21 % | 61.5 ppm, 0.91 % | `runs/vco-settling/CORNER` |
+| Reference spur, worst of vtune 0.35, 0.4, 0.8 and 0.85 V | ≤ -40 dBc | -51.9 (two mismatch samples at 0.4 and 0.8 V: -51.7 at worst) | -56.1 (samples -56.0) | -48.1 (samples -48.0) | `runs/pump/CORNER` (transistors) |
+| Pump charge gain over the design gain, same four points (own row) | 0.93 to 1.11 | 0.951 to 0.973 | 0.870 to 0.944 | 0.934 to 0.973 | `runs/pump/CORNER`; pending at slow |
 | Pump up against down current, pump node 0.25 to 0.95 V (own row) | ≤ 3 % | 0.26 | 0.27 | 0.11 | `runs/tb_pump/CORNER` (transistors) |
-| Loop bandwidth, lowest and highest over 64 bands and five vtune points | 1.0 to 2.0 MHz | 1.175 to 1.949 | 0.992 to 1.954 | 0.9987 to 1.828 | `runs/model/CORNER` (model); pending at slow and fast |
-| Phase margin, lowest | ≥ 55° | 60.4 | 57.7 | 62.8 | `runs/model/CORNER` |
-| Cold start to 10 ppm, worst of N = 25.334, 25.9 and 26.6 | ≤ 25 µs | 21.15 | 21.45 | 20.67 | `runs/model/CORNER` |
-| Fractional spur near an integer ratio | stretch, ≤ -45 dBc | -74.0 | | | `runs/model/typical` |
-| Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.886 ps | 0.730 ps | 1.010 ps | `runs/model/CORNER` |
-| Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.15 | 2.14 | 1.70 | `runs/model/CORNER` (transistors) |
-| Loop locks (`locked`) | = 1 | 1 (+0.57 ppm; ten cycles: 10 of 10 moduli, correction of the right sign) | 1 (-1.68 ppm) | 1 (-0.07 ppm) | `runs/loop/CORNER` (settling run at each corner, the ten transistor cycles at typical) |
-| Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 3.3 | 4.7 | 8.7 | `runs/loop/CORNER` |
-| Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.1 mW | | | `runs/loop/typical` |
-| Logic bench failures | 0 | no figure: the recorded parameter files lack the monitor's release thresholds and filter and the lock window, which the model now reads. On copies with those four values from hand runs of the model bench's decks, 2 of 38: `hot_relock` (at typical the heated loop's vtune stays inside the monitor window, so the band is not stepped) and `hot_relock_slow` (slow at -40 °C not recorded) | | | `tools/bench_logic` on `tests/cases/`; pending |
+| Loop bandwidth, lowest and highest over 64 bands and every segment inside the monitor's window | 1.0 to 2.0 MHz | 1.244 to 1.822 | 1.155 to 1.886 | 1.159 to 1.730 | `runs/model/CORNER` (model) |
+| The same over the segments at 7.60 to 7.98 GHz (information) | | 1.312 to 1.822 | 1.246 to 1.880 | 1.159 to 1.689 | `runs/model/CORNER` |
+| Phase margin, lowest | ≥ 55° | 61.5 | 58.4 | 63.4 | `runs/model/CORNER` |
+| Cold start to 10 ppm, worst of N = 25.334, 25.9 and 26.6 | ≤ 25 µs | 20.91 | 21.25 | not held at N = 26.6 (20.11 and 19.81 µs at the others) | `runs/model/CORNER`; pending at fast |
+| Fractional spur near an integer ratio | stretch, ≤ -45 dBc | -71.8 | -69.4 | -32.1 | `runs/model/CORNER`; pending at fast |
+| Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.818 ps | 0.696 ps | 0.947 ps | `runs/model/CORNER` |
+| Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.23 | 2.31 | 1.79 | `runs/model/CORNER` (transistors, bounded run) |
+| Loop locks (`locked`) | = 1 | 1 (settling run +0.54 ppm; ten cycles: 10 of 10 moduli, correction of the right sign) | 1 (+1.40 ppm; 10 of 10, right sign) | 1 (+0.47 ppm; 10 of 10, right sign) | `runs/loop/CORNER` (settling run and ten transistor cycles at each corner) |
+| Ten-cycle correction against an ideal pump (`correction_ratio`, information) | | 0.83 (14.5 mV against 17.4) | 0.93 (4.50 against 4.85) | 0.92 (19.0 against 20.7) | `runs/loop/CORNER` |
+| Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 3.3 | 2.3 | 2.7 | `runs/loop/CORNER` |
+| Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.4 mW (slow 13.8, fast 21.4) | | | `runs/loop/typical` |
+| Logic bench failures | 0 | 3 of 34 on the five recorded parameter files, each listed: `cold_fast_26p6`, `edge_bottom`, `hot_relock_slow` (no slow -40 °C file) | | | `tools/bench_logic` on `tests/cases/`; pending |
 | Unknown logic outputs after reset | 0 | 0 | | | `tools/bench_logic` |
 | Counter count error, 8 gates | 0 | 0 | 0 | 0 | `runs/counter/CORNER` (transistors) |
 | Counter over 8 reference cycles with VCO, divide-by-2 and MMD at 16, less 128 N (own row) | ±1 count | +0.063 | +0.061 | +0.751 | `runs/tb_counter_rate/CORNER`, with the bias generator held at its own operating point (failure note on the counter rate bench) |
 | Monitor thresholds, rising and falling (own rows) | 0.83 to 0.87 and 0.33 to 0.37 V | 0.858 and 0.342 | 0.851 and 0.341 | 0.863 and 0.344 | `runs/monitor/CORNER` (transistors) |
 | Lock window, smallest and largest phase difference that sets a flag (own rows) | ≥ 1.25 ns and ≤ 3 ns | 1.80 and 1.84 | 2.59 and 2.64 | 1.33 and 1.35 | `runs/tb_lock_window/CORNER` (transistors) |
-| Whole transistor loop, 1.5 µs from the preset (`make loop-whole`) | lock rule | stopped before its end, no figure | | | `runs/loop-whole/typical` |
+| Whole transistor loop, 2.5 µs from the preset (`make loop-whole`) | lock rule | not recorded: about five hours of one core | | | `runs/loop-whole/typical` holds two earlier runs stopped before their end; pending |
 
-The slow and fast columns of the `vco` rows come from the eleven-voltage records with 2 ns of settling, the typical column from the present bench (eight voltages, 0.6 ns), so the local gains at typical carry up to 8 % of settling error. The model rows come from runs with the rescaled loop filter (failure note "Loop bandwidth below 1.0 MHz at the low bands"). The model bench's divider deck holds its latch states and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C or at slow and -40 °C (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA, without which it stopped at slow and fast (failure note "Transistor loop operating point under KLU"). Its transistor decks hold the latch states of the divide-by-2 and the first MMD cell and the output stages of the three TSPC cells through the operating point, without which the probe found none at fast once the filter was rescaled (failure note "Transistor loop operating point at the fast corner"). The pending list says which rows fail where.
+The VCO and model rows come from the `model` bench's records on the settled tables (typical and fast on commit a0f0087, slow on commit cf265c1). The model bench's divider deck holds its latch states, the output stages of the TSPC cells, the detector's flip-flops and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C, at slow and -40 °C, or, once the counter, the monitor and the lock window were in the top level, at slow (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA (failure note "Transistor loop operating point under KLU") and holds the bias generator's nodes through its operating point, without which it failed at slow once the monitor and the lock window were on the generator. Its transistor decks hold the same latch states and bias nodes and carry the same 1 GΩ shunts (failure note "Transistor loop operating point at the fast corner"). The pending list says which rows fail where.
 
 The `model` bench (`tools/bench_model`) owns the 64-code sweep: all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, in four decks of 16 codes side by side. Its table gives the VCO rows (edges, overlap, K_VCO ratio and ceiling, local gains, inner edges) and the model's tuning, and no other bench reads it. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. Every point starts from the operating point with a kick, and the slow bias nodes (the tail gate, the varactor gates and control nodes, the bank's switch nodes and the divider's clock inputs) are held at their operating-point values while the tank starts and let go before the window, so the window (1.9 to 2.3 ns) sees the settled VCO on the design circuit alone (`vco_holds` in `tools/vco_deck.sh`, failure note "VCO tuning tables described a VCO that had not settled"). Without the holds the tail gate alone needs about 1.5 µs, and the tables read a VCO up to 1970 ppm slower than the one in the loop. `make vco-settling CORNER=...` checks the tables at codes 0, 31 and 63 against one reference run a code held for 150 ns and 20 ns a voltage (with the tail gate's mean held, see the note): the worst frequency error is 31.3, 16.2 and 61.5 ppm and the worst local-gain error 0.26, 0.21 and 0.91 % at typical, slow and fast (`runs/vco-settling/CORNER`), against 100 ppm and 2 %. Two shorter hold timelines missed 100 ppm and were not kept (`runs/vco-settling/ab-timeline`). The loop bench's band search and fit, the drift decks and the conventional sweep use the same deck. The drift decks run codes 0, 31 and 63 at 0.60 V at -40 °C and at 0 to 1.2 V in 0.3 V steps at 125 °C, then again hot at the 0.1 V points inside the step where each code's curve reaches its cold frequency; a code whose hot curve misses its cold frequency over 0 to 1.2 V leaves `vtune_drift_v` unprinted, so the `vco_drift` row fails as not measured and is never extrapolated (`tests/tools/test_drift_decks.sh` has such a case). The conventional bank is swept at 0.30 and 0.90 V at typical only, the two points that its mean slope needs (with 0.60 V as well it gave the same `kvco_ratio_conventional`, 1.51335, on the earlier table). `make vco CORNER=...` runs the sweep alone through a configuration of its own; no `vco` bench is in `signoff/sawquell.toml`.
 
@@ -87,7 +90,7 @@ Benches run with `set num_threads=1` and fixed seeds; `signoff run` starts the b
 
 ## The loop bench and the lock rule
 
-The `loop` bench (`tools/bench_loop`) runs at N = 25.9, a 3.885 GHz core clock, in fractional mode with the modulator acting through `d_cosim`. A whole transistor run of the loop takes hours on one thread (about 18 ms a time step at 2.5 ps, so 1.5 µs is 600,000 steps; the first 1.5 µs run had not finished after 4 hours beside other runs), so CI takes the two runs that the specification allows in its place, and the whole run is the make target `make loop-whole`, whose recorded result is cited in the results table.
+The `loop` bench (`tools/bench_loop`) runs at N = 25.9, a 3.885 GHz core clock, in fractional mode with the modulator acting through `d_cosim`. A whole transistor run of the loop takes hours on one thread (about 18 ms a time step at 2.5 ps, so the 2.5 µs run that `make loop-whole` makes is 1,000,000 steps, about five hours; the earlier 1.5 µs runs had not finished after 4 hours beside other runs), so CI takes the two runs that the specification allows in its place, and the whole run is the make target `make loop-whole`, whose recorded result is cited in the results table.
 
 1. **Fit.** On the transistor VCO with its divide-by-2 load, a binary search at vtune 0.6 V picks the band nearest the target, and that band's frequency is measured from 0.3 to 0.9 V. A short run of the whole transistor loop with the reference held off gives the first divider edge and the delay from the core clock to the divider output.
 2. **Settling run.** The transistor detector, pump, filter and bias generator close the loop around a behavioural oscillator and dividers (an XSPICE `d_osc` on the fitted tuning curve and a Verilated MMD with the fitted delay). It starts with vtune 5 mV above the fitted lock point and the reference about 300 ps earlier than its position in lock, runs for 3 µs, and is judged by the lock rule. The reference is placed 950 ps plus 300 ps before the first divider edge, because in lock the reference sits about 950 ps before the first divider edge of a warm-started modulator (the detector's offset with the pump's offset current, plus the modulator's divider phase at that edge). The run prints the phase error that it really started with (`settle_phase_start_ps`, negative when the reference is early), and the lock offset of the corner that it found (`lock_offset_ps`).

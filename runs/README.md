@@ -12,6 +12,7 @@ Each folder holds the figures of one bench run at one corner, with the date and 
 | `model/ab-start` | the start-up run alone, full against bounded: `make start CORNER=CORNER` for the bounded runs, the full run at typical by hand (its `README.md`) |
 | `vco-settling/ab-timeline` | two shorter hold timelines of the sweep at every corner against the settled references, by `bench_timeline` there (its `README.md`) |
 | `vco-settling/CORNER` | `make vco-settling CORNER=CORNER`: the sweep's tables at codes 0, 31 and 63 (`sweep_table.txt`) against one settled reference run a code (`reference_table.txt`, its drift in `reference_drift.txt`), compared point by point and segment by segment in `settling_compare.md`; `cpu_times.txt` gives each deck's processor seconds |
+| `faults/pump_up_fingers` | the `model` bench at typical on a clone with the pump fault applied (its `README.md`); `compare.md` by `compare.py` there |
 | `model/bw_scan.md` | `make bw-scan`, the model on the three recorded parameter files over a range of pump-current scales |
 | `tb_pump/CORNER` | `make record-block BENCH=tb_pump CORNER=CORNER` |
 | `tb_lock_window/CORNER` | `make record-block BENCH=tb_lock_window CORNER=CORNER` |

@@ -16,4 +16,8 @@ The measurement also took the reference period from its first two edges, which w
 
 | Corner | Cycles counted | Predicted (mV) | Measured (mV) | Ratio | Run |
 |---|---|---|---|---|---|
-@@TABLE@@
+| typical | 10 | 17.40 | 14.48 | 0.83 | `runs/loop/typical` |
+| slow | 10 | 4.85 | 4.50 | 0.93 | `runs/loop/slow` |
+| fast | 10 | 20.72 | 18.96 | 0.92 | `runs/loop/fast` |
+
+The ratios are not those of the review's reading (0.91 at typical), because the runs differ: the tables are settled now, the decks hold the bias generator's nodes through the operating point, and the step that the cycles start from is the new settling run's. All three are under 1. The pump's measured charge gain at 0.6 V (0.95 to 0.97 of the design gain, `runs/model/CORNER`) accounts for part of that; the rest has not been broken down.
