@@ -105,7 +105,7 @@ The bench runs the model before the ten transistor cycles, and the cycles run at
 - the phase error of a cycle is the core clock's phase at its reference edge less N cycles a reference cycle from cycle 0, in time at N times 150 MHz, against that response's own mean over the last 40 cycles of the settling run;
 - the figure is the rms difference of the two errors over every cycle of the settling run (450 in 3 µs), as a percentage of the largest magnitude of the settling run's error.
 
-An early reference gives a negative error in both. The bench prints both starts and both peaks beside the figure, and `step_compare.txt` holds the two responses. At typical the two start at -447.7 and -448.9 ps and overshoot by 46.7 ps (run, 0.31 µs after the step) and 48.1 ps (model, 0.38 µs). The largest difference, 67.4 ps, falls 0.13 µs after the step, where the model recovers more slowly, and `model_error_pct` is 3.3 %. At slow it is 4.7 % (overshoot 52.9 ps in the run and 41.4 ps in the model, largest difference 85.7 ps at 0.22 µs). Fast has no figure, because the bench stops at its probe there.
+An early reference gives a negative error in both. The bench prints both starts and both peaks beside the figure, and `step_compare.txt` holds the two responses. At typical the two start at -446.0 and -446.9 ps and `model_error_pct` is 3.3 %; at slow -476.6 and -478.8 ps and 2.3 %; at fast -396.5 and -397.5 ps and 2.7 % (`runs/loop/CORNER`).
 
 ![Phase step of the settling run and the model at typical](doc/plots/step_agreement_typical.png)
 
