@@ -253,9 +253,11 @@ bias_ic_lines() {  # prefix nodes_file
 # low-priority short lane once held the loop's chain up (its model lane behind
 # some 30 pump runs). The pump bench and its mismatch samples take the lowest
 # priority, 19, because they are many: at 10 they still took a third of the
-# machine. The model bench takes 10, below the loop bench, whose chain of probe,
-# settling run and ten transistor cycles is the longest of the sign-off, and
-# above the pump runs. A priority moves no figure, only when a run ends.
+# machine. The model bench takes 15 and the counter-rate bench 10, below the
+# loop bench, whose chain of probe, settling run and ten transistor cycles is
+# the longest of the sign-off, and above the pump runs: at 10 the 22 model runs
+# still held the loop's probes to about 70 % of a core under CI, and the chain
+# set CI's length (78 minutes). A priority moves no figure, only when a run ends.
 yield_cores() {  # [niceness, default 19]
     renice -n "${1:-19}" -p "$BASHPID" > /dev/null || { echo "yield_cores: renice failed" >&2; return 1; }
 }
