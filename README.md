@@ -58,13 +58,26 @@ The VCO and model rows come from the `model` bench's records on the settled tabl
 
 The `model` bench (`tools/bench_model`) owns the 64-code sweep: all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, in four decks of 16 codes side by side. Its table gives the VCO rows (edges, overlap, K_VCO ratio and ceiling, local gains, inner edges) and the model's tuning, and no other bench reads it. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. Every point starts from the operating point with a kick, and the slow bias nodes (the tail gate, the varactor gates and control nodes, the bank's switch nodes and the divider's clock inputs) are held at their operating-point values while the tank starts and let go before the window, so the window (1.9 to 2.3 ns) sees the settled VCO on the design circuit alone (`vco_holds` in `tools/vco_deck.sh`, failure note "VCO tuning tables described a VCO that had not settled"). Without the holds the tail gate alone needs about 1.5 µs, and the tables read a VCO up to 1970 ppm slower than the one in the loop. `make vco-settling CORNER=...` checks the tables at codes 0, 31 and 63 against one reference run a code held for 150 ns and 20 ns a voltage (with the tail gate's mean held, see the note): the worst frequency error is 31.3, 16.2 and 61.5 ppm and the worst local-gain error 0.26, 0.21 and 0.91 % at typical, slow and fast (`runs/vco-settling/CORNER`), against 100 ppm and 2 %. Two shorter hold timelines missed 100 ppm and were not kept (`runs/vco-settling/ab-timeline`). The loop bench's band search and fit, the drift decks and the conventional sweep use the same deck. The drift decks run codes 0, 31 and 63 at 0.60 V at -40 °C and at 0 to 1.2 V in 0.3 V steps at 125 °C, then again hot at the 0.1 V points inside the step where each code's curve reaches its cold frequency; a code whose hot curve misses its cold frequency over 0 to 1.2 V leaves `vtune_drift_v` unprinted, so the `vco_drift` row fails as not measured and is never extrapolated (`tests/tools/test_drift_decks.sh` has such a case). The conventional bank is swept at 0.30 and 0.90 V at typical only, the two points that its mean slope needs (with 0.60 V as well it gave the same `kvco_ratio_conventional`, 1.51335, on the earlier table). `make vco CORNER=...` runs the sweep alone through a configuration of its own; no `vco` bench is in `signoff/sawquell.toml`.
 
-The `loop` bench takes 35 to 50 minutes a corner beside other runs, the `model` bench about 40 (its 64-code sweep and its start-up run are the longest lanes), the `pump` bench about 25 and each mismatch sample, which runs 0.40 and 0.80 V only, about 5. `runs/README.md` lists the command behind each folder.
-
-Sign-off is bound by processor time, not by the order of its runs. A `signoff sim` of every bench at typical on commit fdce463, with each ngspice process timed, spent these CPU minutes at that corner: the 64-code sweep 37, the VCO start-up from zero supply 39, the loop's settling run 26.5 and its ten transistor cycles about 27, its probe 5.3, the conventional sweep 11.3, the counter-rate run 11.3, the pump bench about 20 and each mismatch sample 5.7, the drift decks 4.3, the model bench's divider deck 3.2 and the charge-gain decks 4.7. That is about 260 minutes at typical and 170 at each other corner, some 600 on 8 cores, or at least 75 minutes of CI. Two things keep CI near that bound. The `model` and `loop` benches write the same short block decks at a corner (pump currents, reset, filter, monitor and the charge-gain decks), and each runs once a signoff run (`run_shared_here` in `tools/vco_deck.sh`), which saves about 6 minutes a corner. And the pump bench and its ten samples, whose figures no other bench waits for, run at the lowest priority (`yield_cores`), so that the sweeps, the start-up runs and the loop's chain keep their cores; a priority changes no figure. Lowering the priority of the other benches' short lanes as well held their long chains up: the loop's transistor cycles wait for its model lane, which then shared the machine with some 30 pump runs. A `.ci/run` on a clean clone of commit 1d5d755 took 84 minutes (spec check 75 minutes, faults 3), so CI is still above the 60 minutes that the budget asks for; the figures above say where the time goes.
-
 ![Tuning curves at typical](doc/plots/tuning_typical.png)
 
 ![Settling run at typical](doc/plots/lock_settling_typical.png)
+
+## Processor time
+
+Every ngspice run under `.ci/run` goes through `tools/ngspice_timed`, and `tools/time_breakdown` prints the processor minutes by bench, corner and deck at the end of CI. The `.ci/run` on a clean clone of commit c3aaa8e (2026-12-22, this 8-core machine with nothing else running) took 78 minutes and spent 434 processor minutes in 283 ngspice runs:
+
+| Bench | Typical | Slow | Fast | Largest decks at typical (minutes) |
+|---|---|---|---|---|
+| `loop` | 68.7 | 62.4 | 74.6 | settling run 31.7, ten transistor cycles 21.6, probe 6.4, its own model decks about 8 |
+| `model` | 55.4 | 46.1 | 50.6 | 64-code sweep 26.2 (four decks), start-up 9.6, conventional sweep 6.0, divider 3.9, charge decks 3 × about 2 |
+| `pump` | 9.7, and 14.4 for the ten mismatch samples | 9.6 | 9.8 | 8 gain runs of about 1.1 |
+| `tb_counter_rate` | 6.2 | 5.9 | 6.3 | |
+| `tb_counter`, `tb_lock_window`, `tb_monitor`, `tb_pump` | 3.2 | 4.3 | 3.3 | |
+| planted faults (`tb_counter`, `tb_pump`) | 1.2 | 1.1 | 1.4 | |
+
+The total is well inside the 550 processor minutes that the sign-off may spend before the layout, the flow and the jitter estimate, but CI's length is set by the loop bench's chain, not by the total: at each corner the band search, the probe, the settling run and the ten transistor cycles run one after another, about 60 processor minutes at typical, while 434 minutes on 8 cores would take 54. The benches that no other bench waits for therefore run at lower priorities (`yield_cores` in `tools/vco_deck.sh`): the model bench at niceness 15, the counter-rate bench at 10, the pump bench and its samples at 19. With the model bench at 10 the loop's probes still ran at about 70 % of a core beside the 22 model runs, and the chain ended 77 minutes into the run; the priorities move no figure. Processor time per run depends on the load: the same three-code sweep deck took 57.6 s alone and 162 s beside some twenty other runs (`runs/vco-settling/ab-timeline`), so the figures above are CI's own and a record made beside other runs says so.
+
+Cuts with their A/B runs: the pump bench starts from its corner's balance lag and the mismatch samples run a short steady pattern (`runs/pump/ab-cuts`; 9.7 processor minutes a corner and 1.4 a sample under CI); the start-up run stops simulating the tank where a bound allows (`runs/model/ab-start`, 40.7 to 17.6 minutes at typical, both beside other runs; 9.6 under CI); the conventional sweep drops 0.6 V (the same `kvco_ratio_conventional` to the last digit on the recorded table). Not cut: two shorter hold timelines for the sweep missed 100 ppm (`runs/vco-settling/ab-timeline`), and the settling run's oscillator that emits the divider edge alone, measured at 26.9 to 20.7 processor minutes at typical in a branch that was lost before it was merged, is still to be rebuilt; it would shorten the chain that sets CI's length.
 
 ## Running it
 
