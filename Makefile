@@ -199,9 +199,9 @@ build/venv/.ready:
 	touch $@
 
 plots: build/venv/.ready
-	build/venv/bin/python tools/plot_tuning.py runs/vco/typical/proposed_table.txt \
-	    runs/vco/typical/conventional_table.txt doc/plots/tuning_typical.png \
-	    --title "vco bench, typical, schematic (runs/vco/typical)"
+	build/venv/bin/python tools/plot_tuning.py runs/model/typical/tuning_table.txt \
+	    runs/model/typical/conventional_table.txt doc/plots/tuning_typical.png \
+	    --title "model bench sweep, typical, schematic, settled tables (runs/model/typical)"
 	build/venv/bin/python tools/plot_lock.py build/signoff/loop-typical/spec/loop/typical/settle.txt \
 	    doc/plots/lock_settling_typical.png --core "v(xosc.core)" --ref "v(ref_i)" --vtune "v(vtune)" \
 	    --title "loop bench settling run, typical, schematic blocks around the fitted oscillator and dividers"
