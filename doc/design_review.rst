@@ -343,7 +343,7 @@ pending list (``signoff/pending``) under the key given.
        (failure note "Ten-cycle correction counted the clearing edge"). The ratio is
        printed beside the sign.
      - ``tests/measure/test_pump.cpp`` (a clearing edge before the hold's end);
-       ``correction_ratio`` in ``runs/loop/CORNER``: 0.83 at typical, 0.93 at slow and 0.92 at fast (predicted 17.4, 4.85 and 20.7 mV, measured 14.5, 4.50 and 19.0).
+       ``correction_ratio`` in ``runs/loop/CORNER``: 0.83 at typical, 0.93 at slow and 0.92 at fast (predicted 17.4, 4.85 and 20.7 mV, measured 14.5, 4.50 and 19.0); 0.67, 0.93 and 0.76 in the CI run of commit 77f4778.
    * - R26
      - No circuit fault was shown to move a model row.
      - medium

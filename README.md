@@ -43,7 +43,7 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.818 ps | 0.696 ps | 0.947 ps | `runs/model/CORNER` |
 | Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.23 | 2.31 | 1.79 | `runs/model/CORNER` (transistors, bounded run) |
 | Loop locks (`locked`) | = 1 | 1 (settling run +0.54 ppm; ten cycles: 10 of 10 moduli, correction of the right sign) | 1 (+1.40 ppm; 10 of 10, right sign) | 1 (+0.47 ppm; 10 of 10, right sign) | `runs/loop/CORNER` (settling run and ten transistor cycles at each corner) |
-| Ten-cycle correction against an ideal pump (`correction_ratio`, information) | | 0.83 (14.5 mV against 17.4) | 0.93 (4.50 against 4.85) | 0.92 (19.0 against 20.7) | `runs/loop/CORNER` |
+| Ten-cycle correction against an ideal pump (`correction_ratio`, information) | | 0.83 (14.5 mV against 17.4) | 0.93 (4.50 against 4.85) | 0.92 (19.0 against 20.7) | `runs/loop/CORNER`; the CI run of commit 77f4778, whose settling run holds the bias nodes through its operating point, gave 0.67, 0.93 and 0.76 |
 | Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 3.3 | 2.3 | 2.7 | `runs/loop/CORNER` |
 | Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.4 mW (slow 13.8, fast 21.4) | | | `runs/loop/typical` |
 | Logic bench failures | 0 | 3 of 34 on the five recorded parameter files, each listed: `cold_fast_26p6`, `edge_bottom`, `hot_relock_slow` (no slow -40 °C file) | | | `tools/bench_logic` on `tests/cases/`; pending |
@@ -64,18 +64,18 @@ The `model` bench (`tools/bench_model`) owns the 64-code sweep: all 64 codes at 
 
 ## Processor time
 
-Every ngspice run under `.ci/run` goes through `tools/ngspice_timed`, and `tools/time_breakdown` prints the processor minutes by bench, corner and deck at the end of CI. The `.ci/run` on a clean clone of commit c3aaa8e (2026-12-22, this 8-core machine with nothing else running) took 78 minutes and spent 434 processor minutes in 283 ngspice runs:
+Every ngspice run under `.ci/run` goes through `tools/ngspice_timed`, and `tools/time_breakdown` prints the processor minutes by bench, corner and deck at the end of CI. The `.ci/run` on a clean clone of commit 77f4778 (2026-12-22, this 8-core machine with nothing else running, empty HOME) took 72 minutes, ended SIGNOFF OPEN, and spent 385 processor minutes in 284 ngspice runs:
 
 | Bench | Typical | Slow | Fast | Largest decks at typical (minutes) |
 |---|---|---|---|---|
-| `loop` | 68.7 | 62.4 | 74.6 | settling run 31.7, ten transistor cycles 21.6, probe 6.4, its own model decks about 8 |
-| `model` | 55.4 | 46.1 | 50.6 | 64-code sweep 26.2 (four decks), start-up 9.6, conventional sweep 6.0, divider 3.9, charge decks 3 × about 2 |
-| `pump` | 9.7, and 14.4 for the ten mismatch samples | 9.6 | 9.8 | 8 gain runs of about 1.1 |
-| `tb_counter_rate` | 6.2 | 5.9 | 6.3 | |
-| `tb_counter`, `tb_lock_window`, `tb_monitor`, `tb_pump` | 3.2 | 4.3 | 3.3 | |
-| planted faults (`tb_counter`, `tb_pump`) | 1.2 | 1.1 | 1.4 | |
+| `loop` | 61.9 | 55.5 | 68.5 | settling run 27.3, ten transistor cycles 21.6, probe 5.3, its own model decks about 7 |
+| `model` | 47.7 | 39.9 | 43.7 | 64-code sweep 22.8 (four decks), start-up 8.1, conventional sweep 5.3, divider 3.4 |
+| `pump` | 8.3, and 12.8 for the ten mismatch samples | 8.2 | 8.3 | |
+| `tb_counter_rate` | 5.7 | 5.5 | 5.8 | |
+| `tb_counter`, `tb_lock_window`, `tb_monitor`, `tb_pump` | 2.6 | 3.5 | 2.7 | |
+| planted faults (`tb_counter`, `tb_pump`) | 1.5 | 1.4 | 1.5 | |
 
-The total is well inside the 550 processor minutes that the sign-off may spend before the layout, the flow and the jitter estimate, but CI's length is set by the loop bench's chain, not by the total: at each corner the band search, the probe, the settling run and the ten transistor cycles run one after another, about 60 processor minutes at typical, while 434 minutes on 8 cores would take 54. The benches that no other bench waits for therefore run at lower priorities (`yield_cores` in `tools/vco_deck.sh`): the model bench at niceness 15, the counter-rate bench at 10, the pump bench and its samples at 19. With the model bench at 10 the loop's probes still ran at about 70 % of a core beside the 22 model runs, and the chain ended 77 minutes into the run; the priorities move no figure. Processor time per run depends on the load: the same three-code sweep deck took 57.6 s alone and 162 s beside some twenty other runs (`runs/vco-settling/ab-timeline`), so the figures above are CI's own and a record made beside other runs says so.
+The total is well inside the 550 processor minutes that the sign-off may spend before the layout, the flow and the jitter estimate, but CI's length is set by the loop bench's chain, not by the total: at each corner the band search, the probe, the settling run and the ten transistor cycles run one after another, about 55 processor minutes at typical, while 385 minutes on 8 cores would take 48. The benches that no other bench waits for therefore run at lower priorities (`yield_cores` in `tools/vco_deck.sh`): the model bench at niceness 15, the counter-rate bench at 10, the pump bench and its samples at 19. With the model bench at 10 the loop's probes still ran at about 70 % of a core beside the 22 model runs, and the CI run of commit c3aaa8e took 78 minutes (434 processor minutes, the same runs beside more load); at 15 the probes ran at about 87 % and CI took 72. The priorities move no figure. Processor time per run depends on the load: the same three-code sweep deck took 57.6 s alone and 162 s beside some twenty other runs (`runs/vco-settling/ab-timeline`), so the figures above are CI's own and a record made beside other runs says so.
 
 Cuts with their A/B runs: the pump bench starts from its corner's balance lag and the mismatch samples run a short steady pattern (`runs/pump/ab-cuts`; 9.7 processor minutes a corner and 1.4 a sample under CI); the start-up run stops simulating the tank where a bound allows (`runs/model/ab-start`, 40.7 to 17.6 minutes at typical, both beside other runs; 9.6 under CI); the conventional sweep drops 0.6 V (the same `kvco_ratio_conventional` to the last digit on the recorded table). Not cut: two shorter hold timelines for the sweep missed 100 ppm (`runs/vco-settling/ab-timeline`), and the settling run's oscillator that emits the divider edge alone, measured at 26.9 to 20.7 processor minutes at typical in a branch that was lost before it was merged, is still to be rebuilt; it would shorten the chain that sets CI's length.
 

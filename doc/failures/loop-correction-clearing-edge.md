@@ -20,4 +20,4 @@ The measurement also took the reference period from its first two edges, which w
 | slow | 10 | 4.85 | 4.50 | 0.93 | `runs/loop/slow` |
 | fast | 10 | 20.72 | 18.96 | 0.92 | `runs/loop/fast` |
 
-The ratios are not those of the review's reading (0.91 at typical), because the runs differ: the tables are settled now, the decks hold the bias generator's nodes through the operating point, and the step that the cycles start from is the new settling run's. All three are under 1. The pump's measured charge gain at 0.6 V (0.95 to 0.97 of the design gain, `runs/model/CORNER`) accounts for part of that; the rest has not been broken down.
+The ratios are not those of the review's reading (0.91 at typical), because the runs differ: the tables are settled now, the decks hold the bias generator's nodes through the operating point, and the step that the cycles start from is the new settling run's. The CI run of commit 77f4778, whose settling run holds the bias generator's nodes through its operating point and whose cycles end 0.4 of a period later, gave 0.67, 0.93 and 0.76, all with the right sign and 10 of 10 moduli. All are under 1. The pump's measured charge gain at 0.6 V (0.95 to 0.97 of the design gain, `runs/model/CORNER`) accounts for part of that; the rest has not been broken down.
