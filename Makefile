@@ -3,6 +3,7 @@ CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 CORNER ?= typical
 CONFIG := signoff/sawquell.toml
+PDK_ROOT ?= /opt/pdk
 
 # Measurement library: every source in tools/measure except the command's main
 MEASURE_LIBRARY := $(filter-out tools/measure/main.cpp,$(wildcard tools/measure/*.cpp))
@@ -24,9 +25,23 @@ COSIM := build/cosim/sawquell_mash111_cosim.vvp build/cosim/sawquell_mmd_model.s
 COSIM_SOURCES := rtl/sawquell_mash111.sv rtl/sawquell_mash111_cosim.sv benches/loop/sawquell_mmd_model.v \
                  benches/loop/build_cosim.sh
 
-.PHONY: all tools cosim model test logic-test mash-test loop vco drift start vco-settling loop-whole record-vco record-drift record-loop record-block record-model crossings bw-scan plots signoff clean
+# Drawn blocks, each built by its own KLayout script with the kit's PCells
+LAYOUT_CELLS := cap_bank varactor_main varactor_small0 varactor_small1 varactor_small2
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-all: tools cosim model
+.PHONY: all layout tools cosim model test logic-test mash-test loop vco drift start vco-settling loop-whole record-vco record-drift record-loop record-block record-model crossings bw-scan plots signoff clean
+
+all: tools cosim model layout
+
+layout: $(patsubst %,build/gds/%.gds,$(LAYOUT_CELLS))
+
+build/gds/cap_bank.gds: layout/cap_bank.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd out=$@ -r $<
+
+build/gds/varactor_%.gds: layout/varactor_block.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd cell=varactor_$* -rd out=$@ -r $<
 
 tools: build/bin/sqmeasure
 
@@ -101,7 +116,7 @@ logic-test:
 # The 64-code sweep alone, the model bench's longest run. No row reads this
 # bench, so it goes through a configuration written here that includes ours.
 vco: tools
-	printf 'include = "$(CONFIG)"\nname = "sawquell-vco"\n\n[[bench]]\nname = "vco"\ncommand = "tools/bench_vco"\ncell = ["coil", "vco_core", "cap_bank", "varactor_block", "band_decoder", "div2_cml", "bias_gen"]\nminutes = 150\n' > build/vco.toml
+	printf 'include = "$(CONFIG)"\nname = "sawquell-vco"\n\n[[bench]]\nname = "vco"\ncommand = "tools/bench_vco"\ncell = ["coil", "vco_core", "cap_bank", "varactor_main", "varactor_small0", "varactor_small1", "varactor_small2", "band_decoder", "div2_cml", "bias_gen"]\nminutes = 150\n' > build/vco.toml
 	signoff sim build/vco.toml vco --corner $(CORNER) --out build/signoff/vco-$(CORNER) | tee build/vco-$(CORNER).log
 
 loop: all
@@ -112,21 +127,21 @@ loop: all
 # here that includes ours.
 start:
 	@mkdir -p build
-	printf 'include = "$(CONFIG)"\nname = "sawquell-start"\n\n[[bench]]\nname = "start"\ncommand = "tools/bench_start"\ncell = ["coil", "vco_core", "cap_bank", "varactor_block", "band_decoder", "div2_cml", "bias_gen"]\nminutes = 90\n' > build/start.toml
+	printf 'include = "$(CONFIG)"\nname = "sawquell-start"\n\n[[bench]]\nname = "start"\ncommand = "tools/bench_start"\ncell = ["coil", "vco_core", "cap_bank", "varactor_main", "varactor_small0", "varactor_small1", "varactor_small2", "band_decoder", "div2_cml", "bias_gen"]\nminutes = 90\n' > build/start.toml
 	signoff sim build/start.toml start --corner $(CORNER) --out build/signoff/start-$(CORNER) | tee build/start-$(CORNER).log
 
 # The model bench's drift decks alone, about 3 minutes a corner on one core. No row
 # reads this bench, so it goes through a configuration written here that
 # includes ours; the model bench gives the figure that is judged.
 drift: tools
-	printf 'include = "$(CONFIG)"\nname = "sawquell-drift"\n\n[[bench]]\nname = "drift"\ncommand = "tools/bench_drift"\ncell = ["coil", "vco_core", "cap_bank", "varactor_block", "band_decoder", "div2_cml", "bias_gen"]\nminutes = 30\n' > build/drift.toml
+	printf 'include = "$(CONFIG)"\nname = "sawquell-drift"\n\n[[bench]]\nname = "drift"\ncommand = "tools/bench_drift"\ncell = ["coil", "vco_core", "cap_bank", "varactor_main", "varactor_small0", "varactor_small1", "varactor_small2", "band_decoder", "div2_cml", "bias_gen"]\nminutes = 30\n' > build/drift.toml
 	signoff sim build/drift.toml drift --corner $(CORNER) --out build/signoff/drift-$(CORNER) | tee build/drift-$(CORNER).log
 
 # The sweep's tables at codes 0, 31 and 63 against runs settled for hundreds of
 # ns (tools/bench_vco_settling), recorded under runs/vco-settling/. No row reads
 # this bench, so it goes through a configuration written here that includes ours.
 vco-settling: tools
-	printf 'include = "$(CONFIG)"\nname = "sawquell-vco-settling"\n\n[[bench]]\nname = "vco_settling"\ncommand = "tools/bench_vco_settling"\ncell = ["coil", "vco_core", "cap_bank", "varactor_block", "band_decoder", "div2_cml", "bias_gen"]\nminutes = 120\n' > build/vco-settling.toml
+	printf 'include = "$(CONFIG)"\nname = "sawquell-vco-settling"\n\n[[bench]]\nname = "vco_settling"\ncommand = "tools/bench_vco_settling"\ncell = ["coil", "vco_core", "cap_bank", "varactor_main", "varactor_small0", "varactor_small1", "varactor_small2", "band_decoder", "div2_cml", "bias_gen"]\nminutes = 120\n' > build/vco-settling.toml
 	signoff sim build/vco-settling.toml vco_settling --corner $(CORNER) --out build/signoff/vco-settling-$(CORNER) \
 	    | tee build/vco-settling-$(CORNER).log
 	tools/record vco-settling $(CORNER) build/signoff/vco-settling-$(CORNER)/spec/vco_settling/$(CORNER) \

@@ -1,73 +1,59 @@
 * 6-bit switched MIM bank, a set bit removes its capacitors
-.subckt cap_bank outp outn b5 b4 b3 b2 b1 b0 vdd vss cu=1.78u wsw=2u cfix=4.65u
+.subckt cap_bank outp outn b5 b4 b3 b2 b1 b0 vdd vss
 * Each bit is 2^k copies of one unit cell (m), so the steps stay exactly binary and the
 * frequency stays monotonic across 31/32. A clear bit turns its switch on, so code 0 is
 * the lowest frequency. The pull-ups go to the bit itself, which puts the switch nodes at
 * 0 V when the switch is on and at VDD when it is off, where its junctions are reverse biased.
 
 * fixed part
-xfixp outp vss cap_cmim w={cfix} l={cfix}  ; centres the range between the slow and fast corners
-xfixn outn vss cap_cmim w={cfix} l={cfix}  ; as xfixp
-cw_outp outp vss 8f  ; 150 um bus along the bank
-cw_outn outn vss 8f  ; as cw_outp
+xfixp outp vss cap_cmim w=4.65u l=4.65u  ; centres the range between the slow and fast corners
+xfixn outn vss cap_cmim w=4.65u l=4.65u  ; as xfixp
 
 * bit 5
 xinv5 g5 b5 vdd vss sg13g2_inv_1  ; static, smallest cell
-xcp5 outp p5 cap_cmim w={cu} l={cu} m=32  ; 5.0 fF unit, one code moves the frequency by about 0.2%
-xsw5 p5 g5 n5 vss sg13_lv_nmos w={wsw} l=0.13u m=32  ; 2 um a unit, bank Q of 28 at code 0
-xcn5 outn n5 cap_cmim w={cu} l={cu} m=32  ; as xcp5
+xcp5 outp p5 cap_cmim w=1.78u l=1.78u m=32  ; 5.0 fF unit, one code moves the frequency by about 0.2%
+xsw5 p5 g5 n5 vss sg13_lv_nmos w=2u l=0.13u m=32  ; 2 um a unit, bank Q of 28 at code 0
+xcn5 outn n5 cap_cmim w=1.78u l=1.78u m=32  ; as xcp5
 xrp5 p5 b5 vss rhigh w=0.5u l=30u  ; 90 kohm, loads the tank by less than 1%
 xrn5 n5 b5 vss rhigh w=0.5u l=30u  ; as xrp5
-cw_p5 p5 vss 3.2f  ; 0.1 fF a unit
-cw_n5 n5 vss 3.2f  ; as cw_p5
 
 * bit 4
 xinv4 g4 b4 vdd vss sg13g2_inv_1  ; as xinv5
-xcp4 outp p4 cap_cmim w={cu} l={cu} m=16  ; as xcp5
-xsw4 p4 g4 n4 vss sg13_lv_nmos w={wsw} l=0.13u m=16  ; as xsw5
-xcn4 outn n4 cap_cmim w={cu} l={cu} m=16  ; as xcp5
+xcp4 outp p4 cap_cmim w=1.78u l=1.78u m=16  ; as xcp5
+xsw4 p4 g4 n4 vss sg13_lv_nmos w=2u l=0.13u m=16  ; as xsw5
+xcn4 outn n4 cap_cmim w=1.78u l=1.78u m=16  ; as xcp5
 xrp4 p4 b4 vss rhigh w=0.5u l=30u  ; as xrp5
 xrn4 n4 b4 vss rhigh w=0.5u l=30u  ; as xrp5
-cw_p4 p4 vss 1.6f  ; as cw_p5
-cw_n4 n4 vss 1.6f  ; as cw_p5
 
 * bit 3
 xinv3 g3 b3 vdd vss sg13g2_inv_1  ; as xinv5
-xcp3 outp p3 cap_cmim w={cu} l={cu} m=8  ; as xcp5
-xsw3 p3 g3 n3 vss sg13_lv_nmos w={wsw} l=0.13u m=8  ; as xsw5
-xcn3 outn n3 cap_cmim w={cu} l={cu} m=8  ; as xcp5
+xcp3 outp p3 cap_cmim w=1.78u l=1.78u m=8  ; as xcp5
+xsw3 p3 g3 n3 vss sg13_lv_nmos w=2u l=0.13u m=8  ; as xsw5
+xcn3 outn n3 cap_cmim w=1.78u l=1.78u m=8  ; as xcp5
 xrp3 p3 b3 vss rhigh w=0.5u l=30u  ; as xrp5
 xrn3 n3 b3 vss rhigh w=0.5u l=30u  ; as xrp5
-cw_p3 p3 vss 0.8f  ; as cw_p5
-cw_n3 n3 vss 0.8f  ; as cw_p5
 
 * bit 2
 xinv2 g2 b2 vdd vss sg13g2_inv_1  ; as xinv5
-xcp2 outp p2 cap_cmim w={cu} l={cu} m=4  ; as xcp5
-xsw2 p2 g2 n2 vss sg13_lv_nmos w={wsw} l=0.13u m=4  ; as xsw5
-xcn2 outn n2 cap_cmim w={cu} l={cu} m=4  ; as xcp5
+xcp2 outp p2 cap_cmim w=1.78u l=1.78u m=4  ; as xcp5
+xsw2 p2 g2 n2 vss sg13_lv_nmos w=2u l=0.13u m=4  ; as xsw5
+xcn2 outn n2 cap_cmim w=1.78u l=1.78u m=4  ; as xcp5
 xrp2 p2 b2 vss rhigh w=0.5u l=30u  ; as xrp5
 xrn2 n2 b2 vss rhigh w=0.5u l=30u  ; as xrp5
-cw_p2 p2 vss 0.4f  ; as cw_p5
-cw_n2 n2 vss 0.4f  ; as cw_p5
 
 * bit 1
 xinv1 g1 b1 vdd vss sg13g2_inv_1  ; as xinv5
-xcp1 outp p1 cap_cmim w={cu} l={cu} m=2  ; as xcp5
-xsw1 p1 g1 n1 vss sg13_lv_nmos w={wsw} l=0.13u m=2  ; as xsw5
-xcn1 outn n1 cap_cmim w={cu} l={cu} m=2  ; as xcp5
+xcp1 outp p1 cap_cmim w=1.78u l=1.78u m=2  ; as xcp5
+xsw1 p1 g1 n1 vss sg13_lv_nmos w=2u l=0.13u m=2  ; as xsw5
+xcn1 outn n1 cap_cmim w=1.78u l=1.78u m=2  ; as xcp5
 xrp1 p1 b1 vss rhigh w=0.5u l=30u  ; as xrp5
 xrn1 n1 b1 vss rhigh w=0.5u l=30u  ; as xrp5
-cw_p1 p1 vss 0.2f  ; as cw_p5
-cw_n1 n1 vss 0.2f  ; as cw_p5
 
 * bit 0
 xinv0 g0 b0 vdd vss sg13g2_inv_1  ; as xinv5
-xcp0 outp p0 cap_cmim w={cu} l={cu} m=1  ; as xcp5
-xsw0 p0 g0 n0 vss sg13_lv_nmos w={wsw} l=0.13u m=1  ; as xsw5
-xcn0 outn n0 cap_cmim w={cu} l={cu} m=1  ; as xcp5
+xcp0 outp p0 cap_cmim w=1.78u l=1.78u m=1  ; as xcp5
+xsw0 p0 g0 n0 vss sg13_lv_nmos w=2u l=0.13u m=1  ; as xsw5
+xcn0 outn n0 cap_cmim w=1.78u l=1.78u m=1  ; as xcp5
 xrp0 p0 b0 vss rhigh w=0.5u l=30u  ; as xrp5
 xrn0 n0 b0 vss rhigh w=0.5u l=30u  ; as xrp5
-cw_p0 p0 vss 0.1f  ; as cw_p5
-cw_n0 n0 vss 0.1f  ; as cw_p5
 .ends cap_bank

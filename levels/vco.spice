@@ -9,10 +9,10 @@ xdecoder b5 b4 sel3 sel2 sel1 sel0 vdd vss band_decoder
 * Block 3 tunes every band and each lower quarter of the codes adds one small block, so
 * the varactor that follows vtune grows as 1/f^3 of the quarter's centre (1, 0.91, 0.82,
 * 0.73). The small blocks are a single narrow finger, and their parasitics matter.
-xblock0 outp outn vtune vfix vhalf sel0 vdd vss varactor_block wv=0.34u ng=1 cbw=1.52u  ; 0.09 of the quarter-0 varactor
-xblock1 outp outn vtune vfix vhalf sel1 vdd vss varactor_block wv=0.31u ng=1 cbw=1.49u  ; 0.09
-xblock2 outp outn vtune vfix vhalf sel2 vdd vss varactor_block wv=0.285u ng=1 cbw=1.47u  ; 0.09
-xblock3 outp outn vtune vfix vhalf sel3 vdd vss varactor_block wv=4.6u ng=4 cbw=4.28u  ; 0.73, about 75 MHz/V at 8.4 GHz
+xblock0 outp outn vtune vfix vhalf sel0 vdd vss varactor_small0  ; 0.09 of the quarter-0 varactor
+xblock1 outp outn vtune vfix vhalf sel1 vdd vss varactor_small1  ; 0.09
+xblock2 outp outn vtune vfix vhalf sel2 vdd vss varactor_small2  ; 0.09
+xblock3 outp outn vtune vfix vhalf sel3 vdd vss varactor_main  ; 0.73, about 75 MHz/V at 8.4 GHz
 
 * wire loads
 cw_outp outp vss 15f  ; 250 um of tank wiring from the coil across core, bank and blocks
@@ -30,10 +30,10 @@ xcore outp outn ibias en vdd vss vco_core
 xbank outp outn b5 b4 b3 b2 b1 b0 vdd vss cap_bank
 xtie selected vdd vss sg13g2_tiehi  ; every block on vtune
 
-xblock0 outp outn vtune vfix vhalf selected vdd vss varactor_block wv=0.34u ng=1 cbw=1.52u  ; as in vco
-xblock1 outp outn vtune vfix vhalf selected vdd vss varactor_block wv=0.31u ng=1 cbw=1.49u  ; as in vco
-xblock2 outp outn vtune vfix vhalf selected vdd vss varactor_block wv=0.285u ng=1 cbw=1.47u  ; as in vco
-xblock3 outp outn vtune vfix vhalf selected vdd vss varactor_block wv=4.6u ng=4 cbw=4.28u  ; as in vco
+xblock0 outp outn vtune vfix vhalf selected vdd vss varactor_small0  ; as in vco
+xblock1 outp outn vtune vfix vhalf selected vdd vss varactor_small1  ; as in vco
+xblock2 outp outn vtune vfix vhalf selected vdd vss varactor_small2  ; as in vco
+xblock3 outp outn vtune vfix vhalf selected vdd vss varactor_main  ; as in vco
 
 cw_outp outp vss 15f  ; as in vco
 cw_outn outn vss 15f  ; as in vco

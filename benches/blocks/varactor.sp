@@ -1,5 +1,5 @@
 varactor block testbench: differential capacitance against vtune, selected and unselected
-.include ../../cells/varactor_block.spice
+.include ../../cells/varactor_main.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vt=0.6 vsel=0
@@ -27,7 +27,7 @@ rdp dp outp 10
 rdn dn outn 10
 
 * the largest block of the VCO
-xdut outp outn vtunepin vfix vhalf sel vdd 0 varactor_block wv=4.6u ng=4 cbw=4.28u
+xdut outp outn vtunepin vfix vhalf sel vdd 0 varactor_main
 
 .control
 set num_threads=1

@@ -2,7 +2,10 @@ VCO tank testbench: one code and vtune, frequency, amplitude and current, divide
 .include ../../cells/coil.spice
 .include ../../cells/vco_core.spice
 .include ../../cells/cap_bank.spice
-.include ../../cells/varactor_block.spice
+.include ../../cells/varactor_main.spice
+.include ../../cells/varactor_small0.spice
+.include ../../cells/varactor_small1.spice
+.include ../../cells/varactor_small2.spice
 .include ../../cells/band_decoder.spice
 .include ../../cells/div2_cml.spice
 .include ../../levels/vco.spice

@@ -1,6 +1,6 @@
 # Blocks and ports
 
-Every leaf block is one SPICE subcircuit in `cells/NAME.spice`, with the subcircuit named as the file. The levels above the leaves (`vco`, `mmd`, `sawquell_analog`) are in `levels/` and are included by the decks that use them. Leaf blocks use only kit devices (`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`, `rppd`, `rhigh`, `rsil`, `npn13G2`), kit standard cells (`sg13g2_*`) and estimated wire loads. The coil is the one exception, because the kit has no inductor model.
+Every leaf block is one SPICE subcircuit in `cells/NAME.spice`, with the subcircuit named as the file. The levels above the leaves (`vco`, `mmd`, `sawquell_analog`) are in `levels/` and are included by the decks that use them. Leaf blocks use only kit devices (`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`, `rppd`, `rhigh`, `rsil`, `npn13G2`), kit standard cells (`sg13g2_*`) and estimated wire loads. The coil is the one exception, because the kit has no inductor model. The drawn blocks (`cap_bank` and the four varactor blocks) carry no wire loads, because their layouts are extracted, and each has one set of sizes, so the VCO's four varactor blocks are four leaf cells of the same structure.
 
 Port order is part of the interface. Ports are listed as they appear on the `.subckt` line.
 
@@ -9,7 +9,8 @@ Port order is part of the interface. Ports are listed as they appear on the `.su
 | `coil` | `p n vss` | differential pi model, Q at 7.8 GHz from the global parameter `coil_q` |
 | `vco_core` | `outp outn ibias en vdd vss` | `ibias` is the gate of a diode-connected PMOS, `bias_gen` sinks 100 uA from it |
 | `cap_bank` | `outp outn b5 b4 b3 b2 b1 b0 vdd vss` | a higher code gives a higher frequency |
-| `varactor_block` | `outp outn vtune vfix vhalf sel vdd vss` | `sel` high connects the varactor control to `vtune` |
+| `varactor_main` | `outp outn vtune vfix vhalf sel vdd vss` | `sel` high connects the varactor control to `vtune`; follows vtune in every band |
+| `varactor_small0`, `varactor_small1`, `varactor_small2` | as `varactor_main` | one finger a varactor, selected in codes 0 to 15, 0 to 31 and 0 to 47 |
 | `band_decoder` | `b5 b4 sel3 sel2 sel1 sel0 vdd vss` | kit gates only |
 | `div2_cml` | `inp inn outp outn ibias vdd vss` | `ibias` is a diode-connected NMOS, `bias_gen` sources 100 uA into it |
 | `out_buffer` | `inp inn outp outn ibias vdd vss` | as `div2_cml` |
