@@ -4,10 +4,10 @@ import pya
 
 # bias capacitor side, varactor width and fingers
 SIZES = {
-    "varactor_main": ("4.28u", "4.6u", 4),
-    "varactor_small0": ("1.68u", "0.34u", 1),
-    "varactor_small1": ("1.65u", "0.31u", 1),
-    "varactor_small2": ("1.63u", "0.29u", 1),
+    "varactor_main": ("4.42u", "4.88u", 4),
+    "varactor_small0": ("1.75u", "0.37u", 1),
+    "varactor_small1": ("1.71u", "0.33u", 1),
+    "varactor_small2": ("1.69u", "0.31u", 1),
 }
 
 name = globals().get("cell", "varactor_main")

@@ -10,6 +10,6 @@ Each varactor's gate node carries 0.58 to 0.70 fF to the substrate in the drawn 
 
 ## Fix
 
-The bias capacitors of the small blocks were enlarged (small0 1.52 to 1.68 um, small1 1.49 to 1.65 um, small2 1.47 to 1.63 um) in the schematics and the layout, so that the drawn blocks give back the span that the pre-layout design gave at each corner, on which the loop's local-gain budget was set. The row of each block now holds its drawn span within 4 % of that design span (`signoff/varactor_blocks.toml`). The schematics carry no wire loads any more, so a schematic simulation of a small block now reads about 17 % more span than the drawn block; only the extracted view is simulated in the benches.
+The bias capacitors of the small blocks were enlarged (small0 1.52 to 1.68 um, small1 1.49 to 1.65 um, small2 1.47 to 1.63 um) in the schematics and the layout, so that the drawn blocks gave back the span that the pre-layout design gave at each corner, on which the loop's local-gain budget was set. The row of each block holds its drawn span against that design span (`signoff/varactor_blocks.toml`). The schematics carry no wire loads any more, so a schematic simulation of a small block now reads about 17 % more span than the drawn block; only the extracted view is simulated in the benches.
 
-The third small block's finger is 0.29 um instead of 0.285 um, because the kit's PCell draws a finger under 0.3 um without contacts unless it is a multiple of 10 nm.
+The drawn bank then added about 32 fF to the tank (failure note "Drawn bank added capacitance to the tank"), so every block grew once more by about 8 % (small0 to 1.75 um and 0.37 um, small1 to 1.71 and 0.33 um, small2 to 1.69 and 0.31 um, the main block to 4.42 um and 4.88 um) and the rows moved to 1.08 times the design spans. Finger widths stay on multiples of 10 nm, because the kit's PCell draws a finger under 0.3 um without contacts otherwise.
