@@ -140,6 +140,28 @@ The start-up run is the bench's longest after the sweep, because once the tank r
 
 The `logic` bench (`tools/bench_logic`) closes the Verilated logic around the model on the parameter files recorded at typical, slow and fast and at typical process at -40 and 125 °C (`tests/cases/model_*.params`, written by `make record-model`), and then runs the Icarus reset test. Its cases are listed in `model/README.md`. A case that fails stays in as written and is named in `tests/cases/logic_misses` with its reason; the row counts it as a failure and stays on the pending list. `tools/bench_logic --strict` also exits 1 when any case fails that the list does not name, which is how the planted logic fault (the ratio check on the integer and fraction fields apart, `tests/faults/logic_ratio_fields.patch`) is caught.
 
+## Drawn blocks
+
+The switched bank and the four varactor blocks are drawn, each by its own KLayout script in `layout/` that places and wires the kit's PCells (`cap_cmim`, `sg13_lv_nmos`, `sg13_lv_pmos`, `rhigh`, the substrate and well taps) and the kit's `sg13g2_inv_1`. `make layout` builds `build/gds/CELL.gds` and the plots below; GDS is never committed. The coil stays a pi model outside the drawn cells, and every other block keeps its schematic with estimated wire loads.
+
+| Block | Size | Area | Configuration and row | Typical | Slow | Fast |
+|---|---|---|---|---|---|---|
+| `cap_bank` | 253 × 42 µm | 10,565 µm² | `signoff/cap_bank.toml`: largest difference of a bit's step from the pre-layout design, ≤ 5 % | 2.75 % | 2.78 % | 3.25 % |
+| `varactor_main` | 35 × 32.5 µm | 1,140 µm² | `signoff/varactor_blocks.toml`: tuning span 0.3 to 0.9 V, 4.06 to 4.52 fF | 4.258 | 4.288 | 4.392 |
+| `varactor_small0` | 31 × 24.5 µm | 762 µm² | same, 0.445 to 0.494 fF | 0.463 | 0.458 | 0.488 |
+| `varactor_small1` | 31 × 24.4 µm | 758 µm² | same, 0.424 to 0.472 fF | 0.437 | 0.430 | 0.460 |
+| `varactor_small2` | 31 × 24.3 µm | 756 µm² | same, 0.410 to 0.456 fF | 0.423 | 0.417 | 0.447 |
+
+The figures are from `signoff run` on both configurations and `signoff sim` of their benches at each corner, on the layouts of commit f5ffa91 (SIGNOFF PASS on both). Both configurations (kind `analog`, the three corners) require zero DRC errors in the kit's KLayout deck and an LVS match, extract capacitance only, and simulate the extracted cell in `tools/bench_drawn` beside its schematic (differential capacitance at 7.8 GHz with the tank side at 0.52 V). Every bench of `signoff/sawquell.toml` simulates the extracted bank and blocks (their `layout` keys). Together the two configurations take about 20 s, the planted layout fault included.
+
+The bank is one row of 63 units and a dummy at each end. Every bit is a run of neighbouring units centred on the middle unit (bit 0 in the middle, bit 5 on units 16 to 31 from it on both sides), so every bit's centroid is the array's centre, and the p half of each unit is the mirror image of its n half. Each unit cap has its top plate on the switch node, so the Metal5 bottom plate loads the tank rather than the step. The varactor blocks draw one half as a cell and place it twice, mirrored, with the switch pair and its inverter at the bottom.
+
+Drawing cost the tank about 32 fF (the bank 28 fF at code 0 above the pre-layout bank, the blocks 4.4 fF), and it cost the small blocks a fifth of their span, so the coil went from 1.0 to 0.92 nH and every block grew by about 8 % on top of what the small blocks needed (failure notes "Drawn bank: short steps, then capacitance added to the tank" and "Small varactor blocks lost a fifth of their tuning span when drawn"). The planted layout fault (`tests/faults/layout_bank_gate_open.patch`) leaves out the via from the bit-2 inverter to its gate track, and LVS catches it.
+
+![Switched bank](doc/plots/layout_cap_bank.png)
+
+![Main varactor block](doc/plots/layout_varactor_main.png)
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -152,6 +174,7 @@ The `logic` bench (`tools/bench_logic`) closes the Verilated logic around the mo
 | `benches/loop/`, `benches/pump/` | behavioural parts and co-simulation for the loop bench, and the pump bench |
 | `tools/` | the bench scripts, the deck writers, the measurement code (`tools/measure`, C++) and the plot scripts |
 | `tests/` | tests of the measurement code, the model, the logic and the modulator; `tests/cases/` holds the recorded parameter files, `tests/faults/` the planted faults |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the KLayout scripts of the drawn blocks |
+| `signoff/` | the configurations (`sawquell.toml`, and one for each drawn block), the locked limits and the pending list |
 | `runs/` | recorded results of long runs, with the command that made them |
 | `doc/` | the block ports, the logic's registers and states, the design review table, failure notes and plots |

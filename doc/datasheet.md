@@ -29,8 +29,8 @@ The technique comes from a fractional-N synthesizer for mobile DTV in 0.18 µm C
 | Block | Function | Current at typical |
 |---|---|---|
 | `vco_core` | cross-coupled NMOS/PMOS pair, tail mirrored 1:30 from 100 µA | 2.65 mA |
-| `cap_bank` | 6-bit binary MIM bank, 5 fF units | static |
-| `varactor_block` | three varactor cells, switched control | static |
+| `cap_bank` | 6-bit binary MIM bank, 5.7 fF units, drawn | static |
+| `varactor_main`, `varactor_small0` to `varactor_small2` | three varactor cells each, switched control, drawn | static |
 | `band_decoder` | thermometer decode of band[5:4] | leakage |
 | `div2_cml` | CML master-slave divide-by-2, AC-coupled input of 17.6 fF a side | 2.91 mA |
 | `out_buffer` | CML pre-amplifier and driver into 200 fF a side | 3.88 mA |
