@@ -216,10 +216,10 @@ build/venv/.ready:
 plots: build/venv/.ready
 	build/venv/bin/python tools/plot_tuning.py runs/model/typical/tuning_table.txt \
 	    runs/model/typical/conventional_table.txt doc/plots/tuning_typical.png \
-	    --title "model bench sweep, typical, schematic, settled tables (runs/model/typical)"
+	    --title "model bench sweep, typical, extracted bank and blocks, settled tables (runs/model/typical)"
 	build/venv/bin/python tools/plot_lock.py build/signoff/loop-typical/spec/loop/typical/settle.txt \
 	    doc/plots/lock_settling_typical.png --core "v(xosc.core)" --ref "v(ref_i)" --vtune "v(vtune)" \
-	    --title "loop bench settling run, typical, schematic blocks around the fitted oscillator and dividers"
+	    --title "loop bench settling run, typical, transistor blocks around the fitted oscillator and dividers"
 	build/venv/bin/python tools/plot_step.py runs/loop/typical/step_compare.txt doc/plots/step_agreement_typical.png \
 	    --title "loop bench at typical (runs/loop/typical): settling run against the model on its phase step"
 

@@ -17,36 +17,36 @@ Every analog block is a transistor circuit, the modulator acts in the transistor
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet) and names the recorded run that made it (`runs/BENCH/CORNER`, whose first line gives the date and commit). Rows that are not met are on the pending list with their reasons.
+Every figure below names the recorded run that made it (`runs/BENCH/CORNER`, whose first line gives the date and commit). The `model` rows come from the extracted bank and varactor blocks (records of commit 0b0ec85), with the figure on the schematics before the layout in brackets where it moved; the other rows name whether their run had the drawn blocks. Rows that are not met are on the pending list with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
-| VCO lowest frequency, 64 codes, 0.3 to 0.9 V | ≤ 7.60 GHz | 7.370 | 7.380 | 7.311 | `runs/model/CORNER` (transistors, settled tables) |
-| VCO highest frequency | ≥ 7.98 GHz | 8.491 | 8.668 | 8.243 | `runs/model/CORNER` |
-| Lowest frequency at vtune 0.5 V (own row) | ≤ 7.60 GHz | 7.383 | 7.394 | 7.323 | `runs/model/CORNER` |
-| Highest frequency at vtune 0.7 V (own row) | ≥ 7.98 GHz | 8.477 | 8.654 | 8.230 | `runs/model/CORNER` |
-| Smallest band overlap | ≥ 10 % | 30.9 | 26.4 | 36.1 | `runs/model/CORNER` |
-| K_VCO max / min, mean slope 0.3 to 0.9 V | ≤ 1.5 | 1.108 | 1.169 | 1.131 | `runs/model/CORNER` |
-| Largest and smallest K_VCO, mean slope | ≤ 100 MHz/V | 76.0 and 68.6 | 83.7 and 71.6 | 68.2 and 60.3 | `runs/model/CORNER` |
-| Local K_VCO at 0.35, 0.45, 0.6, 0.75 and 0.85 V, lowest and highest (own rows) | 55 to 90 MHz/V | 60.4 to 88.8 | 59.9 to 93.5 | 52.1 to 76.6 | `runs/model/CORNER`; pending at slow and fast |
-| vtune that holds codes 0, 31 and 63 from -40 to 125 °C (own row) | ≤ 0.15 V | no figure: code 0's hot curve misses its cold frequency over 0 to 1.2 V | no figure, as typical | 0.213 | `runs/model/CORNER`; pending |
+| VCO lowest frequency, 64 codes, 0.3 to 0.9 V | ≤ 7.60 GHz | 7.411 (7.370) | 7.411 (7.380) | 7.371 (7.311) | `runs/model/CORNER` (transistors, extracted bank and blocks, settled tables) |
+| VCO highest frequency | ≥ 7.98 GHz | 8.559 (8.491) | 8.725 (8.668) | 8.333 (8.243) | `runs/model/CORNER` |
+| Lowest frequency at vtune 0.5 V (own row) | ≤ 7.60 GHz | 7.424 (7.383) | 7.425 (7.394) | 7.383 (7.323) | `runs/model/CORNER` |
+| Highest frequency at vtune 0.7 V (own row) | ≥ 7.98 GHz | 8.545 (8.477) | 8.710 (8.654) | 8.319 (8.230) | `runs/model/CORNER` |
+| Smallest band overlap | ≥ 10 % | 16.8 (30.9) | 12.0 (26.4) | 22.5 (36.1) | `runs/model/CORNER`, at code 47 in all three |
+| K_VCO max / min, mean slope 0.3 to 0.9 V | ≤ 1.5 | 1.119 (1.108) | 1.174 (1.169) | 1.121 (1.131) | `runs/model/CORNER` |
+| Largest and smallest K_VCO, mean slope | ≤ 100 MHz/V | 77.7 and 69.4 (76.0 and 68.6) | 84.8 and 72.2 (83.7 and 71.6) | 69.7 and 62.2 (68.2 and 60.3) | `runs/model/CORNER` |
+| Local K_VCO at 0.35, 0.45, 0.6, 0.75 and 0.85 V, lowest and highest (own rows) | 55 to 90 MHz/V | 61.7 to 90.7 (60.4 to 88.8) | 60.6 to 93.7 (59.9 to 93.5) | 52.9 to 79.0 (52.1 to 76.6) | `runs/model/CORNER`; pending at all three |
+| vtune that holds codes 0, 31 and 63 from -40 to 125 °C (own row) | ≤ 0.15 V | no figure: the hot curves of all three codes miss their cold frequencies over 0 to 1.2 V (schematics: code 0 alone) | no figure, as typical | 0.253 (0.213) | `runs/model/CORNER`; pending |
 | K_VCO max / min with one plain varactor | stretch, printed | 1.486 | | | `runs/model/typical` |
 | Tables against runs settled for hundreds of ns, codes 0, 31 and 63 (own check) | ≤ 100 ppm, ≤ 2 % of local gain | 31.3 ppm, 0.26 % | 16.2 ppm, 0.21 % | 61.5 ppm, 0.91 % | `runs/vco-settling/CORNER` |
 | Reference spur, worst of vtune 0.35, 0.4, 0.8 and 0.85 V | ≤ -40 dBc | -51.9 (two mismatch samples at 0.4 and 0.8 V: -51.7 at worst) | -56.1 (samples -56.0) | -48.1 (samples -48.0) | `runs/pump/CORNER` (transistors) |
 | Pump charge gain over the design gain, same four points (own row) | 0.93 to 1.11 | 0.951 to 0.973 | 0.870 to 0.944 | 0.934 to 0.973 | `runs/pump/CORNER`; pending at slow |
 | Pump up against down current, pump node 0.25 to 0.95 V (own row) | ≤ 3 % | 0.26 | 0.27 | 0.11 | `runs/tb_pump/CORNER` (transistors) |
-| Loop bandwidth, lowest and highest over 64 bands and every segment inside the monitor's window | 1.0 to 2.0 MHz | 1.244 to 1.822 | 1.155 to 1.886 | 1.159 to 1.730 | `runs/model/CORNER` (model) |
-| The same over the segments at 7.60 to 7.98 GHz (information) | | 1.312 to 1.822 | 1.246 to 1.880 | 1.159 to 1.689 | `runs/model/CORNER` |
-| Phase margin, lowest | ≥ 55° | 61.5 | 58.4 | 63.4 | `runs/model/CORNER` |
-| Cold start to 10 ppm, worst of N = 25.334, 25.9 and 26.6 | ≤ 25 µs | 20.91 | 21.25 | not held at N = 26.6 (20.11 and 19.81 µs at the others) | `runs/model/CORNER`; pending at fast |
-| Fractional spur near an integer ratio | stretch, ≤ -45 dBc | -71.8 | -69.4 | -32.1 | `runs/model/CORNER`; pending at fast |
-| Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.818 ps | 0.696 ps | 0.947 ps | `runs/model/CORNER` |
-| Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.23 | 2.31 | 1.79 | `runs/model/CORNER` (transistors, bounded run) |
-| Loop locks (`locked`) | = 1 | 1 (settling run +0.54 ppm; ten cycles: 10 of 10 moduli, correction of the right sign) | 1 (+1.40 ppm; 10 of 10, right sign) | 1 (+0.47 ppm; 10 of 10, right sign) | `runs/loop/CORNER` (settling run and ten transistor cycles at each corner) |
-| Ten-cycle correction against an ideal pump (`correction_ratio`, information) | | 0.83 (14.5 mV against 17.4) | 0.93 (4.50 against 4.85) | 0.92 (19.0 against 20.7) | `runs/loop/CORNER`; the CI run of commit 77f4778, whose settling run holds the bias nodes through its operating point, gave 0.67, 0.93 and 0.76 |
-| Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 3.3 | 2.3 | 2.7 | `runs/loop/CORNER` |
-| Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.4 mW (slow 13.8, fast 21.4) | | | `runs/loop/typical` |
-| Logic bench failures | 0 | 3 of 34 on the five recorded parameter files, each listed: `cold_fast_26p6`, `edge_bottom`, `hot_relock_slow` (no slow -40 °C file) | | | `tools/bench_logic` on `tests/cases/`; pending |
+| Loop bandwidth, lowest and highest over 64 bands and every segment inside the monitor's window | 1.0 to 2.0 MHz | 1.246 to 1.824 (1.244 to 1.822) | 1.155 to 1.879 (1.155 to 1.886) | 1.164 to 1.742 (1.159 to 1.730) | `runs/model/CORNER` (model on the extracted tables) |
+| The same over the segments at 7.60 to 7.98 GHz (information) | | 1.310 to 1.824 | 1.246 to 1.879 | 1.204 to 1.707 | `runs/model/CORNER` |
+| Phase margin, lowest | ≥ 55° | 60.0 (61.5) | 56.7 (58.4) | 62.3 (63.4) | `runs/model/CORNER` |
+| Cold start to 10 ppm, worst of N = 25.334, 25.9 and 26.6 | ≤ 25 µs | 20.80 (20.91) | 20.63 (21.25) | 20.31 (not held at N = 26.6) | `runs/model/CORNER` |
+| Fractional spur near an integer ratio | stretch, ≤ -45 dBc | -72.6 (-71.8) | -73.6 (-69.4) | -46.4 (-32.1) | `runs/model/CORNER` |
+| Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.752 ps (0.818) | 0.636 ps (0.696) | 0.881 ps (0.947) | `runs/model/CORNER` |
+| Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.23 (2.23) | 2.29 (2.31) | 1.91 (1.79) | `runs/model/CORNER` (transistors, bounded run) |
+| Loop locks (`locked`) | = 1 | 1 (settling run -0.07 ppm; ten cycles: 10 of 10 moduli, correction of the right sign; extracted blocks) | 1 (+1.40 ppm; 10 of 10, right sign; schematics) | 1 (+0.47 ppm; 10 of 10, right sign; schematics) | `runs/loop/CORNER` (settling run and ten transistor cycles at each corner; typical on commit 0b0ec85 with the extracted blocks, slow and fast on the schematics) |
+| Ten-cycle correction against an ideal pump (`correction_ratio`, information) | | 0.86 (15.6 mV against 18.2; schematics 0.83) | 0.93 (4.50 against 4.85) | 0.92 (19.0 against 20.7) | `runs/loop/CORNER`; the CI run of commit 77f4778, whose settling run holds the bias nodes through its operating point, gave 0.67, 0.93 and 0.76 |
+| Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 2.8 (3.3) | 2.3 | 2.7 | `runs/loop/CORNER` |
+| Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.5 mW (17.4 on the schematics; slow 13.8, fast 21.4 on the schematics) | | | `runs/loop/typical` |
+| Logic bench failures | 0 | 3 of 34 on the five recorded parameter files of the extracted blocks, each listed: `override_slow_26p497_band31`, `edge_bottom`, `hot_relock_slow` (no slow -40 °C file); on the schematics `cold_fast_26p6` failed in place of the first | | | `tools/bench_logic` on `tests/cases/`; pending |
 | Unknown logic outputs after reset | 0 | 0 | | | `tools/bench_logic` |
 | Counter count error, 8 gates | 0 | 0 | 0 | 0 | `runs/counter/CORNER` (transistors) |
 | Counter over 8 reference cycles with VCO, divide-by-2 and MMD at 16, less 128 N (own row) | ±1 count | +0.063 | +0.061 | +0.751 | `runs/tb_counter_rate/CORNER`, with the bias generator held at its own operating point (failure note on the counter rate bench) |
@@ -54,7 +54,7 @@ Every figure below comes from the schematics (no block is drawn yet) and names t
 | Lock window, smallest and largest phase difference that sets a flag (own rows) | ≥ 1.25 ns and ≤ 3 ns | 1.80 and 1.84 | 2.59 and 2.64 | 1.33 and 1.35 | `runs/tb_lock_window/CORNER` (transistors) |
 | Whole transistor loop, 2.5 µs from the preset (`make loop-whole`) | lock rule | not recorded: about five hours of one core | | | `runs/loop-whole/typical` holds two earlier runs stopped before their end; pending |
 
-The VCO and model rows come from the `model` bench's records on the settled tables (typical and fast on commit a0f0087, slow on commit cf265c1). The model bench's divider deck holds its latch states, the output stages of the TSPC cells, the detector's flip-flops and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C, at slow and -40 °C, or, once the counter, the monitor and the lock window were in the top level, at slow (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA (failure note "Transistor loop operating point under KLU") and holds the bias generator's nodes through its operating point, without which it failed at slow once the monitor and the lock window were on the generator. Its transistor decks hold the same latch states and bias nodes and carry the same 1 GΩ shunts (failure note "Transistor loop operating point at the fast corner"). The pending list says which rows fail where.
+The VCO and model rows come from the `model` bench's records on the settled tables of the extracted bank and blocks (commit 0b0ec85, each record beside four other model records and a loop record); the figures in brackets are from the records on the schematics (typical and fast on commit a0f0087, slow on commit cf265c1). The band moved up by 40 to 90 MHz because the coil was cut by a little more than the drawn tank needed, the blocks grown for K_VCO put the local gain at typical 0.7 MHz/V over its limit, and the overlap at the code 47 to 48 carry fell by about half while staying above 10 %. The pump, counter, monitor and lock-window rows below come from their records on the schematics, and the pump is the only one of them whose bench has drawn blocks in it (the VCO's tuning input as its load). The model bench's divider deck holds its latch states, the output stages of the TSPC cells, the detector's flip-flops and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C, at slow and -40 °C, or, once the counter, the monitor and the lock window were in the top level, at slow (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA (failure note "Transistor loop operating point under KLU") and holds the bias generator's nodes through its operating point, without which it failed at slow once the monitor and the lock window were on the generator. Its transistor decks hold the same latch states and bias nodes and carry the same 1 GΩ shunts (failure note "Transistor loop operating point at the fast corner"). The pending list says which rows fail where.
 
 The `model` bench (`tools/bench_model`) owns the 64-code sweep: all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, in four decks of 16 codes side by side. Its table gives the VCO rows (edges, overlap, K_VCO ratio and ceiling, local gains, inner edges) and the model's tuning, and no other bench reads it. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. Every point starts from the operating point with a kick, and the slow bias nodes (the tail gate, the varactor gates and control nodes, the bank's switch nodes and the divider's clock inputs) are held at their operating-point values while the tank starts and let go before the window, so the window (1.9 to 2.3 ns) sees the settled VCO on the design circuit alone (`vco_holds` in `tools/vco_deck.sh`, failure note "VCO tuning tables described a VCO that had not settled"). Without the holds the tail gate alone needs about 1.5 µs, and the tables read a VCO up to 1970 ppm slower than the one in the loop. `make vco-settling CORNER=...` checks the tables at codes 0, 31 and 63 against one reference run a code held for 150 ns and 20 ns a voltage (with the tail gate's mean held, see the note): the worst frequency error is 31.3, 16.2 and 61.5 ppm and the worst local-gain error 0.26, 0.21 and 0.91 % at typical, slow and fast (`runs/vco-settling/CORNER`), against 100 ppm and 2 %. Two shorter hold timelines missed 100 ppm and were not kept (`runs/vco-settling/ab-timeline`). The loop bench's band search and fit, the drift decks and the conventional sweep use the same deck. The drift decks run codes 0, 31 and 63 at 0.60 V at -40 °C and at 0 to 1.2 V in 0.3 V steps at 125 °C, then again hot at the 0.1 V points inside the step where each code's curve reaches its cold frequency; a code whose hot curve misses its cold frequency over 0 to 1.2 V leaves `vtune_drift_v` unprinted, so the `vco_drift` row fails as not measured and is never extrapolated (`tests/tools/test_drift_decks.sh` has such a case). The conventional bank is swept at 0.30 and 0.90 V at typical only, the two points that its mean slope needs (with 0.60 V as well it gave the same `kvco_ratio_conventional`, 1.51335, on the earlier table). `make vco CORNER=...` runs the sweep alone through a configuration of its own; no `vco` bench is in `signoff/sawquell.toml`.
 
