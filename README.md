@@ -2,7 +2,7 @@
 
 Sawquell is a fractional-N LC PLL IP on IHP SG13G2 that clocks the cores of a many-core accelerator at 3.80 to 3.99 GHz from a 150 MHz reference. An LC VCO runs at twice the core clock, 7.60 to 7.98 GHz, and a CML divide-by-2 gives the core clock. Its distinguishing part is a set of self-controlled varactor blocks, switched by the top two bits of the 64-code capacitor bank, which hold K_VCO nearly flat across the bank. A MASH 1-1-1 modulator in SystemVerilog sets the multi-modulus divider every reference cycle.
 
-Every analog block is a transistor circuit, the modulator acts in the transistor runs, and the logic (register block, start-up sequencer, band search, lock detection, modulator) is synthesisable SystemVerilog. A C++ model of the loop, built around the Verilated logic, runs on block figures that the `model` bench measures at each corner. No block is drawn yet. What is not met or not built yet is listed in `signoff/pending`.
+Every analog block is a transistor circuit, the modulator acts in the transistor runs, and the logic (register block, start-up sequencer, band search, lock detection, modulator) is synthesisable SystemVerilog. A C++ model of the loop, built around the Verilated logic, runs on block figures that the `model` bench measures at each corner. The switched bank and the four varactor blocks are drawn, and every bench simulates their extracted layouts; the other blocks are schematics with estimated wire loads. What is not met or not built yet is listed in `signoff/pending`.
 
 ```
  ref 150 MHz -> [kit buffer] -> [PFD] -> [charge pump] -> [loop filter] -> vtune ---------+
@@ -64,29 +64,31 @@ The `model` bench (`tools/bench_model`) owns the 64-code sweep: all 64 codes at 
 
 ## Processor time
 
-Every ngspice run under `.ci/run` goes through `tools/ngspice_timed`, and `tools/time_breakdown` prints the processor minutes by bench, corner and deck at the end of CI. The `.ci/run` on a clean clone of commit 77f4778 (2026-12-22, this 8-core machine with nothing else running, empty HOME) took 72 minutes, ended SIGNOFF OPEN, and spent 385 processor minutes in 284 ngspice runs:
+Every ngspice run under `.ci/run` goes through `tools/ngspice_timed`, and `tools/time_breakdown` prints the processor minutes by bench, corner and deck at the end of CI. The `.ci/run` on a clean clone of commit 09b9724 (2026-12-23, this 8-core machine with nothing else running, empty HOME), the first with the drawn bank and varactor blocks, took 96 minutes, ended SIGNOFF OPEN (30 of 39 items, every failing row pending; both drawn-block configurations SIGNOFF PASS), and spent 579.6 processor minutes in 296 ngspice runs, against 385 in 72 minutes on the schematics (commit 77f4778):
 
 | Bench | Typical | Slow | Fast | Largest decks at typical (minutes) |
 |---|---|---|---|---|
-| `loop` | 61.9 | 55.5 | 68.5 | settling run 27.3, ten transistor cycles 21.6, probe 5.3, its own model decks about 7 |
-| `model` | 47.7 | 39.9 | 43.7 | 64-code sweep 22.8 (four decks), start-up 8.1, conventional sweep 5.3, divider 3.4 |
-| `pump` | 8.3, and 12.8 for the ten mismatch samples | 8.2 | 8.3 | |
-| `tb_counter_rate` | 5.7 | 5.5 | 5.8 | |
-| `tb_counter`, `tb_lock_window`, `tb_monitor`, `tb_pump` | 2.6 | 3.5 | 2.7 | |
-| planted faults (`tb_counter`, `tb_pump`) | 1.5 | 1.4 | 1.5 | |
+| `loop` | 80.1 (61.9) | 72.5 (55.5) | 91.9 (68.5) | settling run 33.3, ten transistor cycles 29.3, probe 7.0 |
+| `model` | 88.8 (47.7) | 76.2 (39.9) | 79.0 (43.7) | 64-code sweep 47.2 (four decks), start-up 14.2, conventional sweep 11.3, divider 4.7 |
+| `pump` | 11.2, and 16.9 for the ten mismatch samples | 11.1 | 11.6 | |
+| `tb_counter_rate` | 8.4 (5.7) | 8.3 | 8.4 | |
+| drawn blocks (`cap_bank`, `varactor_blocks`) | under 0.1 | under 0.1 | under 0.1 | DRC, LVS and extraction add about 20 s of wall time |
 
-The total is well inside the 550 processor minutes that the sign-off may spend before the layout, the flow and the jitter estimate, but CI's length is set by the loop bench's chain, not by the total: at each corner the band search, the probe, the settling run and the ten transistor cycles run one after another, about 55 processor minutes at typical, while 385 minutes on 8 cores would take 48. The benches that no other bench waits for therefore run at lower priorities (`yield_cores` in `tools/vco_deck.sh`): the model bench at niceness 15, the counter-rate bench at 10, the pump bench and its samples at 19. With the model bench at 10 the loop's probes still ran at about 70 % of a core beside the 22 model runs, and the CI run of commit c3aaa8e took 78 minutes (434 processor minutes, the same runs beside more load); at 15 the probes ran at about 87 % and CI took 72. The priorities move no figure. Processor time per run depends on the load: the same three-code sweep deck took 57.6 s alone and 162 s beside some twenty other runs (`runs/vco-settling/ab-timeline`), so the figures above are CI's own and a record made beside other runs says so.
+The drawn blocks' own configurations cost almost nothing, but simulating their extracted netlists in every bench added about 195 processor minutes, far over the 40 that the layout was allowed: the sweep decks take twice as long (the extracted bank brings about 700 wiring capacitors, many between distinct nodes, into every VCO deck), and the settling run, the ten cycles, the start-up run and the counter-rate run grow by 20 to 75 %. CI went from 72 to 96 minutes, past the 80 minutes we keep it under. Cutting it is the next step: the bank's smallest couplings could be merged into ground capacitance in a netlist of our own (`extracted = "path"`, which must hold at least half of Magic's capacitance), and the settling run's divider-edge oscillator is still to be rebuilt.
+
+The earlier figures in this section are from the CI run of commit 77f4778 on the schematics. Its total was well inside the 550 processor minutes that the sign-off may spend before the layout, the flow and the jitter estimate, but CI's length is set by the loop bench's chain, not by the total: at each corner the band search, the probe, the settling run and the ten transistor cycles run one after another, about 55 processor minutes at typical, while 385 minutes on 8 cores would take 48. The benches that no other bench waits for therefore run at lower priorities (`yield_cores` in `tools/vco_deck.sh`): the model bench at niceness 15, the counter-rate bench at 10, the pump bench and its samples at 19. With the model bench at 10 the loop's probes still ran at about 70 % of a core beside the 22 model runs, and the CI run of commit c3aaa8e took 78 minutes (434 processor minutes, the same runs beside more load); at 15 the probes ran at about 87 % and CI took 72. The priorities move no figure. Processor time per run depends on the load: the same three-code sweep deck took 57.6 s alone and 162 s beside some twenty other runs (`runs/vco-settling/ab-timeline`), so the figures above are CI's own and a record made beside other runs says so.
 
 Cuts with their A/B runs: the pump bench starts from its corner's balance lag and the mismatch samples run a short steady pattern (`runs/pump/ab-cuts`; 9.7 processor minutes a corner and 1.4 a sample under CI); the start-up run stops simulating the tank where a bound allows (`runs/model/ab-start`, 40.7 to 17.6 minutes at typical, both beside other runs; 9.6 under CI); the conventional sweep drops 0.6 V (the same `kvco_ratio_conventional` to the last digit on the recorded table). Not cut: two shorter hold timelines for the sweep missed 100 ppm (`runs/vco-settling/ab-timeline`), and the settling run's oscillator that emits the divider edge alone, measured at 26.9 to 20.7 processor minutes at typical in a branch that was lost before it was merged, is still to be rebuilt; it would shorten the chain that sets CI's length.
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on this machine, and judges itself only by it: the last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Verilator, g++ and GNU make, all of which are on the machine; `.ci/run` installs the rest from Debian.
+The project needs `signoff`, the sign-off command installed on this machine, and judges itself only by it: the last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (with its Python module), Magic and netgen for the drawn blocks, Icarus Verilog, Verilator, g++ and GNU make, all of which are on the machine; `.ci/run` installs the rest from Debian.
 
 | Command | What it does |
 |---|---|
 | `make loop` | builds everything and runs the main job, the `loop` bench at typical |
 | `make test` | builds and runs the project's own tests |
+| `make layout` | the drawn blocks' GDS into `build/gds/` and their plots, by the scripts in `layout/` (seconds); `signoff run signoff/cap_bank.toml` and `signoff/varactor_blocks.toml` check them |
 | `make vco CORNER=slow` | the 64-code sweep alone at one corner (no row reads it) |
 | `make vco-settling CORNER=slow` | the tables at codes 0, 31 and 63 against runs settled for hundreds of ns, recorded under `runs/vco-settling/` |
 | `make start CORNER=slow` | the `model` bench's start-up run alone (`tools/bench_start`), about 20 processor minutes a corner, with its figures and processor time |
