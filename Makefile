@@ -25,9 +25,14 @@ COSIM := build/cosim/sawquell_mash111_cosim.vvp build/cosim/sawquell_mmd_model.s
 COSIM_SOURCES := rtl/sawquell_mash111.sv rtl/sawquell_mash111_cosim.sv benches/loop/sawquell_mmd_model.v \
                  benches/loop/build_cosim.sh
 
-# Drawn blocks, each built by its own KLayout script with the kit's PCells
+# Drawn blocks, each built by its own KLayout script with the kit's PCells.
+# The kit's PCell library writes a preprocessed module to a fixed name in the
+# temporary folder at start-up and deletes it again, so two KLayout runs under
+# make -j race on that file (one deletes it while the other reads it); each run
+# gets a temporary folder of its own.
 LAYOUT_CELLS := cap_bank varactor_main varactor_small0 varactor_small1 varactor_small2
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT = mkdir -p build/tmp/$(basename $(@F)) && TMPDIR=$(CURDIR)/build/tmp/$(basename $(@F)) \
+          KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all layout tools cosim model test logic-test mash-test loop vco drift start vco-settling loop-whole record-vco record-drift record-loop record-block record-model crossings bw-scan plots signoff clean
 
