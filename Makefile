@@ -34,9 +34,9 @@ LAYOUT_CELLS := cap_bank varactor_main varactor_small0 varactor_small1 varactor_
 KLAYOUT = mkdir -p build/tmp/$(basename $(@F)) && TMPDIR=$(CURDIR)/build/tmp/$(basename $(@F)) \
           KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all layout tools cosim model test logic-test mash-test loop vco drift start vco-settling loop-whole record-vco record-drift record-loop record-block record-model crossings bw-scan plots signoff clean
+.PHONY: all layout reduced tools cosim model test logic-test mash-test loop vco drift start vco-settling loop-whole record-vco record-drift record-loop record-block record-model crossings bw-scan plots signoff clean
 
-all: tools cosim model layout
+all: tools cosim model layout reduced
 
 layout: $(patsubst %,build/gds/%.gds,$(LAYOUT_CELLS))
 
@@ -47,6 +47,23 @@ build/gds/cap_bank.gds: layout/cap_bank.py
 build/gds/varactor_%.gds: layout/varactor_block.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -rd cell=varactor_$* -rd out=$@ -r $<
+
+# The netlists of the drawn blocks that the loop's benches simulate
+# (signoff/sawquell.toml, their extracted keys): Magic's extraction, through
+# signoff extract, reduced exactly by tools/reduce_extracted (equal parallel
+# units merged, floating wires folded into their neighbours), which halves the
+# processor time of every deck that holds the VCO (runs/model/ab-reduced).
+reduced: build/reduced/.built
+
+build/reduced/.built: $(patsubst %,build/gds/%.gds,$(LAYOUT_CELLS)) tools/reduce_extracted \
+                      cells/cap_bank.spice $(wildcard cells/varactor_*.spice)
+	@mkdir -p $(@D)
+	signoff extract signoff/cap_bank.toml cap_bank
+	signoff extract signoff/varactor_blocks.toml
+	for cell in $(LAYOUT_CELLS); do \
+	    tools/reduce_extracted build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
+	touch $@
 
 tools: build/bin/sqmeasure
 
@@ -91,6 +108,7 @@ test: $(MEASURE_TESTS) $(MODEL_TESTS) build/bin/sawquell_model build/bin/sqmeasu
 	tests/tools/test_charge_points.sh
 	tests/tools/test_pump_helpers.sh
 	tests/tools/test_time_breakdown.sh
+	tests/tools/test_reduce_extracted.sh
 	$(MAKE) --no-print-directory logic-test
 	$(MAKE) --no-print-directory mash-test
 

@@ -154,7 +154,9 @@ The switched bank and the four varactor blocks are drawn, each by its own KLayou
 | `varactor_small1` | 31 × 24.4 µm | 758 µm² | same, 0.424 to 0.472 fF | 0.437 | 0.430 | 0.460 |
 | `varactor_small2` | 31 × 24.3 µm | 756 µm² | same, 0.410 to 0.456 fF | 0.423 | 0.417 | 0.447 |
 
-The figures are from `signoff run` on both configurations and `signoff sim` of their benches at each corner, on the layouts of commit f5ffa91 (SIGNOFF PASS on both). Both configurations (kind `analog`, the three corners) require zero DRC errors in the kit's KLayout deck and an LVS match, extract capacitance only, and simulate the extracted cell in `tools/bench_drawn` beside its schematic (differential capacitance at 7.8 GHz with the tank side at 0.52 V). Every bench of `signoff/sawquell.toml` simulates the extracted bank and blocks (their `layout` keys). Together the two configurations take about 20 s, the planted layout fault included.
+The figures are from `signoff run` on both configurations and `signoff sim` of their benches at each corner, on the layouts of commit f5ffa91 (SIGNOFF PASS on both). Both configurations (kind `analog`, the three corners) require zero DRC errors in the kit's KLayout deck and an LVS match, extract capacitance only, and simulate the extracted cell in `tools/bench_drawn` beside its schematic (differential capacitance at 7.8 GHz with the tank side at 0.52 V). Every bench of `signoff/sawquell.toml` simulates the extracted bank and blocks (their `layout` and `extracted` keys). Together the two configurations take about 20 s, the planted layout fault included.
+
+The benches simulate Magic's extraction reduced by `tools/reduce_extracted` (`make reduced`, into `build/reduced/`, from `signoff extract`), in two exact steps: equal devices in parallel on the same nets become one device with m = n (the bank's 219 devices become 42, its six shorted dummies dropped), and each floating wire, a net that only capacitors touch, is folded into a capacitive mesh between its neighbours (12 in the bank, 6 in each block). Every device and every coupling to a driven net stays; the reduced netlists hold 82 to 94 % of Magic's capacitance, the rest being the floating wires' series capacitance. Magic's own netlists cost about twice the processor time in every deck that holds the VCO. The A/B run at typical (`runs/model/ab-reduced`) shows what the reduction moves; the drawn blocks' own configurations still simulate Magic's netlists.
 
 The bank is one row of 63 units and a dummy at each end. Every bit is a run of neighbouring units centred on the middle unit (bit 0 in the middle, bit 5 on units 16 to 31 from it on both sides), so every bit's centroid is the array's centre, and the p half of each unit is the mirror image of its n half. Each unit cap has its top plate on the switch node, so the Metal5 bottom plate loads the tank rather than the step. The varactor blocks draw one half as a cell and place it twice, mirrored, with the switch pair and its inverter at the bottom.
 
