@@ -54,7 +54,7 @@ Every figure below names the recorded run that made it (`runs/BENCH/CORNER`, who
 | Lock window, smallest and largest phase difference that sets a flag (own rows) | ≥ 1.25 ns and ≤ 3 ns | 1.80 and 1.84 | 2.59 and 2.64 | 1.33 and 1.35 | `runs/tb_lock_window/CORNER` (transistors) |
 | Whole transistor loop, 2.5 µs from the preset (`make loop-whole`) | lock rule | not recorded: about five hours of one core | | | `runs/loop-whole/typical` holds two earlier runs stopped before their end; pending |
 
-The VCO and model rows come from the `model` bench's records on the settled tables of the extracted bank and blocks (commit 0b0ec85, each record beside four other model records and a loop record); the figures in brackets are from the records on the schematics (typical and fast on commit a0f0087, slow on commit cf265c1). The band moved up by 40 to 90 MHz because the coil was cut by a little more than the drawn tank needed, the blocks grown for K_VCO put the local gain at typical 0.7 MHz/V over its limit, and the overlap at the code 47 to 48 carry fell by about half while staying above 10 %. The pump, counter, monitor and lock-window rows below come from their records on the schematics, and the pump is the only one of them whose bench has drawn blocks in it (the VCO's tuning input as its load). The model bench's divider deck holds its latch states, the output stages of the TSPC cells, the detector's flip-flops and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C, at slow and -40 °C, or, once the counter, the monitor and the lock window were in the top level, at slow (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA (failure note "Transistor loop operating point under KLU") and holds the bias generator's nodes through its operating point, without which it failed at slow once the monitor and the lock window were on the generator. Its transistor decks hold the same latch states and bias nodes and carry the same 1 GΩ shunts (failure note "Transistor loop operating point at the fast corner"). The pending list says which rows fail where.
+The VCO and model rows come from the `model` bench's records on the settled tables of the extracted bank and blocks (commit 0b0ec85, on Magic's netlists, each record beside four other model records and a loop record; CI now simulates the reduced netlists, and the section on the drawn blocks says what that moved); the figures in brackets are from the records on the schematics (typical and fast on commit a0f0087, slow on commit cf265c1). The band moved up by 40 to 90 MHz because the coil was cut by a little more than the drawn tank needed, the blocks grown for K_VCO put the local gain at typical 0.7 MHz/V over its limit, and the overlap at the code 47 to 48 carry fell by about half while staying above 10 %. The pump, counter, monitor and lock-window rows below come from their records on the schematics, and the pump is the only one of them whose bench has drawn blocks in it (the VCO's tuning input as its load). The model bench's divider deck holds its latch states, the output stages of the TSPC cells, the detector's flip-flops and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C, at slow and -40 °C, or, once the counter, the monitor and the lock window were in the top level, at slow (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA (failure note "Transistor loop operating point under KLU") and holds the bias generator's nodes through its operating point, without which it failed at slow once the monitor and the lock window were on the generator. Its transistor decks hold the same latch states and bias nodes and carry the same 1 GΩ shunts (failure note "Transistor loop operating point at the fast corner"). The pending list says which rows fail where.
 
 The `model` bench (`tools/bench_model`) owns the 64-code sweep: all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, in four decks of 16 codes side by side. Its table gives the VCO rows (edges, overlap, K_VCO ratio and ceiling, local gains, inner edges) and the model's tuning, and no other bench reads it. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. Every point starts from the operating point with a kick, and the slow bias nodes (the tail gate, the varactor gates and control nodes, the bank's switch nodes and the divider's clock inputs) are held at their operating-point values while the tank starts and let go before the window, so the window (1.9 to 2.3 ns) sees the settled VCO on the design circuit alone (`vco_holds` in `tools/vco_deck.sh`, failure note "VCO tuning tables described a VCO that had not settled"). Without the holds the tail gate alone needs about 1.5 µs, and the tables read a VCO up to 1970 ppm slower than the one in the loop. `make vco-settling CORNER=...` checks the tables at codes 0, 31 and 63 against one reference run a code held for 150 ns and 20 ns a voltage (with the tail gate's mean held, see the note): the worst frequency error is 31.3, 16.2 and 61.5 ppm and the worst local-gain error 0.26, 0.21 and 0.91 % at typical, slow and fast (`runs/vco-settling/CORNER`), against 100 ppm and 2 %. Two shorter hold timelines missed 100 ppm and were not kept (`runs/vco-settling/ab-timeline`). The loop bench's band search and fit, the drift decks and the conventional sweep use the same deck. The drift decks run codes 0, 31 and 63 at 0.60 V at -40 °C and at 0 to 1.2 V in 0.3 V steps at 125 °C, then again hot at the 0.1 V points inside the step where each code's curve reaches its cold frequency; a code whose hot curve misses its cold frequency over 0 to 1.2 V leaves `vtune_drift_v` unprinted, so the `vco_drift` row fails as not measured and is never extrapolated (`tests/tools/test_drift_decks.sh` has such a case). The conventional bank is swept at 0.30 and 0.90 V at typical only, the two points that its mean slope needs (with 0.60 V as well it gave the same `kvco_ratio_conventional`, 1.51335, on the earlier table). `make vco CORNER=...` runs the sweep alone through a configuration of its own; no `vco` bench is in `signoff/sawquell.toml`.
 
@@ -64,17 +64,17 @@ The `model` bench (`tools/bench_model`) owns the 64-code sweep: all 64 codes at 
 
 ## Processor time
 
-Every ngspice run under `.ci/run` goes through `tools/ngspice_timed`, and `tools/time_breakdown` prints the processor minutes by bench, corner and deck at the end of CI. The `.ci/run` on a clean clone of commit 09b9724 (2026-12-23, this 8-core machine with nothing else running, empty HOME), the first with the drawn bank and varactor blocks, took 96 minutes, ended SIGNOFF OPEN (30 of 39 items, every failing row pending; both drawn-block configurations SIGNOFF PASS), and spent 579.6 processor minutes in 296 ngspice runs, against 385 in 72 minutes on the schematics (commit 77f4778):
+Every ngspice run under `.ci/run` goes through `tools/ngspice_timed`, and `tools/time_breakdown` prints the processor minutes by bench, corner and deck at the end of CI. The `.ci/run` on a clean clone of commit 4d488d3 (2026-12-23, empty HOME), the first on the reduced netlists of the drawn blocks, ended SIGNOFF OPEN (30 of 39 items, every failing row pending; both drawn-block configurations SIGNOFF PASS) and spent 551.7 processor minutes in 297 ngspice runs in 102 minutes. It did not have the machine to itself: the loop bench's A/B run (two ngspice runs) shared it for its first 48 minutes and runs of the logic's OpenROAD flow under `nice -n 19`, one at a time, for about 70 minutes. The clean-clone CI of commit 09b9724, on Magic's netlists with nothing else running, took 96 minutes and 579.6 processor minutes, and on the schematics (commit 77f4778) CI took 72 minutes and 385. In brackets, commit 09b9724:
 
 | Bench | Typical | Slow | Fast | Largest decks at typical (minutes) |
 |---|---|---|---|---|
-| `loop` | 80.1 (61.9) | 72.5 (55.5) | 91.9 (68.5) | settling run 33.3, ten transistor cycles 29.3, probe 7.0 |
-| `model` | 88.8 (47.7) | 76.2 (39.9) | 79.0 (43.7) | 64-code sweep 47.2 (four decks), start-up 14.2, conventional sweep 11.3, divider 4.7 |
-| `pump` | 11.2, and 16.9 for the ten mismatch samples | 11.1 | 11.6 | |
-| `tb_counter_rate` | 8.4 (5.7) | 8.3 | 8.4 | |
+| `loop` | 85.7 (80.1) | 76.4 (72.5) | 97.1 (91.9) | settling run 38.0, ten transistor cycles 32.6, probe 5.9 |
+| `model` | 70.4 (88.8) | 61.6 (76.2) | 64.4 (79.0) | 64-code sweep 34.6 (four decks), start-up 11.1, conventional sweep 8.0, divider 5.1 |
+| `pump` | 12.0, and 17.2 for the ten mismatch samples | 12.0 | 12.5 | |
+| `tb_counter_rate` | 8.5 (8.4) | 8.7 | 8.9 | |
 | drawn blocks (`cap_bank`, `varactor_blocks`) | under 0.1 | under 0.1 | under 0.1 | DRC, LVS and extraction add about 20 s of wall time |
 
-The drawn blocks' own configurations cost almost nothing, but simulating their extracted netlists in every bench added about 195 processor minutes, far over the 40 that the layout was allowed: the sweep decks take twice as long (the extracted bank brings about 700 wiring capacitors, many between distinct nodes, into every VCO deck), and the settling run, the ten cycles, the start-up run and the counter-rate run grow by 20 to 75 %. CI went from 72 to 96 minutes, past the 80 minutes we keep it under. Cutting it is the next step: the bank's smallest couplings could be merged into ground capacitance in a netlist of our own (`extracted = "path"`, which must hold at least half of Magic's capacitance), and the settling run's divider-edge oscillator is still to be rebuilt.
+The drawn blocks' own configurations cost almost nothing. Simulating Magic's netlists of them in every bench cost about 195 processor minutes more than the schematics, far over the 40 that the layout was allowed, and most of it was in the decks that hold the VCO: the extracted bank brings 219 devices and the blocks' floating wires bring nodes joined to the rest by capacitors alone. The benches now simulate those netlists reduced exactly (section "Drawn blocks"), which halves a VCO deck alone (the model bench at typical took 54.5 processor minutes beside one other bench, against 88.8 under CI before, `runs/model/ab-reduced`) and moved the model bench from 244 to 196 processor minutes under CI. It did not shorten CI, because CI's length is set by the loop bench's chain at each corner (band search, probe, settling run, then the ten transistor cycles, which start from the settled state), and those decks gained nothing: the settling run has a behavioural oscillator, and the ten cycles spend their time outside the drawn blocks. At fast the chain took 100 minutes of wall time in this run (settling run 46, ten cycles 39). The settling run's oscillator that emits the divider edge alone is the cut that would shorten it, and is still to be rebuilt.
 
 The earlier figures in this section are from the CI run of commit 77f4778 on the schematics. Its total was well inside the 550 processor minutes that the sign-off may spend before the layout, the flow and the jitter estimate, but CI's length is set by the loop bench's chain, not by the total: at each corner the band search, the probe, the settling run and the ten transistor cycles run one after another, about 55 processor minutes at typical, while 385 minutes on 8 cores would take 48. The benches that no other bench waits for therefore run at lower priorities (`yield_cores` in `tools/vco_deck.sh`): the model bench at niceness 15, the counter-rate bench at 10, the pump bench and its samples at 19. With the model bench at 10 the loop's probes still ran at about 70 % of a core beside the 22 model runs, and the CI run of commit c3aaa8e took 78 minutes (434 processor minutes, the same runs beside more load); at 15 the probes ran at about 87 % and CI took 72. The priorities move no figure. Processor time per run depends on the load: the same three-code sweep deck took 57.6 s alone and 162 s beside some twenty other runs (`runs/vco-settling/ab-timeline`), so the figures above are CI's own and a record made beside other runs says so.
 
@@ -156,7 +156,7 @@ The switched bank and the four varactor blocks are drawn, each by its own KLayou
 
 The figures are from `signoff run` on both configurations and `signoff sim` of their benches at each corner, on the layouts of commit f5ffa91 (SIGNOFF PASS on both). Both configurations (kind `analog`, the three corners) require zero DRC errors in the kit's KLayout deck and an LVS match, extract capacitance only, and simulate the extracted cell in `tools/bench_drawn` beside its schematic (differential capacitance at 7.8 GHz with the tank side at 0.52 V). Every bench of `signoff/sawquell.toml` simulates the extracted bank and blocks (their `layout` and `extracted` keys). Together the two configurations take about 20 s, the planted layout fault included.
 
-The benches simulate Magic's extraction reduced by `tools/reduce_extracted` (`make reduced`, into `build/reduced/`, from `signoff extract`), in two exact steps: equal devices in parallel on the same nets become one device with m = n (the bank's 219 devices become 42, its six shorted dummies dropped), and each floating wire, a net that only capacitors touch, is folded into a capacitive mesh between its neighbours (12 in the bank, 6 in each block). Every device and every coupling to a driven net stays; the reduced netlists hold 82 to 94 % of Magic's capacitance, the rest being the floating wires' series capacitance. Magic's own netlists cost about twice the processor time in every deck that holds the VCO. The A/B run at typical (`runs/model/ab-reduced`) shows what the reduction moves; the drawn blocks' own configurations still simulate Magic's netlists.
+The benches simulate Magic's extraction reduced by `tools/reduce_extracted` (`make reduced`, into `build/reduced/`, from `signoff extract`), in two exact steps: equal devices in parallel on the same nets become one device with m = n (the bank's 219 devices become 42, its six shorted dummies dropped), and each floating wire, a net that only capacitors touch, is folded into a capacitive mesh between its neighbours (12 in the bank, 6 in each block). Every device and every coupling to a driven net stays; the reduced netlists hold 82 to 94 % of Magic's capacitance, the rest being the floating wires' series capacitance. Magic's own netlists cost about twice the processor time in every deck that holds the VCO. The A/B runs at typical (`runs/model/ab-reduced`, `runs/loop/ab-reduced`) show what the reduction moves: the tuning figures by at most 0.08 %, the loop's lock, count, correction and power by at most 0.013 %, and the charge gains (and the bandwidth from them) by up to 2 %, where an exact rewrite of the same netlist moved them by 0.6 %. The whole CI on the reduced netlists (commit 4d488d3, against commit 09b9724 on Magic's) kept every row's verdict; the figures that moved most were the cold start at slow (20.63 to 21.39 µs, now the worst corner; the start sets the VCO's phase against the reference, which spreads it by about ±0.65 µs, `runs/model/ab-start`), the bounded start-up run at fast (1.909 to 1.811 µs, its amplitude exit 1.279 to 1.242 µs), the charge gains at fast by up to 2.5 %, and the lowest bandwidth (1.155 to 1.152 MHz). The drawn blocks' own configurations still simulate Magic's netlists.
 
 The bank is one row of 63 units and a dummy at each end. Every bit is a run of neighbouring units centred on the middle unit (bit 0 in the middle, bit 5 on units 16 to 31 from it on both sides), so every bit's centroid is the array's centre, and the p half of each unit is the mirror image of its n half. Each unit cap has its top plate on the switch node, so the Metal5 bottom plate loads the tank rather than the step. The varactor blocks draw one half as a cell and place it twice, mirrored, with the switch pair and its inverter at the bottom.
 
