@@ -89,6 +89,7 @@ The project needs `signoff`, the sign-off command installed on this machine, and
 | `make loop` | builds everything and runs the main job, the `loop` bench at typical |
 | `make test` | builds and runs the project's own tests |
 | `make layout` | the drawn blocks' GDS into `build/gds/` and their plots, by the scripts in `layout/` (seconds); `signoff run signoff/cap_bank.toml` and `signoff/varactor_blocks.toml` check them |
+| `make reduced` | Magic's netlists of the drawn blocks (`signoff extract`) reduced exactly by `tools/reduce_extracted` into `build/reduced/`, which the benches simulate (seconds; part of `make all`) |
 | `make vco CORNER=slow` | the 64-code sweep alone at one corner (no row reads it) |
 | `make vco-settling CORNER=slow` | the tables at codes 0, 31 and 63 against runs settled for hundreds of ns, recorded under `runs/vco-settling/` |
 | `make start CORNER=slow` | the `model` bench's start-up run alone (`tools/bench_start`), about 20 processor minutes a corner, with its figures and processor time |
