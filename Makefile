@@ -52,7 +52,7 @@ build/gds/varactor_%.gds: layout/varactor_block.py
 # (signoff/sawquell.toml, their extracted keys): Magic's extraction, through
 # signoff extract, reduced exactly by tools/reduce_extracted (equal parallel
 # units merged, floating wires folded into their neighbours), which halves the
-# processor time of every deck that holds the VCO (runs/model/ab-reduced).
+# processor time of the VCO sweep decks (runs/model/ab-reduced).
 reduced: build/reduced/.built
 
 build/reduced/.built: $(patsubst %,build/gds/%.gds,$(LAYOUT_CELLS)) tools/reduce_extracted \
