@@ -13,7 +13,7 @@ The `model` bench at typical on the same layouts (the drawn bank and varactor bl
 
 - The tuning tables and all that comes from them (edges, overlap, K_VCO, local gains, the conventional sweep): R is within 0.08 % of A, most figures to five or six digits. M is the same as A to the last digit but for 0.03 % on one local gain. S moved the band by about 5 ppm, because the sweep holds the bit lines through a resistor (`rppd`, 4 by 0.5 µm) rather than by a source, and saved no time, so it was dropped. On a cut-down sweep deck (codes 0 and 7 at 0.30 and 0.90 V, four transients) R gave A's frequencies to 1 kHz.
 - Start-up, amplitude and current: within 0.13 %.
-- The charge gains at the monitor's two thresholds and at 0.6 V, and what the model computes from them (bandwidth, phase margin, cold start, the modulator's jitter share): R moves them by up to 2.0 % (`charge_gain_top` 0.928 to 0.947, `bw_min_mhz` 1.246 to 1.270, `pm_min_deg` 60.02 to 59.81, `cold_start_us` 20.80 to 20.77 µs). M, an exact rewrite of the same netlist, moves them by up to 0.63 %, and S by up to 1.8 %, in no common direction (the bottom gain goes up in M and S and down in R). These decks are 213 ns pump transients under the modulator's pattern, and their charge gain depends on round-off at the 1 to 2 % level: on one of them run alone, the mean pump current moved by 5 % from A to M. So a charge gain, and a bandwidth from it, is good to about 2 % whatever the netlist; the reduction moves no figure by more than that. The same deck (`charge_top_low.sp` of this run's typical folder, on A's and M's netlists) run again with `reltol=1e-4` in place of the default 1e-3 took 8 to 9 times the time points and moved its mean pump current from -2.04 and -1.93 µA to -2.73 and -3.22 µA: the mean is a small difference of large up and down pulses, and it does not settle with the tolerance either. No row's verdict changes: `kvco_local_max` is 90.67 against at most 90 in A, M and R (pending), and the bandwidth and margin rows keep their margins.
+- The charge gains at the monitor's two thresholds and at 0.6 V, and what the model computes from them (bandwidth, phase margin, cold start, the modulator's jitter share): R moves them by up to 2.0 % (`charge_gain_top` 0.928 to 0.947, `bw_min_mhz` 1.246 to 1.270, `pm_min_deg` 60.02 to 59.81, `cold_start_us` 20.80 to 20.77 µs). M, an exact rewrite of the same netlist, moves them by up to 0.63 %, and S by up to 1.8 %, in no common direction (the bottom gain goes up in M and S and down in R). These decks are 213 ns pump transients under the modulator's pattern, and their charge gain depends on round-off at the 1 to 2 % level: on one of them run alone, the mean pump current moved by 5 % from A to M. So a charge gain, and a bandwidth from it, is good to about 2 % whatever the netlist; the reduction moves no figure by more than that. The same deck (`charge_top_low.sp` of this run's typical folder, on A's and M's netlists) run again with `reltol=1e-4` in place of the default 1e-3 took 7 to 8 times the time points (and 9 to 10 times the processor time) and moved its mean pump current from -2.04 and -1.93 µA to -2.73 and -3.22 µA: the mean is a small difference of large up and down pulses, and it does not settle with the tolerance either. No row's verdict changes: `kvco_local_max` is 90.67 against at most 90 in A, M and R (pending), and the bandwidth and margin rows keep their margins.
 
 ## What it costs
 
