@@ -15,8 +15,9 @@ bcontrol control 0 v = 10 * (32 * u(v(b5, vss) - v(vdd, vss) / 2) + 16 * u(v(b4,
 + + 2 * u(v(b1, vss) - v(vdd, vss) / 2) + u(v(b0, vss) - v(vdd, vss) / 2)) + v(vtune, vss)
 
 * Core clock, VCO over 2
-* The d_osc integrates its phase between time points and puts every edge on a
-* breakpoint of its own, so the edges carry no time-step error.
+* The d_osc sets each half period from the control read three quarters of the
+* way through the half period before it, and schedules each edge as an event at
+* its own time, so the edges carry no time-step error (osc_accuracy.sp).
 aoscillator control core_d sawquell_vco_table
 
 * MMD, modulus 16 + p
@@ -31,7 +32,9 @@ ammd [core_d p3_d p2_d p1_d p0_d] [divided_d tap_d] mmd_counter
 + delay={tdiv - tbuf}
 
 * Outputs
-* The core clock is brought out on node core for the lock judgement only.
+* The core clock is brought out on node core for the lock judgement. Its edges
+* also give the kit buffer on fdiv the time points that keep its delay within
+* about 1 ps (runs/loop/ab-core-events).
 aout [core_d divided_d] [core divided] osc_out
 .model osc_out dac_bridge out_low=0 out_high={vdd} t_rise={tedge} t_fall={tedge} input_load=1e-15
 xfdiv fdiv divided vdd vss sg13g2_buf_1

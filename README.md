@@ -73,8 +73,11 @@ Every ngspice run under `.ci/run` goes through `tools/ngspice_timed`, and `tools
 | `pump` | 12.0, and 17.2 for the ten mismatch samples | 12.0 | 12.5 | |
 | `tb_counter_rate` | 8.5 (8.4) | 8.7 | 8.9 | |
 | drawn blocks (`cap_bank`, `varactor_blocks`) | under 0.1 | under 0.1 | under 0.1 | DRC, LVS and extraction add about 20 s of wall time |
+| what the drawn blocks add in `model`, `loop` and `pump`, both forms side by side (`runs/drawn-cost`) | 8.9 (samples 1.2 of it) | | | sweep 3.8, start-up 0.7, conventional sweep 0.8, ten cycles 0.8 |
 
-The drawn blocks' own configurations cost almost nothing. Simulating Magic's netlists of them in every bench cost about 195 processor minutes more than the schematics, far over the 40 that the layout was allowed, and most of it was in the decks that hold the VCO: the extracted bank brings 219 devices and the blocks' floating wires bring nodes joined to the rest by capacitors alone. The benches now simulate those netlists reduced exactly (section "Drawn blocks"), which halves a VCO deck alone (the model bench at typical took 54.5 processor minutes beside one other bench, against 88.8 under CI before, `runs/model/ab-reduced`) and moved the model bench from 244 to 196 processor minutes under CI. It did not shorten CI, because CI's length is set by the loop bench's chain at each corner (band search, probe, settling run, then the ten transistor cycles, which start from the settled state), and those decks gained nothing: the settling run has a behavioural oscillator, and the ten cycles spend their time outside the drawn blocks. At fast the chain took 100 minutes of wall time in this run (settling run 46, ten cycles 39). The settling run's oscillator that emits the divider edge alone is the cut that would shorten it, and is still to be rebuilt.
+The drawn blocks' own configurations cost almost nothing. Simulating Magic's netlists of them in every bench cost much more than the schematics, most of it in the decks that hold the VCO: the extracted bank brings 219 devices and the blocks' floating wires bring nodes joined to the rest by capacitors alone. The benches now simulate those netlists reduced exactly (section "Drawn blocks"), which halves a VCO sweep deck. Measured side by side at typical, each bench in both forms at the same time (`runs/drawn-cost`), the reduced drawn blocks add 8.9 processor minutes to the schematics: 5.8 in the `model` bench (the sweep 29.8 against 26.0), 1.2 in the `loop` bench, 0.7 in the `pump` bench and 1.2 in its samples. At the same share per corner that is about 25 processor minutes over the three corners, inside the 40 that the layout may add; slow and fast were not run in both forms. The two CI totals, 385 processor minutes on the schematics and 551.7 on the drawn blocks, do not measure the layout: decks that hold no drawn block took 30 to 50 % more processor time in the second (the counter-rate bench 5.7 to 8.5 minutes, the settling run 27.3 to 38.0 at typical), from the load beside them and the machine. Copies of one settling deck took 68.6 processor seconds each with four runs on the machine, 81 with eight and 91 with sixteen (`runs/loop/ab-core-events`, on load).
+
+The reduction did not shorten CI, because CI's length is set by the loop bench's chain at each corner (band search, probe, settling run, then the ten transistor cycles, which start from the settled state), and those decks gained nothing: the settling run has a behavioural oscillator, and the ten cycles spend their time outside the drawn blocks. At fast the chain took 100 minutes of wall time in the CI of commit 4d488d3 (settling run 46, ten cycles 39). The review's cut for it, an oscillator that emits the divider edge alone, was tried in its first step: the core clock left digital and its edges read from ngspice's event listing. The oscillator stays exact, but the core clock's time points were also what kept the kit buffer on fdiv accurate; without them the divider edge reached the detector 1.1 ps later and three times noisier, and putting time points back on the buffers' edges cost more than the cut saved (9 to 17 % of the settling run before, 4 % more after; `runs/loop/ab-core-events`). It was not kept. Starting the ten cycles before the settling run ends would put them in a loop that has not settled: at typical the run is still 11 ppm off at 2 µs and meets the lock rule only near its 3 µs end. CI now runs `make test`, about four minutes of one core, beside the sign-off rather than before it.
 
 The earlier figures in this section are from the CI run of commit 77f4778 on the schematics. Its total was well inside the 550 processor minutes that the sign-off may spend before the layout, the flow and the jitter estimate, but CI's length is set by the loop bench's chain, not by the total: at each corner the band search, the probe, the settling run and the ten transistor cycles run one after another, about 55 processor minutes at typical, while 385 minutes on 8 cores would take 48. The benches that no other bench waits for therefore run at lower priorities (`yield_cores` in `tools/vco_deck.sh`): the model bench at niceness 15, the counter-rate bench at 10, the pump bench and its samples at 19. With the model bench at 10 the loop's probes still ran at about 70 % of a core beside the 22 model runs, and the CI run of commit c3aaa8e took 78 minutes (434 processor minutes, the same runs beside more load); at 15 the probes ran at about 87 % and CI took 72. The priorities move no figure. Processor time per run depends on the load: the same three-code sweep deck took 57.6 s alone and 162 s beside some twenty other runs (`runs/vco-settling/ab-timeline`), so the figures above are CI's own and a record made beside other runs says so.
 
