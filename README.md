@@ -64,24 +64,24 @@ The `model` bench (`tools/bench_model`) owns the 64-code sweep: all 64 codes at 
 
 ## Processor time
 
-Every ngspice run under `.ci/run` goes through `tools/ngspice_timed`, and `tools/time_breakdown` prints the processor minutes by bench, corner and deck at the end of CI. The `.ci/run` on a clean clone of commit 4d488d3 (2026-12-23, empty HOME), the first on the reduced netlists of the drawn blocks, ended SIGNOFF OPEN (30 of 39 items, every failing row pending; both drawn-block configurations SIGNOFF PASS) and spent 551.7 processor minutes in 297 ngspice runs in 102 minutes. It did not have the machine to itself: the loop bench's A/B run (two ngspice runs) shared it for its first 48 minutes and runs of the logic's OpenROAD flow under `nice -n 19`, one at a time, for about 70 minutes. The clean-clone CI of commit 09b9724, on Magic's netlists with nothing else running, took 96 minutes and 579.6 processor minutes, and on the schematics (commit 77f4778) CI took 72 minutes and 385. In brackets, commit 09b9724:
+Every ngspice run under `.ci/run` goes through `tools/ngspice_timed`, and `tools/time_breakdown` prints the processor minutes by bench, corner and deck at the end of CI. The `.ci/run` on a clean clone of commit 5d4cf70 (2026-12-23, empty HOME, nothing else running) ended SIGNOFF OPEN (30 of 39 items, every failing row pending; both drawn-block configurations SIGNOFF PASS) and spent 417.1 processor minutes in 297 ngspice runs in 75 minutes. In brackets, the CI of commit 4d488d3, the same runs, which shared the machine with other runs for most of its 102 minutes and spent 551.7 processor minutes:
 
 | Bench | Typical | Slow | Fast | Largest decks at typical (minutes) |
 |---|---|---|---|---|
-| `loop` | 85.7 (80.1) | 76.4 (72.5) | 97.1 (91.9) | settling run 38.0, ten transistor cycles 32.6, probe 5.9 |
-| `model` | 70.4 (88.8) | 61.6 (76.2) | 64.4 (79.0) | 64-code sweep 34.6 (four decks), start-up 11.1, conventional sweep 8.0, divider 5.1 |
-| `pump` | 12.0, and 17.2 for the ten mismatch samples | 12.0 | 12.5 | |
-| `tb_counter_rate` | 8.5 (8.4) | 8.7 | 8.9 | |
-| drawn blocks (`cap_bank`, `varactor_blocks`) | under 0.1 | under 0.1 | under 0.1 | DRC, LVS and extraction add about 20 s of wall time |
+| `loop` | 65.2 (85.7) | 57.1 (76.4) | 75.2 (97.1) | settling run 26.9, ten transistor cycles 24.7, probe 5.0 |
+| `model` | 53.0 (70.4) | 45.8 (61.6) | 48.0 (64.4) | 64-code sweep 26.1 (four decks), start-up 8.5, conventional sweep 6.2, divider 3.5 |
+| `pump` | 8.9 (12.0), and 13.8 (17.2) for the ten mismatch samples | 8.8 (12.0) | 9.1 (12.5) | |
+| `tb_counter_rate` | 6.0 (8.5) | 6.2 (8.7) | 6.2 (8.9) | |
+| drawn blocks (`cap_bank`, `varactor_blocks`) | under 0.1 | under 0.1 | under 0.1 | DRC, LVS, extraction and the blocks' own benches take 16 s of wall time |
 | what the drawn blocks add in `model`, `loop` and `pump`, both forms side by side (`runs/drawn-cost`) | 8.9 (samples 1.2 of it) | | | sweep 3.8, start-up 0.7, conventional sweep 0.8, ten cycles 0.8 |
 
-The drawn blocks' own configurations cost almost nothing. Simulating Magic's netlists of them in every bench cost much more than the schematics, most of it in the decks that hold the VCO: the extracted bank brings 219 devices and the blocks' floating wires bring nodes joined to the rest by capacitors alone. The benches now simulate those netlists reduced exactly (section "Drawn blocks"), which halves a VCO sweep deck. Measured side by side at typical, each bench in both forms at the same time (`runs/drawn-cost`), the reduced drawn blocks add 8.9 processor minutes to the schematics: 5.8 in the `model` bench (the sweep 29.8 against 26.0), 1.2 in the `loop` bench, 0.7 in the `pump` bench and 1.2 in its samples. At the same share per corner that is about 25 processor minutes over the three corners, inside the 40 that the layout may add; slow and fast were not run in both forms. The two CI totals, 385 processor minutes on the schematics and 551.7 on the drawn blocks, do not measure the layout: decks that hold no drawn block took 30 to 50 % more processor time in the second (the counter-rate bench 5.7 to 8.5 minutes, the settling run 27.3 to 38.0 at typical), from the load beside them and the machine. Copies of one settling deck took 68.6 processor seconds each with four runs on the machine, 81 with eight and 91 with sixteen (`runs/loop/ab-core-events`, on load).
+The drawn blocks' own configurations cost almost nothing. Simulating Magic's netlists of them in every bench cost much more than the schematics, most of it in the decks that hold the VCO: the extracted bank brings 219 devices and the blocks' floating wires bring nodes joined to the rest by capacitors alone. The benches now simulate those netlists reduced exactly (section "Drawn blocks"), which halves a VCO sweep deck. Measured side by side at typical, each bench in both forms at the same time (`runs/drawn-cost`), the reduced drawn blocks add 8.9 processor minutes to the schematics: 5.8 in the `model` bench (the sweep 29.8 against 26.0), 1.2 in the `loop` bench, 0.7 in the `pump` bench and 1.2 in its samples. At the same share per corner that is about 25 processor minutes over the three corners, inside the 40 that the layout may add; slow and fast were not run in both forms. The two CI runs with nothing else on the machine agree: 385.2 processor minutes on the schematics (commit 77f4778) and 417.1 on the drawn blocks, 32 more. The CI of commit 4d488d3 is not a measure of the layout: with other runs beside it, decks that hold no drawn block took 30 to 50 % more processor time there (the counter-rate bench 8.5 minutes at typical against 6.0 here, the settling run 38.0 against 26.9). Copies of one settling deck took 68.6 processor seconds each with four runs on the machine, 81 with eight and 91 with sixteen (section "Processor time against load" of `runs/loop/ab-core-events`).
 
-The reduction did not shorten CI, because CI's length is set by the loop bench's chain at each corner (band search, probe, settling run, then the ten transistor cycles, which start from the settled state), and those decks gained nothing: the settling run has a behavioural oscillator, and the ten cycles spend their time outside the drawn blocks. At fast the chain took 100 minutes of wall time in the CI of commit 4d488d3 (settling run 46, ten cycles 39). The review's cut for it, an oscillator that emits the divider edge alone, was tried in its first step: the core clock left digital and its edges read from ngspice's event listing. The oscillator stays exact, but the core clock's time points were also what kept the kit buffer on fdiv accurate; without them the divider edge reached the detector 1.1 ps later and three times noisier, and putting time points back on the buffers' edges cost more than the cut saved (9 to 17 % of the settling run before, 4 % more after; `runs/loop/ab-core-events`). It was not kept. Starting the ten cycles before the settling run ends would put them in a loop that has not settled: at typical the run is still 11 ppm off at 2 µs and meets the lock rule only near its 3 µs end. CI now runs `make test`, about four minutes of one core, beside the sign-off rather than before it.
+The reduction did not shorten CI, because CI's length is set by the loop bench's chain at each corner (band search, probe, settling run, then the ten transistor cycles, which start from the settled state), and those decks gained nothing: the settling run has a behavioural oscillator, and the ten cycles spend their time outside the drawn blocks. At fast the chain took 72 minutes of wall time in the CI of commit 5d4cf70 (probe 7, settling run 34.5, ten cycles 30.6) and 100 minutes in that of commit 4d488d3 (settling run 46, ten cycles 39), which shared the machine: the chain's length follows the load beside it. The review's cut for it, an oscillator that emits the divider edge alone, was tried in its first step: the core clock left digital and its edges read from ngspice's event listing. The oscillator stays exact, but the core clock's time points were also what kept the kit buffer on fdiv accurate; without them the divider edge reached the detector 1.1 ps later and three times noisier, and putting time points back on the buffers' edges cost more than the cut saved (9 to 17 % of the settling run before, 4 % more after; `runs/loop/ab-core-events`). It was not kept. Starting the ten cycles before the settling run ends would put them in a loop that has not settled: at typical the run is still 11 ppm off at 2 µs and meets the lock rule only near its 3 µs end. CI runs `make test`, about four minutes of one core, beside the sign-off rather than before it, from commit 5d4cf70 on.
 
 The earlier figures in this section are from the CI run of commit 77f4778 on the schematics. Its total was well inside the 550 processor minutes that the sign-off may spend before the layout, the flow and the jitter estimate, but CI's length is set by the loop bench's chain, not by the total: at each corner the band search, the probe, the settling run and the ten transistor cycles run one after another, about 55 processor minutes at typical, while 385 minutes on 8 cores would take 48. The benches that no other bench waits for therefore run at lower priorities (`yield_cores` in `tools/vco_deck.sh`): the model bench at niceness 15, the counter-rate bench at 10, the pump bench and its samples at 19. With the model bench at 10 the loop's probes still ran at about 70 % of a core beside the 22 model runs, and the CI run of commit c3aaa8e took 78 minutes (434 processor minutes, the same runs beside more load); at 15 the probes ran at about 87 % and CI took 72. The priorities move no figure. Processor time per run depends on the load: the same three-code sweep deck took 57.6 s alone and 162 s beside some twenty other runs (`runs/vco-settling/ab-timeline`), so the figures above are CI's own and a record made beside other runs says so.
 
-Cuts with their A/B runs: the pump bench starts from its corner's balance lag and the mismatch samples run a short steady pattern (`runs/pump/ab-cuts`; 9.7 processor minutes a corner and 1.4 a sample under CI); the start-up run stops simulating the tank where a bound allows (`runs/model/ab-start`, 40.7 to 17.6 minutes at typical, both beside other runs; 9.6 under CI); the conventional sweep drops 0.6 V (the same `kvco_ratio_conventional` to the last digit on the recorded table). Not cut: two shorter hold timelines for the sweep missed 100 ppm (`runs/vco-settling/ab-timeline`), and the settling run's oscillator that emits the divider edge alone, measured at 26.9 to 20.7 processor minutes at typical in a branch that was lost before it was merged, is still to be rebuilt; it would shorten the chain that sets CI's length.
+Cuts with their A/B runs: the pump bench starts from its corner's balance lag and the mismatch samples run a short steady pattern (`runs/pump/ab-cuts`; 9.7 processor minutes a corner and 1.4 a sample under CI); the start-up run stops simulating the tank where a bound allows (`runs/model/ab-start`, 40.7 to 17.6 minutes at typical, both beside other runs; 9.6 under CI); the conventional sweep drops 0.6 V (the same `kvco_ratio_conventional` to the last digit on the recorded table). Not cut: two shorter hold timelines for the sweep missed 100 ppm (`runs/vco-settling/ab-timeline`), and the settling run's oscillator that emits the divider edge alone, measured at 26.9 to 20.7 processor minutes at typical in a branch that was lost before it was merged: its first step, the core clock left digital, cost the kit buffers their accuracy, and time points put back on their edges cost more than it saved (`runs/loop/ab-core-events`).
 
 ## Running it
 

@@ -38,7 +38,7 @@ G puts time points back on both buffers' edges and comes within 1.4 ps of A with
 
 ## The whole bench with B
 
-The `loop` bench at typical with B (branch commit f09935e, not on main), `signoff sim signoff/sawquell.toml loop --corner typical`, started 20 minutes after the A/B of `runs/drawn-cost` and beside it: the settling run took 30.4 processor minutes against 33.9 for A in that A/B's drawn arm (-10 %, under loads that were not the same).
+The `loop` bench at typical with B (the change in `core_events.patch`, written by `git diff 8193dfe f09935e`, which `git apply` takes on commit 8193dfe; commit f09935e is on a branch, not on main), `signoff sim signoff/sawquell.toml loop --corner typical`, started 20 minutes after the A/B of `runs/drawn-cost` and beside it: the settling run took 30.4 processor minutes against 33.9 for A in that A/B's drawn arm (-10 %, under loads that were not the same).
 
 | Figure | A (`runs/drawn-cost`, drawn arm) | B |
 |---|---|---|
