@@ -22,18 +22,18 @@ The oscillator is an XSPICE `d_osc` at the core clock (half the VCO). Its contro
 10 V times the band code plus vtune, and its table, written by `vco_table.py`, holds every
 band side by side, so one model covers all 64 codes. The d_osc sets the length of each
 half period from its control input, read three quarters of the way through the half period
-before it, and schedules each edge as an event at its own time; in the oscillator run below
-its edges follow the analytic phase within about 0.01 ps. The core clock leaves through a
-dac_bridge as node `core` for the lock judgement, and its edges force about nine analog time
-points a core cycle. Those points also keep the kit buffer on fdiv accurate: a settling deck
-with the core clock left digital ran 9 to 17 % faster, but the buffer's delay came out
-1.1 ps later and three times noisier, and time points put back on the buffers' edges cost
-more than the core clock's (`runs/loop/ab-core-events`). The MMD is a Verilator model (`sawquell_mmd_model.v`) that counts core
-edges, loads 16 + p at each terminal count and drives fdiv through a kit `sg13g2_buf_1`.
-Its first terminal count comes after 8 core edges, about as early as the transistor
-divider's, and the cycle after it runs at 26, because p is still the modulator's reset
-value then. `ftap` is the core clock divided by 2, which is what the first TSPC cell sees with
-the MMD held at 16.
+before it, and schedules each edge as an event at its own time; in the oscillator run
+below its edges follow the analytic phase within about 0.01 ps. The core clock leaves
+through a dac_bridge as node `core` for the lock judgement, and its edges force about nine
+analog time points a core cycle. Those points also keep the kit buffer on fdiv accurate: a
+settling deck with the core clock left digital ran 9 to 17 % faster, but the buffer's
+delay came out 1.1 ps later and three times noisier, and time points put back on the
+buffers' edges cost more than the core clock's (`runs/loop/ab-core-events`). The MMD is a
+Verilator model (`sawquell_mmd_model.v`) that counts core edges, loads 16 + p at each
+terminal count and drives fdiv through a kit `sg13g2_buf_1`. Its first terminal count
+comes after 8 core edges, about as early as the transistor divider's, and the cycle after
+it runs at 26, because p is still the modulator's reset value then. `ftap` is the core
+clock divided by 2, which is what the first TSPC cell sees with the MMD held at 16.
 
 The detector is made of continuous behavioural sources, not XSPICE gates, because an
 adc_bridge adds up to a time step of jitter to every edge. In the loop run its
