@@ -42,10 +42,10 @@ Every figure below names the recorded run that made it (`runs/BENCH/CORNER`, who
 | Fractional spur near an integer ratio | stretch, ≤ -45 dBc | -72.6 (-71.8) | -73.6 (-69.4) | -46.4 (-32.1) | `runs/model/CORNER` |
 | Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.752 ps (0.818) | 0.636 ps (0.696) | 0.881 ps (0.947) | `runs/model/CORNER` |
 | Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.23 (2.23) | 2.29 (2.31) | 1.91 (1.79) | `runs/model/CORNER` (transistors, bounded run) |
-| Loop locks (`locked`) | = 1 | 1 (settling run -0.07 ppm; ten cycles: 10 of 10 moduli, correction of the right sign; extracted blocks) | 1 (+1.40 ppm; 10 of 10, right sign; schematics) | 1 (+0.47 ppm; 10 of 10, right sign; schematics) | `runs/loop/CORNER` (settling run and ten transistor cycles at each corner; typical on commit 0b0ec85 with the extracted blocks, slow and fast on the schematics) |
-| Ten-cycle correction against an ideal pump (`correction_ratio`, information) | | 0.86 (15.6 mV against 18.2; schematics 0.83) | 0.93 (4.50 against 4.85) | 0.92 (19.0 against 20.7) | `runs/loop/CORNER`; the CI run of commit 77f4778, whose settling run holds the bias nodes through its operating point, gave 0.67, 0.93 and 0.76 |
-| Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 2.8 (3.3) | 2.3 | 2.7 | `runs/loop/CORNER` |
-| Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.5 mW (17.4 on the schematics; slow 13.8, fast 21.4 on the schematics) | | | `runs/loop/typical` |
+| Loop locks (`locked`) | = 1 | 1 (settling run +0.02 ppm; ten cycles: 10 of 10 moduli, correction of the right sign; band 23) | 1 (+0.98 ppm; 10 of 10, right sign; band 20; schematics +1.40, band 22) | 1 (+0.78 ppm; 10 of 10, right sign; band 29; schematics +0.47, band 34) | the clean-clone CI of commit 5d4cf70, extracted bank and blocks at every corner; in brackets the records `runs/loop/slow` and `fast` on the schematics (`runs/loop/typical` on the extracted blocks agrees with CI to 0.1 ppm) |
+| Ten-cycle correction against an ideal pump (`correction_ratio`, information) | | 0.86 (15.6 mV against 18.2; schematics 0.83) | 0.83 (4.41 against 5.33; schematics 0.93) | 0.32 (41.6 against 129.2; schematics 0.92) | CI of commit 5d4cf70; schematics from `runs/loop/CORNER`. At fast on the extracted blocks the ten cycles ran 1242 ppm above the target (schematics -121 ppm), so their own phase errors grew and the ideal pump's prediction with them; the sign is right and `locked` holds, but the cycles do not start as near lock there as at the other corners (see below) |
+| Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 2.7 (schematics 3.3) | 5.1 (2.3) | 8.9 (2.7) | CI of commit 5d4cf70 on the extracted blocks; schematics from `runs/loop/CORNER` |
+| Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.5 mW (17.4 on the schematics; slow 13.9, fast 21.5 on the extracted blocks, 13.8 and 21.4 on the schematics) | | | CI of commit 5d4cf70; `runs/loop/typical` |
 | Logic bench failures | 0 | 3 of 34 on the five recorded parameter files of the extracted blocks, each listed: `override_slow_26p497_band31`, `edge_bottom`, `hot_relock_slow` (no slow -40 °C file); on the schematics `cold_fast_26p6` failed in place of the first | | | `tools/bench_logic` on `tests/cases/`; pending |
 | Unknown logic outputs after reset | 0 | 0 | | | `tools/bench_logic` |
 | Counter count error, 8 gates | 0 | 0 | 0 | 0 | `runs/counter/CORNER` (transistors) |
@@ -53,6 +53,8 @@ Every figure below names the recorded run that made it (`runs/BENCH/CORNER`, who
 | Monitor thresholds, rising and falling (own rows) | 0.83 to 0.87 and 0.33 to 0.37 V | 0.858 and 0.342 | 0.851 and 0.341 | 0.863 and 0.344 | `runs/monitor/CORNER` (transistors) |
 | Lock window, smallest and largest phase difference that sets a flag (own rows) | ≥ 1.25 ns and ≤ 3 ns | 1.80 and 1.84 | 2.59 and 2.64 | 1.33 and 1.35 | `runs/tb_lock_window/CORNER` (transistors) |
 | Whole transistor loop, 2.5 µs from the preset (`make loop-whole`) | lock rule | not recorded: about five hours of one core | | | `runs/loop-whole/typical` holds two earlier runs stopped before their end; pending |
+
+On the extracted bank and blocks the loop bench chose other bands at slow and fast (20 and 29 against 22 and 34 on the schematics), and its figures there moved more than at typical: the model's error on the phase step went from 2.3 to 5.1 % at slow and from 2.7 to 8.9 % at fast, and at fast the ten transistor cycles ran 1242 ppm above the target where the settling run had locked within 0.8 ppm, so their phase errors summed to about six times those at the other corners and `correction_ratio` fell to 0.32 (clean-clone CI of commit 5d4cf70; the CI of commit 4d488d3 ran the same decks, and its figures were not compared here). Every row still holds. Why the whole transistor loop at fast runs that far from the band's fitted curve has not been looked into: the ten cycles start the tank from a kick and run 70 ns, while the fit comes from the band decks, which hold the slow bias nodes and settle each point; a tuning-table error of that size at band 29 and fast would also move the model's figures there.
 
 The VCO and model rows come from the `model` bench's records on the settled tables of the extracted bank and blocks (commit 0b0ec85, on Magic's netlists, each record beside four other model records and a loop record; CI now simulates the reduced netlists, and the section on the drawn blocks says what that moved); the figures in brackets are from the records on the schematics (typical and fast on commit a0f0087, slow on commit cf265c1). The band moved up by 40 to 90 MHz because the coil was cut by a little more than the drawn tank needed, the blocks grown for K_VCO put the local gain at typical 0.7 MHz/V over its limit, and the overlap at the code 47 to 48 carry fell by about half while staying above 10 %. The pump, counter, monitor and lock-window rows below come from their records on the schematics, and the pump is the only one of them whose bench has drawn blocks in it (the VCO's tuning input as its load). The model bench's divider deck holds its latch states, the output stages of the TSPC cells, the detector's flip-flops and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C, at slow and -40 °C, or, once the counter, the monitor and the lock window were in the top level, at slow (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA (failure note "Transistor loop operating point under KLU") and holds the bias generator's nodes through its operating point, without which it failed at slow once the monitor and the lock window were on the generator. Its transistor decks hold the same latch states and bias nodes and carry the same 1 GΩ shunts (failure note "Transistor loop operating point at the fast corner"). The pending list says which rows fail where.
 
