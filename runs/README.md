@@ -14,6 +14,7 @@ Each folder holds the figures of one bench run at one corner, with the date and 
 | `vco-settling/CORNER` | `make vco-settling CORNER=CORNER`: the sweep's tables at codes 0, 31 and 63 (`sweep_table.txt`) against one settled reference run a code (`reference_table.txt`, its drift in `reference_drift.txt`), compared point by point and segment by segment in `settling_compare.md`; `cpu_times.txt` gives each deck's processor seconds |
 | `drawn-cost` | the `model`, `loop` and `pump` benches at typical on the drawn blocks and with `--schematic`, side by side, for the processor time that the layout adds (its `README.md`) |
 | `loop/ab-core-events` | the settling run with the oscillator's core clock left digital, by hand on copies of the bench's deck, and the bench at typical on a branch (its `README.md`); not kept |
+| `loop/cycles-start` | the ten transistor cycles' VCO against the band's fitted curve, from the clean-clone CI of commit 5d4cf70 by `cycles_vs_fit.py` there, and one cycles deck at fast with the sweep's slow-node holds (its `README.md`) |
 | `faults/pump_up_fingers` | the `model` bench at typical on a clone with the pump fault applied (its `README.md`); `compare.md` by `compare.py` there |
 | `model/bw_scan.md` | `make bw-scan`, the model on the three recorded parameter files over a range of pump-current scales |
 | `tb_pump/CORNER` | `make record-block BENCH=tb_pump CORNER=CORNER` |
