@@ -2,9 +2,9 @@
 
 The ten transistor cycles of the `loop` bench are meant to start in lock. They start from the settling run's filter voltages, with the reference 300 ps early. Two things keep them from it. First, at every corner the whole transistor loop's VCO ran 0.1 to 0.2 % below the band's fitted curve at the same vtune through the cycles. Second, the reference is placed up to 1 ns away from where it was meant to be (below). Through the cycles vtune rose by 0.16 V at typical, and at fast from 0.72 to 1.06 V, above the vtune monitor's 0.87 V threshold and past the fit's 0.9 V.
 
-The tables below are written by `cycles_vs_fit.py` (in this folder) from the waveforms and fit tables of the clean-clone CI of commit 5d4cf70 (2026-12-23, extracted bank and blocks). The waveforms are not committed. For each 10 ns the script takes the VCO frequency from the core clock's rising zero crossings, its offset from the target (2 x 25.9 x 150 MHz), the mean vtune, and the offset from the fitted curve at that vtune. The fitted curve runs as straight lines between the fit's points, and past 0.9 V it continues the last segment. Command, in `build/signoff/sawquell/spec/loop` of the CI's clone:
+The first table below gathers what `cycles_vs_fit.py` (in this folder) prints from the waveforms and fit tables of the clean-clone CI of commit 5d4cf70 (2026-12-23, extracted bank and blocks). The waveforms are not committed. For each 10 ns the script takes the VCO frequency from the core clock's rising zero crossings, its offset from the target (2 x 25.9 x 150 MHz), the mean vtune, and the offset from the fitted curve at that vtune. The fitted curve runs as straight lines between the fit's points, and past 0.9 V it continues the last segment. Command, from the root of the CI's clone:
 
-    runs/loop/cycles-start/cycles_vs_fit.py CORNER
+    runs/loop/cycles-start/cycles_vs_fit.py build/signoff/sawquell/spec/loop/CORNER
 
 | ns | Typical: against the fit (ppm), vtune (V) | Slow | Fast |
 |---|---|---|---|
