@@ -54,7 +54,7 @@ Every figure below names the recorded run that made it (`runs/BENCH/CORNER`, who
 | Lock window, smallest and largest phase difference that sets a flag (own rows) | ≥ 1.25 ns and ≤ 3 ns | 1.80 and 1.84 | 2.59 and 2.64 | 1.33 and 1.35 | `runs/tb_lock_window/CORNER` (transistors) |
 | Whole transistor loop, 2.5 µs from the preset (`make loop-whole`) | lock rule | not recorded: about five hours of one core | | | `runs/loop-whole/typical` holds two earlier runs stopped before their end; pending |
 
-On the extracted bank and blocks the loop bench chose other bands at slow and fast (20 and 29 against 22 and 34 on the schematics), and its figures there moved more than at typical: the model's error on the phase step went from 2.3 to 5.1 % at slow and from 2.7 to 8.9 % at fast, and at fast the ten transistor cycles ran 1242 ppm above the target where the settling run had locked within 0.8 ppm, so their phase errors summed to about six times those at the other corners and `correction_ratio` fell to 0.32 (clean-clone CI of commit 5d4cf70; the CI of commit 4d488d3 ran the same decks, and its figures were not compared here). Every row still holds, but the ten cycles did not start in lock (`runs/loop/cycles-start`, and `loop_cycles_start` on the pending list). At every corner their VCO ran 0.1 to 0.2 % below the band's fitted curve at the same vtune. The loop bench's transistor decks kick the tank without the slow-node holds that the sweep and band decks use (the design review's R29), so their VCO is in the slow start that R29 measured. With those holds added by hand at fast, it follows the fit within 20 ppm after 40 ns. Their reference is also placed up to 1 ns from where the settling run's lock offset puts it: at fast the divider followed it by 2.16 ns against 1.16 intended. There vtune rose from 0.72 to 1.06 V through the cycles, with or without the holds. The fit and the model's tables are not in question; the cycles' start is.
+On the extracted bank and blocks the loop bench chose other bands at slow and fast (20 and 29 against 22 and 34 on the schematics), and its figures there moved more than at typical: the model's error on the phase step went from 2.3 to 5.1 % at slow and from 2.7 to 8.9 % at fast, and at fast the ten transistor cycles ran 1242 ppm above the target where the settling run had locked within 0.8 ppm, so their phase errors summed to about six times those at the other corners and `correction_ratio` fell to 0.32 (clean-clone CI of commit 5d4cf70; the CI of commit 4d488d3 ran the same decks, and its figures were not compared here). Every row still holds, but the ten cycles did not start in lock (`runs/loop/cycles-start`, and `loop_cycles_start` on the pending list). At every corner their VCO ran 0.1 to 0.2 % below the band's fitted curve at the same vtune. The loop bench's transistor decks kick the tank without the slow-node holds that the sweep and band decks use (the design review's R29), so their VCO is in the slow start that R29 measured. With those holds added by hand at fast, it follows the fit within 20 ppm after 40 ns. Their reference is also placed up to 1 ns from where the settling run's lock offset puts it. It is placed against the probe's second divider edge, but the cycles' first whole interval ran at another modulus (at fast 28 core cycles against the probe's 24), so at fast the divider followed it by 2.16 ns against 1.16 intended. There vtune rose from 0.72 to 1.06 V through the cycles, with or without the holds. The fit and the model's tables are not in question; the cycles' start is.
 
 The VCO and model rows come from the `model` bench's records on the settled tables of the extracted bank and blocks (commit 0b0ec85, on Magic's netlists, each record beside four other model records and a loop record; CI now simulates the reduced netlists, and the section on the drawn blocks says what that moved); the figures in brackets are from the records on the schematics (typical and fast on commit a0f0087, slow on commit cf265c1). The band moved up by 40 to 90 MHz because the coil was cut by a little more than the drawn tank needed, the blocks grown for K_VCO put the local gain at typical 0.7 MHz/V over its limit, and the overlap at the code 47 to 48 carry fell by about half while staying above 10 %. The pump, counter, monitor and lock-window rows below come from their records on the schematics, and the pump is the only one of them whose bench has drawn blocks in it (the VCO's tuning input as its load). The model bench's divider deck holds its latch states, the output stages of the TSPC cells, the detector's flip-flops and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C, at slow and -40 °C, or, once the counter, the monitor and the lock window were in the top level, at slow (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA (failure note "Transistor loop operating point under KLU") and holds the bias generator's nodes through its operating point, without which it failed at slow once the monitor and the lock window were on the generator. Its transistor decks hold the same latch states and bias nodes and carry the same 1 GΩ shunts (failure note "Transistor loop operating point at the fast corner"). The pending list says which rows fail where.
 

@@ -44,4 +44,11 @@ With the holds, the VCO follows its fitted curve within 20 ppm after 40 ns, so t
 | slow | 1074 | 1010 | 619 | 326 to 1010 |
 | fast | 1157 | 2158 | 1871 | 1536 to 2158 |
 
-At fast the first reference comes 1.0 ns earlier than intended, and the loop keeps a phase error of 1.5 to 2.2 ns through the cycles, so it drives vtune up throughout. At typical it comes 0.3 ns later than intended, which is about where lock would be. The placement takes the divider edges from the probe, the transistor loop with the reference held, and the lock offset from the settling run's behavioural dividers. Why the two disagree by up to 1 ns at fast was not looked into. Nothing in the bench was changed here.
+At fast the first reference comes 1.0 ns earlier than intended, and the loop keeps a phase error of 1.5 to 2.2 ns through the cycles, so it drives vtune up throughout. At typical it comes 0.3 ns later than intended, which is about where lock would be. The placement takes a divider edge from the probe, the transistor loop with the reference held, and the lock offset from the settling run. Both runs put the first divider edge at the same time (2.254 ns at typical, 2.079 and 2.080 ns at fast), but not the second. The reference is placed against that second edge:
+
+| Corner | Second divider edge, probe (ns) | The same in the cycles (ns) | Core cycles in the first whole interval, probe and cycles |
+|---|---|---|---|
+| typical | 8.966 | 8.702 | 26, 25 |
+| fast | 8.276 | 9.300 | 24, 28 |
+
+(The counts are the interval over the core period of 257.5 ps.) The first whole interval runs at a different modulus in the two runs. The MMD loads its modulus from p, which the modulator updates 350 ps after the first divider edge. The two runs start that interval with different vtunes: the probe's falls from its start, and the cycles' is held at the settled value. So the load and the update race differently, and at fast the cycles' reference lands 4 core cycles (1.0 ns) earlier against its divider edge than the probe promised. The count check still passes, because it compares each interval with the p that was set. Nothing in the bench was changed here.
