@@ -66,7 +66,7 @@ The `model` bench (`tools/bench_model`) owns the 64-code sweep: all 64 codes at 
 
 ## Processor time
 
-Every ngspice run under `.ci/run` goes through `tools/ngspice_timed`, and `tools/time_breakdown` prints the processor minutes by bench, corner and deck at the end of CI. The `.ci/run` on a clean clone of commit 5d4cf70 (2026-12-23, empty HOME, nothing else running) ended SIGNOFF OPEN (30 of 39 items, every failing row pending; both drawn-block configurations SIGNOFF PASS) and spent 417.1 processor minutes in 297 ngspice runs in 75 minutes. In brackets, the CI of commit 4d488d3, the same runs, which shared the machine with other runs for most of its 102 minutes and spent 551.7 processor minutes:
+Every ngspice run under `.ci/run` goes through `tools/ngspice_timed`, and `tools/time_breakdown` prints the processor minutes by bench, corner and deck at the end of CI. The `.ci/run` on a clean clone of commit 5d4cf70 (2026-12-23, empty HOME, nothing else running) ended SIGNOFF OPEN (30 of 39 items, every failing row pending; both drawn-block configurations SIGNOFF PASS) and spent 417.1 processor minutes in 297 ngspice runs in 75 minutes, inside the 590 that the sign-off may spend with the layout (550 before it, and 40 for it). In brackets, the CI of commit 4d488d3, the same runs, which shared the machine with other runs for most of its 102 minutes and spent 551.7 processor minutes:
 
 | Bench | Typical | Slow | Fast | Largest decks at typical (minutes) |
 |---|---|---|---|---|
