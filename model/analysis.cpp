@@ -1,6 +1,7 @@
 // Linear loop analysis
 #include "analysis.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 namespace sawquell {
@@ -9,17 +10,56 @@ namespace {
 constexpr double pi = 3.14159265358979323846;
 }
 
-std::complex<double> transimpedance(const FilterValues& filter, double f_hz) {
+namespace {
+
+// A load's sense low-pass, the series resistor into its capacitance
+std::complex<double> sense_admittance(const FilterLoad& load, std::complex<double> s) {
+    if (!load.senses()) return 0.0;
+    return s * load.sense_c / (1.0 + s * load.sense_r * load.sense_c);
+}
+
+// The transimpedance as 1 / (s inner third): inner is the pump node's
+// admittance past its own integration, with a positive real part, and third is
+// what R3 adds towards vtune, in the first quadrant. Taking the phase from the
+// two keeps it free of wrapping.
+struct FilterParts {
+    std::complex<double> inner, third;
+};
+
+FilterParts filter_parts(const FilterValues& filter, double f_hz, double pump_siemens) {
     const std::complex<double> s(0, 2 * pi * f_hz);
-    const std::complex<double> third = 1.0 + s * filter.r3 * filter.c3;
-    const std::complex<double> admittance =
-        s * filter.c2 + s * filter.c1 / (1.0 + s * filter.r1 * filter.c1) + s * filter.c3 / third;
-    return 1.0 / (admittance * third);
+    const std::complex<double> vtune = s * filter.vtune_c() + sense_admittance(filter.monitor, s);
+    const std::complex<double> third = 1.0 + filter.r3 * vtune;
+    const std::complex<double> inner = filter.pump_node_c() + filter.c1 / (1.0 + s * filter.r1 * filter.c1) +
+                                       (sense_admittance(filter.pump, s) + pump_siemens) / s + vtune / s / third;
+    if (!(inner.real() > 0)) throw ModelError("the loaded filter's pump node has no capacitive part");
+    return {inner, third};
+}
+
+}  // namespace
+
+std::complex<double> transimpedance(const FilterValues& filter, double f_hz, double pump_siemens) {
+    const std::complex<double> s(0, 2 * pi * f_hz);
+    const FilterParts parts = filter_parts(filter, f_hz, pump_siemens);
+    return 1.0 / (s * parts.inner * parts.third);
+}
+
+double transimpedance_error_pct(const FilterValues& filter, double pump_siemens,
+                                const std::vector<MeasuredImpedance>& measured) {
+    if (measured.empty()) throw ModelError("no measured transimpedance");
+    double worst = 0;
+    for (const auto& point : measured) {
+        if (!(point.hz > 0) || !(std::abs(point.ohm) > 0))
+            throw ModelError("a measured frequency and transimpedance must be positive");
+        const std::complex<double> model = transimpedance(filter, point.hz, pump_siemens);
+        worst = std::max(worst, std::abs(model - point.ohm) / std::abs(point.ohm) * 100);
+    }
+    return worst;
 }
 
 std::complex<double> open_loop_gain(const FilterValues& filter, const LoopSettings& loop, double f_hz) {
     const std::complex<double> s(0, 2 * pi * f_hz);
-    return loop.icp_a * transimpedance(filter, f_hz) * loop.kvco_hz_per_v / (loop.n_vco * s) *
+    return loop.icp_a * transimpedance(filter, f_hz, loop.pump_siemens) * loop.kvco_hz_per_v / (loop.n_vco * s) *
            std::exp(-s * loop.delay_s);
 }
 
@@ -39,13 +79,9 @@ Crossover crossover(const FilterValues& filter, const LoopSettings& loop) {
     double f = std::sqrt(low * high);
 
     // Phase as a sum of its parts, so that nothing wraps: two integrations, the
-    // filter's admittance past its own integration (real part always positive),
-    // the third pole and the delay
-    const double w = 2 * pi * f;
-    const std::complex<double> s(0, w);
-    const std::complex<double> inner =
-        filter.c2 + filter.c1 / (1.0 + s * filter.r1 * filter.c1) + filter.c3 / (1.0 + s * filter.r3 * filter.c3);
-    double phase = -pi - std::arg(inner) - std::atan(w * filter.r3 * filter.c3) - w * loop.delay_s;
+    // filter's two parts and the delay
+    const FilterParts parts = filter_parts(filter, f, loop.pump_siemens);
+    double phase = -pi - std::arg(parts.inner) - std::arg(parts.third) - 2 * pi * f * loop.delay_s;
     double margin = 180 + phase * 180 / pi;
     return {f, margin};
 }
@@ -123,7 +159,7 @@ LoopSweep sweep_loop(const ModelParams& params) {
             segment.lockable = f_high >= lockable_low_hz && f_low <= lockable_high_hz;
 
             LoopSettings loop{params.icp_a * segment.charge_gain, segment.kvco_hz_per_v, segment.n_vco,
-                              loop_delay(params)};
+                              loop_delay(params), params.offset_siemens_at(0.5 * (from + to))};
             segment.loop = crossover(filter, loop);
             segment.mash_jitter_s = mash_jitter_s(filter, loop, params.fref_hz, 10e3, 100e6);
             sweep.segments.push_back(segment);

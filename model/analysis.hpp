@@ -9,17 +9,30 @@
 
 namespace sawquell {
 
-// vtune over pump current at frequency f, ohms
-std::complex<double> transimpedance(const FilterValues& filter, double f_hz);
+// vtune over pump current at frequency f, ohms, with the filter's loads and a
+// conductance from the pump node to ground
+std::complex<double> transimpedance(const FilterValues& filter, double f_hz, double pump_siemens = 0);
+
+// A transimpedance measured on transistors
+struct MeasuredImpedance {
+    double hz;
+    std::complex<double> ohm;
+};
+
+// Largest difference of the model's transimpedance from the measured one over
+// their magnitude, in percent
+double transimpedance_error_pct(const FilterValues& filter, double pump_siemens,
+                                const std::vector<MeasuredImpedance>& measured);
 
 struct LoopSettings {
     double icp_a;        // pump gain, charge per second of phase error per second
     double kvco_hz_per_v;  // VCO gain
     double n_vco;        // VCO frequency over the reference
     double delay_s;      // loop delay
+    double pump_siemens = 0;  // the idle pump's output conductance
 };
 
-// Icp Z(s) K_VCO / (N_VCO s) e^(-s T)
+// Icp Z(s) K_VCO / (N_VCO s) e^(-s T), Z with the idle pump's conductance
 std::complex<double> open_loop_gain(const FilterValues& filter, const LoopSettings& loop, double f_hz);
 
 struct Crossover {

@@ -5,14 +5,33 @@
 
 namespace sawquell {
 
+// A block that hangs on a filter node: its own capacitance there, and a sense
+// low-pass, a series resistor into a capacitance, whose far end the block reads
+struct FilterLoad {
+    double shunt_c = 0;
+    double sense_r = 0;  // zero where the block has no sense low-pass
+    double sense_c = 0;
+
+    bool senses() const { return sense_r > 0; }
+};
+
 struct FilterValues {
     double r1, c1, c2, r3, c3;
-    double monitor_s = 0;  // the vtune monitor's own input low-pass, which does not load vtune
+    FilterLoad pump;     // the charge pump's output and its replica amplifier's input low-pass
+    FilterLoad monitor;  // the vtune monitor's input low-pass, which its comparators read
 
     static FilterValues from(const ModelParams& params) {
-        return {params.r1_ohm, params.c1_f, params.c2_f, params.r3_ohm, params.c3_f, params.monitor_filter_s};
+        return {params.r1_ohm,
+                params.c1_f,
+                params.c2_f,
+                params.r3_ohm,
+                params.c3_f,
+                {params.pump_load_c_f, params.pump_sense_r_ohm, params.pump_sense_c_f},
+                {params.monitor_load_c_f, params.monitor_sense_r_ohm, params.monitor_sense_c_f}};
     }
-    double total_capacitance() const { return c1 + c2 + c3; }
+    // Everything on the pump node and on vtune, the loads' own capacitance included
+    double pump_node_c() const { return c2 + pump.shunt_c; }
+    double vtune_c() const { return c3 + monitor.shunt_c; }
 };
 
 // Node voltages, and the integral of vtune over time for the VCO phase
@@ -22,6 +41,7 @@ struct FilterState {
     double vtune = 0;        // C3, the VCO's tuning input
     double vtune_integral = 0;  // V s
     double monitor = 0;         // vtune as the monitor's comparators see it
+    double pump_sense = 0;      // the pump node as the replica amplifier sees it
 };
 
 // What drives the filter over an interval. The pump is a Norton source,

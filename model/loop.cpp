@@ -48,7 +48,7 @@ Loop::Loop(const ModelParams& params, Logic& logic)
     for (double vtune : corners)
         if (pump_up_.value(vtune) + pump_down_.value(vtune) <= 0)
             throw ModelError("the pump curves carry no current at " + std::to_string(vtune) + " V");
-    offset_scale_ = params.offset_a / pump_down_.value(params.vpre_v);
+    offset_scale_ = params.offset_scale();
     apply_outputs();
 }
 

@@ -68,10 +68,11 @@ public:
     double now() const { return time_; }
 
     // Bench controls between runs
-    // The monitor's input starts at the new vtune
+    // The sense low-passes start at their nodes' new voltages
     void set_filter(const FilterState& state) {
         filter_ = state;
         filter_.monitor = state.vtune;
+        filter_.pump_sense = state.pump;
     }
     void shift_reference(double seconds);
     void set_tuning(const TuningTable& table);

@@ -1,8 +1,10 @@
 // sawquell_model: the loop model's figures, its phase step and the logic bench
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <fstream>
 #include <map>
+#include <sstream>
 #include <string>
 
 #include "analysis.hpp"
@@ -21,6 +23,8 @@ const char* usage =
     "  sawquell_model cold --params FILE --ratio N [--run-us 60] [--clock-delay-ps PS]\n"
     "  sawquell_model step --params FILE --ratio N --band CODE [--vtune V [--integrating V]]\n"
     "                      --phase-ps PS --cycles C --out FILE\n"
+    "  sawquell_model filter --params FILE --pump-v V --at \"HZ,RE,IM ...\"\n"
+    "      the model's loaded filter against a measured transimpedance, vtune over the pump current\n"
     "  sawquell_model bench --typical FILE --slow FILE --fast FILE --hot FILE --cold FILE --slow-cold FILE\n";
 
 std::map<std::string, std::string> options(int argc, char** argv) {
@@ -207,6 +211,32 @@ int run_step(const ModelParams& params, const std::map<std::string, std::string>
     return result.locked_before ? 0 : 1;
 }
 
+// The model's transimpedance, with the loads and the idle pump's conductance at
+// pump_v, against one measured at the same operating point
+int run_filter_check(const ModelParams& params, const std::map<std::string, std::string>& opts) {
+    const FilterValues filter = FilterValues::from(params);
+    const double siemens = params.offset_siemens_at(number(require(opts, "pump-v")));
+    std::vector<MeasuredImpedance> measured;
+    std::istringstream list(require(opts, "at"));
+    for (std::string word; list >> word;) {
+        auto first = word.find(','), second = word.find(',', first + 1);
+        if (first == std::string::npos || second == std::string::npos || word.find(',', second + 1) != std::string::npos)
+            throw ModelError("expected HZ,RE,IM: '" + word + "'");
+        measured.push_back({number(word.substr(0, first)),
+                            {number(word.substr(first + 1, second - first - 1)), number(word.substr(second + 1))}});
+    }
+    const double worst = transimpedance_error_pct(filter, siemens, measured);
+    std::printf("# model against the transistor filter with its loads: frequency, model and transistors\n");
+    for (const auto& point : measured) {
+        const std::complex<double> model = transimpedance(filter, point.hz, siemens);
+        std::printf("# %.4g MHz: %.4f kOhm at %.2f deg against %.4f kOhm at %.2f deg\n", point.hz / 1e6,
+                    std::abs(model) / 1e3, std::arg(model) * 180 / M_PI, std::abs(point.ohm) / 1e3,
+                    std::arg(point.ohm) * 180 / M_PI);
+    }
+    print("filter_model_error_pct", worst);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -218,11 +248,12 @@ int main(int argc, char** argv) {
     try {
         auto opts = options(argc, argv);
         if (command == "bench") return run_logic_bench(opts);
-        if (command != "figures" && command != "loop" && command != "cold" && command != "step") {
+        if (command != "figures" && command != "loop" && command != "cold" && command != "step" && command != "filter") {
             std::fputs(usage, stderr);
             return 2;
         }
         ModelParams params = read_params_file(require(opts, "params"));
+        if (command == "filter") return run_filter_check(params, opts);
         if (command != "step") require_all_bands(params, "'" + command + "'");
         if (command == "figures" || command == "cold") require_start_time(params, "'" + command + "'");
         if (command == "figures") return run_figures(params);

@@ -242,7 +242,12 @@ ModelParams read_params(std::istream& in) {
         {"monitor_high_v", &params.monitor_high_v},
         {"monitor_low_release_v", &params.monitor_low_release_v},
         {"monitor_high_release_v", &params.monitor_high_release_v},
-        {"monitor_filter_s", &params.monitor_filter_s},
+        {"pump_load_c_f", &params.pump_load_c_f},
+        {"pump_sense_r_ohm", &params.pump_sense_r_ohm},
+        {"pump_sense_c_f", &params.pump_sense_c_f},
+        {"monitor_load_c_f", &params.monitor_load_c_f},
+        {"monitor_sense_r_ohm", &params.monitor_sense_r_ohm},
+        {"monitor_sense_c_f", &params.monitor_sense_c_f},
         {"lock_window_s", &params.lock_window_s},
     };
     std::set<std::string> seen;
@@ -300,12 +305,14 @@ ModelParams read_params(std::istream& in) {
         {"r3_ohm", params.r3_ohm},         {"c3_f", params.c3_f},
         {"reset_delay_s", params.reset_delay_s}, {"vpre_v", params.vpre_v},
         {"precharge_ohm", params.precharge_ohm}, {"monitor_low_v", params.monitor_low_v},
-        {"monitor_filter_s", params.monitor_filter_s},
+        {"pump_sense_r_ohm", params.pump_sense_r_ohm}, {"pump_sense_c_f", params.pump_sense_c_f},
+        {"monitor_sense_r_ohm", params.monitor_sense_r_ohm}, {"monitor_sense_c_f", params.monitor_sense_c_f},
         {"lock_window_s", params.lock_window_s},
     };
     for (const auto& entry : positive)
         if (entry.second <= 0) throw ModelError(entry.first + " must be positive");
     if (params.offset_a < 0) throw ModelError("offset_a is a sinking current, given as a positive number");
+    if (params.pump_load_c_f < 0 || params.monitor_load_c_f < 0) throw ModelError("a load's capacitance cannot be negative");
     if (params.divider_delay_s < 0 || params.vco_start_s < 0) throw ModelError("delays cannot be negative");
     if (params.monitor_high_v <= params.monitor_low_v) throw ModelError("monitor_high_v must exceed monitor_low_v");
 

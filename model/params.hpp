@@ -62,13 +62,22 @@ struct ModelParams {
     double monitor_high_v = 0;
     double monitor_low_release_v = 0;
     double monitor_high_release_v = 0;
-    double monitor_filter_s = 0;  // time constant of the monitor's input low-pass
+    double pump_load_c_f = 0;        // the pump's own capacitance at its output
+    double pump_sense_r_ohm = 0;     // the replica amplifier's input low-pass on the pump node
+    double pump_sense_c_f = 0;
+    double monitor_load_c_f = 0;     // the monitor's own capacitance at vtune
+    double monitor_sense_r_ohm = 0;  // the monitor's input low-pass on vtune
+    double monitor_sense_c_f = 0;
     double lock_window_s = 0;  // detector pulse width that sets a lock window flag
     Curve pump_up;    // current in A against the pump node voltage
     Curve pump_down;
     TuningTable tuning;
 
     double charge_gain_at(double vtune) const { return charge_gain.held_value(vtune); }
+    // The offset sink is a share of the down source and follows the down curve
+    double offset_scale() const { return offset_a / pump_down.value(vpre_v); }
+    // The idle pump's output conductance with the pump node at v
+    double offset_siemens_at(double v) const { return offset_scale() * pump_down.slope(v); }
 };
 
 // Points of the charge gain's curve: the two monitor thresholds and 0.6 V

@@ -19,9 +19,28 @@ model_reset_delay() {
     model_reset_deck reset.sp
     run_ngspice reset.sp reset.log
 }
+# The filter's own values, the loads that the pump and the monitor put on it,
+# and the whole as the top level wires it at the band with the largest C3
 model_filter_values() {
+    local out_list load code
     model_filter_deck filter.sp
     run_ngspice filter.sp filter.log
+    out_list=$(awk '$1 == "filter_out" { printf "%s%s,%s", sep, $4, $5; sep = " " }' filter.log)
+    [ "$(awk '$1 == "filter_out"' filter.log | wc -l)" = 4 ] || { echo "model_blocks: vtune admittance missing" >&2; return 1; }
+    "$measure" filter --out-hz 2e5 --out "$out_list" --in-hz 2e5 \
+        --in "$(model_field filter.log filter_in 3),$(model_field filter.log filter_in 4)" \
+        --ratio "$(model_field filter.log filter_in 5),$(model_field filter.log filter_in 6)" > filter_figures.txt || return 1
+    for load in pump monitor; do
+        [ "$(awk -v n=$load '$1 == "filter_load" && $2 == n' filter.log | wc -l)" = 3 ] \
+            || { echo "model_blocks: the $load's admittance missing" >&2; return 1; }
+        "$measure" load --at "$(awk -v n=$load '$1 == "filter_load" && $2 == n { printf "%s%s,%s,%s", sep, $3, $4, $5; sep = " " }' filter.log)" \
+            > "${load}_load.txt" || return 1
+    done
+    code=$(( 16 * $(filter_value c3_largest_index) ))
+    model_filter_loaded_deck filter_loaded.sp $code
+    run_ngspice filter_loaded.sp filter_loaded.log
+    [ "$(awk '$1 == "filter_loaded"' filter_loaded.log | wc -l)" = 3 ] \
+        || { echo "model_blocks: the loaded filter's transimpedance missing" >&2; return 1; }
 }
 model_divider_delay() {
     model_divider_deck divider.sp
@@ -92,6 +111,7 @@ pump_at() {  # voltage column (2 idle, 3 up, 4 down)
         abs($1 - v) < 1e-6 { print $c; found = 1 } END { exit !found }' pump_points.txt
 }
 filter_value() { awk -v n="$1" '$1 == n { print $3 }' filter_figures.txt; }
+load_value() { awk -v n="$2" '$1 == n { print $3 }' "$1_load.txt"; }  # load item
 
 # The charge gain over icp_a at each point of charge_points.txt, as
 # charge_curve.txt ("vtune gain", for the parameter file) and charge_gains.txt
@@ -149,12 +169,15 @@ model_param_figures() {  # [step divider_s divider_source]
     model_is_number "$model_reset_s" && model_is_number "$model_reset_lock_s" \
         || { echo "model_blocks: detector edges missing in reset.log" >&2; return 1; }
 
-    local out_list
-    out_list=$(awk '$1 == "filter_out" { printf "%s%s,%s", sep, $4, $5; sep = " " }' filter.log)
-    [ "$(awk '$1 == "filter_out"' filter.log | wc -l)" = 4 ] || { echo "model_blocks: vtune admittance missing" >&2; return 1; }
-    "$measure" filter --out-hz 2e5 --out "$out_list" --in-hz 2e5 \
-        --in "$(model_field filter.log filter_in 3),$(model_field filter.log filter_in 4)" \
-        --ratio "$(model_field filter.log filter_in 5),$(model_field filter.log filter_in 6)" > filter_figures.txt
+    local key item
+    for key in r1_ohm c1_f c2_f r3_ohm c3_f; do
+        model_is_number "$(filter_value $key)" || { echo "model_blocks: no $key in filter_figures.txt" >&2; return 1; }
+    done
+    for key in pump monitor; do
+        for item in shunt_c_f sense_r_ohm sense_c_f; do
+            model_is_number "$(load_value $key $item)" || { echo "model_blocks: no $item in ${key}_load.txt" >&2; return 1; }
+        done
+    done
     model_vpre=$(model_field filter.log filter_vpre 2)
     model_precharge=$(model_field filter.log precharge_ohm 2)
 
@@ -172,10 +195,8 @@ model_param_figures() {  # [step divider_s divider_source]
     model_monitor_low=$(awk '$1 == "monitor_point" && $2 == "low_trip" { print $3 }' monitor.log)
     model_monitor_high_release=$(awk '$1 == "monitor_point" && $2 == "high_release" { print $3 }' monitor.log)
     model_monitor_low_release=$(awk '$1 == "monitor_point" && $2 == "low_release" { print $3 }' monitor.log)
-    model_monitor_filter=$(awk '$1 == "monitor_point" && $2 == "filter_s" { print $3 }' monitor.log)
     model_is_number "$model_monitor_high" && model_is_number "$model_monitor_low" \
         && model_is_number "$model_monitor_high_release" && model_is_number "$model_monitor_low_release" \
-        && model_is_number "$model_monitor_filter" \
         || { echo "model_blocks: no monitor thresholds" >&2; return 1; }
     model_charge_curve || return 1
     model_lock_window_s=$(model_field lock_window.log lock_window_point 3) \
@@ -202,7 +223,12 @@ model_param_figures() {  # [step divider_s divider_source]
         echo "monitor_high_v $model_monitor_high  # monitor.sp, hi rises on a rising ramp"
         echo "monitor_low_release_v $model_monitor_low_release  # monitor.sp, lo falls on a rising ramp"
         echo "monitor_high_release_v $model_monitor_high_release  # monitor.sp, hi falls on a falling ramp"
-        echo "monitor_filter_s $model_monitor_filter  # monitor.sp, input low-pass from its 3 dB frequency"
+        echo "pump_load_c_f $(load_value pump shunt_c_f)  # filter.sp, the idle pump's own capacitance at its output"
+        echo "pump_sense_r_ohm $(load_value pump sense_r_ohm)  # filter.sp, the replica amplifier's input low-pass"
+        echo "pump_sense_c_f $(load_value pump sense_c_f)  # filter.sp"
+        echo "monitor_load_c_f $(load_value monitor shunt_c_f)  # filter.sp, the monitor's own capacitance at vtune"
+        echo "monitor_sense_r_ohm $(load_value monitor sense_r_ohm)  # filter.sp, the monitor's input low-pass"
+        echo "monitor_sense_c_f $(load_value monitor sense_c_f)  # filter.sp"
         echo "lock_window_s $model_lock_window_s  # lock_window.sp, up pulse width that sets the window's flag"
     } > params_figures.txt
 }

@@ -247,19 +247,21 @@ DECK
 # signal at the operating point. Prints "filter_out CODE F RE IM": the
 # admittance at vtune with the pump node held, one line a band quarter;
 # "filter_in F RE IM HRE HIM": the admittance at the pump node with vtune held,
-# and the ratio of the C1 node to the pump node; "filter_vpre V" from the bias
-# generator; and "precharge_ohm R": the slope resistance from vpre to the
-# pump node of a second filter with pre high and vpre held at 0.6 V.
+# and the ratio of the C1 node to the pump node; "filter_load NAME F RE IM":
+# the admittance that the idle pump and the monitor each put on their node at
+# 0.6 V, at 0.2, 2 and 20 MHz; "filter_vpre V" from the bias generator; and
+# "precharge_ohm R": the slope resistance from vpre to the pump node of a
+# second filter with pre high and vpre held at 0.6 V.
 model_filter_deck() {  # deck
     cat > "$1" <<DECK
-* loop filter values and precharge switch, $SIGNOFF_CORNER
+* loop filter values, the pump's and the monitor's loads and the precharge switch, $SIGNOFF_CORNER
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $stdcells
 .include $root/levels/vco.spice
 
 vdd vdd 0 {vdd}
-$(bias_generator vco div)
+$(bias_generator vco div cp mon)
 
 * filter as in lock, both ends held at 0.6 V by the test sources
 vpre_source pre_in 0 0
@@ -274,6 +276,14 @@ xvco outp outn vtune vfix vhalf b5 b4 b3 b2 b1 b0 ibias_vco en vdd 0 vco
 xdiv outp outn divp divn ibias_div vdd 0 div2_cml
 cw_divp divp 0 20f
 cw_divn divn 0 20f
+
+* the pump idle, as between the detector's pulses, and the monitor, each on a source
+$(pump_idle_drive)
+vpump_source pump_test 0 dc 0.6 ac 0
+xpump up upb dn dnb pump_test ibias_cp vdd 0 charge_pump
+vmonitor_source monitor_test 0 dc 0.6 ac 0
+xmonitor monitor_test mon_hi mon_lo ibias_mon vdd 0 vtune_monitor
+$(monitor_output_loads)
 
 * precharge: pre high, vpre held, the pump node swept around it
 vhigh_source high_in 0 {vdd}
@@ -312,12 +322,101 @@ let hr = real(h)
 let hi = imag(h)
 echo "filter_in 2e5 \$&yr \$&yi \$&hr \$&hi"
 
+* loads of the pump and the monitor
+alter @vin_source[acmag] = 0
+alter @vpump_source[acmag] = 1
+foreach f 2e5 2e6 2e7
+  ac lin 1 \$f \$f
+  let yr = real(-i(vpump_source))
+  let yi = imag(-i(vpump_source))
+  echo "filter_load pump \$f \$&yr \$&yi"
+end
+alter @vpump_source[acmag] = 0
+alter @vmonitor_source[acmag] = 1
+foreach f 2e5 2e6 2e7
+  ac lin 1 \$f \$f
+  let yr = real(-i(vmonitor_source))
+  let yi = imag(-i(vmonitor_source))
+  echo "filter_load monitor \$f \$&yr \$&yi"
+end
+
 dc vtest_source 0.59 0.61 0.02
 let current = -i(vtest_source)
 let r = 0.02 / (current[1] - current[0])
 echo "precharge_ohm \$&r"
 .endc
 .end
+DECK
+}
+
+# The filter as the analog top level wires it, by small signal at the
+# operating point: the idle pump on the pump node, the monitor and the VCO's
+# tuning input (band CODE) on vtune. The pump node's DC comes through a 1 kH
+# choke, which no analysis frequency sees. Prints "filter_loaded F RE IM", vtune
+# over a current into the pump node, at 1.0, 1.5 and 2.0 MHz.
+model_filter_loaded_deck() {  # deck code
+    cat > "$1" <<DECK
+* loop filter with the pump, the monitor and the VCO on it, $SIGNOFF_CORNER, band $2
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $stdcells
+.include $root/levels/vco.spice
+
+vdd vdd 0 {vdd}
+$(bias_generator vco div cp mon)
+vpre_source pre_in 0 0
+xpre_buffer pre pre_in vdd 0 sg13g2_buf_1
+$(band_bits "$2")
+
+$(pump_idle_drive)
+xpump up upb dn dnb pump_out ibias_cp vdd 0 charge_pump
+xfilter pump_out vtune vpre pre 0 loop_filter
+xmonitor vtune mon_hi mon_lo ibias_mon vdd 0 vtune_monitor
+$(monitor_output_loads)
+xvco outp outn vtune vfix vhalf b5 b4 b3 b2 b1 b0 ibias_vco en vdd 0 vco
+xdiv outp outn divp divn ibias_div vdd 0 div2_cml
+cw_divp divp 0 20f
+cw_divn divn 0 20f
+cw_pump_out pump_out 0 5f
+
+vhold hold 0 0.6
+lhold hold pump_out 1e3
+iinject 0 pump_out dc 0 ac 1
+
+.control
+set num_threads=1
+op
+foreach f 1e6 1.5e6 2e6
+  ac lin 1 \$f \$f
+  let zr = real(v(vtune))
+  let zi = imag(v(vtune))
+  echo "filter_loaded \$f \$&zr \$&zi"
+end
+.endc
+.end
+DECK
+}
+
+# Switch inputs of an idle pump, from the detector's output cells
+pump_idle_drive() {
+    cat <<DECK
+vidle_source idle 0 0
+xup_driver up idle vdd 0 sg13g2_buf_8
+xupb_driver upb idle vdd 0 sg13g2_inv_4
+xdn_driver dn idle vdd 0 sg13g2_buf_8
+xdnb_driver dnb idle vdd 0 sg13g2_inv_2
+cw_up up 0 10f
+cw_upb upb 0 10f
+cw_dn dn 0 10f
+cw_dnb dnb 0 10f
+DECK
+}
+
+# The logic's synchroniser inputs on the monitor's outputs
+monitor_output_loads() {
+    cat <<DECK
+xload_mon_hi load_mon_hi mon_hi vdd 0 sg13g2_buf_1
+xload_mon_lo load_mon_lo mon_lo vdd 0 sg13g2_buf_1
 DECK
 }
 
@@ -784,9 +883,7 @@ run_ngspice_paused() {  # deck log
 # vtune monitor thresholds on slow ramps of vtune through the filter's R3 and
 # C3: up through the upper threshold and back, then down through the lower one
 # and back. Prints "monitor_point NAME V" for high_trip (hi rises), high_release
-# (hi falls), low_trip (lo rises) and low_release (lo falls), and "monitor_point
-# filter_s T", the time constant of the monitor's input low-pass from its 3 dB
-# frequency.
+# (hi falls), low_trip (lo rises) and low_release (lo falls).
 model_monitor_deck() {  # deck
     cat > "$1" <<DECK
 * vtune monitor thresholds, $SIGNOFF_CORNER
@@ -833,18 +930,6 @@ else
   echo "error: a monitor output did not rise and fall"
 end
 
-* input low-pass, from vtune to the comparators' input at the ramp's start
-alter @vramp[acmag] = 1
-ac dec 40 100k 1g
-let through = abs(v(xmonitor.vtf) / v(vtune))
-let corner = -1
-meas ac corner when through=0.70711 fall=1
-if corner gt 0
-  let filter_s = 1 / (2 * pi * corner)
-  echo "monitor_point filter_s \$&filter_s"
-else
-  echo "error: no 3 dB point of the monitor's input filter"
-end
 .endc
 .end
 DECK

@@ -153,8 +153,8 @@ pump_vco_load() {
 }
 
 # The deck: reference and divider edges through kit buffers into the detector,
-# the pump into the filter through an ammeter, the VCO's tuning input as the
-# filter's load, every node of the filter started at vtune
+# the pump into the filter through an ammeter, the VCO's tuning input and the
+# monitor on vtune as in the top level, every node of the filter started at vtune
 pump_deck() {  # deck vtune lag_ps pattern_file [node_offset_v]
     local deck=$1 vtune=$2 lag=$3 pattern=$4 offset=${5:-0} period t0 stop node
     period=$(awk -v f=$pump_fref 'BEGIN { printf "%.6e", 1 / f }')
@@ -184,7 +184,6 @@ cl_fdiv fdiv 0 5f
 ven en 0 {vdd}
 xen_buffer en_i en vdd 0 sg13g2_buf_1
 xbias en_i ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp ibias_mon vhalf vfix vpre vdd 0 bias_gen
-xload_mon ibias_mon ibias_mon vdd vdd sg13_lv_pmos w=2u l=2u
 xload_div ibias_div ibias_div 0 0 sg13_lv_nmos w=25u ng=5 l=1u
 xload_buf ibias_buf ibias_buf 0 0 sg13_lv_nmos w=25u ng=5 l=1u
 xload_mmd ibias_mmd ibias_mmd 0 0 sg13_lv_nmos w=25u ng=5 l=1u
@@ -196,6 +195,9 @@ xpfd ref_i div_i pre_i up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb pump_out ibias_cp vdd 0 charge_pump
 vmeter pump_out filter_in 0
 xfilter filter_in vtune vpre pre_i 0 loop_filter
+xmonitor vtune mon_hi mon_lo ibias_mon vdd 0 vtune_monitor
+xload_mon_hi load_mon_hi mon_hi vdd 0 sg13g2_buf_1
+xload_mon_lo load_mon_lo mon_lo vdd 0 sg13g2_buf_1
 
 * the VCO's tuning input and its bias input
 vb5 b5 0 {vdd}
@@ -208,6 +210,7 @@ cw_ibias_div ibias_div 0 30f
 cw_ibias_buf ibias_buf 0 30f
 cw_ibias_mmd ibias_mmd 0 30f
 cw_ibias_cp ibias_cp 0 30f
+cw_ibias_mon ibias_mon 0 30f
 cw_vfix vfix 0 30f
 cw_vhalf vhalf 0 30f
 cw_vpre vpre 0 30f

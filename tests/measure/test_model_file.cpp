@@ -61,6 +61,54 @@ void test_filter_values() {
     check(std::fabs(values.c3_f / 376e-15 - 1) > 0.5, "vtune analysis frequency is used for C3");
 }
 
+// Admittance of a node loaded by a capacitance, a sense low-pass and a conductance
+Complex load_admittance(double hz, double shunt, double r, double c, double conductance) {
+    Complex jw(0, two_pi * hz);
+    return conductance + jw * shunt + jw * c / (1.0 + jw * r * c);
+}
+
+std::vector<AdmittancePoint> load_points(double shunt, double r, double c, double conductance,
+                                         std::vector<double> hz = {2e5, 2e6, 2e7}) {
+    std::vector<AdmittancePoint> points;
+    for (double f : hz) points.push_back({f, load_admittance(f, shunt, r, c, conductance)});
+    return points;
+}
+
+void test_load_values() {
+    // the pump: 0.6 pF of its own, 1.5 MOhm into 0.13 pF, and 2 uS of output conductance
+    auto values = load_values(load_points(600e-15, 1.5e6, 130e-15, 2e-6));
+    near_relative(values.shunt_c_f, 600e-15, 1e-6, "pump's own capacitance");
+    near_relative(values.sense_r_ohm, 1.5e6, 1e-6, "pump's sense resistor, conductance left out");
+    near_relative(values.sense_c_f, 130e-15, 1e-6, "pump's sense capacitance");
+
+    // the monitor: a sense low-pass alone, its corner near the lowest frequency and near the highest
+    values = load_values(load_points(0, 200e3, 580e-15, 0));
+    near_relative(values.sense_r_ohm, 200e3, 1e-6, "sense resistor with no shunt");
+    near_relative(values.sense_c_f, 580e-15, 1e-6, "sense capacitance with no shunt");
+    check(values.shunt_c_f < 1e-20, "no shunt where there is none");
+    values = load_values(load_points(3e-15, 20e6, 100e-15, 0));
+    near_relative(values.sense_r_ohm, 20e6, 1e-5, "sense corner below the lowest frequency");
+    values = load_values(load_points(3e-15, 20e3, 100e-15, 0));
+    near_relative(values.sense_r_ohm, 20e3, 1e-5, "sense corner above the highest frequency");
+
+    // a factor of two in either element moves the fit by the same factor
+    values = load_values(load_points(600e-15, 3e6, 130e-15, 0));
+    near_relative(values.sense_r_ohm, 3e6, 1e-6, "doubled sense resistor");
+    values = load_values(load_points(300e-15, 1.5e6, 260e-15, 0));
+    near_relative(values.shunt_c_f, 300e-15, 1e-6, "shunt and sense capacitance in the other proportion");
+    near_relative(values.sense_c_f, 260e-15, 1e-6, "doubled sense capacitance");
+
+    // refusals: points out of order, too few, no fall with frequency, a plain capacitor
+    auto points = load_points(600e-15, 1.5e6, 130e-15, 0);
+    std::vector<AdmittancePoint> reversed(points.rbegin(), points.rend());
+    throws([&] { load_values(reversed); }, "frequencies falling");
+    throws([&] { load_values({points[0], points[1]}); }, "two frequencies");
+    throws([&] { load_values(load_points(600e-15, 0, 130e-15, 0)); }, "a plain capacitance has no sense low-pass");
+    for (auto& point : points) point.admittance = std::conj(point.admittance);
+    throws([&] { load_values(points); }, "inductive load");
+    throws([&] { load_values(load_points(600e-15, 1.5e6, 130e-15, 0, {2e5, 0, 2e7})); }, "zero frequency");
+}
+
 void test_filter_refusals() {
     Filter filter;
     std::vector<Complex> out{filter.out_admittance(300e-15)};
@@ -100,7 +148,12 @@ const char* figures_text =
     "monitor_high_v 0.85\n"
     "monitor_low_release_v 0.366\n"
     "monitor_high_release_v 0.836\n"
-    "monitor_filter_s 1.02e-7\n"
+    "pump_load_c_f 6.0e-13\n"
+    "pump_sense_r_ohm 1.5e6\n"
+    "pump_sense_c_f 1.3e-13\n"
+    "monitor_load_c_f 0\n"
+    "monitor_sense_r_ohm 1.5e6\n"
+    "monitor_sense_c_f 8.0e-14\n"
     "lock_window_s 2.31e-9  # lock_window.sp\n";
 
 const char* charge_text =
@@ -159,7 +212,7 @@ std::vector<std::string> lines_of(const std::string& text) {
 void test_params_file() {
     auto text = written(make_params(figures_text, pump_text, tuning_text(64, contract_voltages)));
     auto lines = lines_of(text);
-    check(lines.size() == 2 + 21 + 1 + 5 + 2 * 4 + 1 + 64,
+    check(lines.size() == 2 + 26 + 1 + 5 + 2 * 4 + 1 + 64,
           "line count: header, items, comment, charge gain, pump curves, table");
     check(lines[0] == "corner typical", "corner line first");
     check(lines[1] == "source tools/bench_model at test", "source line second");
@@ -173,8 +226,10 @@ void test_params_file() {
           "charge gain after the items, in its order, before the pump curves");
     check(text.find("\ncharge_gain ") == std::string::npos, "no single charge gain");
     check(text.find("\nmonitor_high_v 0.85\nmonitor_low_release_v 0.366\nmonitor_high_release_v 0.836\n"
-                    "monitor_filter_s 1.02e-07\nlock_window_s 2.31e-09  # lock_window.sp\n") != std::string::npos,
-          "release thresholds and the lock window after the trips, before the curves");
+                    "pump_load_c_f 6e-13\npump_sense_r_ohm 1.5e+06\npump_sense_c_f 1.3e-13\nmonitor_load_c_f 0\n"
+                    "monitor_sense_r_ohm 1.5e+06\nmonitor_sense_c_f 8e-14\n"
+                    "lock_window_s 2.31e-09  # lock_window.sp\n") != std::string::npos,
+          "release thresholds, the loads and the lock window after the trips, before the curves");
     check(text.find("curve pump_up 3\n0.15 7.149000e-04\n0.60 8.053000e-04\n1.05 8.198000e-04\n") !=
               std::string::npos,
           "up curve, up column");
@@ -258,8 +313,13 @@ void test_params_refusals() {
     throws([&] { written(make_params(without(figures_text, "lock_window_s 2.31e-9  # lock_window.sp\n"), pump_text,
                                      tuning)); },
            "missing lock window");
-    throws([&] { written(make_params(without(figures_text, "monitor_filter_s 1.02e-7\n"), pump_text, tuning)); },
-           "missing monitor filter");
+    throws([&] { written(make_params(without(figures_text, "monitor_sense_r_ohm 1.5e6\n"), pump_text, tuning)); },
+           "missing monitor sense resistor");
+    throws([&] { written(make_params(without(figures_text, "pump_load_c_f 6.0e-13\n"), pump_text, tuning)); },
+           "missing pump load");
+    throws([&] { written(make_params(replaced(figures_text, "pump_sense_c_f 1.3e-13", "pump_sense_c_f 0"), pump_text,
+                                     tuning)); },
+           "pump sense low-pass without its capacitance");
     throws([&] { written(make_params(replaced(figures_text, "monitor_high_release_v 0.836", "monitor_high_release_v 0.864"),
                                      pump_text, tuning)); },
            "upper release above its trip");
@@ -305,7 +365,7 @@ void test_band_tuning() {
     params.one_band = true;
     auto text = written(params);
     auto lines = lines_of(text);
-    check(lines.size() == 2 + 21 + 1 + 5 + 2 * 4 + 3,
+    check(lines.size() == 2 + 26 + 1 + 5 + 2 * 4 + 3,
           "one-band file: header, items, comment, charge gain, pump curves, comment, table header and line");
     check(text.find("# one band, for the phase step alone\ntuning_band 7 " + fit_voltages + "\n26 7.371000000e+09 ") !=
               std::string::npos,
@@ -349,6 +409,7 @@ void test_band_tuning() {
 int main() {
     test_filter_values();
     test_filter_refusals();
+    test_load_values();
     test_params_file();
     test_params_refusals();
     test_band_tuning();

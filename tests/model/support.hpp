@@ -68,7 +68,9 @@ inline std::string params_text(const Corner& corner = {}) {
             "reset_delay_s 5.0e-10\ndivider_delay_s 1.5e-10\n"
          << "vco_start_s " << corner.vco_start << "\n"
          << "vpre_v 0.6\nprecharge_ohm 200\nmonitor_low_v 0.35\nmonitor_high_v 0.85\n"
-         << "monitor_low_release_v 0.365\nmonitor_high_release_v 0.835\nmonitor_filter_s 1e-7\n"
+         << "monitor_low_release_v 0.365\nmonitor_high_release_v 0.835\n"
+            "pump_load_c_f 6e-13\npump_sense_r_ohm 1.5e6\npump_sense_c_f 1.3e-13\n"
+            "monitor_load_c_f 3e-15\nmonitor_sense_r_ohm 1e6\nmonitor_sense_c_f 1e-13\n"
          << "lock_window_s 2.3e-9\n";
     text << "curve charge_gain 3\n0.35 " << corner.charge_gain[0] << "\n0.6 " << corner.charge_gain[1] << "\n0.85 "
          << corner.charge_gain[2] << "\n";

@@ -56,7 +56,46 @@ Crossover expected_crossover(const ModelParams& params, int band, double from, d
     double kvco = (row.value(to) - row.value(from)) / (to - from);
     double n_vco = (row.value(from) + row.value(to)) / 2 / params.fref_hz;
     double gain = params.charge_gain_at((from + to) / 2);
-    return crossover(FilterValues::from(params), {params.icp_a * gain, kvco, n_vco, loop_delay(params)});
+    return crossover(FilterValues::from(params), {params.icp_a * gain, kvco, n_vco, loop_delay(params),
+                                                  params.offset_siemens_at((from + to) / 2)});
+}
+
+// vtune over a current into the pump node by nodal analysis of the five nodes
+// (pump, C1, vtune, monitor input, replica input), solved by elimination
+std::complex<double> nodal_transimpedance(const FilterValues& f, double hz, double pump_siemens) {
+    using C = std::complex<double>;
+    const C s(0, 2 * pi * hz);
+    C y[5][6] = {};
+    auto branch = [&](int a, int b, C admittance) {
+        y[a][a] += admittance;
+        if (b >= 0) {
+            y[b][b] += admittance;
+            y[a][b] -= admittance;
+            y[b][a] -= admittance;
+        }
+    };
+    branch(0, -1, s * (f.c2 + f.pump.shunt_c) + pump_siemens);
+    branch(0, 1, 1 / f.r1);
+    branch(1, -1, s * f.c1);
+    branch(0, 2, 1 / f.r3);
+    branch(2, -1, s * (f.c3 + f.monitor.shunt_c));
+    branch(2, 3, 1 / f.monitor.sense_r);
+    branch(3, -1, s * f.monitor.sense_c);
+    branch(0, 4, 1 / f.pump.sense_r);
+    branch(4, -1, s * f.pump.sense_c);
+    y[0][5] = 1;
+    for (int k = 0; k < 5; ++k)
+        for (int i = k + 1; i < 5; ++i) {
+            C factor = y[i][k] / y[k][k];
+            for (int j = k; j < 6; ++j) y[i][j] -= factor * y[k][j];
+        }
+    C v[5];
+    for (int i = 4; i >= 0; --i) {
+        C sum = y[i][5];
+        for (int j = i + 1; j < 5; ++j) sum -= y[i][j] * v[j];
+        v[i] = sum / y[i][i];
+    }
+    return v[2];
 }
 
 bool same_segment(const Segment& segment, int band, double from, double to) {
@@ -69,7 +108,7 @@ int main() {
     // Second-order filter (no R3 C3) and no delay. Choosing the gain so that the
     // loop crosses unity at 1 / sqrt(tau_z tau_p) puts the crossover at the peak
     // of the phase, where the margin is atan(sqrt(b + 1)) - atan(1 / sqrt(b + 1)), b = C1 / C2.
-    const FilterValues second{8200, 94e-12, 2.1e-12, 0, 0};
+    const FilterValues second{8200, 94e-12, 2.1e-12, 0, 0, {}, {}};
     const double tau_z = second.r1 * second.c1;
     const double tau_p = second.r1 * second.c1 * second.c2 / (second.c1 + second.c2);
     const double w = 1 / std::sqrt(tau_z * tau_p);
@@ -97,10 +136,45 @@ int main() {
          2 * std::abs(open_loop_gain(second, {icp, kvco, n_vco, 0}, 1e6)), 1e-9, "gain is linear in the pump current");
 
     // The third pole loads the filter and takes phase
-    const FilterValues third{8200, 94e-12, 2.1e-12, 34800, 2.62e-13};
+    const FilterValues third{8200, 94e-12, 2.1e-12, 34800, 2.62e-13, {}, {}};
     Crossover full = crossover(third, {icp, kvco, n_vco, 0});
     check(full.margin_deg < plain.margin_deg, "third pole takes margin");
     near(std::abs(open_loop_gain(third, {icp, kvco, n_vco, 0}, full.bandwidth_hz)), 1, 1e-9, "unit gain with R3 C3");
+
+    // The loads: the transimpedance against nodal analysis, at and around the crossover
+    FilterValues loaded = third;
+    loaded.pump = {600e-15, 150e3, 1.3e-12};
+    loaded.monitor = {3e-15, 200e3, 580e-15};
+    for (double hz : {1e5, 1.5e6, 2e7}) {
+        for (double siemens : {0.0, 3e-6}) {
+            std::complex<double> model = transimpedance(loaded, hz, siemens), nodal = nodal_transimpedance(loaded, hz, siemens);
+            near(std::abs(model / nodal - 1.0), 0, 1e-9,
+                 "loaded transimpedance at " + std::to_string(hz) + " Hz, " + std::to_string(siemens) + " S");
+        }
+    }
+    // Against a measurement: exact, then 5 % off at one frequency in either place
+    std::vector<MeasuredImpedance> measured;
+    for (double hz : {1e6, 1.5e6, 2e6}) measured.push_back({hz, transimpedance(loaded, hz, 3e-6)});
+    near(transimpedance_error_pct(loaded, 3e-6, measured), 0, 1e-9, "model against itself");
+    for (std::size_t off : {std::size_t{0}, std::size_t{2}}) {
+        auto shifted = measured;
+        shifted[off].ohm *= std::polar(1.0, 0.05);
+        near(transimpedance_error_pct(loaded, 3e-6, shifted), 100 * std::abs(std::polar(1.0, -0.05) - 1.0), 1e-9,
+             "2.9 degrees of phase is 5 % at point " + std::to_string(off));
+    }
+    check(transimpedance_error_pct(third, 3e-6, measured) > 10, "the bare filter misses the loaded one");
+    check(transimpedance_error_pct(loaded, 0, measured) > 0.3, "the pump's conductance counts");
+    throws([&] { transimpedance_error_pct(loaded, 0, {}); }, "no measurement");
+    throws([&] { transimpedance_error_pct(loaded, 0, {{0, 1e4}}); }, "zero frequency");
+
+    Crossover heavy = crossover(loaded, {icp, kvco, n_vco, 0});
+    check(heavy.margin_deg < full.margin_deg - 3, "heavy loads take margin");
+    check(heavy.bandwidth_hz < full.bandwidth_hz, "heavy loads take bandwidth");
+    near(std::arg(open_loop_gain(loaded, {icp, kvco, n_vco, 0}, heavy.bandwidth_hz)) * 180 / pi,
+         heavy.margin_deg - 180, 1e-9, "margin is the loaded gain's phase at the crossover");
+    Crossover leaky = crossover(loaded, {icp, kvco, n_vco, 0, 3e-6});
+    check(leaky.bandwidth_hz < heavy.bandwidth_hz && leaky.margin_deg > heavy.margin_deg,
+          "the pump's conductance lowers the gain and the phase lag");
 
     // Delay of the sampled loop
     ModelParams params = test::params();

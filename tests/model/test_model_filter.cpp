@@ -63,7 +63,7 @@ struct ClosedForm {
 }  // namespace
 
 int main() {
-    const FilterValues filter{8200, 94e-12, 2.1e-12, 34800, 2.62e-13};
+    const FilterValues filter{8200, 94e-12, 2.1e-12, 34800, 2.62e-13, {}, {}};
     const double current = 8e-4;
     const ClosedForm exact(filter);
 
@@ -113,19 +113,44 @@ int main() {
     near(settled.vtune, 0.6 - (8e-5 - through_r1) * 200, 1e-6, "precharged vtune");
     near(settled.integrating, 0.6 - through_r1 * 200, 1e-6, "precharged integrating node");
 
-    // The monitor's input follows vtune through its own low-pass and loads nothing:
-    // with every node at 1 V it rises from 0 as 1 - exp(-t / tau)
+    // A sense low-pass shares charge with its node: with R3 and R1 open, vtune and the
+    // monitor's input meet at the charge-weighted mean with tau = Rm Cv Cm / (Cv + Cm)
     FilterValues watched = filter;
-    watched.monitor_s = 100e-9;
-    FilterState held{1, 1, 1, 0, 0};
+    watched.r1 = watched.r3 = 1e18;
+    watched.monitor = {3e-15, 1e6, 100e-15};
+    const double vtune_c = watched.c3 + 3e-15, sense_tau = 1e6 * vtune_c * 100e-15 / (vtune_c + 100e-15);
+    const double meeting = vtune_c / (vtune_c + 100e-15);
+    FilterState held{1, 1, 1, 0, 0, 1};
     for (double t : {30e-9, 100e-9, 400e-9}) {
         FilterState after = propagate(watched, FilterDrive{}, held, t);
         std::string at = " at " + std::to_string(t * 1e9) + " ns";
-        near(after.monitor, 1 - std::exp(-t / 100e-9), 1e-9, "monitor input" + at);
-        near(after.vtune, 1, 1e-12, "vtune not loaded by the monitor" + at);
+        near(after.monitor, meeting * (1 - std::exp(-t / sense_tau)), 1e-9, "monitor input" + at);
+        near(after.vtune, meeting + (1 - meeting) * std::exp(-t / sense_tau), 1e-9, "vtune loaded by the monitor" + at);
+        near(after.pump, 1, 1e-9, "pump node apart" + at);
     }
+
+    // The same on the pump node for the replica's sense low-pass, with the pump's own capacitance
+    FilterValues replica = watched;
+    replica.monitor = {};
+    replica.pump = {600e-15, 1.5e6, 130e-15};
+    const double pump_c = replica.c2 + 600e-15, replica_tau = 1.5e6 * pump_c * 130e-15 / (pump_c + 130e-15);
+    FilterState after = propagate(replica, FilterDrive{}, FilterState{1, 1, 1, 0, 1, 0}, 200e-9);
+    near(after.pump_sense, pump_c / (pump_c + 130e-15) * (1 - std::exp(-200e-9 / replica_tau)), 1e-9,
+         "replica's sense input at 200 ns");
+    near(after.monitor, after.vtune, 1e-12, "no monitor low-pass: the monitor sees vtune");
+
+    // Charge is conserved with both loads: a current step ends on every capacitor
+    FilterValues loaded = filter;
+    loaded.pump = replica.pump;
+    loaded.monitor = watched.monitor;
+    late = propagate(loaded, drive, FilterState{}, 2e-6);
+    near(loaded.c1 * late.integrating + loaded.pump_node_c() * late.pump + loaded.vtune_c() * late.vtune +
+             130e-15 * late.pump_sense + 100e-15 * late.monitor,
+         current * 2e-6, 1e-18, "charge on the capacitors and the loads");
+    check(late.vtune < propagate(filter, drive, FilterState{}, 2e-6).vtune, "loads take charge from vtune");
+
     // a sawtooth of 60 mV at the reference rate comes through about a hundred times smaller
-    FilterState swing{0.6, 0.6, 0.6, 0, 0.6};
+    FilterState swing{0.6, 0.6, 0.6, 0, 0.6, 0.6};
     double lowest = 1, highest = 0;
     for (int cycle = 0; cycle < 300; ++cycle) {
         swing.vtune = swing.pump = swing.integrating = 0.63;
@@ -142,8 +167,6 @@ int main() {
     }
     std::printf("     sawtooth at the monitor's comparators: %.2f mV\n", (highest - lowest) * 1e3);
     check(highest - lowest < 1.5e-3 && highest - lowest > 0.3e-3, "reference-rate sawtooth about a hundred times smaller");
-    FilterValues unwatched = filter;
-    near(propagate(unwatched, FilterDrive{}, held, 30e-9).monitor, 1, 1e-12, "no low-pass: the monitor sees vtune");
 
     throws([&] { propagate(filter, drive, FilterState{}, -1e-9); }, "negative time step");
     return summary();

@@ -463,7 +463,7 @@ int main() {
     }
 
     // Dead pump: from the loop's close the filter keeps its charge, which only spreads
-    // over the three capacitors, while the same loop with its pump moves it
+    // over its capacitors and the loads', while the same loop with its pump moves it
     for (bool dies : {true, false}) {
         StandIn logic;
         logic.out.en = true;
@@ -474,8 +474,10 @@ int main() {
         loop.set_filter({0.6, 0.6, 0.6, 0});
         loop.run_until(4e-6);
         check(std::fabs(loop.filter().vtune - 0.6) > 1e-3, "pump still acts while pre is high");
+        const FilterValues values = FilterValues::from(params);
         auto charge = [&](const FilterState& f) {
-            return params.c1_f * f.integrating + params.c2_f * f.pump + params.c3_f * f.vtune;
+            return values.c1 * f.integrating + values.pump_node_c() * f.pump + values.vtune_c() * f.vtune +
+                   values.pump.sense_c * f.pump_sense + values.monitor.sense_c * f.monitor;
         };
         logic.out.pre = false;
         loop.run_until(4.01e-6);

@@ -60,7 +60,8 @@ int main() {
     for (const char* key : {"corner", "source", "fref_hz", "vdd_v", "temp_c", "icp_a", "offset_a", "r1_ohm", "c1_f",
                             "c2_f", "r3_ohm", "c3_f", "reset_delay_s", "divider_delay_s", "vpre_v", "precharge_ohm",
                             "monitor_low_v", "monitor_high_v", "monitor_low_release_v",
-                            "monitor_high_release_v", "monitor_filter_s", "lock_window_s"})
+                            "monitor_high_release_v", "pump_load_c_f", "pump_sense_r_ohm", "pump_sense_c_f",
+                            "monitor_load_c_f", "monitor_sense_r_ohm", "monitor_sense_c_f", "lock_window_s"})
         throws([&] { parse(replace_line(good, std::string(key) + " ", "")); }, std::string("missing ") + key);
 
     // Charge gain against vtune, straight between its three points and held outside them,
@@ -125,8 +126,15 @@ int main() {
     near(p.monitor_low_release_v, 0.365, 1e-12, "lower release threshold");
     near(p.monitor_high_release_v, 0.835, 1e-12, "upper release threshold");
     near(p.lock_window_s, 2.3e-9, 1e-21, "lock window");
-    near(p.monitor_filter_s, 1e-7, 1e-19, "monitor filter");
-    throws([&] { parse(replace_line(good, "monitor_filter_s", "monitor_filter_s 0")); }, "monitor filter of zero");
+    near(p.pump_load_c_f, 6e-13, 1e-25, "pump's own capacitance");
+    near(p.pump_sense_r_ohm, 1.5e6, 1e-6, "pump's sense resistor");
+    near(p.monitor_sense_c_f, 1e-13, 1e-25, "monitor's sense capacitance");
+    throws([&] { parse(replace_line(good, "monitor_sense_r_ohm", "monitor_sense_r_ohm 0")); },
+           "monitor sense resistor of zero");
+    throws([&] { parse(replace_line(good, "pump_sense_c_f", "pump_sense_c_f -1.3e-13")); }, "negative sense capacitance");
+    throws([&] { parse(replace_line(good, "pump_load_c_f", "pump_load_c_f -6e-13")); }, "negative pump load");
+    near(parse(replace_line(good, "monitor_load_c_f", "monitor_load_c_f 0")).monitor_load_c_f, 0, 1e-30,
+         "a load with no shunt");
     throws([&] { parse(replace_line(good, "monitor_high_release_v", "monitor_high_release_v 0.86")); },
            "upper release above its trip");
     throws([&] { parse(replace_line(good, "monitor_low_release_v", "monitor_low_release_v 0.34")); },

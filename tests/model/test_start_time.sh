@@ -22,7 +22,9 @@ run() {  # name command...
     printf 'r1_ohm 9650\nc1_f 7.98e-11\nc2_f 1.39e-12\nr3_ohm 40750\nc3_f 3.39e-13\n'
     printf 'reset_delay_s 5.35e-10\ndivider_delay_s 1.5e-10\nvco_start_s 2.15e-6\n'
     printf 'vpre_v 0.6\nprecharge_ohm 72.7\nmonitor_low_v 0.341\nmonitor_high_v 0.855\n'
-    printf 'monitor_low_release_v 0.357\nmonitor_high_release_v 0.843\nmonitor_filter_s 1.09e-7\nlock_window_s 2.38e-9\n'
+    printf 'monitor_low_release_v 0.357\nmonitor_high_release_v 0.843\n'
+    printf 'pump_load_c_f 6e-13\npump_sense_r_ohm 1.5e6\npump_sense_c_f 1.3e-13\n'
+    printf 'monitor_load_c_f 3e-15\nmonitor_sense_r_ohm 1e6\nmonitor_sense_c_f 1e-13\nlock_window_s 2.38e-9\n'
     printf 'curve charge_gain 3\n0.341 0.96\n0.6 0.97\n0.855 0.92\n'
     for name in pump_up pump_down; do
         printf 'curve %s 7\n' $name

@@ -46,6 +46,8 @@ const char* usage =
     "  sqmeasure balance WAVE --ref COL:LEVEL --current COL --period S --skip N --gain A\n"
     "  sqmeasure gain LOW_FIGURES HIGH_FIGURES --design A\n"
     "  sqmeasure filter --out-hz HZ --out \"RE,IM ...\" --in-hz HZ --in RE,IM --ratio RE,IM\n"
+    "  sqmeasure load --at \"HZ,RE,IM HZ,RE,IM HZ,RE,IM\"\n"
+    "      a block's capacitance on a filter node and its sense low-pass, from the node's admittance\n"
     "  sqmeasure params --corner NAME --source TEXT --figures FILE --charge FILE --pump FILE\n"
     "                   (--tuning TABLE | --band-tuning TABLE)\n"
     "  sqmeasure agreement WAVE --ratio N --reference HZ --core COL:LEVEL --ref COL:LEVEL --model STEP_FILE\n"
@@ -341,6 +343,7 @@ int main(int argc, char** argv) {
         if (command == "oscillator") return run_oscillator(argc, argv);
         if (command == "filter") return filter_command(argc, argv);
         if (command == "params") return params_command(argc, argv);
+        if (command == "load") return load_command(argc, argv);
         if (command == "agreement") return agreement_command(argc, argv);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "sqmeasure: %s\n", error.what());

@@ -56,7 +56,9 @@ const KeyRule key_rules[] = {
     {"r3_ohm", false},          {"c3_f", false},         {"reset_delay_s", false}, {"divider_delay_s", false},
     {"vco_start_s", false},     {"vpre_v", false},       {"precharge_ohm", false}, {"monitor_low_v", false},
     {"monitor_high_v", false},
-    {"monitor_low_release_v", false}, {"monitor_high_release_v", false}, {"monitor_filter_s", false},
+    {"monitor_low_release_v", false}, {"monitor_high_release_v", false},
+    {"pump_load_c_f", true},    {"pump_sense_r_ohm", false}, {"pump_sense_c_f", false},
+    {"monitor_load_c_f", true}, {"monitor_sense_r_ohm", false}, {"monitor_sense_c_f", false},
     {"lock_window_s", false},
 };
 
@@ -170,6 +172,47 @@ FilterValues filter_values(double out_hz, const std::vector<std::complex<double>
     values.r1_ohm = tau1 / values.c1_f;
     if (!(tau1 > 0) || !(values.c1_f > 0) || !(values.c2_f > 0) || !(values.r1_ohm > 0))
         throw MeasureError("filter values are not all positive");
+    return values;
+}
+
+LoadValues load_values(const std::vector<AdmittancePoint>& points) {
+    if (points.size() != 3) throw MeasureError("a load needs its admittance at three frequencies");
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        if (!(points[i].hz > 0)) throw MeasureError("analysis frequencies must be positive");
+        if (i > 0 && !(points[i].hz > points[i - 1].hz)) throw MeasureError("load frequencies must rise");
+    }
+
+    // Im(Y) / w = Cs + Cb / (1 + (w tau)^2), falling with frequency; the
+    // share of the fall that lies between the first two points rises with tau
+    double capacitance[3], omega[3];
+    for (std::size_t i = 0; i < 3; ++i) {
+        omega[i] = two_pi * points[i].hz;
+        capacitance[i] = points[i].admittance.imag() / omega[i];
+    }
+    if (!(capacitance[0] > capacitance[1] && capacitance[1] > capacitance[2] && capacitance[2] > 0))
+        throw MeasureError("the load's capacitance does not fall with frequency as a sense low-pass");
+    auto through = [&](std::size_t i, double tau) { return 1 / (1 + omega[i] * omega[i] * tau * tau); };
+    auto share = [&](double tau) {
+        return (through(0, tau) - through(1, tau)) / (through(0, tau) - through(2, tau));
+    };
+    const double wanted = (capacitance[0] - capacitance[1]) / (capacitance[0] - capacitance[2]);
+    double low = 1e-3 / omega[2], high = 1e3 / omega[0];
+    if (!(wanted > share(low) && wanted < share(high)))
+        throw MeasureError("no sense low-pass fits the load's capacitance at the three frequencies");
+    for (int i = 0; i < 200; ++i) {
+        double middle = std::sqrt(low * high);
+        if (share(middle) < wanted) low = middle;
+        else high = middle;
+    }
+    const double tau = std::sqrt(low * high);
+
+    LoadValues values{};
+    values.sense_c_f = (capacitance[0] - capacitance[2]) / (through(0, tau) - through(2, tau));
+    values.shunt_c_f = capacitance[0] - values.sense_c_f * through(0, tau);
+    values.sense_r_ohm = tau / values.sense_c_f;
+    // A shunt a little below zero is the fit's round-off on a bare sense low-pass
+    if (values.shunt_c_f < -1e-3 * values.sense_c_f) throw MeasureError("the load's shunt capacitance is negative");
+    values.shunt_c_f = std::max(values.shunt_c_f, 0.0);
     return values;
 }
 
@@ -378,6 +421,22 @@ int filter_command(int argc, char** argv) {
     std::printf("c3_f = %.6g\n", values.c3_f);
     std::printf("c3_min_f = %.6g\n", values.c3_min_f);
     std::printf("c3_largest_index = %zu\n", values.c3_largest);
+    return 0;
+}
+
+int load_command(int argc, char** argv) {
+    auto options = command_options(argc, argv);
+    std::vector<AdmittancePoint> points;
+    std::istringstream list(required(options, "at"));
+    for (std::string word; list >> word;) {
+        auto comma = word.find(',');
+        if (comma == std::string::npos) throw MeasureError("expected HZ,RE,IM: '" + word + "'");
+        points.push_back({parse_number(word.substr(0, comma), "frequency"), complex_number(word.substr(comma + 1))});
+    }
+    auto values = load_values(points);
+    std::printf("shunt_c_f = %.6g\n", values.shunt_c_f);
+    std::printf("sense_r_ohm = %.6g\n", values.sense_r_ohm);
+    std::printf("sense_c_f = %.6g\n", values.sense_c_f);
     return 0;
 }
 

@@ -28,6 +28,24 @@ struct FilterValues {
 FilterValues filter_values(double out_hz, const std::vector<std::complex<double>>& out_admittance, double in_hz,
                            std::complex<double> in_admittance, std::complex<double> c1_ratio);
 
+// A block's load on a filter node: a capacitance to ground and a series
+// resistor into a second capacitance (the block's sense low-pass)
+struct LoadValues {
+    double shunt_c_f;
+    double sense_r_ohm;
+    double sense_c_f;
+};
+
+struct AdmittancePoint {
+    double hz;
+    std::complex<double> admittance;
+};
+
+// From the node's admittance at three frequencies, lowest first. Only the
+// imaginary parts are fitted, because the node's conductance to ground (the
+// pump's output resistance) is taken from the pump's own curves.
+LoadValues load_values(const std::vector<AdmittancePoint>& points);
+
 // One item of the parameter file, with comment lines to put above it and a
 // note to put after it
 struct ParamItem {
@@ -85,5 +103,6 @@ void write_model_params(std::ostream& out, const ModelParams& params);
 // sqmeasure filter and sqmeasure params; argv[1] is the subcommand
 int filter_command(int argc, char** argv);
 int params_command(int argc, char** argv);
+int load_command(int argc, char** argv);
 
 }  // namespace sawquell

@@ -35,9 +35,9 @@ Every figure below names the recorded run that made it (`runs/BENCH/CORNER`, who
 | Reference spur, worst of vtune 0.35, 0.4, 0.8 and 0.85 V | ≤ -40 dBc | -51.9 (two mismatch samples at 0.4 and 0.8 V: -51.7 at worst) | -56.1 (samples -56.0) | -48.1 (samples -48.0) | `runs/pump/CORNER` (transistors) |
 | Pump charge gain over the design gain, same four points (own row) | 0.93 to 1.11 | 0.951 to 0.973 | 0.870 to 0.944 | 0.934 to 0.973 | `runs/pump/CORNER`; pending at slow |
 | Pump up against down current, pump node 0.25 to 0.95 V (own row) | ≤ 3 % | 0.26 | 0.27 | 0.11 | `runs/tb_pump/CORNER` (transistors) |
-| Loop bandwidth, lowest and highest over 64 bands and every segment inside the monitor's window | 1.0 to 2.0 MHz | 1.246 to 1.824 (1.244 to 1.822) | 1.155 to 1.879 (1.155 to 1.886) | 1.164 to 1.742 (1.159 to 1.730) | `runs/model/CORNER` (model on the extracted tables) |
-| The same over the segments at 7.60 to 7.98 GHz (information) | | 1.310 to 1.824 | 1.246 to 1.879 | 1.204 to 1.707 | `runs/model/CORNER` |
-| Phase margin, lowest | ≥ 55° | 60.0 (61.5) | 56.7 (58.4) | 62.3 (63.4) | `runs/model/CORNER` |
+| Loop bandwidth, lowest and highest over 64 bands and every segment inside the monitor's window, with the pump's and the monitor's loads on the filter | 1.0 to 2.0 MHz | 1.068 to 1.498 | 0.964 to 1.483 | 1.024 to 1.469 | `runs/model/filter-loads` (model on the extracted tables of `runs/model/CORNER` with the loads measured on the same circuit); pending at slow |
+| Phase margin, lowest, with the loads | ≥ 55° | 55.4 | 53.4 | 55.8 | `runs/model/filter-loads`; pending at slow |
+| The model's loaded filter against the transistor filter with the idle pump, the monitor and the VCO on it, 1.0 to 2.0 MHz (own row) | ≤ 2 % | 0.43 | 0.48 | 0.29 | `runs/model/filter-loads` |
 | Cold start to 10 ppm, worst of N = 25.334, 25.9 and 26.6 | ≤ 25 µs | 20.80 (20.91) | 20.63 (21.25) | 20.31 (not held at N = 26.6) | `runs/model/CORNER` |
 | Fractional spur near an integer ratio | stretch, ≤ -45 dBc | -72.6 (-71.8) | -73.6 (-69.4) | -46.4 (-32.1) | `runs/model/CORNER` |
 | Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.752 ps (0.818) | 0.636 ps (0.696) | 0.881 ps (0.947) | `runs/model/CORNER` |
@@ -140,7 +140,7 @@ The phase error is read on the core clock rather than on the divider output, bec
 
 ## The model bench
 
-The `model` bench (`tools/bench_model`, decks in `tools/model_measure.sh`, their figures in `tools/model_blocks.sh`) measures at its corner what the model needs and writes one parameter file: the tuning table above, the pump's up and down currents against the pump node from 0.15 to 1.05 V with its offset, the delivered charge per picosecond under the modulator pattern at the corner's two measured monitor thresholds and at 0.6 V, the filter's values, the detector's reset delay, the divider delay, the monitor's trip and release thresholds and the time constant of its input filter, the lock window's threshold and the start-up time of the bias generator and the VCO from zero supply (code 0, the supply ramping in 1 µs with `en`). It then runs the model on that file. The model gives the bandwidth and phase margin of every band on every measured segment of its table inside the monitor's window (seven segments, each with its own local gain and the charge gain interpolated at its vtune), and, as information, the same figures over the segments whose frequency lies in 7.60 to 7.98 GHz, where the loop can lock (`bw_lockable_*`, `pm_lockable_min_deg`), the cold start with the real sequencer and search at N = 25.334, 25.9 and 26.6, the fractional spur near an integer ratio and the modulator's share of the jitter. `model/README.md` describes the model and its figures.
+The `model` bench (`tools/bench_model`, decks in `tools/model_measure.sh`, their figures in `tools/model_blocks.sh`) measures at its corner what the model needs and writes one parameter file: the tuning table above, the pump's up and down currents against the pump node from 0.15 to 1.05 V with its offset, the delivered charge per picosecond under the modulator pattern at the corner's two measured monitor thresholds and at 0.6 V, the filter's values and the loads that the idle pump and the monitor put on its two nodes (each block's own capacitance and its sense low-pass), the detector's reset delay, the divider delay, the monitor's trip and release thresholds, the lock window's threshold and the start-up time of the bias generator and the VCO from zero supply (code 0, the supply ramping in 1 µs with `en`). It then runs the model on that file, and compares the model's loaded filter with the transistor filter as the top level wires it, with the idle pump, the monitor and the VCO's tuning input on it (`filter_model_error_pct`, within 2 % from 1.0 to 2.0 MHz). The model gives the bandwidth and phase margin of every band on every measured segment of its table inside the monitor's window (seven segments, each with its own local gain and the charge gain interpolated at its vtune), and, as information, the same figures over the segments whose frequency lies in 7.60 to 7.98 GHz, where the loop can lock (`bw_lockable_*`, `pm_lockable_min_deg`), the cold start with the real sequencer and search at N = 25.334, 25.9 and 26.6, the fractional spur near an integer ratio and the modulator's share of the jitter. `model/README.md` describes the model and its figures.
 
 The start-up run is the bench's longest after the sweep, because once the tank runs its steps stay near 6 ps, so it has a lane of its own beside the sweep and stops simulating the tank as soon as the rest of the settling can be bounded. By the time the envelope has settled, the supply current waits for the VCO's tail gate, which follows the mirror diode through its 50 kΩ filter with a time constant near 290 ns. Every 50 ns from 1.5 µs the deck takes three 20 ns means, 150 ns apart, of the envelope, the supply current and the tail gate's distance from the diode. What is left of each signal is taken to decay as exponentials of one sign, none slower than the longest time constant that these means show, which bounds both its final value and the rest of its approach. The envelope may also still move by as large a part as the current, and the ripple about the last mean's trend is added to both. The run stops once the envelope's own steps keep it within 5 % of its final value. A start time is then the last time its signal was outside the range that lies within its band (5 % for the envelope, 1 % for the current) for every final value the bound allows, or the time at which the bound falls to that band, so it can only be late. The tail gate is needed for this: in the full run at typical the current's own means show 245 to 250 ns from 1.6 to 1.8 µs, against the tail gate's 285 to 295 ns, and a bound on them alone would give 2.08 to 2.10 µs, before the full run's 2.160 µs. The amplitude and current figures are extrapolated from the last means with each signal's own step ratio. An earlier attempt to split the run into a bias run and a tank run is described in the failure note "VCO start-up split into a bias run and a tank run".
 

@@ -4,15 +4,19 @@ The model is an event-driven simulator of the whole loop built around the Verila
 
 ## What it integrates
 
-**Filter.** The pump drives the pump node (C2), which feeds the integrating node through R1 into C1 and vtune through R3 into C3. With the capacitor voltages as state,
+**Filter.** The pump drives the pump node (C2), which feeds the integrating node through R1 into C1 and vtune through R3 into C3. Two blocks hang on these nodes in the top level, and the model carries both. The idle pump adds its own capacitance Cp at the pump node, and its replica amplifier reads the pump node through a low-pass (Rs into Cs). The monitor adds Cm at vtune and reads vtune through its own low-pass (Rm into Cmon), whose far end is what its comparators see. With the capacitor voltages as state,
 
 ```
-C1 dv1/dt = (v2 - v1) / R1 + Gpre (vpre - v1)
-C2 dv2/dt = Ipump(v2) - (v2 - v1) / R1 - (v2 - v3) / R3 + Gpre (vpre - v2)
-C3 dv3/dt = (v2 - v3) / R3
+C1 dv1/dt         = (v2 - v1) / R1 + Gpre (vpre - v1)
+(C2 + Cp) dv2/dt  = Ipump(v2) - (v2 - v1) / R1 - (v2 - v3) / R3 - (v2 - vs) / Rs + Gpre (vpre - v2)
+(C3 + Cm) dv3/dt  = (v2 - v3) / R3 - (v3 - vm) / Rm
+Cs dvs/dt         = (v2 - vs) / Rs
+Cmon dvm/dt       = (v3 - vm) / Rm
 ```
 
-where Gpre is 1/`precharge_ohm` while `pre` is high and zero otherwise. vpre is `vpre_v` while `en` is high and ground without bias. Between events the pump is a Norton source along one straight piece of its curve, so the system is linear with a constant input, and we step it with the matrix exponential of the augmented state matrix (Eigen). A fourth state carries the integral of vtune for the VCO phase.
+where Gpre is 1/`precharge_ohm` while `pre` is high and zero otherwise. vpre is `vpre_v` while `en` is high and ground without bias. Between events the pump is a Norton source along one straight piece of its curve, so the system is linear with a constant input, and we step it with the matrix exponential of the augmented state matrix (Eigen). A further state carries the integral of vtune for the VCO phase.
+
+The `model` bench measures the loads on the blocks themselves, each alone on a source at 0.6 V. It fits Cp (or Cm), Rs and Cs (or Rm and Cmon) to the imaginary part of the node's admittance at 0.2, 2 and 20 MHz. The pump's output conductance is left out of that fit, because the offset sink's slope along the down curve already gives it (below). The bench then compares the model's transimpedance with the transistor filter as the top level wires it, with the idle pump, the monitor and the VCO's tuning input on it (`filter_model_error_pct`).
 
 **VCO.** The band's row of the tuning table, interpolated straight between its voltages and continued straight past its ends, gives f(vtune). The VCO phase in cycles is the integral of f over time. Along one piece of the table f is linear in vtune, so the phase over an interval is f(v0) dt + K (integral of vtune - v0 dt), which is exact. When vtune or the pump node crosses a breakpoint of its table, the interval is split there, so the model is exact for the straight-piece curves it is given. The VCO runs from `vco_start_s` after `en` rises and stops when `en` falls.
 
@@ -31,7 +35,7 @@ g is measured at the corner's two monitor thresholds and at 0.6 V. Between them 
 
 **Lock window.** The `lock_window` cell's flags are emulated from the pulses. `lock_window_s` after a pulse rises, its flag takes the pulse's level, as the cell's flip-flop does when the delayed pulse clocks it, so a flag is set when its pulse is wider than `lock_window_s`. `pre` clears both flags with the detector. The logic sees `up_wide` and `dn_wide` as they stand at each of its clock edges.
 
-**Counter and monitor.** While `count_en` is high the fast counter counts ftap edges, one for every four VCO cycles, and holds its state while the gate is shut. `count_q` is the count modulo 64 and `count_carry` the complement of its bit 5. The monitor's comparators see vtune through the monitor's own low-pass (`monitor_filter_s`), a fifth state of the filter that loads nothing. It takes out the reference-rate sawtooth on vtune, which is larger than the monitor's hysteresis. While the bias is on, `mon_hi` rises when that voltage passes `monitor_high_v` and falls below `monitor_high_release_v`, and `mon_lo` rises below `monitor_low_v` and falls above `monitor_low_release_v`. The logic sees both at each of its clock edges.
+**Counter and monitor.** While `count_en` is high the fast counter counts ftap edges, one for every four VCO cycles, and holds its state while the gate is shut. `count_q` is the count modulo 64 and `count_carry` the complement of its bit 5. The monitor's comparators see the far end of its input low-pass, which takes out the reference-rate sawtooth on vtune, larger than the monitor's hysteresis. While the bias is on, `mon_hi` rises when that voltage passes `monitor_high_v` and falls below `monitor_high_release_v`, and `mon_lo` rises below `monitor_low_v` and falls above `monitor_low_release_v`. The logic sees both at each of its clock edges.
 
 **Case hooks.** The logic bench can give the loop faults and delays that the logic must survive, all in the model: a delay of every `ref_clk` and `fdiv` edge on its way to the logic, as through a clock tree (the MMD then takes p at the delayed `fdiv` edge); `count_en` reaching the counter late; extra counts each time the counter's gate opens; and a pump that gives no current from the loop's close.
 
@@ -64,6 +68,7 @@ The logic's outputs are read after every clock edge, and a change of `en`, `pre`
 | `jitter_mash_ps` | the modulator's share of the jitter at the core clock, 10 kHz to 100 MHz: the summed quantisation error of the MASH, (1 - z^-1)^2 on uniform noise of 1/12, through L/(1 + L) on the same segments, worst band and segment. No device noise |
 | `bw_lockable_min_mhz`, `bw_lockable_max_mhz`, `pm_lockable_min_deg` | information, read by no row: the same three figures over the lockable segments alone, each with its band and segment |
 | `jitter_mash_run_ps` | the same share from the phase of a locked run at N = 25.9 (65,536 reference cycles), 10 kHz to 75 MHz, a check on the linear estimate |
+| `filter_model_error_pct` | `sawquell_model filter --params FILE --pump-v V --at "HZ,RE,IM ..."`: the largest difference of Z(s), with the loads and the idle pump's conductance at V, from a measured transimpedance, over its magnitude |
 | `cold_start_us` | worst of the cold starts at N = 25.334, 25.9 and 26.6, each printed as well |
 | `frac_spur_dbc` | largest sideband at 1 to 8 times 146 kHz in the core clock's phase over 65,536 reference cycles locked at N = 26 + 2^-10 (Hann window) |
 
@@ -78,6 +83,7 @@ The loop can sit anywhere between the monitor's thresholds, so the linear figure
 | K | the segment's slope, the difference of its two frequencies over its width (50 or 100 mV here) |
 | N_VCO | the mean of its two frequencies over the reference |
 | g | the charge gain at its centre, interpolated as in the pump above |
+| Z | the filter with both loads, and the idle pump's conductance at the segment's centre (the offset's share of the down curve's slope there) |
 
 A segment with a slope of zero or below stops the model with an error.
 
@@ -134,7 +140,7 @@ The `loop` bench runs this on a parameter file whose tuning is the one band that
 | `sawquell_model loop --params FILE` | the linear figures only |
 | `sawquell_model cold --params FILE --ratio N` | one cold start with its band, search voltage and status word; `--clock-delay-ps` delays every logic clock edge |
 
-The tests check the filter's step response against its closed form, the linear loop against the textbook's second-order crossover and margin, the worst band picked from an unequal pair in both orders, a table steepest on 0.50 to 0.55 V whose bandwidth and band must be reported from that segment, the charge gain interpolated between unequal points and held past them, the lockable segments with one that straddles 7.98 GHz and one that reaches it only below the window, garbled and incomplete parameter files, the lock offset at three vtunes against the charge gain there, a small phase step against the linear loop's response (within 1% of the peak, where twice the pump gain is 8% off), and the same step on a one-band file against the whole table. They also check the lock window's flags on pulses 50 ps narrower and wider than `lock_window_s`, the clock delay, the counter hooks, the dead pump's charge, the monitor's hysteresis and its low-pass on a sawtooth.
+The tests check the filter's step response against its closed form, the linear loop against the textbook's second-order crossover and margin, the worst band picked from an unequal pair in both orders, a table steepest on 0.50 to 0.55 V whose bandwidth and band must be reported from that segment, the charge gain interpolated between unequal points and held past them, the lockable segments with one that straddles 7.98 GHz and one that reaches it only below the window, garbled and incomplete parameter files, the lock offset at three vtunes against the charge gain there, a small phase step against the linear loop's response (within 1% of the peak, where twice the pump gain is 8% off), and the same step on a one-band file against the whole table. They also check the lock window's flags on pulses 50 ps narrower and wider than `lock_window_s`, the clock delay, the counter hooks, the dead pump's charge, the monitor's hysteresis and its low-pass on a sawtooth, the loads' charge sharing against its closed form, and the loaded transimpedance against nodal analysis.
 
 ## Parameter file
 
@@ -150,7 +156,8 @@ One item a line, `#` starts a comment, SI units. The reader refuses an unknown k
 | `vpre_v`, `precharge_ohm` | precharge voltage and switch resistance |
 | `monitor_low_v`, `monitor_high_v` | vtune monitor thresholds, where each output rises |
 | `monitor_low_release_v`, `monitor_high_release_v` | where each monitor output falls again |
-| `monitor_filter_s` | time constant of the monitor's input low-pass |
+| `pump_load_c_f`, `pump_sense_r_ohm`, `pump_sense_c_f` | the idle pump's own capacitance at its output, and its replica amplifier's input low-pass |
+| `monitor_load_c_f`, `monitor_sense_r_ohm`, `monitor_sense_c_f` | the monitor's own capacitance at vtune, and its input low-pass |
 | `lock_window_s` | detector pulse width above which the lock window sets its flag |
 | `curve charge_gain 3` | 3 lines of vtune and delivered charge gain over `icp_a`, at `monitor_low_v`, 0.6 V and `monitor_high_v` (each within 1 mV), the gains positive |
 | `curve pump_up N`, `curve pump_down N` | N lines of node voltage and current, both positive |

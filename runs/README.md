@@ -16,6 +16,7 @@ Each folder holds the figures of one bench run at one corner, with the date and 
 | `loop/ab-core-events` | the settling run with the oscillator's core clock left digital, by hand on copies of the bench's deck, and the bench at typical on a branch (its `README.md`); not kept |
 | `loop/cycles-start` | the ten transistor cycles' VCO against the band's fitted curve, from the clean-clone CI of commit 5d4cf70 by `cycles_vs_fit.py` there, and one cycles deck at fast with the sweep's slow-node holds (its `README.md`) |
 | `faults/pump_up_fingers` | the `model` bench at typical on a clone with the pump fault applied (its `README.md`); `compare.md` by `compare.py` there |
+| `model/filter-loads` | the `model` bench's filter decks alone at the corner of each recorded parameter file, which gave those files the pump's and the monitor's loads, and the model's loop figures on them (`run.sh` there, its `README.md`) |
 | `model/bw_scan.md` | `make bw-scan`, the model on the three recorded parameter files over a range of pump-current scales |
 | `tb_pump/CORNER` | `make record-block BENCH=tb_pump CORNER=CORNER` |
 | `tb_lock_window/CORNER` | `make record-block BENCH=tb_lock_window CORNER=CORNER` |
