@@ -75,9 +75,11 @@ cw_rep rep vss 3f ; short, inside the replica
 * The replica amplifier sees out through a low-pass. Out swings by 0.2 to 0.3 V
 * within each reference cycle, and on the raw node the amplifier followed that
 * ripple and moved vgp while the up current was on, which turned the modulator
-* pattern into charge errors. The replica only has to follow vtune.
-xrf out outf vss rhigh w=0.5u l=50u ; about 150 kOhm
-xcf outf vss cap_cmim w=25.8u l=25.8u ; 1 pF, corner near 1 MHz, below the loop bandwidth
+* pattern into charge errors. The replica only has to follow vtune. The low-pass
+* hangs on the loop filter's pump node, so it is high-ohmic: across the loop
+* bandwidth it must load that node far less than C2 does.
+xrf out outf vss rhigh w=0.5u l=460u ; about 1.5 MOhm
+xcf outf vss cap_cmim w=7.3u l=7.3u ; 80 fF, with the amplifier's inputs a corner near 1 MHz
 cw_outf outf vss 3f ; local
 
 * replica amplifier, complementary inputs (in+ rep, in- outf, output vgp)

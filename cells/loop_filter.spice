@@ -8,10 +8,12 @@
 * zero and main pole
 xr1 in c1top vss rppd w=1u l=37.3u ; R1 9.7 kOhm, Icp R1 centres the bandwidth on 1.4 MHz
 xc1 c1top vss cap_cmim w=57.6u l=57.6u m=16 ; C1 80 pF in 16 units, zero kept where it was
-xc2 in vss cap_cmim w=29.4u l=29.4u ; C2 1.3 pF, C1/C2 of 61 for margin at the top of the range
+xc2 in vss cap_cmim w=29.4u l=29.4u ; C2 1.3 pF; the pump adds 0.6 pF of its own, which its headroom needs against the sawtooth
 
-* third pole at 12 x the 1.4 MHz bandwidth
-xr3 in out vss rppd w=1u l=158.4u ; R3 41 kOhm, pole at 16.8 MHz with the switch and wire loads
+* third pole
+* The VCO's tuning input at the low bands is about three times cvco, which pulls
+* the pole down; R3 is cut so that the margin holds there.
+xr3 in out vss rppd w=1u l=110.9u ; R3 28.7 kOhm, pole near 14 MHz with the VCO at code 0
 xc3 out vss cap_cmim w={c3side} l={c3side} ; 152 fF with cvco of 60 fF
 
 * Precharge to vpre at both ends of R1. The switch on in also carries the

@@ -17,8 +17,9 @@ cw_pg pg vss 2f  ; local
 * vtune filter
 * The sawtooth at the reference rate is larger than the hysteresis, so vtune reaches the
 * comparators through a 100 ns low-pass. The resistor also keeps their kickback off vtune.
-xrf vtune vtf vss rhigh w=0.5u l=62u  ; about 200 kohm, no DC current
-xcf vtf vss cap_cmim w=18u l=18u  ; about 0.5 pF
+* It loads the loop filter's output, so it is high-ohmic and the capacitor small.
+xrf vtune vtf vss rhigh w=0.5u l=460u  ; about 1.5 Mohm, no DC current
+xcf vtf vss cap_cmim w=4.4u l=4.4u  ; 30 fF, with the comparators' inputs about 100 ns
 cw_vtf vtf vss 2f  ; local
 
 * thresholds

@@ -249,7 +249,7 @@ DECK
 # "filter_in F RE IM HRE HIM": the admittance at the pump node with vtune held,
 # and the ratio of the C1 node to the pump node; "filter_load NAME F RE IM":
 # the admittance that the idle pump and the monitor each put on their node at
-# 0.6 V, at 0.2, 2 and 20 MHz; "filter_vpre V" from the bias generator; and
+# 0.6 V, at 0.2, 1 and 5 MHz; "filter_vpre V" from the bias generator; and
 # "precharge_ohm R": the slope resistance from vpre to the pump node of a
 # second filter with pre high and vpre held at 0.6 V.
 model_filter_deck() {  # deck
@@ -325,7 +325,7 @@ echo "filter_in 2e5 \$&yr \$&yi \$&hr \$&hi"
 * loads of the pump and the monitor
 alter @vin_source[acmag] = 0
 alter @vpump_source[acmag] = 1
-foreach f 2e5 2e6 2e7
+foreach f 2e5 1e6 5e6
   ac lin 1 \$f \$f
   let yr = real(-i(vpump_source))
   let yi = imag(-i(vpump_source))
@@ -333,7 +333,7 @@ foreach f 2e5 2e6 2e7
 end
 alter @vpump_source[acmag] = 0
 alter @vmonitor_source[acmag] = 1
-foreach f 2e5 2e6 2e7
+foreach f 2e5 1e6 5e6
   ac lin 1 \$f \$f
   let yr = real(-i(vmonitor_source))
   let yi = imag(-i(vmonitor_source))

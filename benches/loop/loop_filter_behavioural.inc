@@ -1,6 +1,6 @@
 * Behavioural third-order loop filter: R1 C1 parallel C2, then R3 C3
 
-.subckt loop_filter_behavioural in out vpre pre vss r1=9.65k c1=80p c2=1.3p r3=43k c3=0.22p
+.subckt loop_filter_behavioural in out vpre pre vss r1=9.65k c1=80p c2=1.3p r3=28.7k c3=0.22p
 
 r1 in zero {r1}
 c1 zero vss {c1}

@@ -68,7 +68,7 @@ Complex load_admittance(double hz, double shunt, double r, double c, double cond
 }
 
 std::vector<AdmittancePoint> load_points(double shunt, double r, double c, double conductance,
-                                         std::vector<double> hz = {2e5, 2e6, 2e7}) {
+                                         std::vector<double> hz = {2e5, 1e6, 5e6}) {
     std::vector<AdmittancePoint> points;
     for (double f : hz) points.push_back({f, load_admittance(f, shunt, r, c, conductance)});
     return points;
@@ -106,7 +106,7 @@ void test_load_values() {
     throws([&] { load_values(load_points(600e-15, 0, 130e-15, 0)); }, "a plain capacitance has no sense low-pass");
     for (auto& point : points) point.admittance = std::conj(point.admittance);
     throws([&] { load_values(points); }, "inductive load");
-    throws([&] { load_values(load_points(600e-15, 1.5e6, 130e-15, 0, {2e5, 0, 2e7})); }, "zero frequency");
+    throws([&] { load_values(load_points(600e-15, 1.5e6, 130e-15, 0, {2e5, 0, 5e6})); }, "zero frequency");
 }
 
 void test_filter_refusals() {

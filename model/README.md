@@ -16,7 +16,7 @@ Cmon dvm/dt       = (v3 - vm) / Rm
 
 where Gpre is 1/`precharge_ohm` while `pre` is high and zero otherwise. vpre is `vpre_v` while `en` is high and ground without bias. Between events the pump is a Norton source along one straight piece of its curve, so the system is linear with a constant input, and we step it with the matrix exponential of the augmented state matrix (Eigen). A further state carries the integral of vtune for the VCO phase.
 
-The `model` bench measures the loads on the blocks themselves, each alone on a source at 0.6 V. It fits Cp (or Cm), Rs and Cs (or Rm and Cmon) to the imaginary part of the node's admittance at 0.2, 2 and 20 MHz. The pump's output conductance is left out of that fit, because the offset sink's slope along the down curve already gives it (below). The bench then compares the model's transimpedance with the transistor filter as the top level wires it, with the idle pump, the monitor and the VCO's tuning input on it (`filter_model_error_pct`).
+The `model` bench measures the loads on the blocks themselves, each alone on a source at 0.6 V. It fits Cp (or Cm), Rs and Cs (or Rm and Cmon) to the imaginary part of the node's admittance at 0.2, 1 and 5 MHz, around the loop's bandwidth; the pump's output has slower and faster parts of its own outside that span, which the loop does not see. The pump's output conductance is left out of that fit, because the offset sink's slope along the down curve already gives it (below). The bench then compares the model's transimpedance with the transistor filter as the top level wires it, with the idle pump, the monitor and the VCO's tuning input on it (`filter_model_error_pct`).
 
 **VCO.** The band's row of the tuning table, interpolated straight between its voltages and continued straight past its ends, gives f(vtune). The VCO phase in cycles is the integral of f over time. Along one piece of the table f is linear in vtune, so the phase over an interval is f(v0) dt + K (integral of vtune - v0 dt), which is exact. When vtune or the pump node crosses a breakpoint of its table, the interval is split there, so the model is exact for the straight-piece curves it is given. The VCO runs from `vco_start_s` after `en` rises and stops when `en` falls.
 

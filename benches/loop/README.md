@@ -16,7 +16,7 @@ in its settling run around the transistor detector, pump, filter and bias genera
 | `mash_cosim` | `mash_cosim.inc` | `fdiv rst_n p3 p2 p1 p0 vdd vss` | `tedge` 50 ps |
 | `pfd_behavioural` | `pfd_behavioural.inc` | `ref div up upb dn dnb vdd vss` | `treset` 150 ps, `tedge` 50 ps |
 | `charge_pump_behavioural` | `charge_pump_behavioural.inc` | `up upb dn dnb out ibias vdd vss` | `icp` 0.8 mA, `offset` 0.1, `headroom` 0.1 V |
-| `loop_filter_behavioural` | `loop_filter_behavioural.inc` | `in out vpre pre vss` | `r1` 9.65 kΩ, `c1` 80 pF, `c2` 1.3 pF, `r3` 43 kΩ, `c3` 0.22 pF |
+| `loop_filter_behavioural` | `loop_filter_behavioural.inc` | `in out vpre pre vss` | `r1` 9.65 kΩ, `c1` 80 pF, `c2` 1.3 pF, `r3` 28.7 kΩ, `c3` 0.22 pF |
 
 The oscillator is an XSPICE `d_osc` at the core clock (half the VCO). Its control input is
 10 V times the band code plus vtune, and its table, written by `vco_table.py`, holds every
