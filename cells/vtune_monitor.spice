@@ -19,7 +19,7 @@ cw_pg pg vss 2f  ; local
 * comparators through a 100 ns low-pass. The resistor also keeps their kickback off vtune.
 * It loads the loop filter's output, so it is high-ohmic and the capacitor small.
 xrf vtune vtf vss rhigh w=0.5u l=460u  ; about 1.5 Mohm, no DC current
-xcf vtf vss cap_cmim w=4.4u l=4.4u  ; 30 fF, with the comparators' inputs about 100 ns
+xcf vtf vss cap_cmim w=9u l=9u  ; 120 fF, with the comparators' inputs about 250 ns
 cw_vtf vtf vss 2f  ; local
 
 * thresholds
