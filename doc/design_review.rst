@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 requirements and the plan and who worked concrete failing cases through it. A second
 review of the plan and the specification added four cases (C1 to C4 below), and a
 review of the first loop added R11 to R18, and a review of the logic, the model and the
-corners added R19 to R29. Each row
+corners added R19 to R29. F1 came later, from the loads on the loop filter. Each row
 gives the failing case, its severity, what we changed, and the test or run that covers
 it today. Where that test does not exist yet the row says so, and the item is on the
 pending list (``signoff/pending``) under the key given.
@@ -380,3 +380,10 @@ pending list (``signoff/pending``) under the key given.
        0.91 % of local gain at worst at typical, slow and fast, against 100 ppm and
        2 %. ``runs/loop-whole/typical`` still holds only the stopped runs; pending
        ``loop_whole``.
+   * - F1
+     - The pump's and the monitor's loads on the filter, which no model figure
+       held, gave 53.4° and 0.964 MHz at slow.
+     - medium
+     - Model carries the loads; lighter sense low-passes, R3 cut to 28.7 kOhm
+       (failure note on the filter's loads).
+     - ``filter_model_error``, ``phase_margin``, ``loop_bw_low`` at every corner.

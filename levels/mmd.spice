@@ -14,8 +14,10 @@ cw_a0n a0n vss 3f  ; as cw_a0p
 * The flop is clocked by a1 rather than ftap. mod3 settles three TSPC delays after an ftap
 * edge, about one ftap period at the slow corner, so an ftap-clocked flop would pick a
 * corner-dependent edge. On a1 it samples four input periods after the edge that set mod3.
-* The modulus bits must settle within 0.68 ns of the fdiv rising edge (slow corner, 3.99 GHz),
-* because cell 3 reads p3 on the next a2 edge. A later change splits the word over two cycles.
+* The modulus bits must settle at p3 to p0 here within 0.68 ns of this level's own fdiv
+* rising edge (slow corner, 3.99 GHz), because cell 3 reads p3 on the next a2 edge. A later
+* change splits the word over two cycles. At the analog top's pins the budget is shorter by
+* its fdiv buffer and the p pins' buffers.
 xretime fdivq fdivqn a1 mod3 vdd vdd vss sg13g2_dfrbp_1  ; one flop, 1 GHz clock
 xfdivbuf fdiv fdivq vdd vss sg13g2_buf_4  ; drives the detector flop and the modulator clock root
 

@@ -17,7 +17,7 @@ Every analog block is a transistor circuit, the modulator acts in the transistor
 
 ## Results
 
-Every figure below names the recorded run that made it (`runs/BENCH/CORNER`, whose first line gives the date and commit). The `model` rows come from the extracted bank and varactor blocks (records of commit 0b0ec85), with the figure on the schematics before the layout in brackets where it moved; the other rows name whether their run had the drawn blocks. Rows that are not met are on the pending list with their reasons.
+Every figure below names the recorded run that made it (`runs/BENCH/CORNER`, whose first line gives the date and commit). The `model`, `loop`, `pump` and `monitor` records at the three corners are the runs of the clean-clone CI of commit 8dc7e68 on the extracted bank and varactor blocks, and the VCO rows carry the figure on the schematics before the layout in brackets where it moved; the other rows name whether their run had the drawn blocks. Rows that are not met are on the pending list with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Run |
 |---|---|---|---|---|---|
@@ -32,31 +32,33 @@ Every figure below names the recorded run that made it (`runs/BENCH/CORNER`, who
 | vtune that holds codes 0, 31 and 63 from -40 to 125 °C (own row) | ≤ 0.15 V | no figure: the hot curves of all three codes miss their cold frequencies over 0 to 1.2 V (schematics: code 0 alone) | no figure, as typical | 0.253 (0.213) | `runs/model/CORNER`; pending |
 | K_VCO max / min with one plain varactor | stretch, printed | 1.486 | | | `runs/model/typical` |
 | Tables against runs settled for hundreds of ns, codes 0, 31 and 63 (own check) | ≤ 100 ppm, ≤ 2 % of local gain | 31.3 ppm, 0.26 % | 16.2 ppm, 0.21 % | 61.5 ppm, 0.91 % | `runs/vco-settling/CORNER` |
-| Reference spur, worst of vtune 0.35, 0.4, 0.8 and 0.85 V | ≤ -40 dBc | -51.9 (two mismatch samples at 0.4 and 0.8 V: -51.7 at worst) | -56.1 (samples -56.0) | -48.1 (samples -48.0) | `runs/pump/CORNER` (transistors) |
-| Pump charge gain over the design gain, same four points (own row) | 0.93 to 1.11 | 0.951 to 0.973 | 0.870 to 0.944 | 0.934 to 0.973 | `runs/pump/CORNER`; pending at slow |
+| Reference spur, worst of vtune 0.35, 0.4, 0.8 and 0.85 V | ≤ -40 dBc | -50.3 (ten mismatch samples at 0.4 and 0.8 V: -49.4 at worst) | -54.5 | -46.6 | `runs/pump/CORNER` (transistors, extracted varactor blocks as the filter's load) |
+| Pump charge gain over the design gain, same four points (own row) | 0.93 to 1.11 | 0.935 to 0.982 | 0.873 to 0.946 | 0.933 to 0.955 | `runs/pump/CORNER`; pending at slow |
 | Pump up against down current, pump node 0.25 to 0.95 V (own row) | ≤ 3 % | 0.26 | 0.27 | 0.11 | `runs/tb_pump/CORNER` (transistors) |
-| Loop bandwidth, lowest and highest over 64 bands and every segment inside the monitor's window, with the pump's and the monitor's loads on the filter | 1.0 to 2.0 MHz | 1.068 to 1.498 | 0.964 to 1.483 | 1.024 to 1.469 | `runs/model/filter-loads` (model on the extracted tables of `runs/model/CORNER` with the loads measured on the same circuit); pending at slow |
-| Phase margin, lowest, with the loads | ≥ 55° | 55.4 | 53.4 | 55.8 | `runs/model/filter-loads`; pending at slow |
-| The model's loaded filter against the transistor filter with the idle pump, the monitor and the VCO on it, 1.0 to 2.0 MHz (own row) | ≤ 2 % | 0.43 | 0.48 | 0.29 | `runs/model/filter-loads` |
-| Cold start to 10 ppm, worst of N = 25.334, 25.9 and 26.6 | ≤ 25 µs | 20.80 (20.91) | 20.63 (21.25) | 20.31 (not held at N = 26.6) | `runs/model/CORNER` |
-| Fractional spur near an integer ratio | stretch, ≤ -45 dBc | -72.6 (-71.8) | -73.6 (-69.4) | -46.4 (-32.1) | `runs/model/CORNER` |
-| Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.752 ps (0.818) | 0.636 ps (0.696) | 0.881 ps (0.947) | `runs/model/CORNER` |
-| Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.23 (2.23) | 2.29 (2.31) | 1.91 (1.79) | `runs/model/CORNER` (transistors, bounded run) |
-| Loop locks (`locked`) | = 1 | 1 (settling run +0.02 ppm; ten cycles: 10 of 10 moduli, correction of the right sign; band 23) | 1 (+0.98 ppm; 10 of 10, right sign; band 20; schematics +1.40, band 22) | 1 (+0.78 ppm; 10 of 10, right sign; band 29; schematics +0.47, band 34) | the clean-clone CI of commit 5d4cf70, extracted bank and blocks at every corner; in brackets the records `runs/loop/slow` and `fast` on the schematics (`runs/loop/typical` on the extracted blocks agrees with CI to 0.1 ppm) |
-| Ten-cycle correction against an ideal pump (`correction_ratio`, information) | | 0.86 (15.6 mV against 18.2; schematics 0.83) | 0.83 (4.41 against 5.33; schematics 0.93) | 0.32 (41.6 against 129.2; schematics 0.92) | CI of commit 5d4cf70; schematics from `runs/loop/CORNER`. At fast on the extracted blocks the ten cycles ran 1242 ppm above the target (schematics -121 ppm), so their own phase errors grew and the ideal pump's prediction with them; the sign is right and `locked` holds, but the cycles do not start as near lock there as at the other corners (see below) |
-| Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 2.7 (schematics 3.3) | 5.1 (2.3) | 8.9 (2.7) | CI of commit 5d4cf70 on the extracted blocks; schematics from `runs/loop/CORNER` |
-| Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.5 mW (17.4 on the schematics; slow 13.9, fast 21.5 on the extracted blocks, 13.8 and 21.4 on the schematics) | | | CI of commit 5d4cf70; `runs/loop/typical` |
-| Logic bench failures | 0 | 3 of 34 on the five recorded parameter files of the extracted blocks, each listed: `override_slow_26p497_band31`, `edge_bottom`, `hot_relock_slow` (no slow -40 °C file); on the schematics `cold_fast_26p6` failed in place of the first | | | `tools/bench_logic` on `tests/cases/`; pending |
+| Loop bandwidth, lowest and highest over 64 bands and every segment inside the monitor's window, with the pump's and the monitor's loads on the filter | 1.0 to 2.0 MHz | 1.194 to 1.743 | 1.092 to 1.761 | 1.092 to 1.634 | `runs/model/CORNER` (model on the extracted tables and the loaded filter); before the sense low-passes were lightened and R3 cut, 1.068 to 1.498, 0.964 to 1.483 and 1.024 to 1.469 (`runs/model/filter-loads`) |
+| The same over the segments at 7.60 to 7.98 GHz (information) | | 1.254 to 1.743 | 1.177 to 1.761 | 1.127 to 1.601 | `runs/model/CORNER` |
+| Phase margin, lowest, with the loads | ≥ 55° | 60.2 (before the change 55.4) | 57.6 (53.4) | 62.1 (55.8) | `runs/model/CORNER`; in brackets `runs/model/filter-loads` |
+| The model's loaded filter against the transistor filter with the idle pump, the monitor and the VCO on it, 1.0 to 2.0 MHz (own row) | ≤ 2 % | 0.49 | 0.52 | 0.33 | `runs/model/CORNER` |
+| Cold start to 10 ppm, worst of N = 25.334, 25.9 and 26.6 | ≤ 25 µs | 20.71 (20.91) | 21.36 (21.25) | 21.15 (not held at N = 26.6) | `runs/model/CORNER` |
+| Fractional spur near an integer ratio | stretch, ≤ -45 dBc | -73.9 (-71.8) | -74.5 (-69.4) | -73.5 (-32.1) | `runs/model/CORNER` |
+| Modulator share of the jitter, worst band | part of ≤ 1.5 ps | 0.711 ps (0.818) | 0.597 ps (0.696) | 0.802 ps (0.947) | `runs/model/CORNER` |
+| Bias generator and VCO settled from zero supply (own row) | ≤ 3.5 µs | 2.23 (2.23) | 2.29 (2.31) | 1.81 (1.79) | `runs/model/CORNER` (transistors, bounded run) |
+| Loop locks (`locked`) | = 1 | 1 (settling run +0.34 ppm; ten cycles: 10 of 10 moduli, correction of the right sign; band 23) | 1 (+1.13 ppm; 10 of 10, right sign; band 20) | 1 (+1.38 ppm; 10 of 10, right sign; band 29) | `runs/loop/CORNER`, extracted bank and blocks |
+| Ten-cycle correction against an ideal pump (`correction_ratio`, information) | | 0.70 | 0.85 | 0.33 | `runs/loop/CORNER`. The ten cycles ran 1201, -390 and 1559 ppm from the target at typical, slow and fast, so they do not start in lock (see below) |
+| Model against the settling run on its phase step (`model_error_pct`) | ≤ 20 % | 1.7 (2.7 before the model had the filter's loads) | 3.1 (5.1) | 4.6 (8.9) | `runs/loop/CORNER`; in brackets the clean-clone CI of commit 5d4cf70 |
+| Supply power in the ten transistor cycles | ≤ 90 mW at typical | 17.5 mW (slow 13.9, fast 21.5) | | | `runs/loop/CORNER` |
+| Logic bench failures | 0 | 4 of 34 on the five recorded parameter files of commit 8dc7e68, each listed: `override_slow_26p497_band31`, `edge_bottom`, `hot_relock_slow` (no slow -40 °C file) and `clock_delay_1ns_slow`, which passed on the tables of commit 0b0ec85 (Magic's netlists) and now meets a target near the midpoint of two bands | | | `tools/bench_logic` on `tests/cases/`; pending |
 | Unknown logic outputs after reset | 0 | 0 | | | `tools/bench_logic` |
 | Counter count error, 8 gates | 0 | 0 | 0 | 0 | `runs/counter/CORNER` (transistors) |
 | Counter over 8 reference cycles with VCO, divide-by-2 and MMD at 16, less 128 N (own row) | ±1 count | +0.063 | +0.061 | +0.751 | `runs/tb_counter_rate/CORNER`, with the bias generator held at its own operating point (failure note on the counter rate bench) |
-| Monitor thresholds, rising and falling (own rows) | 0.83 to 0.87 and 0.33 to 0.37 V | 0.858 and 0.342 | 0.851 and 0.341 | 0.863 and 0.344 | `runs/monitor/CORNER` (transistors) |
+| Monitor thresholds, rising and falling (own rows), with the bench's exact 10 µA | 0.83 to 0.87 and 0.33 to 0.37 V | 0.859 and 0.341 | 0.852 and 0.340 | 0.864 and 0.343 | `runs/monitor/CORNER` (`tb_monitor`, transistors, its 10 µA an ideal copy of V_BG over rppd) |
+| The same with the bias generator as shipped: upper trip and release, lower trip and release | same ranges | 0.856 and 0.839, 0.340 and 0.358 | 0.833 and 0.818, 0.332 and 0.350 | 0.883 and 0.866, 0.351 and 0.369 | `runs/model/CORNER` (the model bench's monitor deck); at slow and -40 °C 0.795 and 0.749, 0.315 and 0.334 (`runs/model/monitor-slow-cold`). The upper trip is missed at fast, the upper release at slow, and both rows at slow and -40 °C; listed on the pending list |
 | Lock window, smallest and largest phase difference that sets a flag (own rows) | ≥ 1.25 ns and ≤ 3 ns | 1.80 and 1.84 | 2.59 and 2.64 | 1.33 and 1.35 | `runs/tb_lock_window/CORNER` (transistors) |
 | Whole transistor loop, 2.5 µs from the preset (`make loop-whole`) | lock rule | not recorded: about five hours of one core | | | `runs/loop-whole/typical` holds two earlier runs stopped before their end; pending |
 
-On the extracted bank and blocks the loop bench chose other bands at slow and fast (20 and 29 against 22 and 34 on the schematics), and its figures there moved more than at typical: the model's error on the phase step went from 2.3 to 5.1 % at slow and from 2.7 to 8.9 % at fast, and at fast the ten transistor cycles ran 1242 ppm above the target where the settling run had locked within 0.8 ppm, so their phase errors summed to about six times those at the other corners and `correction_ratio` fell to 0.32 (clean-clone CI of commit 5d4cf70; the CI of commit 4d488d3 ran the same decks, and its figures were not compared here). Every row still holds, but the ten cycles did not start in lock (`runs/loop/cycles-start`, and `loop_cycles_start` on the pending list). At every corner their VCO ran 0.1 to 0.2 % below the band's fitted curve at the same vtune. The loop bench's transistor decks kick the tank without the slow-node holds that the sweep and band decks use (the design review's R29), so their VCO is in the slow start that R29 measured. With those holds added by hand at fast, it follows the fit within 20 ppm after 40 ns. Their reference is also placed up to 1 ns from where the settling run's lock offset puts it. It is placed against the probe's second divider edge, but the cycles' first whole interval ran at another modulus (at fast 28 core cycles against the probe's 24), so at fast the divider followed it by 2.16 ns against 1.16 intended. There vtune rose from 0.72 to 1.06 V through the cycles, with or without the holds. The fit and the model's tables are not in question; the cycles' start is.
+On the extracted bank and blocks the loop bench chooses bands 23, 20 and 29 at typical, slow and fast (22 and 34 at slow and fast on the schematics). Since the model's filter carries the pump's and the monitor's loads, its error on the settling run's phase step is 1.7, 3.1 and 4.6 % (2.7, 5.1 and 8.9 % without them, clean-clone CI of commit 5d4cf70). Every row holds, but the ten transistor cycles do not start in lock (`runs/loop/cycles-start`, and `loop_cycles_start` on the pending list): they run 1201, -390 and 1559 ppm from the target where the settling runs locked within 1.4 ppm, and `correction_ratio` is 0.70, 0.85 and 0.33 (`runs/loop/CORNER`). In the clean-clone CI of commit 5d4cf70, before the filter's change, they ran -192 ppm at typical and 1242 ppm at fast. At every corner their VCO ran 0.1 to 0.2 % below the band's fitted curve at the same vtune. The loop bench's transistor decks kick the tank without the slow-node holds that the sweep and band decks use (the design review's R29), so their VCO is in the slow start that R29 measured. With those holds added by hand at fast, it follows the fit within 20 ppm after 40 ns. Their reference is also placed up to 1 ns from where the settling run's lock offset puts it. It is placed against the probe's second divider edge, but the cycles' first whole interval ran at another modulus (at fast 28 core cycles against the probe's 24), so at fast the divider followed it by 2.16 ns against 1.16 intended. There vtune rose from 0.72 to 1.06 V through the cycles, with or without the holds. The fit and the model's tables are not in question; the cycles' start is.
 
-The VCO and model rows come from the `model` bench's records on the settled tables of the extracted bank and blocks (commit 0b0ec85, on Magic's netlists, each record beside four other model records and a loop record; CI now simulates the reduced netlists, and the section on the drawn blocks says what that moved); the figures in brackets are from the records on the schematics (typical and fast on commit a0f0087, slow on commit cf265c1). The band moved up by 40 to 90 MHz because the coil was cut by a little more than the drawn tank needed, the blocks grown for K_VCO put the local gain at typical 0.7 MHz/V over its limit, and the overlap at the code 47 to 48 carry fell by about half while staying above 10 %. The pump, counter, monitor and lock-window rows below come from their records on the schematics, and the pump is the only one of them whose bench has drawn blocks in it (the VCO's tuning input as its load). The model bench's divider deck holds its latch states, the output stages of the TSPC cells, the detector's flip-flops and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C, at slow and -40 °C, or, once the counter, the monitor and the lock window were in the top level, at slow (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA (failure note "Transistor loop operating point under KLU") and holds the bias generator's nodes through its operating point, without which it failed at slow once the monitor and the lock window were on the generator. Its transistor decks hold the same latch states and bias nodes and carry the same 1 GΩ shunts (failure note "Transistor loop operating point at the fast corner"). The pending list says which rows fail where.
+The VCO and model rows come from the `model` bench's runs on the settled tables of the extracted bank and blocks, on the reduced netlists, in the clean-clone CI of commit 8dc7e68; the figures in brackets are from the records on the schematics (typical and fast on commit a0f0087, slow on commit cf265c1). The band moved up by 40 to 90 MHz because the coil was cut by a little more than the drawn tank needed, the blocks grown for K_VCO put the local gain at typical 0.7 MHz/V over its limit, and the overlap at the code 47 to 48 carry fell by about half while staying above 10 %. The counter and lock-window rows come from their records on the schematics. The model bench's divider deck holds its latch states, the output stages of the TSPC cells, the detector's flip-flops and the bias generator's nodes through its operating point and puts a 1 GΩ shunt on every node, without which it did not converge at fast, at typical and 125 °C, at slow and -40 °C, or, once the counter, the monitor and the lock window were in the top level, at slow (failure note "Model bench divider deck at fast"). The `loop` bench's settling run sets a current tolerance of 100 pA (failure note "Transistor loop operating point under KLU") and holds the bias generator's nodes through its operating point, without which it failed at slow once the monitor and the lock window were on the generator. Its transistor decks hold the same latch states and bias nodes and carry the same 1 GΩ shunts (failure note "Transistor loop operating point at the fast corner"). The pending list says which rows fail where.
 
 The `model` bench (`tools/bench_model`) owns the 64-code sweep: all 64 codes at vtune 0.30, 0.40, 0.50, 0.55, 0.65, 0.70, 0.80 and 0.90 V, one transient a point, in four decks of 16 codes side by side. Its table gives the VCO rows (edges, overlap, K_VCO ratio and ceiling, local gains, inner edges) and the model's tuning, and no other bench reads it. The local gain at 0.35, 0.45, 0.6, 0.75 and 0.85 V is the slope between the two swept voltages 50 mV either side, so no figure is interpolated. Every point starts from the operating point with a kick, and the slow bias nodes (the tail gate, the varactor gates and control nodes, the bank's switch nodes and the divider's clock inputs) are held at their operating-point values while the tank starts and let go before the window, so the window (1.9 to 2.3 ns) sees the settled VCO on the design circuit alone (`vco_holds` in `tools/vco_deck.sh`, failure note "VCO tuning tables described a VCO that had not settled"). Without the holds the tail gate alone needs about 1.5 µs, and the tables read a VCO up to 1970 ppm slower than the one in the loop. `make vco-settling CORNER=...` checks the tables at codes 0, 31 and 63 against one reference run a code held for 150 ns and 20 ns a voltage (with the tail gate's mean held, see the note): the worst frequency error is 31.3, 16.2 and 61.5 ppm and the worst local-gain error 0.26, 0.21 and 0.91 % at typical, slow and fast (`runs/vco-settling/CORNER`), against 100 ppm and 2 %. Two shorter hold timelines missed 100 ppm and were not kept (`runs/vco-settling/ab-timeline`). The loop bench's band search and fit, the drift decks and the conventional sweep use the same deck. The drift decks run codes 0, 31 and 63 at 0.60 V at -40 °C and at 0 to 1.2 V in 0.3 V steps at 125 °C, then again hot at the 0.1 V points inside the step where each code's curve reaches its cold frequency; a code whose hot curve misses its cold frequency over 0 to 1.2 V leaves `vtune_drift_v` unprinted, so the `vco_drift` row fails as not measured and is never extrapolated (`tests/tools/test_drift_decks.sh` has such a case). The conventional bank is swept at 0.30 and 0.90 V at typical only, the two points that its mean slope needs (with 0.60 V as well it gave the same `kvco_ratio_conventional`, 1.51335, on the earlier table). `make vco CORNER=...` runs the sweep alone through a configuration of its own; no `vco` bench is in `signoff/sawquell.toml`.
 
@@ -66,16 +68,18 @@ The `model` bench (`tools/bench_model`) owns the 64-code sweep: all 64 codes at 
 
 ## Processor time
 
-Every ngspice run under `.ci/run` goes through `tools/ngspice_timed`, and `tools/time_breakdown` prints the processor minutes by bench, corner and deck at the end of CI. The `.ci/run` on a clean clone of commit 5d4cf70 (2026-12-23, empty HOME, nothing else running) ended SIGNOFF OPEN (30 of 39 items, every failing row pending; both drawn-block configurations SIGNOFF PASS) and spent 417.1 processor minutes in 297 ngspice runs in 75 minutes, inside the 590 that the sign-off may spend with the layout (550 before it, and 40 for it). In brackets, the CI of commit 4d488d3, the same runs, which shared the machine with other runs for most of its 102 minutes and spent 551.7 processor minutes:
+Every ngspice run under `.ci/run` goes through `tools/ngspice_timed`, and `tools/time_breakdown` prints the processor minutes by bench, corner and deck at the end of CI. The `.ci/run` on a clean clone of commit 8dc7e68 (2026-12-24, empty HOME, nothing else running) ended SIGNOFF OPEN (31 of 40 items, every failing row pending; both drawn-block configurations SIGNOFF PASS) and spent 561.6 processor minutes in 303 ngspice runs in 98 minutes. That is over the 80 minutes that CI aims at and inside the 120 of a landing, and its processor total is inside the 590 that the sign-off may spend with the layout (550 before it, and 40 for it). In brackets, the clean-clone CI of commit 5d4cf70, the same runs less the loaded-filter deck:
 
 | Bench | Typical | Slow | Fast | Largest decks at typical (minutes) |
 |---|---|---|---|---|
-| `loop` | 65.2 (85.7) | 57.1 (76.4) | 75.2 (97.1) | settling run 26.9, ten transistor cycles 24.7, probe 5.0 |
-| `model` | 53.0 (70.4) | 45.8 (61.6) | 48.0 (64.4) | 64-code sweep 26.1 (four decks), start-up 8.5, conventional sweep 6.2, divider 3.5 |
-| `pump` | 8.9 (12.0), and 13.8 (17.2) for the ten mismatch samples | 8.8 (12.0) | 9.1 (12.5) | |
-| `tb_counter_rate` | 6.0 (8.5) | 6.2 (8.7) | 6.2 (8.9) | |
+| `loop` | 90.6 (65.2) | 75.9 (57.1) | 98.4 (75.2) | settling run 37.7, ten transistor cycles 36.3, probe 6.3 |
+| `model` | 70.2 (53.0) | 61.9 (45.8) | 65.6 (48.0) | 64-code sweep 33.9 (four decks), start-up 10.9, conventional sweep 8.0, divider 3.9 |
+| `pump` | 13.2 (8.9), and 19.5 (13.8) for the ten mismatch samples | 12.9 (8.8) | 13.4 (9.1) | |
+| `tb_counter_rate` | 7.9 (6.0) | 8.1 (6.2) | 8.2 (6.2) | |
 | drawn blocks (`cap_bank`, `varactor_blocks`) | under 0.1 | under 0.1 | under 0.1 | DRC, LVS, extraction and the blocks' own benches take 16 s of wall time |
 | what the drawn blocks add in `model`, `loop` and `pump`, both forms side by side (`runs/drawn-cost`) | 8.9 (samples 1.2 of it) | | | sweep 3.8, start-up 0.7, conventional sweep 0.8, ten cycles 0.8 |
+
+The rise from the CI of commit 5d4cf70 is the machine's, not the filter's change: decks that the change does not touch took about 30 % more processor time (the 64-code sweep 33.9 against 26.1 minutes at typical, the counter-rate deck 7.9 against 6.0), and the settling run at typical, cut to 1 µs and run side by side on the cells before and after the change, took 770.9 and 775.1 processor seconds (`runs/loop/ab-filter-loads`). The loaded-filter deck adds a few seconds to each model bench. At fast the loop bench's chain (probe 6.7, settling run 41.7, ten cycles 39.1 minutes) set CI's length; on a machine as slow as this one, CI comes within about 20 minutes of the landing's 120.
 
 The drawn blocks' own configurations cost almost nothing. Simulating Magic's netlists of them in every bench cost much more than the schematics, most of it in the decks that hold the VCO: the extracted bank brings 219 devices and the blocks' floating wires bring nodes joined to the rest by capacitors alone. The benches now simulate those netlists reduced exactly (section "Drawn blocks"), which halves a VCO sweep deck. Measured side by side at typical, each bench in both forms at the same time (`runs/drawn-cost`), the reduced drawn blocks add 8.9 processor minutes to the schematics: 5.8 in the `model` bench (the sweep 29.8 against 26.0), 1.2 in the `loop` bench, 0.7 in the `pump` bench and 1.2 in its samples. At the same share per corner that is about 25 processor minutes over the three corners, inside the 40 that the layout may add; slow and fast were not run in both forms. The two CI runs with nothing else on the machine agree: 385.2 processor minutes on the schematics (commit 77f4778) and 417.1 on the drawn blocks, 32 more. The CI of commit 4d488d3 is not a measure of the layout: with other runs beside it, decks that hold no drawn block took 30 to 50 % more processor time there (the counter-rate bench 8.5 minutes at typical against 6.0 here, the settling run 38.0 against 26.9). Copies of one settling deck took 68.6 processor seconds each with four runs on the machine, 81 with eight and 91 with sixteen (section "Processor time against load" of `runs/loop/ab-core-events`).
 
@@ -126,7 +130,7 @@ The bench runs the model before the ten transistor cycles, and the cycles run at
 - the phase error of a cycle is the core clock's phase at its reference edge less N cycles a reference cycle from cycle 0, in time at N times 150 MHz, against that response's own mean over the last 40 cycles of the settling run;
 - the figure is the rms difference of the two errors over every cycle of the settling run (450 in 3 µs), as a percentage of the largest magnitude of the settling run's error.
 
-An early reference gives a negative error in both. The bench prints both starts and both peaks beside the figure, and `step_compare.txt` holds the two responses. At typical the two start at -446.0 and -446.9 ps and `model_error_pct` is 3.3 %; at slow -476.6 and -478.8 ps and 2.3 %; at fast -396.5 and -397.5 ps and 2.7 % (`runs/loop/CORNER`).
+An early reference gives a negative error in both. The bench prints both starts and both peaks beside the figure, and `step_compare.txt` holds the two responses. At typical the two start at -446.6 and -447.3 ps and `model_error_pct` is 1.7 %; at slow -475.9 and -477.4 ps and 3.1 %; at fast -392.8 and -393.3 ps and 4.6 % (`runs/loop/CORNER`, clean-clone CI of commit 8dc7e68).
 
 ![Phase step of the settling run and the model at typical](doc/plots/step_agreement_typical.png)
 

@@ -17,21 +17,21 @@ Port order is part of the interface. Ports are listed as they appear on the `.su
 | `mmd_cell_cml` | `clkp clkn p modin modout outp outn ibias vdd vss` | as `div2_cml` |
 | `cml_to_cmos` | `inp inn out vdd vss` | self-biased |
 | `mmd_cell_tspc` | `clk p modin modout out vdd vss` | |
-| `pfd` | `ref div up upb dn dnb vdd vss` | rising edges compared |
+| `pfd` | `ref div hold up upb dn dnb vdd vss` | rising edges compared; `hold` high clears both flops and keeps them clear |
 | `charge_pump` | `up upb dn dnb out ibias vdd vss` | `ibias` as `div2_cml`, 100 uA of V_BG over rppd |
 | `loop_filter` | `in out vpre pre vss` | `in` is the pump node, `out` is vtune |
-| `bias_gen` | `en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp vhalf vfix vpre vdd vss` | |
+| `bias_gen` | `en ibias_vco ibias_div ibias_buf ibias_mmd ibias_cp ibias_mon vhalf vfix vpre vdd vss` | `ibias_mon` sinks the monitor's bias through a 2 um by 2 um unit on the tail diode |
 | `fast_counter` | `clk en q5 q4 q3 q2 q1 q0 carry vdd vss` | `clk` is `ftap`, `en` and the outputs are logic levels, every output through a kit `buf_1` |
-| `vtune_monitor` | `vtune hi lo ibias vdd vss` | `ibias` is the gate of a PMOS master, the bias generator sinks 10 uA of V_BG/R from it |
+| `vtune_monitor` | `vtune hi lo ibias vdd vss` | `ibias` is the gate of a PMOS master; the bias generator's `ibias_mon` sinks its current through a plain unit on the tail diode, not an exact copy of V_BG/R (see the monitor below) |
 | `lock_window` | `up dn hold up_wide dn_wide vdd vss` | kit cells only; `up`, `dn` and `hold` as at the detector, the flags to the logic |
 
 | Level | Ports |
 |---|---|
 | `vco` | `outp outn vtune vfix vhalf b5 b4 b3 b2 b1 b0 ibias en vdd vss` |
 | `mmd` | `clkp clkn p3 p2 p1 p0 fdiv ftap ibias vdd vss` |
-| `sawquell_analog` | `ref en pre b5 b4 b3 b2 b1 b0 p3 p2 p1 p0 fdiv ftap clkp clkn vtune vdd vss` |
+| `sawquell_analog` | `ref en pre b5 b4 b3 b2 b1 b0 p3 p2 p1 p0 count_en fdiv q5 q4 q3 q2 q1 q0 carry mon_hi mon_lo up_wide dn_wide clkp clkn vtune vdd vss` |
 
-`ftap` is the first TSPC cell's input (the `cml_to_cmos` output), which the fast counter counts. `fdiv` is the retimed divider output that feeds the detector and clocks the modulator. The MMD divides by `16 + 8 p3 + 4 p2 + 2 p1 + p0`.
+`ftap` is the first TSPC cell's input (the `cml_to_cmos` output), which the fast counter counts inside `sawquell_analog`; it is not a port of the level. `count_en` gates the counter, `q5` to `q0` and `carry` are its outputs, `mon_hi` and `mon_lo` the monitor's, and `up_wide` and `dn_wide` the lock window's, all to the logic. `fdiv` is the retimed divider output that feeds the detector and clocks the modulator. The MMD divides by `16 + 8 p3 + 4 p2 + 2 p1 + p0`.
 
 ## Fast counter
 
@@ -51,14 +51,20 @@ The counter adds about 8 fF to `ftap` (the first TSPC cell presents about 18 fF)
 
 ## vtune monitor
 
-The monitor compares vtune with two thresholds, each a copy of the 10 uA bias current into an rppd string. The bias current is V_BG over an rppd resistor in the bias generator, so the thresholds follow V_BG and not the resistor corner. A switch shorts a 1.6 kohm segment at the foot of each string while the output is on one side, which gives about 15 mV of hysteresis. vtune reaches the comparators through a 200 kohm, 0.5 pF low-pass, which takes the reference-rate sawtooth down by about 90 times and keeps the comparators' kickback off vtune. The only load on vtune is that resistor's end (a few fF), with no DC current. The outputs are asynchronous to every clock. They follow a step of vtune within 0.12 us (0.8 to 0.9 V) to 0.4 us (0.9 to 0.3 V), mostly the filter's delay.
+The monitor compares vtune with two thresholds, each a copy of the 10 uA bias current into an rppd string. The bias current is meant to be V_BG over an rppd resistor, so that the thresholds follow V_BG and not the resistor corner (see below for the generator as shipped). A switch shorts a 1.6 kohm segment at the foot of each string while the output is on one side, which gives about 15 mV of hysteresis. vtune reaches the comparators through a 1.5 Mohm, 120 fF low-pass, about 250 ns with the comparators' inputs, which takes the reference-rate sawtooth down by about 240 times and keeps the comparators' kickback off vtune. It is high-ohmic because it hangs on the loop filter's output: at 1.8 MHz it loads vtune with about 0.6 uS, against the 4 uS of C3 there, and the long resistor adds about 22 fF of its own, with no DC current. The `model` bench fits both to the monitor's admittance, and the model carries them. With 30 fF in place of 120 fF the model bench's monitor deck stopped at the upper trip at slow and fast (time step too small), so the capacitor also holds vtf against the comparators' kickback. The outputs are asynchronous to every clock. With the earlier 100 ns filter they followed a step of vtune within 0.12 us (0.8 to 0.9 V) to 0.4 us (0.9 to 0.3 V), mostly the filter's delay; that was not measured again with this one.
 
-| Output | Rises when vtune | Falls when vtune |
-|---|---|---|
-| `hi` | rises through 0.851 to 0.863 V | falls through 0.838 to 0.848 V |
-| `lo` | falls through 0.341 to 0.344 V | rises through 0.357 to 0.360 V |
+The thresholds move with the bias current, so the bias generator's output must sink 10 uA within about 1% of V_BG/R with its pin at 0.43 to 0.58 V. `tb_monitor` gives the monitor exactly that, an ideal copy of V_BG over rppd, and its rows are met at the three corners (`runs/monitor/CORNER`, clean-clone CI of commit 8dc7e68). Run by hand at the four crossings on that bench, before the input low-pass was changed, `hi` rose at 0.847 to 0.864 V and fell at 0.836 to 0.849 V, and `lo` rose at 0.339 to 0.345 V and fell at 0.356 to 0.361 V.
 
-The ranges are those of `tb_monitor` at the three corners. Run by hand at the four crossings, `hi` rose at 0.847 to 0.864 V and fell at 0.836 to 0.849 V, and `lo` rose at 0.339 to 0.345 V and fell at 0.356 to 0.361 V. The thresholds move with the current, so the bias generator's output must sink 10 uA within about 1% of V_BG/R with its pin at 0.43 to 0.58 V. A plain 2 um by 2 um sink unit with its own diode is not enough: it sinks 1.3% less at slow and 3.1% more at fast, which moves the upper threshold to 0.889 V at fast. The monitor takes about 60 uA at typical from its own supply.
+The bias generator as shipped does not give that current. Its `ibias_mon` is a plain 2 um by 2 um sink on the tail diode (`xomon`), which sinks 1.3% less at slow and 3.1% more at fast. With it the thresholds are those of the `model` bench's monitor deck:
+
+| Condition | `hi` rises | `hi` falls | `lo` rises | `lo` falls | Run |
+|---|---|---|---|---|---|
+| typical | 0.856 V | 0.839 V | 0.340 V | 0.358 V | `runs/model/typical` |
+| slow | 0.833 V | 0.818 V | 0.332 V | 0.350 V | `runs/model/slow` |
+| fast | 0.883 V | 0.866 V | 0.351 V | 0.369 V | `runs/model/fast` |
+| slow, -40 °C | 0.795 V | 0.749 V | 0.315 V | 0.334 V | `runs/model/monitor-slow-cold` |
+
+So with the shipped generator the upper trip misses 0.83 to 0.87 V at fast, the upper release misses it at slow, and at slow and -40 °C both the upper row and the lower trip (0.33 to 0.37 V) are missed. These misses are on the pending list. No binding row is missed by them, because the model takes its thresholds from this deck with the real generator. The monitor takes about 60 uA at typical from its own supply.
 
 ## Lock window
 
@@ -80,7 +86,7 @@ The lock window tells the logic whether the detector's last up and down pulses d
 
 These are the thresholds of the schematic, from `runs/tb_lock_window/CORNER`, each to within 12 ps. In lock the pulses differ by at most 1.07 ns at slow and 1.18 ns at fast, and half a reference period is 3.33 ns, so the rows ask for at least 1.25 ns and at most 3 ns. With six delay cells the threshold at fast was 1.09 ns (failure note "Lock window of six delay cells at fast"). The same bench checks that a difference of 1.18 ns either way leaves both flags low and clears a flag set before, that 4 ns sets the late side's flag, and that `hold` clears it. The model bench measures the up pulse's width at which the flag sets (`lock_window_s`), with the same bisection.
 
-The cell is not yet in `sawquell_analog`. It needs `up` and `dn` from the detector, `hold` from `pre_i`, the supplies, and two new outputs of the level, `up_wide` and `dn_wide`, for the logic.
+In `sawquell_analog` the cell takes `up` and `dn` from the detector and `hold` from `pre_i`, and its flags leave the level as `up_wide` and `dn_wide` for the logic.
 
 ## Conventions
 

@@ -39,14 +39,14 @@ The technique comes from a fractional-N synthesizer for mobile DTV in 0.18 µm C
 | `mmd_cell_tspc` | three TSPC 2/3 cells | 0.12, 0.056, 0.022 mA |
 | `pfd` | two sg13g2_dfrbp_1 with a NAND and delay-cell reset | 0.10 mA |
 | `charge_pump` | current steering with a cascode after each switch, replica loop, dump held at half the supply, 10% sinking offset | 1.47 mA idle |
-| `loop_filter` | R1 9.65 kΩ, C1 80 pF, C2 1.3 pF, R3 41 kΩ, C3 222 fF with the VCO input, precharge switches | none |
+| `loop_filter` | R1 9.65 kΩ, C1 80 pF, C2 1.3 pF (1.9 pF with the pump's own output), R3 28.7 kΩ, C3 222 fF with a 60 fF VCO input, precharge switches | none |
 | `bias_gen` | bandgap on npn13G2 with start-up, V_BG over rppd, vhalf, vfix, vpre | 0.51 mA |
 
 The block currents come from the block benches at typical (`tb_vco`, `tb_div2`, `tb_out_buffer`, `tb_mmd`, `tb_pfd`, `tb_pump`, `tb_bias` in `signoff/sawquell.toml`). The ports are in `doc/blocks.md`.
 
 ## Tuning and gain
 
-The `model` bench owns the 64-code sweep on the extracted bank and blocks. The figures below are from the clean-clone CI of commit 5d4cf70 (2026-12-23), each corner's `model` run; the mean gain is the slope over 0.3 to 0.9 V, and the local gain the slope of each measured segment of the table inside the vtune monitor's window, over all 64 bands.
+The `model` bench owns the 64-code sweep on the extracted bank and blocks. The figures below are from the clean-clone CI of commit 8dc7e68 (2026-12-24), each corner's `model` run (`runs/model/CORNER`); the mean gain is the slope over 0.3 to 0.9 V, and the local gain the slope of each measured segment of the table inside the vtune monitor's window, over all 64 bands.
 
 | Corner | Range at 0.3 to 0.9 V | Mean K_VCO, min to max | Ratio | Local K_VCO, min to max |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ One plain varactor in place of the blocks gives a mean-gain ratio of 1.486 at ty
 
 ## Results
 
-The clean-clone CI of commit 5d4cf70 (2026-12-23, `signoff run signoff/sawquell.toml`, SIGNOFF OPEN: 30 of 39 items, every failing row on the pending list). "Model" figures come from the loop model on parameter files that the same run measured at each corner; "transistors" figures from the transistor decks with the extracted bank and blocks.
+The clean-clone CI of commit 8dc7e68 (2026-12-24, `signoff run signoff/sawquell.toml`, SIGNOFF OPEN: 31 of 40 items, every failing row on the pending list). "Model" figures come from the loop model on parameter files that the same run measured at each corner, with the charge pump's and the vtune monitor's loads on the filter; "transistors" figures from the transistor decks with the extracted bank and blocks.
 
 | Row | Limit | Typical | Slow | Fast | From |
 |---|---|---|---|---|---|
@@ -70,17 +70,18 @@ The clean-clone CI of commit 5d4cf70 (2026-12-23, `signoff run signoff/sawquell.
 | Highest VCO frequency at vtune 0.7 V | at least 7.98 GHz | 8.545 | 8.710 | 8.319 | transistors |
 | K_VCO max over min, 64 codes | at most 1.5 | 1.119 | 1.174 | 1.121 | transistors |
 | Largest K_VCO | at most 100 MHz/V | 77.7 | 84.8 | 69.7 | transistors |
-| Smallest loop bandwidth, every segment of 64 bands inside the monitor's window, no pump trim | at least 1.0 MHz | 1.270 | 1.155 | 1.152 | model |
-| Largest loop bandwidth, the same segments | at most 2.0 MHz | 1.847 | 1.879 | 1.750 | model |
-| Smallest phase margin over 64 bands | at least 55° | 59.8 | 56.7 | 62.2 | model |
+| Smallest loop bandwidth, every segment of 64 bands inside the monitor's window, no pump trim | at least 1.0 MHz | 1.194 | 1.092 | 1.092 | model |
+| Largest loop bandwidth, the same segments | at most 2.0 MHz | 1.743 | 1.761 | 1.634 | model |
+| Smallest phase margin over 64 bands | at least 55° | 60.2 | 57.6 | 62.1 | model |
 | Bias and VCO settled after en rises with the supply from zero | at most 3.5 µs | 2.23 | 2.29 | 1.81 | transistors |
-| Reset to within 10 ppm, band search included | at most 25 µs | 20.8 | 21.4 | 20.8 | model |
-| Reference spur, largest K_VCO | at most -40 dBc | -52.7 | -57.0 | -48.9 | transistors |
-| Reference spur under mismatch, ten samples | at most -40 dBc | -51.8 (worst sample) | | | transistors |
-| Loop locks at every corner (settling run and ten transistor cycles) | 1 | 1 | 1 | 1 (the ten cycles ran 1242 ppm above the target; README, results) | transistors |
-| Model against transistors on the phase step | at most 20 % | 2.7 | 5.1 | 8.9 | both |
+| Reset to within 10 ppm, band search included | at most 25 µs | 20.7 | 21.4 | 21.1 | model |
+| Reference spur, largest K_VCO | at most -40 dBc | -50.3 | -54.5 | -46.6 | transistors |
+| Reference spur under mismatch, ten samples | at most -40 dBc | -49.4 (worst sample) | | | transistors |
+| Loop locks at every corner (settling run and ten transistor cycles) | 1 | 1 | 1 | 1 (the ten cycles do not start in lock; README, results) | transistors |
+| Model against transistors on the phase step | at most 20 % | 1.7 | 3.1 | 4.6 | both |
 | Supply power in lock | at most 90 mW | 17.5 | | | transistors |
-| Pump charge gain over the design gain, every point | 0.93 to 1.11 | 0.945 to 0.979 | 0.872 to 0.944 | 0.925 to 0.974 | transistors; pending |
+| Model's loaded filter against the transistor filter, 1.0 to 2.0 MHz | at most 2 % | 0.49 | 0.52 | 0.33 | both |
+| Pump charge gain over the design gain, every point | 0.93 to 1.11 | 0.935 to 0.982 | 0.873 to 0.946 | 0.933 to 0.955 | transistors; pending at slow |
 | Random jitter, 10 kHz to 100 MHz | at most 1.5 ps | not built | | | |
 | Logic through the OpenROAD flow | routed, no negative slack | not in the sign-off yet | | | |
 

@@ -137,7 +137,7 @@ A step from Locked drops `locked`, restarts the 10 µs lock wait and sets band_s
 
 ## Modulator
 
-The MASH 1-1-1 is described in its source. Here it is held in reset while the MMD is held. The sequencer's hold asserts the modulator's reset at once and releases it two `fdiv` edges after the hold falls, so `p` is 0 (modulus 16) while held and the modulator starts from its reset state. `p` comes straight from the modulator's output flip-flops. The MMD reads p3 on the next a2 edge, so `p` must settle at the MMD within 0.68 ns of the `fdiv` rising edge at the slow corner, and the flow constrains these four outputs against `fdiv`.
+The MASH 1-1-1 is described in its source. Here it is held in reset while the MMD is held. The sequencer's hold asserts the modulator's reset at once and releases it two `fdiv` edges after the hold falls, so `p` is 0 (modulus 16) while held and the modulator starts from its reset state. `p` comes straight from the modulator's output flip-flops. The MMD reads p3 on the next a2 edge, so `p` must settle at the MMD's inputs within 0.68 ns of the MMD's own `fdiv` output at the slow corner. At the macro's `p` pins, against its `fdiv` pin, the budget is shorter by the delays of `xfdiv_buffer` and of the `p` pins' kit buffers, and 0.68 ns there fails. The flow constrains these four outputs against its `fdiv` port, so its budget must leave out those delays.
 
 ## Clock-domain crossings
 

@@ -6,17 +6,20 @@ Each folder holds the figures of one bench run at one corner, with the date and 
 |---|---|
 | `vco/CORNER` | `make record-vco CORNER=CORNER` |
 | `drift/CORNER` | `make record-drift CORNER=CORNER`. The two kept were run as `make drift` and recorded with `tools/record` on the same commit, and their drift tables copied as that target now does. `command.log` is the bench's own output, copied by hand because the message of a failed measurement is cut short in `signoff.txt`. `ngspice_times.txt` gives the processor seconds of each ngspice process, from a timing wrapper around ngspice that is not part of the project |
-| `loop/CORNER` | `make record-loop CORNER=CORNER`: the loop bench with its ten transistor cycles, as under CI |
+| `loop/CORNER` | the loop bench with its ten transistor cycles in the clean-clone CI of commit 8dc7e68, kept by `tools/record` from its run folders (`make record-loop CORNER=CORNER` makes the same run alone); `signoff.txt` holds that CI's rows on the loop bench |
 | `loop-whole/typical` | `make loop-whole`; the run kept there was stopped before its end (`stopped.md`) |
-| `model/CORNER` | `make record-model CORNER=CORNER` |
+| `model/CORNER` | `make record-model CORNER=CORNER`; typical, slow and fast are the model bench's runs in the clean-clone CI of commit 8dc7e68, kept by `tools/record_model` from its run folders, with that CI's rows on the model bench in `signoff.txt` |
 | `model/ab-start` | the start-up run alone, full against bounded: `make start CORNER=CORNER` for the bounded runs, the full run at typical by hand (its `README.md`) |
 | `vco-settling/ab-timeline` | two shorter hold timelines of the sweep at every corner against the settled references, by `bench_timeline` there (its `README.md`) |
 | `vco-settling/CORNER` | `make vco-settling CORNER=CORNER`: the sweep's tables at codes 0, 31 and 63 (`sweep_table.txt`) against one settled reference run a code (`reference_table.txt`, its drift in `reference_drift.txt`), compared point by point and segment by segment in `settling_compare.md`; `cpu_times.txt` gives each deck's processor seconds |
 | `drawn-cost` | the `model`, `loop` and `pump` benches at typical on the drawn blocks and with `--schematic`, side by side, for the processor time that the layout adds (its `README.md`) |
 | `loop/ab-core-events` | the settling run with the oscillator's core clock left digital, by hand on copies of the bench's deck, and the bench at typical on a branch (its `README.md`); not kept |
+| `loop/ab-filter-loads` | the settling run at typical, cut to 1 µs, on the cells before and after the filter's change, side by side by hand, for its processor time (its `README.md`) |
 | `loop/cycles-start` | the ten transistor cycles' VCO against the band's fitted curve, from the clean-clone CI of commit 5d4cf70 by `cycles_vs_fit.py` there, and one cycles deck at fast with the sweep's slow-node holds (its `README.md`) |
 | `faults/pump_up_fingers` | the `model` bench at typical on a clone with the pump fault applied (its `README.md`); `compare.md` by `compare.py` there |
+| `monitor/CORNER` | `tb_monitor` in the clean-clone CI of commit 8dc7e68, its figures from the run's own log and that CI's rows on it in `signoff.txt` |
 | `model/filter-loads` | the `model` bench's filter decks alone at the corner of each recorded parameter file, which gave those files the pump's and the monitor's loads, and the model's loop figures on them (`run.sh` there, its `README.md`) |
+| `model/monitor-slow-cold` | the model bench's monitor deck alone at slow process, 1.14 V and -40 °C, with the bias generator as shipped (`run.sh` there) |
 | `model/bw_scan.md` | `make bw-scan`, the model on the three recorded parameter files over a range of pump-current scales |
 | `tb_pump/CORNER` | `make record-block BENCH=tb_pump CORNER=CORNER` |
 | `tb_lock_window/CORNER` | `make record-block BENCH=tb_lock_window CORNER=CORNER` |
@@ -30,7 +33,7 @@ A `model` record also keeps the tuning table, the pump curve and the filter valu
 
 A run with `--corner` applies that corner to every row of the bench, so the records at slow and fast also list `kvco_ratio_conventional` as not measured. That row is stated at typical only and is not run at the other corners under `signoff run`.
 
-The `pump` records at all three corners come from `signoff sim signoff/sawquell.toml pump --corner CORNER --samples 2 -j 1 --out build/signoff/pump-CORNER` with `SAWQUELL_PUMP_JOBS=2`, recorded with `tools/record pump CORNER build/signoff/pump-CORNER/spec/pump/CORNER build/pump-CORNER.log`: the nominal run and two mismatch samples, with the rescaled loop filter. `figures.txt` holds the nominal run, and `signoff.txt` the samples' summary and the rows. All ten mismatch samples have not been recorded. `pump/ab-cuts` compares the bench before and after its start from the corner's balanced lag and its steady sample run, at typical.
+The `pump` records at all three corners are the pump bench's nominal runs in the clean-clone CI of commit 8dc7e68, kept by `tools/record` from its run folders; `figures.txt` holds the nominal run, and `signoff.txt` that CI's rows on the pump bench, the ten mismatch samples at typical included. `pump/ab-cuts` compares the bench before and after its start from the corner's balanced lag and its steady sample run, at typical.
 The block benches at the crossings are recorded by `tools/record_crossing` whether they pass or not. The second line of `figures.txt` gives the result, and `crossings/summary.md` tables them all. A pass means that `signoff sim` exited 0 and the deck printed figures. Only `tb_monitor`, `tb_counter` and `tb_counter_rate` have rows, so for the other benches a pass says only that the deck ran, and their figures must be read against the blocks' own targets. The crossings are:
 
 | Crossing | Process | Supply | Temperature | res, cap | hbt | coil_q |

@@ -28,8 +28,8 @@ R3 is cut from 41 to 28.7 kOhm instead. With the VCO's tuning input at code 0 (a
 
 | Corner | Bandwidth | Margin | Model against the loaded filter | Reference spur | Pump charge gain |
 |---|---|---|---|---|---|
-| typical | 1.196 to 1.737 MHz | 59.9° | 0.48 % | -50.3 dBc | 0.946 to 0.994 |
-| slow | 1.094 to 1.761 MHz | 57.2° | 0.52 % | -54.5 dBc | 0.873 to 0.946 |
-| fast | 1.115 to 1.663 MHz | 61.7° | 0.32 % | -46.6 dBc | 0.944 to 0.955 |
+| typical | 1.194 to 1.743 MHz | 60.2° | 0.49 % | -50.3 dBc | 0.935 to 0.982 |
+| slow | 1.092 to 1.761 MHz | 57.6° | 0.52 % | -54.5 dBc | 0.873 to 0.946 |
+| fast | 1.092 to 1.634 MHz | 62.1° | 0.33 % | -46.6 dBc | 0.933 to 0.955 |
 
-These are the filter decks with the model on the recorded tables and charge gains, and the pump bench's nominal runs, on commit 61113e6; the `model` bench's own figures on the new circuit are in the README.
+These are the `model` and `pump` benches in the clean-clone CI of commit 8dc7e68 (`runs/model/CORNER`, `runs/pump/CORNER`). Before the change the clean-clone CI of commit 5d4cf70 gave -51.9, -56.1 and -48.1 dBc of spur and 0.945 to 0.979, 0.872 to 0.944 and 0.925 to 0.974 of charge gain, so the spur rose by 1.5 to 1.6 dB and the charge gain at slow, a listed miss, held. With the loads in the model its error on the settling run's phase step fell from 2.7, 5.1 and 8.9 % to 1.7, 3.1 and 4.6 % (`runs/loop/CORNER`).
