@@ -894,7 +894,7 @@ model_monitor_deck() {  # deck
 vdd vdd 0 {vdd}
 $(bias_generator mon)
 
-* 5 mV/us ramps, so the monitor's 100 ns input filter lags by about 0.5 mV
+* 5 mV/us ramps, so the monitor's 250 ns input filter lags by about 1.3 mV
 vramp ramp 0 pwl(0 0.78 1u 0.78 25u 0.90 49u 0.78 50u 0.42 51u 0.42 75u 0.30 99u 0.42)
 xr3 ramp vtune 0 rppd w=1u l=134.2u
 xc3 vtune 0 cap_cmim w=13u l=13u
