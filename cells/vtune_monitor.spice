@@ -17,7 +17,8 @@ cw_pg pg vss 2f  ; local
 * vtune filter
 * The sawtooth at the reference rate is larger than the hysteresis, so vtune reaches the
 * comparators through a low-pass of about 250 ns. The resistor also keeps their kickback off vtune.
-* It loads the loop filter's output, so it is high-ohmic and the capacitor small.
+* It loads the loop filter's output, so it is high-ohmic. With 30 fF here the monitor deck
+* stopped at a trip (time step too small) at slow and fast; 96 fF or more runs.
 xrf vtune vtf vss rhigh w=0.5u l=460u  ; about 1.5 Mohm, no DC current
 xcf vtf vss cap_cmim w=9u l=9u  ; 120 fF, with the comparators' inputs about 250 ns
 cw_vtf vtf vss 2f  ; local

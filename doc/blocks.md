@@ -51,7 +51,7 @@ The counter adds about 8 fF to `ftap` (the first TSPC cell presents about 18 fF)
 
 ## vtune monitor
 
-The monitor compares vtune with two thresholds, each a copy of the 10 uA bias current into an rppd string. The bias current is meant to be V_BG over an rppd resistor, so that the thresholds follow V_BG and not the resistor corner (see below for the generator as shipped). A switch shorts a 1.6 kohm segment at the foot of each string while the output is on one side, which gives about 15 mV of hysteresis. vtune reaches the comparators through a 1.5 Mohm, 120 fF low-pass, about 250 ns with the comparators' inputs, which takes the reference-rate sawtooth down by about 240 times and keeps the comparators' kickback off vtune. It is high-ohmic because it hangs on the loop filter's output: at 1.8 MHz it loads vtune with about 0.6 uS, against the 4 uS of C3 there, and the long resistor adds about 22 fF of its own, with no DC current. The `model` bench fits both to the monitor's admittance, and the model carries them. With 30 fF in place of 120 fF the model bench's monitor deck stopped at the upper trip at slow and fast (time step too small), so the capacitor also holds vtf against the comparators' kickback. The outputs are asynchronous to every clock. With the earlier 100 ns filter they followed a step of vtune within 0.12 us (0.8 to 0.9 V) to 0.4 us (0.9 to 0.3 V), mostly the filter's delay; that was not measured again with this one.
+The monitor compares vtune with two thresholds, each a copy of the 10 uA bias current into an rppd string. The bias current is meant to be V_BG over an rppd resistor, so that the thresholds follow V_BG and not the resistor corner (see below for the generator as shipped). A switch shorts a 1.6 kohm segment at the foot of each string while the output is on one side, which gives about 15 mV of hysteresis. vtune reaches the comparators through a 1.5 Mohm, 120 fF low-pass, about 250 ns with the comparators' inputs, which takes the reference-rate sawtooth down by about 240 times and keeps the comparators' kickback off vtune. It is high-ohmic because it hangs on the loop filter's output: at 1.8 MHz it loads vtune with about 0.6 uS, against the 4 uS of C3 there, and the long resistor adds about 22 fF of its own, with no DC current. The `model` bench fits both to the monitor's admittance, and the model carries them. With 30 fF in place of 120 fF the model bench's monitor deck stopped at the upper trip at slow and fast (time step too small); the cause was not isolated, and with 96 fF or more the deck runs. The outputs are asynchronous to every clock. With the earlier 100 ns filter they followed a step of vtune within 0.12 us (0.8 to 0.9 V) to 0.4 us (0.9 to 0.3 V), mostly the filter's delay; that was not measured again with this one.
 
 The thresholds move with the bias current, so the bias generator's output must sink 10 uA within about 1% of V_BG/R with its pin at 0.43 to 0.58 V. `tb_monitor` gives the monitor exactly that, an ideal copy of V_BG over rppd, and its rows are met at the three corners (`runs/monitor/CORNER`, clean-clone CI of commit 8dc7e68). Run by hand at the four crossings on that bench, before the input low-pass was changed, `hi` rose at 0.847 to 0.864 V and fell at 0.836 to 0.849 V, and `lo` rose at 0.339 to 0.345 V and fell at 0.356 to 0.361 V.
 

@@ -20,7 +20,7 @@ Both sense low-passes were sized for their own blocks, as a corner near 1 MHz, w
 
 The bench first: the filter deck fits each block's own capacitance and its sense low-pass to the block's admittance at 0.2, 1 and 5 MHz, the model carries both low-passes as states (the monitor's comparators read the far end of theirs), and the linear loop takes the loaded transimpedance with the idle pump's conductance. A new own row, `filter_model_error`, holds the model within 2 % of the transistor filter with the pump, the monitor and the VCO on it as the top level wires them.
 
-Then the circuit. Both sense low-passes are now 1.5 MOhm, into 80 fF at the replica amplifier and 120 fF at the monitor, which cuts their load on the filter about six to ten times across the bandwidth. That alone left 54.1° at slow, because of the pump's 0.6 pF. The monitor first had 30 fF, a corner near 1 MHz like the replica's, but then the model bench's monitor deck stopped at the upper trip at slow and fast with a time step too small (in the bias generator and at `ibias_mon`), in the first clean-clone CI of the change (commit 61113e6). With 96 fF or more it ran at both, so vtf needs the capacitance against the comparators' own switching; 120 fF gives about 250 ns and lags the deck's 5 mV/us ramp by about 1 mV.
+Then the circuit. Both sense low-passes are now 1.5 MOhm, into 80 fF at the replica amplifier and 120 fF at the monitor, which cuts their load on the filter about six to ten times across the bandwidth. That alone left 54.1° at slow, because of the pump's 0.6 pF. The monitor first had 30 fF, a corner near 1 MHz like the replica's, but then the model bench's monitor deck stopped at the upper trip at slow and fast with a time step too small (in the bias generator and at `ibias_mon`), in the first clean-clone CI of the change (commit 61113e6). With 96 fF or more it ran at both. We take the comparators' switching on the high-ohmic node as the likely cause, but it was not isolated; 120 fF gives about 250 ns and lags the deck's 5 mV/us ramp by about 1 mV.
 
 We first counted that 0.6 pF in C2, with C2's MIM cut from 1.3 to 0.7 pF. The model then gave 57.5° at slow, but the larger sawtooth on the pump node took the pump's headroom: the charge gain fell to 0.827 to 0.926 at typical and 0.774 at slow on the pump bench, and a run with the old replica low-pass gave the same, so the cut and not the low-pass was the cause. C2 stays 1.3 pF.
 
